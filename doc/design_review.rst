@@ -1,0 +1,286 @@
+..
+   ===========================================================================
+   design_review.rst
+   Design review findings and the tests that cover them
+   ===========================================================================
+
+======================
+thoxgrid design review
+======================
+
+This document lists every finding of the design review of the thoxgrid plan
+with its failing case, its severity, the fix that it caused in the plan and the
+test or run that covers it in the project. Section numbers in this document
+refer to the thoxgrid architecture.
+
+The first landing builds only thx_inv_1 and thx_tap through the C++17
+generator, with the generator's own Boost.Polygon screen and its ctest unit
+tests, and runs ``signoff run signoff/thoxgrid.toml`` in CI. The status column
+names the part of the library that brings each test. T3, T4, R3 and R9 are
+covered in part by this landing, and every other test is not built yet.
+
+
+1. Trial findings
+=================
+
+Trial runs made outside the project, before and after the review, found the
+five cases in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 16 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - T1
+     - High
+     - One C-element whose QN drove both keepers. At ss, 41 fC on the slave's
+       QN flipped both keepers and the stored state, where a plain flip-flop
+       needed 47 fC.
+     - Two C-elements drive QN1 and QN2, and each keeper pulls only while QN1
+       and QN2 agree (section 6.1).
+     - qcrit bench (qcrit_sdt).
+     - Not built yet. It comes with thx_sdtdff_1 and the qcrit bench.
+   * - T2
+     - High
+     - With the first single row flipped (``-flip_sites thx_core``), 16 of 16
+       flip-flops sat with their VSS pins on VDD followpins, and neither
+       check_placement nor detailed_route reported it.
+     - The first single row stays unflipped, and a rail-parity check after
+       detailed placement stops the flow (section 9).
+     - Tests of the parity check, and the routed check.
+     - Not built yet. It comes with the block flow.
+   * - T3
+     - Medium
+     - The kit's KLayout deck passed a trial inverter with a gate 0.31 um from
+       the oxide edge (TGO.c asks 0.34 um). It also passes pSD that crosses
+       the oxide edge (pSD.i1) and a tie that touches pSD (pSD.d1).
+     - The template follows the written rules, the generator's screen checks
+       the three rules, and signoff/pending carries a 'tool:' row for each
+       (section 3.1).
+     - Unit tests of the generator's screen.
+     - In this landing. The screen checks TGO.c, pSD.i1 and pSD.d1 in full,
+       with ctest cases in generator/tests/test_screen.cpp, and
+       signoff/pending carries a 'tool:' row for each rule.
+   * - T4
+     - Low
+     - The trial inverter's height figure was 4.31 um, because it includes
+       the NWell 0.31 um above the top edge and the rail 0.22 um below the
+       bottom. A row of exactly 3.78 um fails on a correct cell.
+     - No specification row is written on a height. The lef check holds the
+       heights against the library's SITE definitions (section 10.1).
+     - lef check of ``signoff run``.
+     - In this landing. There is no height row, and signoff's lef check holds
+       the heights of thx_inv_1 and thx_tap against the SITE definitions in
+       lef/thoxgrid_sites.lef. Double-height cells come with thx_sdtlat_1.
+   * - T5
+     - Medium
+     - With Q taken from an inverter on QN1, 48.7 fC on the slave's QN1 at ss
+       made Q cross VDD/2 while the stored value recovered.
+     - Q is driven by an inverting C-element on QN1 and QN2 (section 6.1).
+     - qcrit bench, which counts output pulses apart from upsets
+       (qcrit.sdt_output_min_fc).
+     - Not built yet. It comes with thx_sdtdff_1 and the qcrit bench.
+
+
+2. Review findings
+==================
+
+The first round of the design review found the nine cases in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 16 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - R1
+     - High
+     - About 76 devices put 19 PMOS gates in one row, about 21.6 um with
+       diffusion breaks. Taps every 20 um, staggered by tapcell, leave under
+       19 um free in both rows of a pair, and a 12 um double-height cell
+       already failed with DPL-0036 at a 19.2 um in-row pitch.
+     - Taps stand in aligned columns every 30.24 um (63 sites), placed by the
+       flow's own script, which checks that the widest double-height cell fits
+       (sections 3 and 9).
+     - Block with thx_sdtdff_1 passing the routed check, and tests of the fit
+       check.
+     - Not built yet. It comes with the block flow and thx_sdtdff_1.
+   * - R2
+     - High
+     - At ss with Q = 0 stored, CLK = 1 and D = 1, a 100 ohm, 500 ps short
+       across the OFF PMOS of a shared !CLK inverter opened both transmission
+       gates and turned off both keepers. Q was wrong 3 ns later.
+     - No node drives both halves of a latch. Each half takes CLK and makes
+       its own inverted clock (section 6.3).
+     - tshort bench (short_sdt, short_coverage).
+     - Not built yet. It comes with thx_sdtdff_1 and the tshort bench.
+   * - R3
+     - High
+     - The stage budgets added to 58 minutes on 8 cores, and the parallel
+       stages take four times as long on 2 cores. Charge injection alone
+       needed about 4,000 runs of 0.55 s (37 core-minutes).
+     - Budgets are in core-minutes (about 100 in all), with 8 bisection steps,
+       nodes struck while their latch holds, 3 by 3 constraint tables, and CI
+       printing processor and wall time per stage (section 12).
+     - CI stage times at every landing, and one CI run restricted to 2 cores.
+     - In part. CI prints each stage's processor and wall time in this
+       landing. The 2-core run is not made yet and comes with the own
+       benches, which hold most of the budget.
+   * - R4
+     - Medium
+     - A 589 ps chain at tt scales to about 409 ps at mos_ff (3.6 V, -40 C)
+       and the setup to about 144 ps, so the margin against the 300 ps glitch
+       is about -35 ps.
+     - The chain is sized for the fast corner now, with an even number of
+       inverters, and that run is recorded with the design (section 6.3).
+     - d2 bench at tt and ss (d2.margin_ps), and the recorded fast-corner run.
+     - Not built yet. It comes with thx_sdtdff_1 and the d2 bench.
+   * - R5
+     - Medium
+     - thx_cfgreg16 needs thx_mux2_1 and the ties. Two cells two sites apart
+       leave their NWells 0.38 um apart (NW.b asks 0.62 um), and one site
+       apart leaves the oxide 0.48 um apart (TGO.e asks 0.86 um).
+     - thx_fill_1 and thx_fill_2 join the central cells, and the block starts
+       with central cells only before it grows into thx_cfgreg16
+       (sections 1 and 9).
+     - Routed check on the first block.
+     - Not built yet. It comes with the block flow and the fillers.
+   * - R6
+     - Medium
+     - One inverter in place of the D2 chain makes D2 = !D1. The C-elements
+       then never pass a value, and the glitch test fails on a dead cell.
+     - The bypass uses two minimum inverters, and every faulty copy must
+       still work as a flip-flop (section 11).
+     - Fault d2_chain_bypassed, or a listed miss if the glitch test does not
+       catch it.
+     - Not built yet. It comes with thx_sdtdff_1 and the glitch bench.
+   * - R7
+     - Medium
+     - With D2 wired to D1 the master stores a 300 ps glitch only within about
+       104 ps at tt (300 ps less a 196 ps setup) and never at ss. Phase steps
+       of 100 ps can miss that window.
+     - Glitch phases are 20 ps apart (section 8.2). Their range was widened
+       later under D1.
+     - Fault d2_wired_to_d1.
+     - Not built yet. It comes with thx_sdtdff_1 and the glitch bench.
+   * - R8
+     - Medium
+     - Under a layout fault the sign-off command probes only nets labelled in
+       the top cell. The chain's nets are inner nets, so the d2 measurement is
+       void, and a void run is no catch.
+     - The generator labels the probed nets in the top cell. A later trial
+       showed that such labels pass lvs, pex and lef (sections 8.1 and 11).
+     - Fault d2_chain_short.
+     - Not built yet. It comes with thx_sdtdff_1 and the d2 bench.
+   * - R9
+     - Low
+     - Actives of two contacted columns 0.48 um apart are 0.18 um apart, and
+       Act.b asks 0.21 um.
+     - A diffusion break costs two columns in the grid and in the placer's
+       cost (section 5.1).
+     - The screen's Act.b test, and a generator unit test in generator/tests/
+       with actives one and two columns apart.
+     - In part. The screen tests Act.b in this landing, and the template
+       places actives of separate devices two columns apart. The generator
+       unit test comes with the placer's diffusion breaks.
+
+
+3. Review of the changed SDT parts
+==================================
+
+Sections 6 and 8 of the plan changed after the first round, and one more
+reviewer of those sections found the four cases in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 16 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - D1
+     - High
+     - With D2 wired to D1 the master is a plain latch with the SDT latch's
+       setup (446 ps at tt, 709 ps at ss), while the scan started 400 ps
+       before the edge. Both d2_wired_to_d1 and d2_chain_bypassed would pass.
+     - Phases run from the latch's setup plus the input inverter plus 300 ps
+       before the edge to 100 ps after it. Both faults also get an entry on
+       spec:d2_margin (sections 8.2 and 11).
+     - Faults d2_wired_to_d1 and d2_chain_bypassed.
+     - Not built yet. It comes with thx_sdtdff_1 and the glitch bench.
+   * - D2
+     - High
+     - At tt with an 1125 ps chain no width up to about one clock period is
+       stored, so widening in 50 ps steps runs some 10,000 transients in one
+       session. That passes the 30 minute run limit and fails a good cell.
+     - The width is found by bisection at the few phases where the D2 copy
+       straddles the edge, capped at the chain delay plus 300 ps, and the
+       search is budgeted (sections 8.2 and 12).
+     - Run time of the glitch bench in CI.
+     - Not built yet. It comes with the glitch bench.
+   * - D3
+     - Medium
+     - Contacts four columns apart leave 1.92 - 0.16 - 2 x 0.11 = 1.54 um for
+       the gate, so an L = 1.7 um chain gate fails Cnt.f.
+     - Long gates take as many columns as Cnt.f needs, and the chain is sized
+       again on the extracted cell (sections 5.1 and 6.3).
+     - drc on thx_sdtdff_1, and the d2 bench.
+     - Not built yet. It comes with thx_sdtdff_1 and the d2 bench.
+   * - D4
+     - Medium
+     - In a double-height cell the two PMOS rows face each other 0.68 um
+       apart, and the rule forbade only adjacent columns within a row. A
+       strike shared by the drains of A and B, or of QN1 and QN2, can still
+       flip the doubled latch.
+     - Keep-apart is a distance measured on the GDS across all rows, printed
+       by the twins bench with a reported row at 2.0 um. The qcrit bench
+       reports strikes shared by A and B and by QN1 and QN2 (sections 5.2,
+       8.1 and 8.4).
+     - twins bench (keepapart_distance) and qcrit bench (qcrit_twin_pairs).
+     - Not built yet. It comes with thx_sdtlat_1 and the twins bench, and
+       with thx_sdtdff_1 and the qcrit bench.
+
+
+4. Second review of the plan
+============================
+
+A later reading of the plan, in which nothing was simulated, found the case in
+the table below. Master and slave of the flip-flop both contain M1 to M8, and
+the separation rule of section 6.2 accepts any device that is ON in the stored
+state without naming its latch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 16 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - S1
+     - Medium
+     - With the master's M5 between the slave's M1 and M2, the measurement
+       counts that pair as separated. Yet with CLK = 0, the slave holding
+       A = B = 0 and D = 0, the transparent master has A = B = 1 and its M5 is
+       OFF.
+     - A separator must belong to the same latch as its twins, both in the
+       placer's constraint and in the layout measurement.
+     - Separation bench of thx_sdtlat_1, applied to both latches of
+       thx_sdtdff_1.
+     - Not built yet. It comes with thx_sdtlat_1's separation bench and
+       thx_sdtdff_1, and stands on signoff/pending under the key
+       thoxgrid-plan:twins:same-latch-separator until then.

@@ -1,0 +1,198 @@
+// ---------------------------------------------------------------------------
+// lef_writer.cpp
+// LEF 5.8 abstract of one cell, and the thoxgrid sites
+// ---------------------------------------------------------------------------
+#include "lef_writer.hpp"
+
+#include "gds_writer.hpp"
+#include "rules.hpp"
+
+#include <cstdio>
+#include <fstream>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+namespace thx {
+
+namespace {
+
+const char* header_text() {
+    return "VERSION 5.8 ;\n"
+           "BUSBITCHARS \"[]\" ;\n"
+           "DIVIDERCHAR \"/\" ;\n";
+}
+
+std::string rect_line(const Rect& r) {
+    return "RECT " + lef_microns(r.x0) + " " + lef_microns(r.y0) + " " +
+           lef_microns(r.x1) + " " + lef_microns(r.y1) + " ;";
+}
+
+std::string rect_text(const Rect& r) {
+    return "(" + std::to_string(r.x0) + ", " + std::to_string(r.y0) + ", " +
+           std::to_string(r.x1) + ", " + std::to_string(r.y1) + ")";
+}
+
+bool valid_pin_name(const std::string& name) {
+    if (name.empty()) return false;
+    for (char c : name) {
+        auto u = static_cast<unsigned char>(c);
+        if (u < 0x21 || u > 0x7E || c == ';' || c == '#' || c == '"') return false;
+    }
+    return true;
+}
+
+const char* direction_text(PinDirection d) {
+    switch (d) {
+    case PinDirection::Input:  return "INPUT";
+    case PinDirection::Output: return "OUTPUT";
+    case PinDirection::Inout:  return "INOUT";
+    }
+    throw std::invalid_argument("LEF: unknown pin direction");
+}
+
+const char* use_text(PinUse u) {
+    switch (u) {
+    case PinUse::Signal: return "SIGNAL";
+    case PinUse::Power:  return "POWER";
+    case PinUse::Ground: return "GROUND";
+    }
+    throw std::invalid_argument("LEF: unknown pin use");
+}
+
+const char* class_text(CellClass c) {
+    switch (c) {
+    case CellClass::Core:    return "CORE";
+    case CellClass::WellTap: return "CORE WELLTAP";
+    case CellClass::Spacer:  return "CORE SPACER";
+    }
+    throw std::invalid_argument("LEF: unknown cell class");
+}
+
+void write_text_file(const std::string& text, const std::string& path, const char* kind) {
+    const std::string part = path + ".part";
+    {
+        std::ofstream out(part, std::ios::binary | std::ios::trunc);
+        if (!out)
+            throw std::runtime_error(std::string("cannot open ") + part + " for writing (" + kind + " " + path + ")");
+        out.write(text.data(), static_cast<std::streamsize>(text.size()));
+        out.close();
+        if (!out) {
+            std::remove(part.c_str());
+            throw std::runtime_error(std::string("write failed for ") + kind + " " + path + " (" + part + ")");
+        }
+    }
+    if (std::rename(part.c_str(), path.c_str()) != 0) {
+        std::remove(part.c_str());
+        throw std::runtime_error("cannot rename " + part + " to " + kind + " " + path);
+    }
+}
+
+}  // namespace
+
+std::string lef_microns(Coord nm) {
+    bool negative = nm < 0;
+    // Magnitude as unsigned so that the most negative value works too.
+    std::uint64_t mag = negative ? (~static_cast<std::uint64_t>(nm) + 1) : static_cast<std::uint64_t>(nm);
+    std::string frac = std::to_string(mag % 1000);
+    frac.insert(0, 3 - frac.size(), '0');
+    return (negative ? "-" : "") + std::to_string(mag / 1000) + "." + frac;
+}
+
+std::string lef_text(const CellLayout& cell) {
+    if (!valid_cell_name(cell.name))
+        throw std::invalid_argument("LEF: invalid cell name \"" + cell.name +
+                                    "\" (want 1 to 32 characters of [A-Za-z0-9_])");
+    const std::string where = "LEF cell " + cell.name;
+    if (cell.site.empty())
+        throw std::invalid_argument(where + ": no site");
+    if (cell.site != "thx_core" && cell.site != "thx_core_double")
+        throw std::invalid_argument(where + ": unknown site \"" + cell.site + "\"");
+    if (cell.outline.empty())
+        throw std::invalid_argument(where + ": empty outline " + rect_text(cell.outline));
+    if (cell.outline.x0 != 0 || cell.outline.y0 != 0)
+        throw std::invalid_argument(where + ": outline " + rect_text(cell.outline) + " does not start at the origin");
+
+    std::set<std::string> pin_names;
+    for (const Pin& pin : cell.pins) {
+        if (!valid_pin_name(pin.name))
+            throw std::invalid_argument(where + ": invalid pin name \"" + pin.name + "\"");
+        if (!pin_names.insert(pin.name).second)
+            throw std::invalid_argument(where + ": pin " + pin.name + " appears twice");
+        if (pin.rects.empty())
+            throw std::invalid_argument(where + ": pin " + pin.name + " has no rect");
+        for (const Rect& r : pin.rects)
+            if (r.empty())
+                throw std::invalid_argument(where + ": pin " + pin.name + " has an empty rect " + rect_text(r));
+    }
+
+    std::vector<Rect> obs_m1, obs_m2;
+    for (const Shape& shape : cell.shapes) {
+        if (shape.layer == Layer::Metal2 || (shape.layer == Layer::Metal1 && !pin_names.count(shape.net))) {
+            if (shape.rect.empty())
+                throw std::invalid_argument(where + ": empty " + layer_info(shape.layer).name +
+                                            " shape " + rect_text(shape.rect));
+            (shape.layer == Layer::Metal1 ? obs_m1 : obs_m2).push_back(shape.rect);
+        }
+    }
+
+    std::ostringstream out;
+    out << header_text() << "\n";
+    out << "MACRO " << cell.name << "\n";
+    out << "  CLASS " << class_text(cell.cell_class) << " ;\n";
+    out << "  ORIGIN 0 0 ;\n";
+    out << "  FOREIGN " << cell.name << " 0 0 ;\n";
+    out << "  SIZE " << lef_microns(cell.outline.width()) << " BY " << lef_microns(cell.outline.height()) << " ;\n";
+    out << "  SYMMETRY X Y ;\n";
+    out << "  SITE " << cell.site << " ;\n";
+    for (const Pin& pin : cell.pins) {
+        out << "  PIN " << pin.name << "\n";
+        out << "    DIRECTION " << direction_text(pin.direction) << " ;\n";
+        out << "    USE " << use_text(pin.use) << " ;\n";
+        if (pin.use == PinUse::Power || pin.use == PinUse::Ground)
+            out << "    SHAPE ABUTMENT ;\n";
+        out << "    PORT\n";
+        out << "      LAYER Metal1 ;\n";
+        for (const Rect& r : pin.rects)
+            out << "        " << rect_line(r) << "\n";
+        out << "    END\n";
+        out << "  END " << pin.name << "\n";
+    }
+    if (!obs_m1.empty() || !obs_m2.empty()) {
+        out << "  OBS\n";
+        if (!obs_m1.empty()) {
+            out << "    LAYER Metal1 ;\n";
+            for (const Rect& r : obs_m1) out << "      " << rect_line(r) << "\n";
+        }
+        if (!obs_m2.empty()) {
+            out << "    LAYER Metal2 ;\n";
+            for (const Rect& r : obs_m2) out << "      " << rect_line(r) << "\n";
+        }
+        out << "  END\n";
+    }
+    out << "END " << cell.name << "\n\n";
+    out << "END LIBRARY\n";
+    return out.str();
+}
+
+void write_lef(const CellLayout& cell, const std::string& path) {
+    std::string text = lef_text(cell);   // validation before touching the disk
+    write_text_file(text, path, "LEF");
+}
+
+std::string site_lef_text() {
+    std::ostringstream out;
+    out << header_text() << "\n";
+    struct SiteDef { const char* name; Coord height; };
+    for (const SiteDef& site : {SiteDef{"thx_core", tmpl::row_height}, SiteDef{"thx_core_double", 2 * tmpl::row_height}}) {
+        out << "SITE " << site.name << "\n";
+        out << "  CLASS CORE ;\n";
+        out << "  SYMMETRY Y ;\n";
+        out << "  SIZE " << lef_microns(tmpl::site_width) << " BY " << lef_microns(site.height) << " ;\n";
+        out << "END " << site.name << "\n\n";
+    }
+    out << "END LIBRARY\n";
+    return out.str();
+}
+
+}  // namespace thx

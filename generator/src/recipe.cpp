@@ -1,0 +1,147 @@
+// ---------------------------------------------------------------------------
+// recipe.cpp
+// Recipe reader and its checks against the schematic
+// ---------------------------------------------------------------------------
+#include "recipe.hpp"
+
+#include "error.hpp"
+
+#include <algorithm>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace thx {
+
+namespace {
+
+int parse_count(const std::string& value, const std::string& where, int least, int most) {
+    std::size_t used = 0;
+    int number = 0;
+    try {
+        number = std::stoi(value, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != value.size() || number < least || number > most)
+        throw GeneratorError(where + "'" + value + "' is not a whole number from " + std::to_string(least) +
+                             " to " + std::to_string(most));
+    return number;
+}
+
+}  // namespace
+
+Recipe parse_recipe(const std::string& text, const std::string& source) {
+    Recipe recipe;
+    std::set<std::string> seen;
+    std::istringstream stream(text);
+    std::string line;
+    int number = 0;
+
+    while (std::getline(stream, line)) {
+        ++number;
+        auto hash = line.find('#');
+        if (hash != std::string::npos) line.erase(hash);
+        std::istringstream words_stream(line);
+        std::vector<std::string> words;
+        std::string word;
+        while (words_stream >> word) words.push_back(word);
+        if (words.empty()) continue;
+
+        auto where = source + ":" + std::to_string(number) + ": ";
+        const auto& key = words[0];
+        std::vector<std::string> values(words.begin() + 1, words.end());
+        bool repeatable = key == "twin" || key == "keepapart";
+        if (!repeatable && !seen.insert(key).second) throw GeneratorError(where + "key '" + key + "' given twice");
+
+        auto one = [&]() -> const std::string& {
+            if (values.size() != 1) throw GeneratorError(where + "'" + key + "' takes one value");
+            return values[0];
+        };
+        auto pair = [&]() {
+            if (values.size() != 2) throw GeneratorError(where + "'" + key + "' takes two names");
+            return std::make_pair(values[0], values[1]);
+        };
+
+        if (key == "cell") recipe.cell = one();
+        else if (key == "kind") {
+            const auto& kind = one();
+            if (kind == "logic") recipe.kind = CellKind::Logic;
+            else if (kind == "tap") recipe.kind = CellKind::Tap;
+            else if (kind == "fill") recipe.kind = CellKind::Fill;
+            else throw GeneratorError(where + "kind '" + kind + "' is not logic, tap or fill");
+        }
+        else if (key == "height") {
+            const auto& height = one();
+            if (height == "single") recipe.height_rows = 1;
+            else if (height == "double") recipe.height_rows = 2;
+            else throw GeneratorError(where + "height '" + height + "' is not single or double");
+        }
+        else if (key == "inputs") recipe.inputs = values;
+        else if (key == "outputs") recipe.outputs = values;
+        else if (key == "power") recipe.power = one();
+        else if (key == "ground") recipe.ground = one();
+        else if (key == "width") recipe.width_sites = parse_count(one(), where, 1, 200);
+        else if (key == "seed") recipe.seed = static_cast<unsigned>(parse_count(one(), where, 0, 1000000));
+        else if (key == "twin") recipe.twins.push_back(pair());
+        else if (key == "keepapart") recipe.keep_apart.push_back(pair());
+        else throw GeneratorError(where + "unknown key '" + key + "'");
+    }
+
+    if (recipe.cell.empty()) throw GeneratorError(source + ": no 'cell' line");
+    return recipe;
+}
+
+Recipe read_recipe(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) throw GeneratorError(path + ": cannot open the recipe");
+    std::stringstream text;
+    text << file.rdbuf();
+    return parse_recipe(text.str(), path);
+}
+
+void check_recipe(const Recipe& recipe, const Netlist& netlist) {
+    auto is_port = [&](const std::string& net) {
+        return std::find(netlist.ports.begin(), netlist.ports.end(), net) != netlist.ports.end();
+    };
+    auto fail = [&](const std::string& what) { throw GeneratorError(recipe.cell + ": " + what); };
+
+    if (recipe.cell != netlist.name) fail("recipe names cell " + recipe.cell + ", schematic " + netlist.name);
+
+    // Ports
+    std::set<std::string> assigned;
+    for (const auto& list : {recipe.inputs, recipe.outputs})
+        for (const auto& pin : list) {
+            if (!is_port(pin)) fail("pin " + pin + " is not a port of the schematic");
+            if (!assigned.insert(pin).second) fail("pin " + pin + " is named twice");
+        }
+    for (const auto& rail : {recipe.power, recipe.ground}) {
+        if (!is_port(rail)) fail("supply " + rail + " is not a port of the schematic");
+        if (!assigned.insert(rail).second) fail("supply " + rail + " is named twice");
+    }
+    for (const auto& port : netlist.ports)
+        if (!assigned.count(port)) fail("port " + port + " has no direction in the recipe");
+
+    // Devices by kind
+    if (recipe.kind != CellKind::Logic && !netlist.devices.empty())
+        fail("a tap or fill cell has no transistors");
+    if (recipe.kind == CellKind::Logic && netlist.devices.empty()) fail("a logic cell needs transistors");
+    for (const auto& device : netlist.devices) {
+        auto expected = device.type == DeviceType::Nmos ? recipe.ground : recipe.power;
+        if (device.body != expected) fail("device " + device.name + " has body " + device.body + ", not " + expected);
+    }
+
+    // Twins and keep-apart nets
+    for (const auto& [first, second] : recipe.twins) {
+        for (const auto& name : {first, second})
+            if (!netlist.find_device(name)) fail("twin " + name + " is not a device of the schematic");
+        if (first == second) fail("twin pair " + first + " names one device twice");
+    }
+    for (const auto& [first, second] : recipe.keep_apart) {
+        for (const auto& name : {first, second})
+            if (!netlist.has_net(name)) fail("keep-apart net " + name + " is not a net of the schematic");
+        if (first == second) fail("keep-apart pair " + first + " names one net twice");
+    }
+}
+
+}  // namespace thx

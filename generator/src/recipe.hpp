@@ -1,0 +1,38 @@
+// ---------------------------------------------------------------------------
+// recipe.hpp
+// Generator recipe of one cell
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include "layout.hpp"
+#include "netlist.hpp"
+
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace thx {
+
+enum class CellKind { Logic, Tap, Fill };
+
+struct Recipe {
+    std::string cell;
+    CellKind kind = CellKind::Logic;
+    int height_rows = 1;                 // 1 single, 2 double
+    std::vector<std::string> inputs;
+    std::vector<std::string> outputs;
+    std::string power = "VDD";
+    std::string ground = "VSS";
+    int width_sites = 0;                 // 0: narrowest legal width
+    unsigned seed = 1;
+    std::vector<std::pair<std::string, std::string>> twins;
+    std::vector<std::pair<std::string, std::string>> keep_apart;
+};
+
+Recipe read_recipe(const std::string& path);
+Recipe parse_recipe(const std::string& text, const std::string& source);
+
+// Checks every name of the recipe against the schematic; throws GeneratorError.
+void check_recipe(const Recipe& recipe, const Netlist& netlist);
+
+}  // namespace thx

@@ -1,0 +1,5 @@
+* garbled schematic: a device line with a parameter that is no number
+.SUBCKT thx_inv_1 A Y VDD VSS
+MN0 Y A VSS VSS sg13_hv_nmos w=zero l=0.45u
+MP0 Y A VDD VDD sg13_hv_pmos w=0.93u l=0.45u
+.ENDS

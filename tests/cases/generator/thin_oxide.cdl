@@ -1,0 +1,5 @@
+* schematic with a thin-oxide device, which the library never uses
+.SUBCKT thx_inv_1 A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP0 Y A VDD VDD sg13_hv_pmos w=0.93u l=0.45u
+.ENDS
