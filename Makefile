@@ -47,11 +47,13 @@ unit: $(GENERATOR)
 signoff: all
 	signoff run signoff/thoxgrid.toml
 
-test: all
+test:
+	@python3 tools/stage.py "generator build" $(MAKE) --no-print-directory generator
+	@python3 tools/stage.py "generator, all cells" $(MAKE) --no-print-directory all
 	@python3 tools/stage.py "unit tests" $(MAKE) --no-print-directory unit
 	@python3 tools/stage.py "sign-off" signoff run signoff/thoxgrid.toml
 	@echo "signoff/pending:"
-	@cat signoff/pending
+	@grep -v '^#' signoff/pending | grep -v '^$$'
 
 clean:
 	rm -rf $(BUILD)

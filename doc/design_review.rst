@@ -16,8 +16,8 @@ refer to the thoxgrid architecture.
 The first landing builds only thx_inv_1 and thx_tap through the C++17
 generator, with the generator's own Boost.Polygon screen and its ctest unit
 tests, and runs ``signoff run signoff/thoxgrid.toml`` in CI. The status column
-names the part of the library that brings each test. T3, T4, R3 and R9 are
-covered in part by this landing, and every other test is not built yet.
+names the part of the library that brings each test. T3, T4 and R9 are
+covered by this landing, R3 in part, and every other test is not built yet.
 
 
 1. Trial findings
@@ -189,9 +189,11 @@ The first round of the design review found the nine cases in the table below.
        cost (section 5.1).
      - The screen's Act.b test, and a generator unit test in generator/tests/
        with actives one and two columns apart.
-     - In part. The screen tests Act.b in this landing, and the template
-       places actives of separate devices two columns apart. The generator
-       unit test comes with the placer's diffusion breaks.
+     - In this landing. The grid's column pitch is 0.42 um (doc/template.rst),
+       so a break of two columns leaves the actives 0.54 um apart.
+       generator/tests/test_placer.cpp checks that a break costs two columns
+       and that the screen reports Act.b for actives one column apart and
+       not for two.
 
 
 3. Review of the changed SDT parts

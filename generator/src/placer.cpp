@@ -46,11 +46,12 @@ std::vector<Finger> make_fingers(const Netlist& netlist, const Frame& frame) {
         const auto& frame_row = frame.rows[row];
         Coord room = frame_row.active_high - frame_row.active_low;
 
+        // Fewest fingers that fit the row and stay on the grid
         int count = device.fingers;
-        while (device.width / count > room) ++count;
-        if (device.width % count != 0)
+        while (count <= 64 && (device.width / count > room || device.width % (count * rule::grid) != 0)) ++count;
+        if (count > 64 || device.width % count != 0)
             throw GeneratorError(device.name + ": width " + std::to_string(device.width) +
-                                 " nm does not split into " + std::to_string(count) + " equal fingers");
+                                 " nm does not split into equal fingers on the 5 nm grid");
         Coord finger_width = device.width / count;
         if (finger_width < rule::act_width + 0)
             throw GeneratorError(device.name + ": finger width " + std::to_string(finger_width) + " nm is below Act.a");

@@ -1,0 +1,116 @@
+// ---------------------------------------------------------------------------
+// test_placer.cpp
+// Template rows, fingers, packing and diffusion breaks
+// ---------------------------------------------------------------------------
+#include "check.hpp"
+#include "error.hpp"
+#include "frame.hpp"
+#include "placer.hpp"
+#include "rules.hpp"
+#include "screen.hpp"
+
+#include <string>
+
+using namespace thx;
+
+namespace {
+
+Netlist two_devices(const std::string& second_source) {
+    return parse_cdl(".SUBCKT c A B Y Z VDD VSS\n"
+                     "MN0 Y A VSS VSS sg13_hv_nmos w=0.64u l=0.45u\n"
+                     "MN1 Z B " + second_source + " VSS sg13_hv_nmos w=0.64u l=0.45u\n"
+                     ".ENDS\n", "c", "case.cdl");
+}
+
+int count_rule(const std::vector<Violation>& violations, const std::string& rule) {
+    int count = 0;
+    for (const auto& violation : violations) count += violation.rule == rule;
+    return count;
+}
+
+// Two NMOS actives with their facing contacts the given number of columns apart
+CellLayout two_actives(int columns_apart) {
+    CellLayout cell;
+    cell.name = "pair";
+    cell.outline = {0, 0, 4800, tmpl::row_height};
+    Coord reach = rule::cont_size / 2 + rule::activ_over_cont;
+    Coord first = 1000, second = first + columns_apart * tmpl::column_pitch;
+    cell.shapes.push_back({Layer::Activ, {first - 2 * tmpl::column_pitch - reach, 470, first + reach, 1110}, ""});
+    cell.shapes.push_back({Layer::Activ, {second - reach, 470, second + 2 * tmpl::column_pitch + reach, 1110}, ""});
+    cell.shapes.push_back({Layer::ThickGateOx, {-1000, 0, 5800, tmpl::row_height}, ""});
+    return cell;
+}
+
+}  // namespace
+
+int main() {
+    // Single height: NMOS under PMOS
+    auto single = make_frame(1, "VDD", "VSS");
+    CHECK(single.rows.size() == 2);
+    CHECK(single.rows[0].type == DeviceType::Nmos && single.rows[1].type == DeviceType::Pmos);
+    CHECK(single.rows[0].active_low == 340 && single.rows[0].active_high == 1110);
+    CHECK(single.rows[1].active_low == 2510 && single.rows[1].active_high == 3440);
+    CHECK(single.rails.size() == 2 && single.rails[0].net == "VSS" && single.rails[1].net == "VDD");
+    CHECK(single.track_ys.size() == 6 && single.track_ys.front() == 840 && single.track_ys.back() == 2940);
+
+    // Double height: NMOS, PMOS, PMOS, NMOS with VSS, VDD, VSS rails
+    auto twice = make_frame(2, "VDD", "VSS");
+    CHECK(twice.height == 7560);
+    CHECK(twice.rows.size() == 4);
+    CHECK(twice.rows[0].type == DeviceType::Nmos && twice.rows[1].type == DeviceType::Pmos);
+    CHECK(twice.rows[2].type == DeviceType::Pmos && twice.rows[3].type == DeviceType::Nmos);
+    CHECK(twice.rows[2].active_low == 7560 - 3440 && twice.rows[2].active_high == 7560 - 2510);
+    CHECK(twice.rows[3].active_low == 7560 - 1110 && twice.rows[3].active_high == 7560 - 340);
+    CHECK(twice.rows[3].rail_y == 7560 && twice.rows[2].rail_y == 3780);
+    CHECK(twice.rails.size() == 3 && twice.rails[1].net == "VDD" && twice.rails[2].net == "VSS");
+    CHECK(twice.well_bands.size() == 1 && twice.well_bands[0].y0 == 1810 && twice.well_bands[0].y1 == 5750);
+
+    // Fingers no wider than the row
+    auto wide = parse_cdl(".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=1.6u l=0.45u\n.ENDS\n", "c", "case.cdl");
+    auto fingers = make_fingers(wide, single);
+    CHECK(fingers.size() == 4 && fingers[0].width == 400);
+    bool odd = false;
+    try {
+        make_fingers(parse_cdl(".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=1.001u l=0.45u\n.ENDS\n",
+                               "c", "case.cdl"), single);
+    } catch (const GeneratorError&) {
+        odd = true;
+    }
+    CHECK(odd);
+    bool long_gate = false;
+    try {
+        make_fingers(parse_cdl(".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=0.5u l=0.5u\n.ENDS\n",
+                               "c", "case.cdl"), single);
+    } catch (const GeneratorError&) {
+        long_gate = true;
+    }
+    CHECK(long_gate);
+
+    // Shared diffusion packs one column pitch of two; a break costs two more
+    Recipe recipe;
+    recipe.cell = "c";
+    auto shared = two_devices("Y");
+    Placement placement;
+    placement.fingers = make_fingers(shared, single);
+    pack_rows(placement, shared, 2);
+    CHECK(placement.fingers[1].gate_column == placement.fingers[0].gate_column + 2);
+    CHECK(diffusion_breaks(placement, shared, 0) == 0);
+    auto apart = two_devices("VSS");
+    placement.fingers = make_fingers(apart, single);
+    pack_rows(placement, apart, 2);
+    CHECK(placement.fingers[1].gate_column == placement.fingers[0].gate_column + 4);
+    CHECK(diffusion_breaks(placement, apart, 0) == 1);
+
+    // The annealer shares the diffusion it can
+    auto placed = place(shared, recipe, single);
+    CHECK(placed.columns == 5);
+    CHECK(diffusion_breaks(placed, shared, 0) == 0);
+    auto again = place(shared, recipe, single);
+    CHECK(again.fingers[0].gate_column == placed.fingers[0].gate_column);
+
+    // Diffusion break of two columns passes Act.b, one column does not
+    CHECK(count_rule(screen(two_actives(2)), "Act.b") == 0);
+    CHECK(count_rule(screen(two_actives(1)), "Act.b") == 1);
+
+    return thx::test::finish("test_placer");
+}

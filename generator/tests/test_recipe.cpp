@@ -1,0 +1,85 @@
+// ---------------------------------------------------------------------------
+// test_recipe.cpp
+// Recipe reader and its checks against the schematic
+// ---------------------------------------------------------------------------
+#include "check.hpp"
+#include "error.hpp"
+#include "recipe.hpp"
+
+#include <string>
+
+using namespace thx;
+
+namespace {
+
+const char* schematic =
+    ".SUBCKT thx_inv_1 A Y VDD VSS\n"
+    "MN0 Y A VSS VSS sg13_hv_nmos w=0.64u l=0.45u\n"
+    "MP0 Y A VDD VDD sg13_hv_pmos w=0.93u l=0.45u\n"
+    ".ENDS\n";
+
+const std::string good = "cell thx_inv_1\nkind logic\ninputs A\noutputs Y\n";
+
+bool parse_fails(const std::string& text, const std::string& message) {
+    try {
+        parse_recipe(text, "case.recipe");
+    } catch (const GeneratorError& error) {
+        return std::string(error.what()).find(message) != std::string::npos;
+    }
+    return false;
+}
+
+bool check_fails(const std::string& text, const std::string& message) {
+    try {
+        check_recipe(parse_recipe(text, "case.recipe"), parse_cdl(schematic, "thx_inv_1", "case.cdl"));
+    } catch (const GeneratorError& error) {
+        return std::string(error.what()).find(message) != std::string::npos;
+    }
+    return false;
+}
+
+}  // namespace
+
+int main() {
+    auto netlist = parse_cdl(schematic, "thx_inv_1", "case.cdl");
+
+    // A good recipe with comments, twins and keep-apart nets
+    auto recipe = parse_recipe(good + "# note\nheight single\nwidth 4\nseed 7\ntwin MN0 MP0\nkeepapart A Y\n", "case.recipe");
+    CHECK(recipe.cell == "thx_inv_1");
+    CHECK(recipe.height_rows == 1 && recipe.width_sites == 4 && recipe.seed == 7);
+    CHECK(recipe.twins.size() == 1 && recipe.keep_apart.size() == 1);
+    check_recipe(recipe, netlist);
+    CHECK(parse_recipe("cell x\nheight double\n", "case.recipe").height_rows == 2);
+
+    // Garbled recipes
+    CHECK(parse_fails("kind logic\n", "no 'cell' line"));
+    CHECK(parse_fails(good + "colour blue\n", "unknown key 'colour'"));
+    CHECK(parse_fails(good + "kind tap\n", "given twice"));
+    CHECK(parse_fails(good + "height triple\n", "is not single or double"));
+    CHECK(parse_fails(good + "width 0\n", "is not a whole number from 1"));
+    CHECK(parse_fails(good + "width 2.5\n", "is not a whole number"));
+    CHECK(parse_fails(good + "twin MN0\n", "takes two names"));
+    CHECK(parse_fails("cell a b\n", "takes one value"));
+
+    // Names that the schematic does not have
+    CHECK(check_fails("cell thx_nand2_1\nkind logic\n", "schematic thx_inv_1"));
+    CHECK(check_fails(good + "twin MN0 M7_9\n", "twin M7_9 is not a device"));
+    CHECK(check_fails(good + "twin MN0 MN0\n", "names one device twice"));
+    CHECK(check_fails(good + "keepapart Y QN9\n", "keep-apart net QN9 is not a net"));
+    CHECK(check_fails("cell thx_inv_1\nkind logic\ninputs A\noutputs Z\n", "pin Z is not a port"));
+    CHECK(check_fails("cell thx_inv_1\nkind logic\ninputs A\n", "port Y has no direction"));
+    CHECK(check_fails("cell thx_inv_1\nkind logic\ninputs A Y\noutputs Y\n", "pin Y is named twice"));
+    CHECK(check_fails(good + "power VCC\n", "supply VCC is not a port"));
+    CHECK(check_fails("cell thx_inv_1\nkind tap\ninputs A\noutputs Y\n", "has no transistors"));
+
+    // Missing file
+    bool missing = false;
+    try {
+        read_recipe("/nonexistent/thx_inv_1.recipe");
+    } catch (const GeneratorError& error) {
+        missing = std::string(error.what()).find("cannot open the recipe") != std::string::npos;
+    }
+    CHECK(missing);
+
+    return thx::test::finish("test_recipe");
+}

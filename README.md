@@ -1,0 +1,62 @@
+# thoxgrid
+
+thoxgrid is a 3.3 V standard-cell library on the thick-oxide devices of
+IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos) for the slow-control registers of a
+detector read-out chip. Its flip-flops will be the separate dual-transistor
+(SDT) latch and flip-flop of "Separate Dual-Transistor Registers" (Zhao and
+Dey, section 3). Every layout comes from the project's own C++17 generator,
+which reads a cell's CDL schematic and its recipe and writes GDS and LEF.
+
+## 1. Cells
+
+The library holds the cells below today. The rest of the plan's cells, and
+everything else that is not built yet, stand in signoff/pending.
+
+| Cell | Sites | Width (um) | Function |
+|---|---|---|---|
+| thx_inv_1 | 3 | 1.44 | Y = !A |
+| thx_tap | 2 | 0.96 | NWell tie to VDD and substrate tie to VSS, also the row end cap |
+
+thx_inv_1 is as wide as the kit's thin-oxide sg13g2_inv_1 (1.44 um). The
+template, with each number and the rule that sets it, is in
+doc/template.rst, and the design review of the plan with the test that
+covers each finding is in doc/design_review.rst.
+
+## 2. Commands
+
+Two commands do all the work on a fresh machine of this kind.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the generator (build/generator), then every cell's GDS (build/gds) and LEF (build/lef) |
+| `make test` | the above, the unit tests (ctest), the whole `signoff run signoff/thoxgrid.toml`, and a print of signoff/pending |
+| `make views` | copies the built LEF into lef/, to be committed with the change that moved it |
+
+`make test` prints the wall and processor time of each stage. CI runs
+`.ci/run`, which installs the Debian packages it needs (cmake, g++, make,
+libboost-dev) and calls `make test`.
+
+## 3. Sign-off
+
+The project needs the sign-off command `signoff` on PATH, with the tools it
+drives (KLayout, Magic, Netgen, ngspice) and the kit under $PDK_ROOT. It is
+the project's sign-off and is used as installed. The last line of its run
+gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed stands in signoff/pending with its reason. No
+release is cut while signoff/pending holds a row.
+
+signoff/thoxgrid.limits.toml holds the specification's limits and is
+locked. It must stay equal to the shared lock, which the sign-off run
+compares.
+
+## 4. Repository
+
+| Folder | Contents |
+|---|---|
+| generator/ | C++17 generator (CMake, Boost.Polygon) and its unit tests |
+| cells/ | CDL schematic and recipe of each cell |
+| lef/, verilog/ | committed views |
+| signoff/ | thoxgrid.toml, the locked thoxgrid.limits.toml, pending |
+| doc/ | template.rst, design_review.rst |
+| tests/ | cases/ (the project's own test inputs) |
+| tools/ | CI stage timer |
