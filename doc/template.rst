@@ -190,3 +190,9 @@ The values above were run through ``signoff run signoff/thoxgrid.toml``
 and logic passed. The same run, with a copy of thx_inv_1 whose NMOS is
 folded into two fingers (tests/cases/generator/wide_nmos.cdl, 5 sites),
 passed drc, abutment, lvs and lef.
+
+The generator's trial cells in tests/cases/generator (a NAND2 and a NOR2 of
+5 sites, a buffer with a folded output stage of 7 sites and a multiplexer of
+14 sites with split gate columns and Metal2) were run through drc, abutment,
+lvs, pex and lef of the same command in a scratch folder on the same day,
+with thx_tap beside them, and passed. They are not library cells.

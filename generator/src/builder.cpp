@@ -135,6 +135,62 @@ void close_notches(CellLayout& cell, Layer layer, Coord space) {
     }
 }
 
+// Grows each piece of one net's metal that is under the layer's least area
+// along one side, where no other net's shape comes nearer than the space.
+void fix_min_area(CellLayout& cell, Layer layer, Coord least_area, Coord space, Coord side_margin) {
+    namespace gtl = boost::polygon;
+    using Set = gtl::polygon_90_set_data<Coord>;
+    auto to_rect = [](const Rect& rect) { return gtl::rectangle_data<Coord>(rect.x0, rect.y0, rect.x1, rect.y1); };
+
+    std::set<std::string> nets;
+    for (const auto& shape : cell.shapes)
+        if (shape.layer == layer && !shape.net.empty()) nets.insert(shape.net);
+
+    for (const auto& net : nets) {
+        Set merged;
+        for (const auto& shape : cell.shapes)
+            if (shape.layer == layer && shape.net == net) merged.insert(to_rect(shape.rect));
+        std::vector<gtl::polygon_90_with_holes_data<Coord>> pieces;
+        merged.get(pieces);
+
+        for (const auto& piece : pieces) {
+            if (static_cast<double>(gtl::area(piece)) >= static_cast<double>(least_area)) continue;
+            gtl::rectangle_data<Coord> box;
+            gtl::extents(box, piece);
+            Rect bound{gtl::xl(box), gtl::yl(box), gtl::xh(box), gtl::yh(box)};
+            double area = static_cast<double>(bound.width()) * static_cast<double>(bound.height());
+
+            bool grown = false;
+            for (int side = 0; side < 4 && !grown; ++side) {
+                bool vertical = side < 2;
+                Coord extent = vertical ? bound.width() : bound.height();
+                Coord step = (static_cast<Coord>(least_area - area) + extent - 1) / extent;
+                step = std::max<Coord>(0, (step + rule::grid - 1) / rule::grid * rule::grid);
+                // The whole bounding box grows, so no sliver or notch is left
+                Rect extra = bound;
+                if (side == 0) extra.y1 += step;
+                if (side == 1) extra.y0 -= step;
+                if (side == 2) extra.x1 += step;
+                if (side == 3) extra.x0 -= step;
+                if (extra.x0 < side_margin || extra.x1 > cell.outline.x1 - side_margin) continue;
+
+                bool clear = true;
+                for (const auto& other : cell.shapes) {
+                    if (other.layer != layer || other.net == net) continue;
+                    Coord needed = other.rect.width() > 300 && other.rect.height() > 300 ? rule::m1_wide_space : space;
+                    Coord dx = std::max<Coord>({0, other.rect.x0 - extra.x1, extra.x0 - other.rect.x1});
+                    Coord dy = std::max<Coord>({0, other.rect.y0 - extra.y1, extra.y0 - other.rect.y1});
+                    if (static_cast<double>(dx) * dx + static_cast<double>(dy) * dy < static_cast<double>(needed) * needed)
+                        clear = false;
+                }
+                if (!clear) continue;
+                cell.shapes.push_back({layer, extra, net});
+                grown = true;
+            }
+        }
+    }
+}
+
 void add_rail_labels(CellLayout& cell, const Frame& frame, Coord width) {
     for (const auto& rail : frame.rails) cell.labels.push_back({Layer::Metal1Text, width / 2, rail.y, rail.net});
 }
@@ -411,6 +467,8 @@ void build_logic(CellLayout& cell, const Frame& frame, const Netlist& netlist, c
     close_notches(cell, Layer::Metal1, rule::m1_space);
     close_notches(cell, Layer::Metal2, rule::m2_space);
     close_notches(cell, Layer::GatPoly, rule::poly_space);
+    fix_min_area(cell, Layer::Metal1, rule::m1_area, rule::m1_space, tmpl::metal_side_margin);
+    fix_min_area(cell, Layer::Metal2, rule::m2_area, rule::m2_space, rule::m2_space / 2);
 
     for (const auto& port : netlist.ports) {
         if (port == recipe.power || port == recipe.ground) continue;

@@ -248,13 +248,20 @@ public:
 
             auto from = node(id);
             std::vector<GridNode> next;
+            // Nearest valid node each way, so Metal2 steps from track to track
             for (int delta : {-1, 1}) {
                 GridNode step = from;
-                step.ix += delta;
-                if (step.ix >= 0 && step.ix < nx_) next.push_back(step);
+                for (step.ix += delta; step.ix >= 0 && step.ix < nx_; step.ix += delta)
+                    if (valid(step)) {
+                        next.push_back(step);
+                        break;
+                    }
                 step = from;
-                step.iy += delta;
-                if (step.iy >= 0 && step.iy < ny_) next.push_back(step);
+                for (step.iy += delta; step.iy >= 0 && step.iy < ny_; step.iy += delta)
+                    if (valid(step)) {
+                        next.push_back(step);
+                        break;
+                    }
                 step = from;
                 step.layer += delta;
                 if (step.layer >= 0 && step.layer < 3) next.push_back(step);

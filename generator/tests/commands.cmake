@@ -21,6 +21,12 @@ generator_test(tap ${cells}/thx_tap.cdl ${cells}/thx_tap.recipe pass "thx_tap: 2
 generator_test(narrowest ${cells}/thx_inv_1.cdl ${cases}/narrowest.recipe pass "3 sites")
 generator_test(folded ${cases}/wide_nmos.cdl ${cells}/thx_inv_1.recipe pass "thx_inv_1:")
 
+# Trial cells that exercise series stacks, folding, split gates and Metal2
+generator_test(trial_nand2 ${cases}/trial_nand2.cdl ${cases}/trial_nand2.recipe pass "trial_nand2: 5 sites")
+generator_test(trial_nor2 ${cases}/trial_nor2.cdl ${cases}/trial_nor2.recipe pass "trial_nor2: 5 sites")
+generator_test(trial_buf2 ${cases}/trial_buf2.cdl ${cases}/trial_buf2.recipe pass "trial_buf2: 7 sites")
+generator_test(trial_mux2 ${cases}/trial_mux2.cdl ${cases}/trial_mux2.recipe pass "trial_mux2: 14 sites")
+
 # Bad input
 generator_test(garbled_cdl ${cases}/garbled.cdl ${cells}/thx_inv_1.recipe fail "'zero' is not a number")
 generator_test(unended_cdl ${cases}/unended.cdl ${cells}/thx_inv_1.recipe fail "has no .ENDS")
