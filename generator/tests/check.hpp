@@ -21,6 +21,20 @@ inline void check(bool condition, const std::string& what, const char* file, int
     std::cerr << file << ":" << line << ": check failed: " << what << "\n";
 }
 
+// True when f throws Exception; its message goes to *message
+template <typename Exception, typename F>
+bool throws(F f, std::string* message = nullptr) {
+    try {
+        f();
+    } catch (const Exception& error) {
+        if (message) *message = error.what();
+        return true;
+    } catch (...) {
+        return false;
+    }
+    return false;
+}
+
 inline int finish(const char* name) {
     if (failures() == 0) {
         std::cout << name << ": all checks passed\n";

@@ -22,6 +22,7 @@
 
 namespace fs = std::filesystem;
 using namespace thx;
+using thx::test::throws;
 
 namespace {
 
@@ -103,19 +104,6 @@ std::string hex(const std::array<std::uint8_t, 8>& b) {
 std::vector<std::uint8_t> read_file_bytes(const std::string& path) {
     std::ifstream in(path, std::ios::binary);
     return std::vector<std::uint8_t>(std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>());
-}
-
-template <typename Exception, typename F>
-bool throws(F f, std::string* message = nullptr) {
-    try {
-        f();
-    } catch (const Exception& e) {
-        if (message) *message = e.what();
-        return true;
-    } catch (...) {
-        return false;
-    }
-    return false;
 }
 
 // ---------------------------------------------------------------------------

@@ -19,21 +19,9 @@
 
 namespace fs = std::filesystem;
 using namespace thx;
+using thx::test::throws;
 
 namespace {
-
-template <typename Exception, typename F>
-bool throws(F f, std::string* message = nullptr) {
-    try {
-        f();
-    } catch (const Exception& e) {
-        if (message) *message = e.what();
-        return true;
-    } catch (...) {
-        return false;
-    }
-    return false;
-}
 
 std::vector<std::string> lines_of(const std::string& text) {
     std::vector<std::string> lines;
