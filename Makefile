@@ -9,10 +9,18 @@ JOBS         ?= $(shell nproc)
 
 GDS          := $(CELLS:%=$(BUILD)/gds/%.gds)
 BUILT_LEF    := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/thoxgrid_sites.lef
+EXTRACTED    := $(CELLS:%=$(BUILD)/extracted/%.spice)
+CORNER_LIBS  := thoxgrid_tt_3p30V_25C.lib thoxgrid_ss_3p00V_125C.lib
+BUILT_LIB    := $(CORNER_LIBS:%=$(BUILD)/lib/%)
+BUILT_V      := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all generator views unit signoff test clean
+.PHONY: all layout extract characterise generator views unit signoff test clean
 
-all: $(GDS) $(BUILT_LEF)
+all: layout extract characterise
+
+layout: $(GDS) $(BUILT_LEF)
+extract: $(EXTRACTED)
+characterise: $(BUILT_LIB) $(BUILT_V)
 
 # ---------------------------------------------------------------------------
 # Generator
@@ -34,22 +42,37 @@ $(BUILD)/lef/thoxgrid_sites.lef: $(GENERATOR)
 	@mkdir -p $(BUILD)/lef
 	$(GENERATOR) --sites $@
 
+# ---------------------------------------------------------------------------
+# Extraction and characterisation
+# ---------------------------------------------------------------------------
+$(EXTRACTED) &: $(GDS) $(BUILT_LEF) $(CELLS:%=cells/%.cdl) signoff/thoxgrid.toml
+	signoff extract signoff/thoxgrid.toml $(CELLS)
+
+$(BUILT_LIB) $(BUILT_V) &: $(EXTRACTED) $(wildcard char/*.py char/thoxchar/*.py) char/cells.toml signoff/thoxgrid.limits.toml
+	python3 char/characterise.py $(CELLS) --jobs $(JOBS)
+
 # Committed views follow the built ones
 views: all
+	mkdir -p lef lib verilog
 	cp $(BUILT_LEF) lef/
+	cp $(BUILT_LIB) lib/
+	cp $(BUILT_V) verilog/
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 unit: $(GENERATOR)
 	cd $(BUILD)/generator && ctest --output-on-failure -j $(JOBS)
+	python3 -m unittest discover -s char/tests -t char
 
 signoff: all
 	signoff run signoff/thoxgrid.toml
 
 test:
 	@python3 tools/stage.py "generator build" $(MAKE) --no-print-directory generator
-	@python3 tools/stage.py "generator, all cells" $(MAKE) --no-print-directory all
+	@python3 tools/stage.py "generator, all cells" $(MAKE) --no-print-directory layout
+	@python3 tools/stage.py "extraction" $(MAKE) --no-print-directory extract
+	@python3 tools/stage.py "characterisation" $(MAKE) --no-print-directory characterise
 	@python3 tools/stage.py "unit tests" $(MAKE) --no-print-directory unit
 	@python3 tools/stage.py "sign-off" signoff run signoff/thoxgrid.toml
 	@echo "signoff/pending:"

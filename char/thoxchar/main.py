@@ -1,0 +1,160 @@
+# ---------------------------------------------------------------------------
+# main.py
+# Characterisation of the library at every corner
+# ---------------------------------------------------------------------------
+import argparse
+import os
+import sys
+import time
+import tomllib
+
+from .corners import read_corners
+from .errors import CharacteriserError
+from .libread import parse_liberty
+from .liberty import library_text
+from .logic import parse_function
+from .measure import (Bench, Workers, characterise_capacitance, characterise_combinational,
+                      characterise_leakage)
+from .spice import read_ports
+from .verilog import module_text, physical_module_text
+
+GENERATOR = "char/characterise.py"
+
+
+def read_recipe_pins(path):
+    """Inputs, outputs and supplies from a generator recipe."""
+    pins = {"inputs": [], "outputs": [], "power": "VDD", "ground": "VSS"}
+    try:
+        with open(path) as file:
+            for line in file:
+                words = line.split("#")[0].split()
+                if words and words[0] in ("inputs", "outputs"):
+                    pins[words[0]] = words[1:]
+                elif words and words[0] in ("power", "ground"):
+                    pins[words[0]] = words[1]
+    except OSError as error:
+        raise CharacteriserError(f"{path}: cannot read the recipe ({error.strerror})")
+    return pins
+
+
+def read_area(lef_path, cell):
+    try:
+        with open(lef_path) as file:
+            for line in file:
+                words = line.split()
+                if len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
+                    return float(words[1]) * float(words[3].rstrip(";"))
+    except (OSError, ValueError) as error:
+        raise CharacteriserError(f"{lef_path}: cannot read the size of {cell} ({error})")
+    raise CharacteriserError(f"{lef_path}: no SIZE for {cell}")
+
+
+def read_cell_table(path):
+    try:
+        with open(path, "rb") as file:
+            return tomllib.load(file)
+    except OSError as error:
+        raise CharacteriserError(f"{path}: cannot read ({error.strerror})")
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriserError(f"{path}: not TOML ({error})")
+
+
+def characterise(arguments):
+    corners = read_corners(arguments.limits)
+    table = read_cell_table(arguments.cell_table)
+    cells = arguments.cells or list(table)
+    workers = Workers(arguments.work, arguments.jobs)
+
+    libraries = {}
+    descriptions = {}
+    for corner in corners:
+        entries = []
+        for name in cells:
+            if name not in table:
+                raise CharacteriserError(f"{arguments.cell_table}: no entry for {name}")
+            entry = table[name]
+            area = read_area(os.path.join(arguments.lef, name + ".lef"), name)
+            if "physical" in entry:
+                entries.append({"name": name, "area": area})
+                descriptions[name] = {"physical": entry["physical"]}
+                continue
+
+            pins = read_recipe_pins(os.path.join(arguments.recipes, name + ".recipe"))
+            netlist = os.path.join(arguments.extracted, name + ".spice")
+            ports, devices = read_ports(netlist, name)
+            if devices == 0:
+                raise CharacteriserError(f"{netlist}: {name} has no transistor")
+            for pin in pins["inputs"] + pins["outputs"] + [pins["power"], pins["ground"]]:
+                if pin not in ports:
+                    raise CharacteriserError(f"{netlist}: port {pin} of the recipe is missing")
+            functions = {output: parse_function(text) for output, text in entry["functions"].items()}
+            for output, expression in functions.items():
+                unknown = expression.pins() - set(pins["inputs"])
+                if output not in pins["outputs"] or unknown:
+                    raise CharacteriserError(f"{arguments.cell_table}: function of {name}.{output} does not fit its pins")
+
+            bench = Bench(name, corner, netlist, ports, pins["power"], pins["ground"])
+            leakage = characterise_leakage(bench, pins["inputs"], workers)
+            capacitance = characterise_capacitance(bench, pins["inputs"], functions, workers)
+            arcs = characterise_combinational(bench, pins["inputs"], functions, entry.get("drive", 1), workers, leakage)
+            for arc in arcs:
+                for note in arc.notes:
+                    print(f"{name} {corner.name} {arc.pin}->{arc.output}: {note}")
+            entries.append({"name": name, "area": area, "inputs": pins["inputs"], "outputs": pins["outputs"],
+                            "functions": entry["functions"], "leakage": leakage, "capacitance": capacitance,
+                            "arcs": arcs})
+            descriptions[name] = {"ports": [port for port in ports if port in pins["inputs"] + pins["outputs"]],
+                                  "inputs": pins["inputs"], "outputs": pins["outputs"],
+                                  "functions": entry["functions"]}
+        libraries[corner] = library_text(corner, entries, GENERATOR)
+
+    # Verilog from the Liberty just written, typical corner first
+    parsed = [parse_liberty(libraries[corner]) for corner in corners]
+    modules = {}
+    for name in cells:
+        description = descriptions[name]
+        if "physical" in description:
+            modules[name] = physical_module_text(name, description["physical"], GENERATOR)
+        else:
+            modules[name] = module_text(name, description["inputs"], description["outputs"],
+                                        description["functions"], parsed, GENERATOR)
+
+    # Nothing is written unless every corner and cell succeeded
+    os.makedirs(arguments.lib_out, exist_ok=True)
+    os.makedirs(arguments.verilog_out, exist_ok=True)
+    for corner in corners:
+        write_file(os.path.join(arguments.lib_out, corner.library_name + ".lib"), libraries[corner])
+    for name, text in modules.items():
+        write_file(os.path.join(arguments.verilog_out, name + ".v"), text)
+
+
+def write_file(path, text):
+    part = path + ".part"
+    with open(part, "w") as file:
+        file.write(text)
+    os.replace(part, path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise the thoxgrid cells with ngspice.")
+    parser.add_argument("cells", nargs="*", help="cells to characterise (default: every cell of the cell table)")
+    parser.add_argument("--limits", default="signoff/thoxgrid.limits.toml")
+    parser.add_argument("--cell-table", default="char/cells.toml")
+    parser.add_argument("--recipes", default="cells")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--lib-out", default="build/lib")
+    parser.add_argument("--verilog-out", default="build/verilog")
+    parser.add_argument("--work", default="build/char")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    arguments = parser.parse_args(argv)
+
+    start = time.monotonic()
+    try:
+        characterise(arguments)
+    except CharacteriserError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        print("characterise: no Liberty or Verilog written", file=sys.stderr)
+        return 1
+    print(f"characterise: done in {time.monotonic() - start:.1f} s")
+    return 0

@@ -17,7 +17,11 @@ everything else that is not built yet, stand in signoff/pending.
 | thx_inv_1 | 3 | 1.44 | Y = !A |
 | thx_tap | 2 | 0.96 | NWell tie to VDD and substrate tie to VSS, also the row end cap |
 
-thx_inv_1 is as wide as the kit's thin-oxide sg13g2_inv_1 (1.44 um). The
+thx_inv_1 is as wide as the kit's thin-oxide sg13g2_inv_1 (1.44 um).
+Its timing and power are in lib/thoxgrid_tt_3p30V_25C.lib and
+lib/thoxgrid_ss_3p00V_125C.lib, written by char/characterise.py with
+ngspice on the extracted netlists, and its Verilog model with specify delays
+from those tables is verilog/thx_inv_1.v. The
 template, with each number and the rule that sets it, is in
 doc/template.rst, and the design review of the plan with the test that
 covers each finding is in doc/design_review.rst.
@@ -28,13 +32,14 @@ Two commands do all the work on a fresh machine of this kind.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the generator (build/generator), then every cell's GDS (build/gds) and LEF (build/lef) |
-| `make test` | the above, the unit tests (ctest), the whole `signoff run signoff/thoxgrid.toml`, and a print of signoff/pending |
-| `make views` | copies the built LEF into lef/, to be committed with the change that moved it |
+| `make` | builds the generator (build/generator), every cell's GDS (build/gds) and LEF (build/lef), the extracted netlists (build/extracted, from `signoff extract`), and the Liberty and Verilog views (build/lib, build/verilog) |
+| `make test` | the above, the unit tests (ctest and the characteriser's unittest cases), the whole `signoff run signoff/thoxgrid.toml`, and a print of signoff/pending |
+| `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, to be committed with the change that moved them |
 
 `make test` prints the wall and processor time of each stage. CI runs
 `.ci/run`, which installs the Debian packages it needs (cmake, g++, make,
-libboost-dev) and calls `make test`.
+libboost-dev) and calls `make test`. The characteriser needs only Python
+3.11's standard library and ngspice.
 
 ## 3. Sign-off
 
@@ -55,7 +60,8 @@ compares.
 |---|---|
 | generator/ | C++17 generator (CMake, Boost.Polygon) and its unit tests |
 | cells/ | CDL schematic and recipe of each cell |
-| lef/, verilog/ | committed views |
+| char/ | characteriser and Verilog writer (Python), its cell table and tests |
+| lef/, lib/, verilog/ | committed views |
 | signoff/ | thoxgrid.toml, the locked thoxgrid.limits.toml, pending |
 | doc/ | template.rst, design_review.rst |
 | tests/ | cases/ (the project's own test inputs) |
