@@ -2,7 +2,7 @@
 # Makefile
 # thoxgrid build, unit tests and sign-off
 # ---------------------------------------------------------------------------
-CELLS        := thx_inv_1 thx_tap
+CELLS        := thx_inv_1 thx_tap thx_fill_1 thx_fill_2
 BUILD        := build
 GENERATOR    := $(BUILD)/generator/thxgen
 JOBS         ?= $(shell nproc)

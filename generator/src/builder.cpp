@@ -57,7 +57,9 @@ void add_frame(CellLayout& cell, const Frame& frame, Coord width, bool with_psd,
         if (with_psd)
             cell.shapes.push_back({Layer::pSD, {-tmpl::psd_past_side, band.y0, width + tmpl::psd_past_side, band.y1}, ""});
     }
-    cell.shapes.push_back({Layer::ThickGateOx, {-tmpl::tgo_past_side, 0, width + tmpl::tgo_past_side, frame.height}, ""});
+    // A one-site filler needs a little more oxide to meet TGO.f on its own
+    Coord tgo_past = std::max(tmpl::tgo_past_side, (rule::tgo_width - width + 2 * rule::grid - 1) / (2 * rule::grid) * rule::grid);
+    cell.shapes.push_back({Layer::ThickGateOx, {-tgo_past, 0, width + tgo_past, frame.height}, ""});
 }
 
 // Contacts centred in [low, high], one column at x

@@ -18,6 +18,8 @@ endfunction()
 # Cells of the library
 generator_test(inv_1 ${cells}/thx_inv_1.cdl ${cells}/thx_inv_1.recipe pass "thx_inv_1: 3 sites")
 generator_test(tap ${cells}/thx_tap.cdl ${cells}/thx_tap.recipe pass "thx_tap: 2 sites")
+generator_test(fill_1 ${cells}/thx_fill_1.cdl ${cells}/thx_fill_1.recipe pass "thx_fill_1: 1 sites")
+generator_test(fill_2 ${cells}/thx_fill_2.cdl ${cells}/thx_fill_2.recipe pass "thx_fill_2: 2 sites")
 generator_test(narrowest ${cells}/thx_inv_1.cdl ${cases}/narrowest.recipe pass "3 sites")
 generator_test(folded ${cases}/wide_nmos.cdl ${cells}/thx_inv_1.recipe pass "thx_inv_1:")
 
