@@ -64,6 +64,7 @@ views: all
 unit: $(GENERATOR)
 	cd $(BUILD)/generator && ctest --output-on-failure -j $(JOBS)
 	python3 -m unittest discover -s char/tests -t char
+	python3 -m unittest discover -s block/tests -t block
 
 signoff: all
 	signoff run signoff/thoxgrid.toml

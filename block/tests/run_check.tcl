@@ -1,0 +1,30 @@
+# ---------------------------------------------------------------------------
+# run_check.tcl
+# One block check on a test database
+# ---------------------------------------------------------------------------
+# THX_LEFS, THX_DEF and THX_CHECK come from the environment.
+
+set scripts [file join [file dirname [info script]] .. scripts]
+source [file join $scripts tap_columns.tcl]
+source [file join $scripts check_tap_fit.tcl]
+source [file join $scripts check_rail_parity.tcl]
+
+foreach lef [split $::env(THX_LEFS) ":"] {
+  read_lef $lef
+}
+if {[info exists ::env(THX_DEF)] && $::env(THX_DEF) != ""} {
+  read_def $::env(THX_DEF)
+}
+
+switch $::env(THX_CHECK) {
+  parity { thx_check_rail_parity }
+  fit     { thx_check_tap_fit 63 2 }
+  columns {
+    thx_place_tap_columns thx_tap 63
+    foreach inst [[ord::get_db_block] getInsts] {
+      puts "placed [$inst getName] [[$inst getBBox] xMin] [[$inst getBBox] yMin] [$inst getOrient]"
+    }
+  }
+  default { error "unknown check $::env(THX_CHECK)" }
+}
+puts "check passed"

@@ -1,0 +1,97 @@
+# ---------------------------------------------------------------------------
+# test_block_checks.py
+# Tap columns, tap fit and rail parity on small databases
+# ---------------------------------------------------------------------------
+import os
+import subprocess
+import unittest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+CASES = os.path.join(ROOT, "tests", "cases", "block")
+TECH = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
+                    "lef", "sg13g2_tech.lef")
+SITES = os.path.join(ROOT, "lef", "thoxgrid_sites.lef")
+TAP = os.path.join(ROOT, "lef", "thx_tap.lef")
+
+
+def run(check, lefs, definition=""):
+    environment = dict(os.environ, THX_CHECK=check, THX_LEFS=":".join(lefs), THX_DEF=definition)
+    result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1",
+                             os.path.join(os.path.dirname(__file__), "run_check.tcl")],
+                            env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    passed = result.returncode == 0 and "check passed" in result.stdout
+    return passed, result.stdout
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+class RailParityTest(unittest.TestCase):
+    lefs = [TECH, SITES, case("double_cell.lef")]
+
+    def test_right_rows_pass(self):
+        passed, log = run("parity", self.lefs, case("right_rows.def"))
+        self.assertTrue(passed, log)
+        self.assertIn("1 double-height instances on rails of their own nets", log)
+
+    def test_mirrored_cell_passes(self):
+        passed, log = run("parity", self.lefs, case("mirrored_cell.def"))
+        self.assertTrue(passed, log)
+
+    def test_flipped_rows_fail(self):
+        passed, log = run("parity", self.lefs, case("flipped_rows.def"))
+        self.assertFalse(passed, log)
+        self.assertIn("on the wrong rail", log)
+        self.assertIn("pin VSS", log)
+
+    def test_cell_off_its_row_pair_fails(self):
+        passed, log = run("parity", self.lefs, case("off_row.def"))
+        self.assertFalse(passed, log)
+
+    def test_missing_database_fails(self):
+        passed, log = run("parity", self.lefs, case("absent.def"))
+        self.assertFalse(passed, log)
+
+
+class TapFitTest(unittest.TestCase):
+    def test_cell_that_fits(self):
+        passed, log = run("fit", [TECH, SITES, TAP, case("fit_61_sites.lef")])
+        self.assertTrue(passed, log)
+        self.assertIn("at 61 sites, fits the 61 free sites", log)
+
+    def test_cell_one_site_too_wide(self):
+        passed, log = run("fit", [TECH, SITES, TAP, case("wide_62_sites.lef")])
+        self.assertFalse(passed, log)
+        self.assertIn("62 sites wide", log)
+
+    def test_widest_is_taken_in_both_orders(self):
+        for order in (["fit_61_sites.lef", "double_cell.lef"], ["double_cell.lef", "fit_61_sites.lef"]):
+            passed, log = run("fit", [TECH, SITES, TAP] + [case(name) for name in order])
+            self.assertTrue(passed, log)
+            self.assertIn("thx_testwide, the widest", log)
+
+    def test_garbled_lef_fails(self):
+        passed, log = run("fit", [TECH, SITES, TAP, case("garbled.lef")])
+        self.assertFalse(passed, log)
+
+    def test_missing_lef_fails(self):
+        passed, log = run("fit", [TECH, SITES, TAP, case("absent.lef")])
+        self.assertFalse(passed, log)
+
+
+class TapColumnsTest(unittest.TestCase):
+    def test_columns_align_and_cap_both_ends(self):
+        passed, log = run("columns", [TECH, SITES, TAP], case("empty_rows.def"))
+        self.assertTrue(passed, log)
+        places = [line.split() for line in log.splitlines() if line.startswith("placed ")]
+        by_row = {}
+        for _, name, x, y, orient in places:
+            by_row.setdefault(int(y), []).append(int(x))
+        self.assertEqual(sorted(by_row), [0, 3780, 7560])
+        for xs in by_row.values():
+            self.assertEqual(sorted(xs), [0, 30240, 60480, 71040])
+
+
+if __name__ == "__main__":
+    unittest.main()

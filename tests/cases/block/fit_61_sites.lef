@@ -1,0 +1,39 @@
+# Double-height test cell of 29.280 um for the block checks' tests, not a library cell
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO thx_testwide
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 29.280 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE thx_core_double ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 1.535 0.585 1.825 ;
+    END
+  END D
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 29.280 4.000 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 29.280 0.220 ;
+        RECT 0.000 7.340 29.280 7.780 ;
+    END
+  END VSS
+END thx_testwide
+END LIBRARY
