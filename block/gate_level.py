@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# gate_level.py
+# Icarus run of thx_cfgreg16's testbench on a netlist
+# ---------------------------------------------------------------------------
+import argparse
+import glob
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+TESTBENCH = os.path.join(ROOT, "block", "tb_thx_cfgreg16.v")
+
+
+def run(netlist, patch=None):
+    """Returns (passed, log); models come from verilog/, patched in a copy."""
+    if not os.path.isfile(netlist):
+        return False, f"gate-level: no netlist {netlist}"
+    with tempfile.TemporaryDirectory() as folder:
+        shutil.copytree(os.path.join(ROOT, "verilog"), os.path.join(folder, "verilog"))
+        if patch:
+            with open(patch) as text:
+                applied = subprocess.run(["patch", "-p1", "-d", folder, "--batch", "--silent"], stdin=text,
+                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            if applied.returncode != 0:
+                return False, f"gate-level: patch {patch} does not apply:\n{applied.stdout}"
+
+        models = sorted(glob.glob(os.path.join(folder, "verilog", "*.v")))
+        program = os.path.join(folder, "bench.vvp")
+        compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", program, TESTBENCH, netlist] + models,
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if compiled.returncode != 0:
+            return False, f"gate-level: iverilog failed:\n{compiled.stdout}"
+        simulated = subprocess.run(["vvp", "-n", program], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        log = simulated.stdout
+        passed = simulated.returncode == 0 and re.search(r"^gate-level: [1-9]\d* checks passed$", log, re.M) is not None
+        return passed, log
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Gate-level test of thx_cfgreg16.")
+    parser.add_argument("netlist")
+    parser.add_argument("--patch", help="a deliberate test bug applied to a copy of verilog/")
+    arguments = parser.parse_args()
+    passed, log = run(arguments.netlist, arguments.patch)
+    print(log.strip())
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
