@@ -6,7 +6,7 @@
 set -euo pipefail
 
 # Tools of the machine
-for tool in signoff klayout magic netgen ngspice python3; do
+for tool in signoff klayout magic netgen ngspice openroad yosys iverilog vvp python3; do
   if ! command -v "$tool" > /dev/null; then
     echo "setup: $tool is not on PATH; this machine cannot run the sign-off" >&2
     exit 1
@@ -14,7 +14,7 @@ for tool in signoff klayout magic netgen ngspice python3; do
 done
 
 # Debian packages
-packages=(cmake g++ make libboost-dev)
+packages=(cmake g++ make libboost-dev patch)
 missing=()
 for package in "${packages[@]}"; do
   dpkg -s "$package" > /dev/null 2>&1 || missing+=("$package")
