@@ -14,7 +14,7 @@ CORNER_LIBS  := thoxgrid_tt_3p30V_25C.lib thoxgrid_ss_3p00V_125C.lib
 BUILT_LIB    := $(CORNER_LIBS:%=$(BUILD)/lib/%)
 BUILT_V      := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all layout extract characterise generator views unit signoff test clean
+.PHONY: all layout extract characterise block generator views unit signoff test clean
 
 all: layout extract characterise
 
@@ -51,6 +51,12 @@ $(EXTRACTED) &: $(GDS) $(BUILT_LEF) $(CELLS:%=cells/%.cdl) signoff/thoxgrid.toml
 $(BUILT_LIB) $(BUILT_V) &: $(EXTRACTED) $(wildcard char/*.py char/thoxchar/*.py) char/cells.toml signoff/thoxgrid.limits.toml
 	python3 char/characterise.py $(CELLS) --jobs $(JOBS)
 
+# ---------------------------------------------------------------------------
+# Block
+# ---------------------------------------------------------------------------
+block: layout
+	$(MAKE) --no-print-directory -C block flow
+
 # Committed views follow the built ones
 views: all
 	mkdir -p lef lib verilog
@@ -74,6 +80,7 @@ test:
 	@python3 tools/stage.py "generator, all cells" $(MAKE) --no-print-directory layout
 	@python3 tools/stage.py "extraction" $(MAKE) --no-print-directory extract
 	@python3 tools/stage.py "characterisation" $(MAKE) --no-print-directory characterise
+	@python3 tools/stage.py "block flow" $(MAKE) --no-print-directory block
 	@python3 tools/stage.py "unit tests" $(MAKE) --no-print-directory unit
 	@python3 tools/stage.py "sign-off" signoff run signoff/thoxgrid.toml
 	@echo "signoff/pending:"

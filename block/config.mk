@@ -1,0 +1,43 @@
+# ---------------------------------------------------------------------------
+# config.mk
+# ORFS design configuration of thx_cfgreg16
+# ---------------------------------------------------------------------------
+BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+ROOT_DIR  := $(abspath $(BLOCK_DIR)/..)
+
+export DESIGN_NAME   = thx_cfgreg16
+export PLATFORM      = thoxgrid
+export PLATFORM_DIR  = $(BLOCK_DIR)/platform
+
+# ===========================================================================
+# Netlist and constraints
+# ===========================================================================
+# The netlist is structural. ORFS takes it as the synthesis result, so it
+# reaches the floorplan exactly as written.
+export VERILOG_FILES       = $(BLOCK_DIR)/thx_cfgreg16.v
+export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
+export SDC_FILE            = $(BLOCK_DIR)/thx_cfgreg16.sdc
+
+# ===========================================================================
+# Floorplan
+# ===========================================================================
+# The core is 140 sites by 8 rows, wide enough for three tap columns and the
+# end caps. Its corner must lie on whole sites and rows from the die origin,
+# because initialize_floorplan snaps it there.
+export DIE_AREA      = 0.00 0.00 73.92 37.80
+export CORE_AREA     = 3.36 3.78 70.56 34.02
+export PLACE_DENSITY = 0.40
+
+# ===========================================================================
+# Run
+# ===========================================================================
+export NUM_CORES := $(shell nproc)
+export OR_SEED    = 1
+
+# The flow sets these folders after reading this file, so they are
+# overridden to keep every output under build/block.
+override export WORK_HOME   = $(ROOT_DIR)/build/block
+override export RESULTS_DIR = $(WORK_HOME)
+override export LOG_DIR     = $(WORK_HOME)/logs
+override export REPORTS_DIR = $(WORK_HOME)/reports
+override export OBJECTS_DIR = $(WORK_HOME)/objects

@@ -1,0 +1,24 @@
+# ---------------------------------------------------------------------------
+# setRC.tcl
+# Wire and via parasitics of Metal1 to Metal5
+# ---------------------------------------------------------------------------
+# Values from setRC.tcl of the ihp-sg13g2 platform in ORFS, in kohm/um and
+# pF/um. Metal1 is not routed, and its capacitance is a small positive
+# placeholder because the fitted value there was negative.
+
+# Layers
+set_layer_rc -layer Metal1 -resistance 8.54576E-03 -capacitance 1.00000E-10
+set_layer_rc -layer Metal2 -resistance 2.53519E-03 -capacitance 1.69121E-04
+set_layer_rc -layer Metal3 -resistance 1.54329E-03 -capacitance 1.82832E-04
+set_layer_rc -layer Metal4 -resistance 6.31424E-04 -capacitance 1.66454E-04
+set_layer_rc -layer Metal5 -resistance 6.84051E-04 -capacitance 8.57431E-05
+
+# Vias
+set_layer_rc -via Via1 -resistance 2.0E-3
+set_layer_rc -via Via2 -resistance 2.0E-3
+set_layer_rc -via Via3 -resistance 2.0E-3
+set_layer_rc -via Via4 -resistance 2.0E-3
+
+# Estimates before routing
+set_wire_rc -signal -resistance 2.07259E-03 -capacitance 1.73072E-04
+set_wire_rc -clock  -resistance 2.48603E-03 -capacitance 1.44812E-04

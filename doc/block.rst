@@ -1,0 +1,165 @@
+.. ---------------------------------------------------------------------------
+.. block.rst
+.. thx_cfgreg16 and its place-and-route flow
+.. ---------------------------------------------------------------------------
+
+=====================
+thx_cfgreg16 datasheet
+=====================
+
+thx_cfgreg16 is the library's test block: a 16-bit configuration register
+with readback, built from thoxgrid cells only and placed and routed with
+OpenROAD-flow-scripts. It proves that the cells route in a real block, and
+its routed GDS and database feed the sign-off command's routed check. The
+netlist (block/thx_cfgreg16.v) is structural Verilog, because no synthesis
+tool can infer an SDT latch, and it grows as cells are drawn.
+
+1. Function
+===========
+
+In its first form every bit holds only its output drivers, two thx_inv_1
+from d to cfg_n and cfg. The shift flip-flop, the update latch and the
+readback multiplexer of each bit join the same slice when thx_sdtdff_1,
+thx_sdtlat_1 and thx_mux2_1 exist. The ports are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Direction
+     - Function
+   * - d[15:0]
+     - input
+     - configuration data
+   * - cfg[15:0]
+     - output
+     - cfg = d
+   * - cfg_n[15:0]
+     - output
+     - cfg_n = !d
+
+2. Floorplan
+============
+
+The flow runs from block/Makefile (``make -C block flow``) with the
+platform folder block/platform. It reads the kit's technology LEF where it
+lies and the library's committed LEF and Liberty views and built GDS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - Die
+     - 73.92 um by 37.80 um
+   * - Core
+     - 67.20 um by 30.24 um, 140 sites by 8 rows, the first row unflipped
+   * - Sites
+     - thx_core, with thx_core_double rows over every row pair
+   * - Tracks
+     - 0.48 um in x and 0.42 um in y on Metal1 to Metal5, from the first
+       row's origin, so they meet the cells' pin access points
+   * - Taps
+     - thx_tap in columns every 63 sites (30.24 um), aligned in every row,
+       and at both ends of every row, placed by block/scripts/tap_columns.tcl
+   * - Power
+     - Metal1 followpins, Metal4 straps of 1.6 um every 20.16 um, Metal5
+       straps of 1.6 um every 15.12 um, supply pins on Metal5
+   * - Fillers
+     - thx_fill_2 and thx_fill_1
+   * - Routing
+     - Metal2 to Metal5 (cell pins are on Metal1)
+
+3. Flow checks
+==============
+
+Two checks of the project stop the flow. Each has tests on small databases
+in tests/cases/block, run by block/tests/test_block_checks.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Check
+     - Runs
+     - Fails when
+   * - Tap fit (check_tap_fit.tcl)
+     - before the taps are placed
+     - the widest thx_core_double cell is wider than the 61 sites free
+       between two tap columns
+   * - Rail parity (check_rail_parity.tcl)
+     - after detailed placement
+     - a supply pin of a double-height instance lies on a Metal1 followpin
+       of another net, or on none
+
+OpenROAD places double-height rows from the core's lower edge whatever the
+orientation of the first single row, and neither check_placement nor
+detailed_route reports a cell on swapped rails. This is why the first row
+stays unflipped and the parity check exists.
+
+4. Steps left out
+=================
+
+The library has no buffer, tie cell, clock buffer or diode yet, so the flow
+skips every step that would insert one. These steps are listed in
+signoff/pending and return with the cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Step
+     - How it is left out
+   * - Synthesis
+     - the netlist is taken as the synthesis result (SYNTH_NETLIST_FILES)
+   * - Tie fanout repair
+     - SKIP_REPAIR_TIE_FANOUT
+   * - Floorplan timing repair and port buffers
+     - REMOVE_ABC_BUFFERS, DONT_BUFFER_PORTS
+   * - Timing-driven placement
+     - GPL_TIMING_DRIVEN = 0
+   * - Resizing
+     - block/platform/skip_resize.tcl ends the stage before repair_design
+   * - Clock tree synthesis
+     - block/platform/skip_cts.tcl ends the stage (the block has only a
+       virtual clock)
+   * - Repair after global routing, antenna repair
+     - SKIP_INCREMENTAL_REPAIR, SKIP_ANTENNA_REPAIR,
+       SKIP_ANTENNA_REPAIR_POST_DRT
+
+5. Results
+==========
+
+The figures below come from ``make test`` on 2026-12-19 on an 8-core
+machine, at the commit that adds this file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Item
+     - Value
+   * - Instances
+     - 555: 32 thx_inv_1, 32 thx_tap, 469 thx_fill_2, 22 thx_fill_1
+   * - Detailed routing
+     - 0 violations, 326 um of wire, 102 vias
+   * - Timing (virtual clock of 50 ns)
+     - met at tt and ss
+   * - Flow time
+     - 43.9 s wall, 46.6 s processor
+   * - Sign-off routed check
+     - passed (DRC and LVS of 6_final.gds, every row cell used)
+
+6. Gate-level test
+==================
+
+block/gate_level.py runs block/tb_thx_cfgreg16.v in Icarus Verilog on the
+routed netlist (build/block/6_final.v) with the cells' Verilog models. The
+testbench applies walking ones and zeros and 64 pseudo-random words and
+checks cfg and cfg_n after each. Its test also applies
+tests/faults/inv_model_buffer.patch, a deliberate test bug that makes the
+thx_inv_1 model a buffer, to a copy of verilog/, and requires the testbench
+to fail. A buffer in place of both inverters of a bit leaves cfg right, so
+the cfg_n outputs are what catch it.

@@ -10,12 +10,16 @@ which reads a cell's CDL schematic and its recipe and writes GDS and LEF.
 ## 1. Cells
 
 The library holds the cells below today. The rest of the plan's cells, and
-everything else that is not built yet, stand in signoff/pending.
+everything else that is not built yet, stand in signoff/pending. The test
+block thx_cfgreg16 and its place-and-route flow are described in
+doc/block.rst.
 
 | Cell | Sites | Width (um) | Function |
 |---|---|---|---|
 | thx_inv_1 | 3 | 1.44 | Y = !A |
 | thx_tap | 2 | 0.96 | NWell tie to VDD and substrate tie to VSS, also the row end cap |
+| thx_fill_1 | 1 | 0.48 | filler |
+| thx_fill_2 | 2 | 0.96 | filler |
 
 thx_inv_1 is as wide as the kit's thin-oxide sg13g2_inv_1 (1.44 um).
 Its timing and power are in lib/thoxgrid_tt_3p30V_25C.lib and
@@ -33,7 +37,8 @@ Two commands do all the work on a fresh machine of this kind.
 | Command | What it does |
 |---|---|
 | `make` | builds the generator (build/generator), every cell's GDS (build/gds) and LEF (build/lef), the extracted netlists (build/extracted, from `signoff extract`), and the Liberty and Verilog views (build/lib, build/verilog) |
-| `make test` | the above, the unit tests (ctest and the characteriser's unittest cases), the whole `signoff run signoff/thoxgrid.toml`, and a print of signoff/pending |
+| `make test` | the above, the block flow, the unit tests (ctest, the characteriser's and the block's unittest cases, the gate-level test), the whole `signoff run signoff/thoxgrid.toml`, and a print of signoff/pending |
+| `make block` | places and routes thx_cfgreg16 with OpenROAD-flow-scripts into build/block (6_final.odb, 6_final.gds, 6_final.v) |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, to be committed with the change that moved them |
 
 `make test` prints the wall and processor time of each stage. CI runs
@@ -63,6 +68,7 @@ compares.
 | char/ | characteriser and Verilog writer (Python), its cell table and tests |
 | lef/, lib/, verilog/ | committed views |
 | signoff/ | thoxgrid.toml, the locked thoxgrid.limits.toml, pending |
-| doc/ | template.rst, design_review.rst |
+| block/ | thx_cfgreg16 netlist, testbench, flow configuration, platform, flow checks and their tests |
+| doc/ | template.rst, block.rst, design_review.rst |
 | tests/ | cases/ (the project's own test inputs) |
 | tools/ | CI stage timer |
