@@ -162,4 +162,6 @@ checks cfg and cfg_n after each. Its test also applies
 tests/faults/inv_model_buffer.patch, a deliberate test bug that makes the
 thx_inv_1 model a buffer, to a copy of verilog/, and requires the testbench
 to fail. A buffer in place of both inverters of a bit leaves cfg right, so
-the cfg_n outputs are what catch it.
+the cfg_n outputs are what catch it. The same patch is a [[fault]] of
+signoff/thoxgrid.toml, so the sign-off run plants it in a copy of the
+project and requires the gate-level test to fail there.
