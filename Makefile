@@ -2,7 +2,8 @@
 # Makefile
 # thoxgrid build, unit tests and sign-off
 # ---------------------------------------------------------------------------
-CELLS        := thx_inv_1 thx_tap thx_fill_1 thx_fill_2
+CELLS        := thx_inv_1 thx_tap thx_fill_1 thx_fill_2 thx_sdtlat_1
+CHAR_CELLS   := thx_inv_1 thx_tap thx_fill_1 thx_fill_2
 BUILD        := build
 GENERATOR    := $(BUILD)/generator/thxgen
 JOBS         ?= $(shell nproc)
@@ -12,7 +13,7 @@ BUILT_LEF    := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/thoxgrid_sites.lef
 EXTRACTED    := $(CELLS:%=$(BUILD)/extracted/%.spice)
 CORNER_LIBS  := thoxgrid_tt_3p30V_25C.lib thoxgrid_ss_3p00V_125C.lib
 BUILT_LIB    := $(CORNER_LIBS:%=$(BUILD)/lib/%)
-BUILT_V      := $(CELLS:%=$(BUILD)/verilog/%.v)
+BUILT_V      := $(CHAR_CELLS:%=$(BUILD)/verilog/%.v)
 
 .PHONY: all layout extract characterise block generator views unit signoff test clean
 
@@ -49,7 +50,7 @@ $(EXTRACTED) &: $(GDS) $(BUILT_LEF) $(CELLS:%=cells/%.cdl) signoff/thoxgrid.toml
 	signoff extract signoff/thoxgrid.toml $(CELLS)
 
 $(BUILT_LIB) $(BUILT_V) &: $(EXTRACTED) $(wildcard char/*.py char/thoxchar/*.py) char/cells.toml signoff/thoxgrid.limits.toml
-	python3 char/characterise.py $(CELLS) --jobs $(JOBS)
+	python3 char/characterise.py $(CHAR_CELLS) --jobs $(JOBS)
 
 # ---------------------------------------------------------------------------
 # Block
@@ -71,6 +72,7 @@ unit: $(GENERATOR)
 	cd $(BUILD)/generator && ctest --output-on-failure -j $(JOBS)
 	python3 -m unittest discover -s char/tests -t char
 	python3 -m unittest discover -s block/tests -t block
+	python3 -m unittest discover -s analysis/tests -t analysis
 
 signoff: all
 	signoff run signoff/thoxgrid.toml

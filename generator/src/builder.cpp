@@ -291,12 +291,6 @@ void build_logic(CellLayout& cell, const Frame& frame, const Netlist& netlist, c
         const auto& row = frame.rows[finger.row];
         Coord low = row.grows_up ? row.active_low : row.active_high - finger.width;
         Coord high = low + finger.width;
-        Coord gate_x = column_x(finger.gate_column);
-        Coord reach = tmpl::column_pitch + rule::cont_size / 2 + rule::activ_over_cont;
-        Rect active{gate_x - reach, low, gate_x + reach, high};
-        cell.shapes.push_back({Layer::Activ, active, ""});
-        fixed.push_back({Kind::Activ, active, "", false});
-
         for (int side : {-1, 1}) {
             const auto& net = side < 0 ? finger.left_net(netlist) : finger.right_net(netlist);
             auto key = std::make_pair(finger.row, finger.gate_column + side);
@@ -315,6 +309,31 @@ void build_logic(CellLayout& cell, const Frame& frame, const Netlist& netlist, c
         if (row.gate_contact_y > high) poly_high = std::max(poly_high, row.gate_contact_y + reach_contact);
         else poly_low = std::min(poly_low, row.gate_contact_y - reach_contact);
         pieces.push_back({netlist.devices[finger.device].gate, row.band, finger.gate_column, poly_low, poly_high});
+    }
+
+    // Actives.  The core of each finger reaches Act.c past its gate; the part
+    // under the contacts spans only the height that the column's fingers
+    // share, because a wider finger's step would come within Gat.d of the
+    // narrower neighbour's gate.
+    const Coord core_reach = tmpl::gate_length / 2 + rule::act_extension;
+    const Coord contact_reach = rule::cont_size / 2 + rule::activ_over_cont;
+    for (const auto& finger : placement.fingers) {
+        const auto& row = frame.rows[finger.row];
+        Coord low = row.grows_up ? row.active_low : row.active_high - finger.width;
+        Coord high = low + finger.width;
+        Coord gate_x = column_x(finger.gate_column);
+        std::vector<Rect> parts{{gate_x - core_reach, low, gate_x + core_reach, high}};
+        for (int side : {-1, 1}) {
+            const auto& column = columns.at({finger.row, finger.gate_column + side});
+            Coord x = column_x(column.column);
+            Rect part = side < 0 ? Rect{x - contact_reach, column.low, gate_x - core_reach, column.high}
+                                 : Rect{gate_x + core_reach, column.low, x + contact_reach, column.high};
+            parts.push_back(part);
+        }
+        for (const auto& part : parts) {
+            cell.shapes.push_back({Layer::Activ, part, ""});
+            fixed.push_back({Kind::Activ, part, "", false});
+        }
     }
 
     // Gates of one net in one column of a band share a poly line
@@ -382,12 +401,20 @@ void build_logic(CellLayout& cell, const Frame& frame, const Netlist& netlist, c
     grid.poly_min_x = column_x(1);
     grid.poly_max_x = column_x(placement.columns - 2);
     grid.ys = frame.track_ys;
+
+    // Metal2 runs on tracks 0.42 um apart over the whole height
+    for (Coord y = tmpl::m1_track_pitch; y < frame.height; y += tmpl::m1_track_pitch) {
+        grid.track_ys.push_back(y);
+        grid.ys.push_back(y);
+    }
     for (const auto& row : frame.rows) grid.ys.push_back(row.gate_contact_y);
     for (const auto& [key, column] : columns)
         if (column.contacted && !column.strapped) grid.ys.push_back((column.strip.y0 + column.strip.y1) / 2);
+    // Metal2 may cross the inner rail of a double-height cell, not its edges
     for (const auto& rail : frame.rails) {
         grid.ys.push_back(rail.y);
-        grid.blocked_ys.push_back(rail.y);
+        if (rail.y == 0 || rail.y == frame.height) grid.blocked_ys.push_back(rail.y);
+        else grid.track_ys.push_back(rail.y);
     }
     grid.poly_bands = frame.gaps;
     for (auto* values : {&grid.xs, &grid.ys}) {
@@ -453,7 +480,7 @@ void build_logic(CellLayout& cell, const Frame& frame, const Netlist& netlist, c
 
     std::vector<NetRequest> list;
     for (auto& [net, request] : requests) list.push_back(request);
-    auto result = route(grid, fixed, list);
+    auto result = route(grid, fixed, list, recipe.keep_apart);
     report.route_iterations = result.iterations;
 
     // Wiring into layers
@@ -466,11 +493,37 @@ void build_logic(CellLayout& cell, const Frame& frame, const Netlist& netlist, c
             cell.labels.push_back({Layer::Metal1Text, grid.xs[node.ix], grid.ys[node.iy], routed.net});
         }
     }
+    // Least metal spacing of each keep-apart pair
+    for (const auto& [first, second] : recipe.keep_apart) {
+        double least = -1.0;
+        for (const auto& one : cell.shapes)
+            for (const auto& other : cell.shapes)
+                if (one.layer == other.layer && (one.layer == Layer::Metal1 || one.layer == Layer::Metal2) &&
+                    one.net == first && other.net == second) {
+                    double distance = rect_distance(one.rect, other.rect);
+                    if (least < 0 || distance < least) least = distance;
+                }
+        report.lines.push_back("keep-apart " + first + "/" + second + ": least metal spacing " +
+                               (least < 0 ? std::string("none") : std::to_string(static_cast<long long>(least)) + " nm"));
+    }
+
     close_notches(cell, Layer::Metal1, rule::m1_space);
     close_notches(cell, Layer::Metal2, rule::m2_space);
     close_notches(cell, Layer::GatPoly, rule::poly_space);
     fix_min_area(cell, Layer::Metal1, rule::m1_area, rule::m1_space, tmpl::metal_side_margin);
     fix_min_area(cell, Layer::Metal2, rule::m2_area, rule::m2_space, rule::m2_space / 2);
+
+    // Inner nets that the benches probe, labelled on their widest Metal1
+    for (const auto& net : recipe.labels) {
+        const Shape* widest = nullptr;
+        for (const auto& shape : cell.shapes)
+            if (shape.layer == Layer::Metal1 && shape.net == net &&
+                (!widest || shape.rect.width() * shape.rect.height() > widest->rect.width() * widest->rect.height()))
+                widest = &shape;
+        if (!widest) throw GeneratorError(recipe.cell + ": label net " + net + " has no Metal1");
+        cell.labels.push_back({Layer::Metal1Text, (widest->rect.x0 + widest->rect.x1) / 2,
+                               (widest->rect.y0 + widest->rect.y1) / 2, net});
+    }
 
     for (const auto& port : netlist.ports) {
         if (port == recipe.power || port == recipe.ground) continue;

@@ -9,6 +9,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <map>
 #include <random>
 
@@ -28,7 +29,7 @@ const std::string& Finger::right_net(const Netlist& netlist) const {
 // Fingers
 // ---------------------------------------------------------------------------
 
-std::vector<Finger> make_fingers(const Netlist& netlist, const Frame& frame) {
+std::vector<Finger> make_fingers(const Netlist& netlist, const Frame& frame, const Recipe& recipe) {
     std::vector<Finger> fingers;
     for (int index = 0; index < static_cast<int>(netlist.devices.size()); ++index) {
         const auto& device = netlist.devices[index];
@@ -36,13 +37,15 @@ std::vector<Finger> make_fingers(const Netlist& netlist, const Frame& frame) {
             throw GeneratorError(device.name + ": gate length " + std::to_string(device.length) +
                                  " nm is not the template's " + std::to_string(tmpl::gate_length) + " nm");
 
-        // First row of the device's type; a second band takes devices by recipe later.
+        // Row of the device's type in its band
+        int band = std::count(recipe.upper.begin(), recipe.upper.end(), device.name) ? 1 : 0;
         int row = -1;
         for (int candidate = 0; candidate < static_cast<int>(frame.rows.size()); ++candidate)
-            if (frame.rows[candidate].type == device.type) {
+            if (frame.rows[candidate].type == device.type && frame.rows[candidate].band == band) {
                 row = candidate;
                 break;
             }
+        if (row < 0) throw GeneratorError(device.name + ": no row for it in band " + std::to_string(band));
         const auto& frame_row = frame.rows[row];
         Coord room = frame_row.active_high - frame_row.active_low;
 
@@ -92,10 +95,144 @@ int diffusion_breaks(const Placement& placement, const Netlist& netlist, int row
     return breaks;
 }
 
+// ---------------------------------------------------------------------------
+// Twin separation
+// ---------------------------------------------------------------------------
+
+Rect channel_of(const Finger& finger, const Frame& frame) {
+    const auto& row = frame.rows[static_cast<std::size_t>(finger.row)];
+    Coord low = row.grows_up ? row.active_low : row.active_high - finger.width;
+    Coord x = finger.gate_column * tmpl::column_pitch;
+    return {x - tmpl::gate_length / 2, low, x + tmpl::gate_length / 2, low + finger.width};
+}
+
+bool segment_crosses(Coord x0, Coord y0, Coord x1, Coord y1, const Rect& rect) {
+    // Liang-Barsky clip against the open rectangle
+    double start = 0.0, end = 1.0;
+    double dx = static_cast<double>(x1 - x0), dy = static_cast<double>(y1 - y0);
+    const double p[4] = {-dx, dx, -dy, dy};
+    const double q[4] = {static_cast<double>(x0 - rect.x0), static_cast<double>(rect.x1 - x0),
+                         static_cast<double>(y0 - rect.y0), static_cast<double>(rect.y1 - y0)};
+    for (int i = 0; i < 4; ++i) {
+        if (p[i] == 0.0) {
+            if (q[i] <= 0.0) return false;
+            continue;
+        }
+        double t = q[i] / p[i];
+        if (p[i] < 0.0) start = std::max(start, t);
+        else end = std::min(end, t);
+        if (start >= end) return false;
+    }
+    return end - start > 0.0;
+}
+
 namespace {
 
-double placement_cost(const Placement& placement, const Netlist& netlist, const Frame& frame) {
+// Conduction of a device in a stored state: 1 on, 0 off, -1 unknown
+int conduction(const Device& device, const std::vector<std::pair<std::string, int>>& state) {
+    for (const auto& [net, value] : state)
+        if (net == device.gate) return device.type == DeviceType::Nmos ? value : 1 - value;
+    return -1;
+}
+
+}  // namespace
+
+std::vector<TwinFault> twin_faults(const Placement& placement, const Netlist& netlist, const Recipe& recipe,
+                                   const Frame& frame) {
+    std::vector<TwinFault> faults;
+    auto fingers_of = [&](const std::string& name) {
+        std::vector<const Finger*> found;
+        for (const auto& finger : placement.fingers)
+            if (netlist.devices[static_cast<std::size_t>(finger.device)].name == name) found.push_back(&finger);
+        return found;
+    };
+    for (int state = 0; state < static_cast<int>(recipe.states.size()); ++state) {
+        const auto& values = recipe.states[static_cast<std::size_t>(state)];
+        for (const auto& [first, second] : recipe.twins) {
+            if (conduction(*netlist.find_device(first), values) != 0 ||
+                conduction(*netlist.find_device(second), values) != 0)
+                continue;
+            bool separated = true;
+            for (const auto* one : fingers_of(first))
+                for (const auto* other : fingers_of(second)) {
+                    Rect a = channel_of(*one, frame), b = channel_of(*other, frame);
+                    Coord ax = (a.x0 + a.x1) / 2, ay = (a.y0 + a.y1) / 2;
+                    Coord bx = (b.x0 + b.x1) / 2, by = (b.y0 + b.y1) / 2;
+                    bool crossed = false;
+                    for (const auto& finger : placement.fingers) {
+                        if (&finger == one || &finger == other) continue;
+                        const auto& device = netlist.devices[static_cast<std::size_t>(finger.device)];
+                        if (conduction(device, values) != 1) continue;
+                        crossed |= segment_crosses(ax, ay, bx, by, channel_of(finger, frame));
+                    }
+                    separated &= crossed;
+                }
+            if (!separated) faults.push_back({first, second, state});
+        }
+    }
+    return faults;
+}
+
+Coord least_twin_distance(const Placement& placement, const Netlist& netlist, const Recipe& recipe,
+                          const Frame& frame) {
+    Coord least = std::numeric_limits<Coord>::max();
+    for (const auto& [first, second] : recipe.twins)
+        for (const auto& one : placement.fingers)
+            for (const auto& other : placement.fingers) {
+                if (netlist.devices[static_cast<std::size_t>(one.device)].name != first ||
+                    netlist.devices[static_cast<std::size_t>(other.device)].name != second)
+                    continue;
+                Rect a = channel_of(one, frame), b = channel_of(other, frame);
+                Coord dx = std::max<Coord>({0, b.x0 - a.x1, a.x0 - b.x1});
+                Coord dy = std::max<Coord>({0, b.y0 - a.y1, a.y0 - b.y1});
+                least = std::min(least, static_cast<Coord>(std::llround(std::sqrt(double(dx) * dx + double(dy) * dy))));
+            }
+    return least;
+}
+
+namespace {
+
+// Least distance between the diffusion columns of two nets
+Coord net_distance(const Placement& placement, const Netlist& netlist, const Frame& frame,
+                   const std::string& first, const std::string& second) {
+    Coord least = std::numeric_limits<Coord>::max();
+    auto boxes = [&](const std::string& net) {
+        std::vector<Rect> found;
+        for (const auto& finger : placement.fingers) {
+            Rect channel = channel_of(finger, frame);
+            for (int side : {-1, 1}) {
+                const auto& terminal = side < 0 ? finger.left_net(netlist) : finger.right_net(netlist);
+                if (terminal != net) continue;
+                Coord x = (finger.gate_column + side) * tmpl::column_pitch;
+                found.push_back({x - rule::cont_size / 2, channel.y0, x + rule::cont_size / 2, channel.y1});
+            }
+        }
+        return found;
+    };
+    for (const auto& a : boxes(first))
+        for (const auto& b : boxes(second)) {
+            Coord dx = std::max<Coord>({0, b.x0 - a.x1, a.x0 - b.x1});
+            Coord dy = std::max<Coord>({0, b.y0 - a.y1, a.y0 - b.y1});
+            least = std::min(least, static_cast<Coord>(std::llround(std::sqrt(double(dx) * dx + double(dy) * dy))));
+        }
+    return least;
+}
+
+constexpr Coord wanted_distance = 2000;
+
+double placement_cost(const Placement& placement, const Netlist& netlist, const Recipe& recipe, const Frame& frame) {
     double cost = 10.0 * placement.columns;
+
+    // Twins: separation is hard, distance and keep-apart nets are soft
+    cost += 500.0 * static_cast<double>(twin_faults(placement, netlist, recipe, frame).size());
+    if (!recipe.twins.empty()) {
+        Coord twin = least_twin_distance(placement, netlist, recipe, frame);
+        if (twin < wanted_distance) cost += static_cast<double>(wanted_distance - twin) / 200.0;
+    }
+    for (const auto& [first, second] : recipe.keep_apart) {
+        Coord apart = net_distance(placement, netlist, frame, first, second);
+        if (apart < wanted_distance) cost += static_cast<double>(wanted_distance - apart) / 100.0;
+    }
 
     // Split gate columns within a band
     std::map<std::pair<int, int>, std::vector<std::string>> gates;
@@ -103,7 +240,7 @@ double placement_cost(const Placement& placement, const Netlist& netlist, const 
         gates[{frame.rows[finger.row].band, finger.gate_column}].push_back(netlist.devices[finger.device].gate);
     for (const auto& [where, nets] : gates)
         for (std::size_t i = 1; i < nets.size(); ++i)
-            if (nets[i] != nets[0]) cost += 6.0;
+            if (nets[i] != nets[0]) cost += 15.0;
 
     // Column span of each net
     std::map<std::string, std::pair<int, int>> span;
@@ -132,10 +269,10 @@ double placement_cost(const Placement& placement, const Netlist& netlist, const 
 
 Placement place(const Netlist& netlist, const Recipe& recipe, const Frame& frame) {
     Placement current;
-    current.fingers = make_fingers(netlist, frame);
+    current.fingers = make_fingers(netlist, frame, recipe);
     int row_count = static_cast<int>(frame.rows.size());
     pack_rows(current, netlist, row_count);
-    double current_cost = placement_cost(current, netlist, frame);
+    double current_cost = placement_cost(current, netlist, recipe, frame);
 
     Placement best = current;
     double best_cost = current_cost;
@@ -170,7 +307,7 @@ Placement place(const Netlist& netlist, const Recipe& recipe, const Frame& frame
         }
         }
         pack_rows(candidate, netlist, row_count);
-        double cost = placement_cost(candidate, netlist, frame);
+        double cost = placement_cost(candidate, netlist, recipe, frame);
         double accept = std::exp((current_cost - cost) / temperature);
         double draw = static_cast<double>(random()) / static_cast<double>(std::mt19937::max());
         if (cost <= current_cost || draw < accept) {
@@ -182,6 +319,13 @@ Placement place(const Netlist& netlist, const Recipe& recipe, const Frame& frame
             }
         }
     }
+
+    // A twin pair that the annealing could not separate stops the build
+    auto faults = twin_faults(best, netlist, recipe, frame);
+    if (!faults.empty())
+        throw GeneratorError(recipe.cell + ": twin pair " + faults.front().first + "/" + faults.front().second +
+                             " has no ON transistor between them in stored state " +
+                             std::to_string(faults.front().state + 1));
     return best;
 }
 

@@ -30,8 +30,9 @@ struct Placement {
     std::vector<Finger> fingers;
 };
 
-// Splits devices into fingers no wider than their row allows.
-std::vector<Finger> make_fingers(const Netlist& netlist, const Frame& frame);
+// Splits devices into fingers no wider than their row allows, each in the
+// row of its type in its band (the recipe's upper devices in band 1).
+std::vector<Finger> make_fingers(const Netlist& netlist, const Frame& frame, const Recipe& recipe = Recipe{});
 
 // Columns of each finger from an order and flips, packed from the left.
 void pack_rows(Placement& placement, const Netlist& netlist, int row_count);
@@ -41,5 +42,23 @@ Placement place(const Netlist& netlist, const Recipe& recipe, const Frame& frame
 
 // Diffusion breaks in one row (adjacent fingers that do not share a net).
 int diffusion_breaks(const Placement& placement, const Netlist& netlist, int row);
+
+// Channel of a finger, x relative to column 0.
+Rect channel_of(const Finger& finger, const Frame& frame);
+
+// True when the segment between the two points passes through the inside of rect.
+bool segment_crosses(Coord x0, Coord y0, Coord x1, Coord y1, const Rect& rect);
+
+// Twin pairs with no ON transistor between them in a state where both are OFF.
+struct TwinFault {
+    std::string first, second;
+    int state = 0;
+};
+std::vector<TwinFault> twin_faults(const Placement& placement, const Netlist& netlist, const Recipe& recipe,
+                                   const Frame& frame);
+
+// Least distance between the nearest channel edges of each twin pair.
+Coord least_twin_distance(const Placement& placement, const Netlist& netlist, const Recipe& recipe,
+                          const Frame& frame);
 
 }  // namespace thx

@@ -51,7 +51,7 @@ Recipe parse_recipe(const std::string& text, const std::string& source) {
         auto where = source + ":" + std::to_string(number) + ": ";
         const auto& key = words[0];
         std::vector<std::string> values(words.begin() + 1, words.end());
-        bool repeatable = key == "twin" || key == "keepapart";
+        bool repeatable = key == "twin" || key == "keepapart" || key == "state" || key == "upper" || key == "label";
         if (!repeatable && !seen.insert(key).second) throw GeneratorError(where + "key '" + key + "' given twice");
 
         auto one = [&]() -> const std::string& {
@@ -85,6 +85,20 @@ Recipe parse_recipe(const std::string& text, const std::string& source) {
         else if (key == "seed") recipe.seed = static_cast<unsigned>(parse_count(one(), where, 0, 1000000));
         else if (key == "twin") recipe.twins.push_back(pair());
         else if (key == "keepapart") recipe.keep_apart.push_back(pair());
+        else if (key == "upper") recipe.upper.insert(recipe.upper.end(), values.begin(), values.end());
+        else if (key == "label") recipe.labels.insert(recipe.labels.end(), values.begin(), values.end());
+        else if (key == "state") {
+            std::vector<std::pair<std::string, int>> state;
+            for (const auto& value : values) {
+                auto equals = value.find('=');
+                if (equals == std::string::npos || equals == 0 || value.substr(equals + 1).size() != 1 ||
+                    (value.back() != '0' && value.back() != '1'))
+                    throw GeneratorError(where + "state value '" + value + "' is not NET=0 or NET=1");
+                state.emplace_back(value.substr(0, equals), value.back() - '0');
+            }
+            if (state.empty()) throw GeneratorError(where + "'state' takes NET=0 or NET=1 values");
+            recipe.states.push_back(state);
+        }
         else throw GeneratorError(where + "unknown key '" + key + "'");
     }
 
@@ -137,6 +151,17 @@ void check_recipe(const Recipe& recipe, const Netlist& netlist) {
             if (!netlist.find_device(name)) fail("twin " + name + " is not a device of the schematic");
         if (first == second) fail("twin pair " + first + " names one device twice");
     }
+    for (const auto& device : recipe.upper) {
+        if (!netlist.find_device(device)) fail("upper device " + device + " is not a device of the schematic");
+        if (recipe.height_rows != 2) fail("upper device " + device + " needs a double-height cell");
+    }
+    for (const auto& state : recipe.states)
+        for (const auto& [net, value] : state)
+            if (!netlist.has_net(net)) fail("state net " + net + " is not a net of the schematic");
+    for (const auto& net : recipe.labels)
+        if (!netlist.has_net(net)) fail("label net " + net + " is not a net of the schematic");
+    if (!recipe.twins.empty() && recipe.states.empty()) fail("twin pairs need at least one stored state");
+
     for (const auto& [first, second] : recipe.keep_apart) {
         for (const auto& name : {first, second})
             if (!netlist.has_net(name)) fail("keep-apart net " + name + " is not a net of the schematic");

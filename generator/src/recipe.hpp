@@ -27,6 +27,9 @@ struct Recipe {
     unsigned seed = 1;
     std::vector<std::pair<std::string, std::string>> twins;
     std::vector<std::pair<std::string, std::string>> keep_apart;
+    std::vector<std::string> upper;                      // devices of the upper band
+    std::vector<std::vector<std::pair<std::string, int>>> states;   // stored states, net values
+    std::vector<std::string> labels;                     // inner nets labelled for probing
 };
 
 Recipe read_recipe(const std::string& path);

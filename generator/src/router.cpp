@@ -1,3 +1,5 @@
+#include <cstdio>
+#include <cstdlib>
 // ---------------------------------------------------------------------------
 // router.cpp
 // A* search with negotiated rip-up and reroute
@@ -11,7 +13,9 @@
 #include <cmath>
 #include <limits>
 #include <queue>
+#include <random>
 #include <set>
+#include <unordered_map>
 
 namespace thx {
 
@@ -92,11 +96,69 @@ const Kind layer_kind[3] = {Kind::Poly, Kind::Metal1, Kind::Metal2};
 constexpr double contact_cost = 600.0;
 constexpr double via1_cost = 800.0;
 
+// Buckets of shapes on a coarse grid, for the spacing queries
+class ShapeIndex {
+public:
+    void clear() { buckets_.clear(); }
+
+    void insert(const Obstacle* shape) {
+        for_buckets(shape->rect, [&](long long key) { buckets_[key].push_back(shape); });
+    }
+
+    template <typename Visit>
+    void visit(const Rect& rect, Visit&& visit_one) const {
+        std::vector<const Obstacle*> seen;
+        for_buckets(rect, [&](long long key) {
+            auto found = buckets_.find(key);
+            if (found == buckets_.end()) return;
+            for (const auto* shape : found->second) {
+                if (std::find(seen.begin(), seen.end(), shape) != seen.end()) continue;
+                seen.push_back(shape);
+                visit_one(*shape);
+            }
+        });
+    }
+
+private:
+    static constexpr Coord bucket = 1000;
+    static constexpr Coord reach = keep_apart_space;   // beyond every spacing that is looked up
+
+    template <typename Each>
+    static void for_buckets(const Rect& rect, Each&& each) {
+        auto cell = [](Coord value) { return static_cast<long long>(std::floor(static_cast<double>(value) / bucket)); };
+        for (long long x = cell(rect.x0 - reach); x <= cell(rect.x1 + reach); ++x)
+            for (long long y = cell(rect.y0 - reach); y <= cell(rect.y1 + reach); ++y)
+                each(x * 1000003LL + y);
+    }
+
+    std::unordered_map<long long, std::vector<const Obstacle*>> buckets_;
+};
+
 class Search {
 public:
-    Search(const RouteGrid& grid, const std::vector<Obstacle>& fixed)
+    Search(const RouteGrid& grid, const std::vector<Obstacle>& fixed,
+           const std::vector<std::pair<std::string, std::string>>& keep_apart)
         : grid_(grid), fixed_(fixed), nx_(static_cast<int>(grid.xs.size())), ny_(static_cast<int>(grid.ys.size())) {
         history_.assign(static_cast<std::size_t>(3 * nx_ * ny_), 0.0);
+        for (const auto& shape : fixed_) fixed_index_.insert(&shape);
+        for (const auto& [first, second] : keep_apart) {
+            partners_.insert({first, second});
+            partners_.insert({second, first});
+        }
+    }
+
+    // Soft cost of metal near a keep-apart partner
+    double partner_cost(const Obstacle& shape, const Obstacle& other, const std::string& net) const {
+        if (shape.kind != other.kind || (shape.kind != Kind::Metal1 && shape.kind != Kind::Metal2)) return 0.0;
+        if (!partners_.count({net, other.net})) return 0.0;
+        return rect_distance(shape.rect, other.rect) < static_cast<double>(keep_apart_space) ? partner_penalty : 0.0;
+    }
+
+    // Shapes of every routed net, indexed before each search
+    void index_routed(const std::vector<RoutedNet>& routed) {
+        routed_index_.clear();
+        for (const auto& net : routed)
+            for (const auto& shape : net.shapes) routed_index_.insert(&shape);
     }
 
     int index(const GridNode& node) const { return (node.layer * ny_ + node.iy) * nx_ + node.ix; }
@@ -117,6 +179,9 @@ public:
         }
         if (node.layer == 2) {
             if (std::find(grid_.track_xs.begin(), grid_.track_xs.end(), x) == grid_.track_xs.end()) return false;
+            if (!grid_.track_ys.empty() &&
+                std::find(grid_.track_ys.begin(), grid_.track_ys.end(), y) == grid_.track_ys.end())
+                return false;
             return std::find(grid_.blocked_ys.begin(), grid_.blocked_ys.end(), y) == grid_.blocked_ys.end();
         }
         return true;
@@ -159,7 +224,9 @@ public:
         return {
             {Kind::Via1, {x - cut, y - cut, x + cut, y + cut}, net, false},
             {Kind::Metal1, {x - cut - rule::m1_over_via1, y - cap, x + cut + rule::m1_over_via1, y + cap}, net, false},
-            {Kind::Metal2, {x - cut - rule::m2_over_via1, y - cap, x + cut + rule::m2_over_via1, y + cap}, net, false},
+            // Metal2 end caps point along x, because horizontal tracks are the tight ones
+            {Kind::Metal2, {x - cut - rule::m2_endcap_via1, y - cut - rule::m2_over_via1,
+                            x + cut + rule::m2_endcap_via1, y + cut + rule::m2_over_via1}, net, false},
         };
     }
 
@@ -177,17 +244,21 @@ public:
         auto matters = [&](const Obstacle& shape, const Obstacle& other) {
             return other.net != net || (is_cut(shape.kind) && is_cut(other.kind));
         };
+        (void)routed;
+        bool blocked = false;
         for (const auto& shape : shapes) {
-            for (const auto& other : fixed_)
-                if (matters(shape, other) && shapes_conflict(shape, other)) return unreachable;
-            for (const auto& other_net : routed) {
-                bool own = other_net.net == net;
-                for (const auto& other : other_net.shapes) {
-                    if (!matters(shape, other) || !shapes_conflict(shape, other)) continue;
-                    if (own) return unreachable;
-                    cost += penalty * (1.0 + history_[static_cast<std::size_t>(at)]);
-                }
-            }
+            fixed_index_.visit(shape.rect, [&](const Obstacle& other) {
+                if (matters(shape, other) && shapes_conflict(shape, other)) blocked = true;
+                cost += partner_cost(shape, other, net);
+            });
+            if (blocked) return unreachable;
+            routed_index_.visit(shape.rect, [&](const Obstacle& other) {
+                cost += partner_cost(shape, other, net);
+                if (!matters(shape, other) || !shapes_conflict(shape, other)) return;
+                if (other.net == net) blocked = true;
+                else cost += penalty * (1.0 + history_[static_cast<std::size_t>(at)]);
+            });
+            if (blocked) return unreachable;
         }
         return cost;
     }
@@ -277,7 +348,9 @@ public:
                 } else {
                     base = std::min(to.layer, from.layer) == 0 ? contact_cost : via1_cost;
                 }
-                double extra = shapes_cost(move_shapes(from, to, net), net, routed, to_id, penalty);
+                auto shapes = move_shapes(from, to, net);
+                if (to.layer != from.layer && cut_near_path(shapes.front(), id, parent)) continue;
+                double extra = shapes_cost(shapes, net, routed, to_id, penalty);
                 if (extra == unreachable) continue;
                 double total = cost + base + extra;
                 if (total < best[static_cast<std::size_t>(to_id)]) {
@@ -291,6 +364,19 @@ public:
         return false;
     }
 
+    // A new cut too near one that the same path already made
+    bool cut_near_path(const Obstacle& cut, int id, const std::vector<int>& parent) const {
+        for (int step = id; step != -1 && parent[static_cast<std::size_t>(step)] != -1;
+             step = parent[static_cast<std::size_t>(step)]) {
+            auto here = node(step);
+            auto before = node(parent[static_cast<std::size_t>(step)]);
+            if (here.layer == before.layer) continue;
+            auto earlier = move_shapes(before, here, cut.net).front();
+            if (shapes_conflict(cut, earlier)) return true;
+        }
+        return false;
+    }
+
     void add_history(int id, double amount) { history_[static_cast<std::size_t>(id)] += amount; }
 
     const RouteGrid& grid() const { return grid_; }
@@ -298,12 +384,16 @@ public:
 private:
     const RouteGrid& grid_;
     const std::vector<Obstacle>& fixed_;
+    ShapeIndex fixed_index_;
+    ShapeIndex routed_index_;
+    std::set<std::pair<std::string, std::string>> partners_;
+    static constexpr double partner_penalty = 300.0;
     int nx_, ny_;
     std::vector<double> history_;
 };
 
 // Routes one net in place of its previous route
-bool route_net(const Search& search, const NetRequest& request, std::vector<RoutedNet>& routed, std::size_t own,
+bool route_net(Search& search, const NetRequest& request, std::vector<RoutedNet>& routed, std::size_t own,
                double penalty, std::vector<std::vector<int>>& node_lists) {
     auto& result = routed[own];
     result = RoutedNet{};
@@ -321,6 +411,7 @@ bool route_net(const Search& search, const NetRequest& request, std::vector<Rout
     for (std::size_t t = 1; t < request.terminals.size(); ++t) {
         std::vector<int> path;
         bool used_pad = false;
+        search.index_routed(routed);
         if (!search.connect(tree, request.terminals[t], request.net, routed, own, penalty, path, used_pad)) return false;
 
         // Straight runs become one wire
@@ -338,7 +429,10 @@ bool route_net(const Search& search, const NetRequest& request, std::vector<Rout
         for (std::size_t i = 0; i + 1 < corners.size(); ++i) {
             auto from = search.node(corners[i]);
             auto to = search.node(corners[i + 1]);
-            for (auto& shape : search.move_shapes(from, to, request.net)) result.shapes.push_back(shape);
+            for (auto& shape : search.move_shapes(from, to, request.net)) {
+                result.shapes.push_back(shape);
+                result.shape_nodes.push_back(corners[i + 1]);
+            }
             if (from.layer != to.layer) ++result.vias;
             else result.length += std::abs(search.grid().xs[to.ix] - search.grid().xs[from.ix]) +
                                   std::abs(search.grid().ys[to.iy] - search.grid().ys[from.iy]);
@@ -346,6 +440,7 @@ bool route_net(const Search& search, const NetRequest& request, std::vector<Rout
         auto last = search.node(path.back());
         if (used_pad) {
             result.shapes.push_back(Search::access_pad(search.grid().xs[last.ix], search.grid().ys[last.iy], request.net));
+            result.shape_nodes.push_back(path.back());
             result.pin_nodes.push_back(last);
         }
         for (int id : path) {
@@ -366,8 +461,9 @@ bool route_net(const Search& search, const NetRequest& request, std::vector<Rout
 // ---------------------------------------------------------------------------
 
 RouteResult route(const RouteGrid& grid, const std::vector<Obstacle>& fixed,
-                  const std::vector<NetRequest>& requests, int max_iterations) {
-    Search search(grid, fixed);
+                  const std::vector<NetRequest>& requests,
+                  const std::vector<std::pair<std::string, std::string>>& keep_apart, int max_iterations) {
+    Search search(grid, fixed, keep_apart);
     std::vector<RoutedNet> routed(requests.size());
     std::vector<std::vector<int>> node_lists(requests.size());
     std::vector<std::size_t> order(requests.size());
@@ -378,33 +474,63 @@ RouteResult route(const RouteGrid& grid, const std::vector<Obstacle>& fixed,
 
     double penalty = 400.0;
     std::vector<bool> dirty(requests.size(), true);
+    std::mt19937 shuffle(1);
+    int fewest = std::numeric_limits<int>::max();
+    int stalled = 0;
 
     for (int iteration = 1; iteration <= max_iterations; ++iteration) {
         for (auto own : order) {
-            if (!dirty[own]) continue;
             if (!route_net(search, requests[own], routed, own, penalty, node_lists))
                 throw GeneratorError("net " + requests[own].net + " cannot be routed");
         }
 
-        // Conflicts between nets
+        // Conflicts between nets, with history where they happened
         std::fill(dirty.begin(), dirty.end(), false);
         bool clean = true;
         for (std::size_t a = 0; a < routed.size(); ++a)
             for (std::size_t b = a + 1; b < routed.size(); ++b)
-                for (const auto& first : routed[a].shapes)
-                    for (const auto& second : routed[b].shapes)
-                        if (shapes_conflict(first, second)) {
+                for (std::size_t i = 0; i < routed[a].shapes.size(); ++i)
+                    for (std::size_t j = 0; j < routed[b].shapes.size(); ++j)
+                        if (shapes_conflict(routed[a].shapes[i], routed[b].shapes[j])) {
                             dirty[a] = dirty[b] = true;
                             clean = false;
+                            search.add_history(routed[a].shape_nodes[i], 1.0);
+                            search.add_history(routed[b].shape_nodes[j], 1.0);
                         }
+        if (std::getenv("THXGEN_DEBUG")) {
+            int pairs = 0;
+            for (std::size_t a = 0; a < routed.size(); ++a)
+                for (std::size_t b = a + 1; b < routed.size(); ++b)
+                    for (const auto& first : routed[a].shapes)
+                        for (const auto& second : routed[b].shapes)
+                            if (shapes_conflict(first, second)) {
+                                ++pairs;
+                                if (iteration % 10 == 0)
+                                    std::fprintf(stderr, "  %s/%s kind %d (%lld %lld %lld %lld) kind %d (%lld %lld %lld %lld)\n",
+                                                 routed[a].net.c_str(), routed[b].net.c_str(), (int)first.kind,
+                                                 (long long)first.rect.x0, (long long)first.rect.y0, (long long)first.rect.x1, (long long)first.rect.y1,
+                                                 (int)second.kind, (long long)second.rect.x0, (long long)second.rect.y0,
+                                                 (long long)second.rect.x1, (long long)second.rect.y1);
+                            }
+            std::fprintf(stderr, "iteration %d: %d conflicting shape pairs\n", iteration, pairs);
+        }
         if (clean) return {routed, iteration};
 
-        for (std::size_t net = 0; net < routed.size(); ++net)
-            if (dirty[net])
-                for (int id : node_lists[net]) search.add_history(id, 1.0);
-        penalty *= 1.6;
+        penalty = std::min(penalty * 1.3, 2.0e5);
 
-        // Nets in conflict go first next time
+        // Nets in conflict go first next time; a stalled search starts over
+        // in a shuffled order, with a fixed seed, and keeps its history.
+        int conflicts = 0;
+        for (bool net_dirty : dirty) conflicts += net_dirty;
+        if (conflicts < fewest) {
+            fewest = conflicts;
+            stalled = 0;
+        } else if (++stalled >= 15) {
+            for (std::size_t i = order.size(); i > 1; --i) std::swap(order[i - 1], order[shuffle() % i]);
+            penalty = 400.0;
+            stalled = 0;
+            fewest = std::numeric_limits<int>::max();
+        }
         std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return dirty[a] && !dirty[b]; });
     }
 

@@ -44,6 +44,7 @@ struct RouteGrid {
     std::vector<Coord> xs, ys;
     std::vector<Coord> gate_xs;                    // poly may run here vertically
     std::vector<Coord> track_xs;                   // Metal2 and Via1 only here
+    std::vector<Coord> track_ys;                   // and here
     std::vector<std::pair<Coord, Coord>> poly_bands;   // y ranges for poly routing and contacts
     Coord poly_min_x = 0, poly_max_x = 0;
     std::vector<Coord> blocked_ys;                 // rail rows, Metal1 of rail nets only
@@ -52,6 +53,7 @@ struct RouteGrid {
 struct RoutedNet {
     std::string net;
     std::vector<Obstacle> shapes;                  // wires, cuts and pads
+    std::vector<int> shape_nodes;                  // grid node that each shape was charged to
     std::vector<GridNode> pin_nodes;
     int vias = 0;
     Coord length = 0;
@@ -63,8 +65,14 @@ struct RouteResult {
 };
 
 // Negotiated rip-up and reroute; throws GeneratorError naming a net that cannot be routed.
+// Keep-apart pairs cost extra where their metal comes nearer than
+// keep_apart_space, so they avoid adjacent tracks where they can.
+constexpr Coord keep_apart_space = 600;
+
 RouteResult route(const RouteGrid& grid, const std::vector<Obstacle>& fixed,
-                  const std::vector<NetRequest>& requests, int max_iterations = 40);
+                  const std::vector<NetRequest>& requests,
+                  const std::vector<std::pair<std::string, std::string>>& keep_apart = {},
+                  int max_iterations = 400);
 
 // Spacing between two shapes that the router and its tests apply.
 bool shapes_conflict(const Obstacle& first, const Obstacle& second);

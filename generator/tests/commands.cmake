@@ -27,7 +27,7 @@ generator_test(folded ${cases}/wide_nmos.cdl ${cells}/thx_inv_1.recipe pass "thx
 generator_test(trial_nand2 ${cases}/trial_nand2.cdl ${cases}/trial_nand2.recipe pass "trial_nand2: 5 sites")
 generator_test(trial_nor2 ${cases}/trial_nor2.cdl ${cases}/trial_nor2.recipe pass "trial_nor2: 5 sites")
 generator_test(trial_buf2 ${cases}/trial_buf2.cdl ${cases}/trial_buf2.recipe pass "trial_buf2: 7 sites")
-generator_test(trial_mux2 ${cases}/trial_mux2.cdl ${cases}/trial_mux2.recipe pass "trial_mux2: 14 sites")
+generator_test(trial_mux2 ${cases}/trial_mux2.cdl ${cases}/trial_mux2.recipe pass "trial_mux2: 12 sites")
 
 # Bad input
 generator_test(garbled_cdl ${cases}/garbled.cdl ${cells}/thx_inv_1.recipe fail "'zero' is not a number")

@@ -44,10 +44,13 @@ int main() {
     auto netlist = parse_cdl(schematic, "thx_inv_1", "case.cdl");
 
     // A good recipe with comments, twins and keep-apart nets
-    auto recipe = parse_recipe(good + "# note\nheight single\nwidth 4\nseed 7\ntwin MN0 MP0\nkeepapart A Y\n", "case.recipe");
+    auto recipe = parse_recipe(good + "# note\nheight single\nwidth 4\nseed 7\ntwin MN0 MP0\nkeepapart A Y\n"
+                               "state A=0 Y=1\nstate A=1 Y=0\nlabel Y\n", "case.recipe");
     CHECK(recipe.cell == "thx_inv_1");
     CHECK(recipe.height_rows == 1 && recipe.width_sites == 4 && recipe.seed == 7);
     CHECK(recipe.twins.size() == 1 && recipe.keep_apart.size() == 1);
+    CHECK(recipe.states.size() == 2 && recipe.states[1][0].first == "A" && recipe.states[1][0].second == 1);
+    CHECK(recipe.labels.size() == 1);
     check_recipe(recipe, netlist);
     CHECK(parse_recipe("cell x\nheight double\n", "case.recipe").height_rows == 2);
 
@@ -60,11 +63,19 @@ int main() {
     CHECK(parse_fails(good + "width 2.5\n", "is not a whole number"));
     CHECK(parse_fails(good + "twin MN0\n", "takes two names"));
     CHECK(parse_fails("cell a b\n", "takes one value"));
+    CHECK(parse_fails(good + "state A=2\n", "is not NET=0 or NET=1"));
+    CHECK(parse_fails(good + "state A\n", "is not NET=0 or NET=1"));
+    CHECK(parse_fails(good + "state\n", "takes NET=0 or NET=1 values"));
 
     // Names that the schematic does not have
     CHECK(check_fails("cell thx_nand2_1\nkind logic\n", "schematic thx_inv_1"));
-    CHECK(check_fails(good + "twin MN0 M7_9\n", "twin M7_9 is not a device"));
-    CHECK(check_fails(good + "twin MN0 MN0\n", "names one device twice"));
+    CHECK(check_fails(good + "twin MN0 M7_9\nstate A=0\n", "twin M7_9 is not a device"));
+    CHECK(check_fails(good + "twin MN0 MN0\nstate A=0\n", "names one device twice"));
+    CHECK(check_fails(good + "twin MN0 MP0\n", "twin pairs need at least one stored state"));
+    CHECK(check_fails(good + "state QN9=1\n", "state net QN9 is not a net"));
+    CHECK(check_fails(good + "label QN9\n", "label net QN9 is not a net"));
+    CHECK(check_fails(good + "upper MN0\n", "needs a double-height cell"));
+    CHECK(check_fails(good + "height double\nupper M9\n", "upper device M9 is not a device"));
     CHECK(check_fails(good + "keepapart Y QN9\n", "keep-apart net QN9 is not a net"));
     CHECK(check_fails("cell thx_inv_1\nkind logic\ninputs A\noutputs Z\n", "pin Z is not a port"));
     CHECK(check_fails("cell thx_inv_1\nkind logic\ninputs A\n", "port Y has no direction"));

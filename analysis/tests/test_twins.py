@@ -1,0 +1,445 @@
+# ---------------------------------------------------------------------------
+# test_twins.py
+# Separation rule, failures and trial runs of the twins bench
+# ---------------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+import sys
+import unittest
+
+import klayout.db as db
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "analysis"))
+
+import twins  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "twins")
+GENERATOR_CASES = os.path.join(ROOT, "tests", "cases", "generator")
+GENERATOR = os.path.join(ROOT, "build", "generator", "thxgen")
+TRIALS = os.path.join(ROOT, "build", "twins", "tests")
+SCRIPT = os.path.join(ROOT, "analysis", "twins.py")
+
+NAND2_CDL = os.path.join(GENERATOR_CASES, "trial_nand2.cdl")
+NAND3_CDL = os.path.join(CASES, "trial_nand3.cdl")
+LAYOUTS = {}
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def build_trial(name, cdl, recipe):
+    os.makedirs(TRIALS, exist_ok=True)
+    gds = os.path.join(TRIALS, name + ".gds")
+    result = subprocess.run([GENERATOR, "--cdl", cdl, "--recipe", recipe, "--gds", gds,
+                             "--lef", os.path.join(TRIALS, name + ".lef")],
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"generator failed on {recipe}:\n{result.stdout}")
+    return gds
+
+
+def setUpModule():
+    LAYOUTS["nand2"] = build_trial("trial_nand2", NAND2_CDL, os.path.join(GENERATOR_CASES, "trial_nand2.recipe"))
+    LAYOUTS["nand3"] = build_trial("trial_nand3", NAND3_CDL, case("trial_nand3.recipe"))
+    LAYOUTS["nand3_double"] = build_trial("trial_nand3_double", NAND3_CDL, case("trial_nand3_double.recipe"))
+
+
+def run_bench(cell, gds, cdl, definition, folder, *extra, kit=None):
+    """Returns (exit code, figures, whole output); sign-off's own variables are kept out."""
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("SIGNOFF_NETLIST", "SIGNOFF_DIR")}
+    if kit:
+        environment["PDK_ROOT"] = kit
+    result = subprocess.run([sys.executable, SCRIPT, cell, "--gds", gds, "--cdl", cdl, "--definition", definition,
+                             "--run-dir", os.path.join(TRIALS, folder), *extra],
+                            env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result.returncode, figures, result.stdout + result.stderr
+
+
+def device(name, kind, gate, *boxes):
+    return {"name": name, "kind": kind, "gate": gate, "channel": list(boxes)}
+
+
+# ---------------------------------------------------------------------------
+# Geometry
+# ---------------------------------------------------------------------------
+
+class GeometryTest(unittest.TestCase):
+    box = (0, 0, 100, 100)
+
+    def test_segment_just_inside_an_edge_crosses(self):
+        self.assertTrue(twins.segment_crosses_box((-50, 1), (150, 1), self.box))
+        self.assertTrue(twins.segment_crosses_box((99, -50), (99, 150), self.box))
+
+    def test_segment_just_outside_an_edge_misses(self):
+        self.assertFalse(twins.segment_crosses_box((-50, -1), (150, -1), self.box))
+        self.assertFalse(twins.segment_crosses_box((101, -50), (101, 150), self.box))
+
+    def test_segment_along_an_edge_misses(self):
+        self.assertFalse(twins.segment_crosses_box((-50, 100), (150, 100), self.box))
+
+    def test_diagonal_past_a_corner(self):
+        self.assertTrue(twins.segment_crosses_box((-50, 49), (50, 149), self.box))
+        self.assertFalse(twins.segment_crosses_box((-50, 50), (50, 150), self.box))
+        self.assertFalse(twins.segment_crosses_box((-50, 51), (50, 151), self.box))
+
+    def test_segment_that_stops_short_misses(self):
+        self.assertFalse(twins.segment_crosses_box((-50, 50), (-1, 50), self.box))
+        self.assertTrue(twins.segment_crosses_box((-50, 50), (1, 50), self.box))
+
+    def test_box_distance(self):
+        self.assertEqual(twins.box_distance((0, 0, 10, 10), (13, 14, 20, 20)), 5.0)
+        self.assertEqual(twins.box_distance((13, 14, 20, 20), (0, 0, 10, 10)), 5.0)
+        self.assertEqual(twins.box_distance((0, 0, 10, 10), (5, 5, 20, 20)), 0.0)
+
+    def test_least_distance_in_both_orders(self):
+        near, far = (0, 30, 10, 40), (0, 50, 10, 60)
+        own = [(0, 0, 10, 10)]
+        self.assertEqual(twins.least_distance(own, [near, far]), 20.0)
+        self.assertEqual(twins.least_distance(own, [far, near]), 20.0)
+        self.assertEqual(twins.least_distance([near, far], own), 20.0)
+        self.assertEqual(twins.least_distance([far, near], own), 20.0)
+
+    def test_centre_of_fingers_is_centre_of_their_box(self):
+        self.assertEqual(twins.centre([(0, 0, 10, 40), (30, 0, 40, 40)]), (20.0, 20.0))
+
+
+# ---------------------------------------------------------------------------
+# Separation rule
+# ---------------------------------------------------------------------------
+
+class RuleTest(unittest.TestCase):
+    pair = {"twins": ["MA_T1", "MA_T2"], "latch": "MA_"}
+
+    def cell(self, separator="MA_S", kind="nmos", boxes=((200, 0, 300, 100),)):
+        return [device("MA_T1", "nmos", "a", (0, 0, 100, 100)),
+                device("MA_T2", "nmos", "b", (400, 0, 500, 100)),
+                device(separator, kind, "s", *boxes)]
+
+    def state(self, **nets):
+        return [{"name": "held", "nets": {net.upper(): value for net, value in nets.items()}}]
+
+    def test_device_on_between_twins_separates(self):
+        distance, cases, unseparated = twins.judge_pair(self.pair, self.state(a=0, b=0, s=1), self.cell())
+        self.assertEqual(cases, [("held", ["MA_S"])])
+        self.assertFalse(unseparated)
+        self.assertEqual(distance, 300.0)
+
+    def test_separator_off_in_that_state_leaves_pair_unseparated(self):
+        _, cases, unseparated = twins.judge_pair(self.pair, self.state(a=0, b=0, s=0), self.cell())
+        self.assertEqual(cases, [("held", [])])
+        self.assertTrue(unseparated)
+
+    def test_pmos_separator_conducts_on_zero_only(self):
+        _, _, unseparated = twins.judge_pair(self.pair, self.state(a=0, b=0, s=1), self.cell(kind="pmos"))
+        self.assertTrue(unseparated)
+        _, _, unseparated = twins.judge_pair(self.pair, self.state(a=0, b=0, s=0), self.cell(kind="pmos"))
+        self.assertFalse(unseparated)
+
+    def test_separator_of_other_latch_does_not_count(self):
+        _, cases, unseparated = twins.judge_pair(self.pair, self.state(a=0, b=0, s=1), self.cell("MB_S"))
+        self.assertEqual(cases, [("held", [])])
+        self.assertTrue(unseparated)
+
+    def test_empty_prefix_takes_every_device(self):
+        pair = {"twins": self.pair["twins"], "latch": ""}
+        _, _, unseparated = twins.judge_pair(pair, self.state(a=0, b=0, s=1), self.cell("MB_S"))
+        self.assertFalse(unseparated)
+
+    def test_separator_beside_the_segment_does_not_count(self):
+        cell = self.cell(boxes=((200, 51, 300, 150),))
+        _, _, unseparated = twins.judge_pair(self.pair, self.state(a=0, b=0, s=1), cell)
+        self.assertTrue(unseparated)
+        cell = self.cell(boxes=((200, 49, 300, 150),))
+        _, _, unseparated = twins.judge_pair(self.pair, self.state(a=0, b=0, s=1), cell)
+        self.assertFalse(unseparated)
+
+    def test_any_finger_of_a_separator_counts(self):
+        cell = self.cell(boxes=((200, 200, 300, 300), (200, 0, 300, 100)))
+        _, _, unseparated = twins.judge_pair(self.pair, self.state(a=0, b=0, s=1), cell)
+        self.assertFalse(unseparated)
+
+    def test_pair_with_one_twin_on_is_not_judged(self):
+        _, cases, unseparated = twins.judge_pair(self.pair, self.state(a=1, b=0, s=0), self.cell())
+        self.assertEqual(cases, [])
+        self.assertFalse(unseparated)
+
+    def test_net_without_value_leaves_device_neither_on_nor_off(self):
+        _, cases, _ = twins.judge_pair(self.pair, self.state(a=0, s=1), self.cell())
+        self.assertEqual(cases, [])
+        _, _, unseparated = twins.judge_pair(self.pair, self.state(a=0, b=0), self.cell())
+        self.assertTrue(unseparated)
+
+
+class ReportTest(unittest.TestCase):
+    def figures(self, judged, spacings):
+        lines = twins.report(judged, spacings)
+        return dict(line.split(" = ") for line in lines if " = " in line), lines
+
+    def test_least_distances_in_both_orders(self):
+        near = (["M1", "M2"], 0.9, [("s", ["M5"])], False)
+        far = (["M3", "M4"], 2.5, [("s", [])], True)
+        apart = [(("A", "B"), 3.1), (("QN1", "QN2"), 1.7)]
+        for judged, spacings in (([near, far], apart), ([far, near], apart[::-1])):
+            figures, lines = self.figures(judged, spacings)
+            self.assertEqual(figures["min_distance_um"], "0.900")
+            self.assertEqual(figures["keepapart_min_um"], "1.700")
+            self.assertEqual(figures["unseparated"], "1")
+            self.assertEqual(figures["pair_M3_M4_um"], "2.500")
+            self.assertEqual(figures["keepapart_QN1_QN2_um"], "1.700")
+            self.assertIn("twins: M1 M2 off in s, separated by M5", lines)
+            self.assertIn("twins: M3 M4 off in s, not separated", lines)
+
+    def test_text_lines_carry_no_figure(self):
+        _, lines = self.figures([(["M1", "M2"], 1.0, [("s", ["M5"])], False)], [(("A", "B"), 2.0)])
+        for line in lines:
+            self.assertTrue(line.startswith("twins: ") != (" = " in line), line)
+
+
+# ---------------------------------------------------------------------------
+# Definition file
+# ---------------------------------------------------------------------------
+
+def schematic_devices(path):
+    devices, nets = [], set()
+    with open(path) as file:
+        for line in file:
+            words = line.split()
+            if words and words[0][0].upper() == "M":
+                kind = "nmos" if "nmos" in words[5] else "pmos"
+                devices.append(device(words[0], kind, words[2], (0, 0, 1, 1)))
+                nets.update(words[1:5])
+    return devices, nets
+
+
+class DefinitionTest(unittest.TestCase):
+    def setUp(self):
+        self.definition = twins.read_definition(twins.DEFINITION, "thx_sdtlat_1")
+        self.devices, self.nets = schematic_devices(os.path.join(ROOT, "cells", "thx_sdtlat_1.cdl"))
+        self.by_name = {d["name"]: d for d in self.devices}
+
+    def test_latch_definition_fits_its_schematic(self):
+        twins.check_definition(self.definition, self.devices, self.nets)
+        self.assertEqual(len(self.definition["pairs"]), 8)
+        self.assertEqual(sorted(map(sorted, self.definition["keepapart"])), [["A", "B"], ["QN1", "QN2"]])
+
+    def test_off_pairs_and_separators_follow_the_plan(self):
+        plan = {"stored_0": {("M1", "M2"): ("M5", "M6"), ("M7", "M8"): ("M3", "M4")},
+                "stored_1": {("M5", "M6"): ("M1", "M2"), ("M3", "M4"): ("M7", "M8")}}
+        for state in self.definition["states"]:
+            off = set()
+            for pair in self.definition["pairs"]:
+                first, second = (self.by_name[name] for name in pair["twins"])
+                if twins.is_off(first, state) and twins.is_off(second, state):
+                    off.add(tuple(pair["twins"]))
+            expected = {(f"{first}_{copy}", f"{second}_{copy}") for first, second in plan[state["name"]]
+                        for copy in (1, 2)}
+            self.assertEqual(off, expected, state["name"])
+            for (first, second), separators in plan[state["name"]].items():
+                for copy in (1, 2):
+                    for separator in separators:
+                        self.assertTrue(twins.is_on(self.by_name[f"{separator}_{copy}"], state))
+
+    def expect_error(self, definition, text):
+        with self.assertRaises(twins.TwinsError) as raised:
+            twins.check_definition(definition, self.devices, self.nets)
+        self.assertIn(text, str(raised.exception))
+
+    def test_unknown_twin_fails(self):
+        self.definition["pairs"][0]["twins"] = ["M1_1", "M9_1"]
+        self.expect_error(self.definition, "M9_1 is not a device")
+
+    def test_unknown_state_net_fails(self):
+        self.definition["states"][0]["nets"]["QN3"] = 1
+        self.expect_error(self.definition, "QN3")
+
+    def test_unknown_keepapart_net_fails(self):
+        self.definition["keepapart"][0] = ["A", "C"]
+        self.expect_error(self.definition, "keep-apart net C")
+
+    def test_twin_outside_its_latch_fails(self):
+        self.definition["pairs"][0]["latch"] = "MS_"
+        self.expect_error(self.definition, "outside its latch")
+
+    def test_pair_never_off_together_fails(self):
+        self.definition["pairs"][0]["twins"] = ["M1_1", "M3_1"]
+        self.expect_error(self.definition, "OFF together in no stored state")
+
+    def test_missing_or_garbled_definition_fails(self):
+        for path, cell in ((case("absent.toml"), "trial_nand2"), (case("garbled.cdl"), "trial_nand2"),
+                           (case("nand2.toml"), "trial_nand3")):
+            with self.assertRaises(twins.TwinsError):
+                twins.read_definition(path, cell)
+
+
+# ---------------------------------------------------------------------------
+# LVS log and netlists
+# ---------------------------------------------------------------------------
+
+class LogTest(unittest.TestCase):
+    def test_match_message_passes(self):
+        twins.check_log(case("log_match.txt"))
+
+    def test_mismatch_fails(self):
+        with self.assertRaises(twins.TwinsError):
+            twins.check_log(case("log_mismatch.txt"))
+
+    def test_passing_summary_without_match_message_fails(self):
+        with self.assertRaises(twins.TwinsError):
+            twins.check_log(case("log_summary_only.txt"))
+
+    def test_missing_log_fails(self):
+        with self.assertRaises(twins.TwinsError):
+            twins.check_log(case("absent.log"))
+
+
+class SchematicTest(unittest.TestCase):
+    def test_widths_per_model(self):
+        widths = twins.netlist_widths(case("trial_nand2_extracted.spice"), "trial_nand2")
+        self.assertEqual({model: round(width, 3) for model, width in widths.items()},
+                         {"sg13_hv_pmos": 1.86, "sg13_hv_nmos": 1.54})
+
+    def test_spice_numbers(self):
+        self.assertAlmostEqual(twins.spice_number("0.93u"), 0.93e-6)
+        self.assertAlmostEqual(twins.spice_number("2meg"), 2e6)
+        self.assertAlmostEqual(twins.spice_number("1e-6"), 1e-6)
+        with self.assertRaises(twins.TwinsError):
+            twins.spice_number("wide")
+
+    def test_subcircuit_without_ends_fails(self):
+        with self.assertRaises(twins.TwinsError) as raised:
+            twins.read_subcircuit(case("unended.cdl"), "trial_nand2")
+        self.assertIn("no .ENDS", str(raised.exception))
+
+    def test_garbled_schematic_has_no_subcircuit(self):
+        with self.assertRaises(twins.TwinsError) as raised:
+            twins.read_subcircuit(case("garbled.cdl"), "trial_nand2")
+        self.assertIn("no subcircuit", str(raised.exception))
+
+
+# ---------------------------------------------------------------------------
+# Runs that must fail
+# ---------------------------------------------------------------------------
+
+class FailureTest(unittest.TestCase):
+    def expect_failure(self, text, gds=None, cdl=NAND2_CDL, *extra):
+        code, figures, output = run_bench("trial_nand2", gds or LAYOUTS["nand2"], cdl, case("nand2.toml"),
+                                          "failure", *extra)
+        self.assertNotEqual(code, 0, output)
+        self.assertEqual(figures, {}, output)
+        self.assertIn(text, output)
+
+    def test_missing_layout_fails(self):
+        self.expect_failure("no layout", case("absent.gds"))
+
+    def test_garbled_layout_fails(self):
+        self.expect_failure("cannot read the layout", case("garbled.gds"))
+
+    def test_missing_schematic_fails(self):
+        self.expect_failure("cannot read the schematic", None, case("absent.cdl"))
+
+    def test_garbled_schematic_fails(self):
+        self.expect_failure("no subcircuit trial_nand2", None, case("garbled.cdl"))
+
+    def test_lvs_mismatch_fails(self):
+        self.expect_failure("LVS mismatch", None, case("trial_nand2_swapped.cdl"))
+
+    def test_netlist_of_another_layout_fails(self):
+        self.expect_failure("widths per model differ", None, NAND2_CDL, "--netlist", case("trial_nand2_other.spice"))
+
+    def test_deck_that_passes_only_in_its_summary_fails(self):
+        folder = os.path.join(TRIALS, "stale")
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, "trial_nand2_twins.log"), "w") as file:
+            file.write(twins.MATCH + "\n")
+        code, figures, output = run_bench("trial_nand2", LAYOUTS["nand2"], NAND2_CDL, case("nand2.toml"), "stale",
+                                          kit=case("kit"))
+        self.assertNotEqual(code, 0, output)
+        self.assertEqual(figures, {}, output)
+        self.assertIn("cannot read the LVS log", output)
+
+    def test_missing_netlist_fails(self):
+        self.expect_failure("no netlist", None, NAND2_CDL, "--netlist", case("absent.spice"))
+
+
+# ---------------------------------------------------------------------------
+# Trial cells
+# ---------------------------------------------------------------------------
+
+def drawn_gates(path, upper):
+    """Poly over Activ in the PMOS (upper) or NMOS half of a single-height layout."""
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
+    active = db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
+    half = db.Box(top.bbox().left, 1890, top.bbox().right, 3780) if upper else db.Box(top.bbox().left, 0,
+                                                                                       top.bbox().right, 1890)
+    gates = (poly & active & db.Region(half)).merged()
+    return sorted((polygon.bbox() for polygon in gates.each()), key=lambda box: box.left), layout.dbu
+
+
+class TrialRunTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.nand2 = run_bench("trial_nand2", LAYOUTS["nand2"], NAND2_CDL, case("nand2.toml"), "nand2",
+                              "--netlist", case("trial_nand2_extracted.spice"))
+
+    def test_nand2_runs_with_its_extracted_netlist(self):
+        code, figures, output = self.nand2
+        self.assertEqual(code, 0, output)
+        self.assertEqual(figures["unseparated"], 2, output)
+        self.assertIn("twins: MP0 MP1 off in inputs_high, not separated", output)
+        self.assertIn("twins: MN0 MN1 off in inputs_low, not separated", output)
+        self.assertEqual(figures["min_distance_um"], min(figures["pair_MP0_MP1_um"], figures["pair_MN0_MN1_um"]))
+        self.assertEqual(figures["keepapart_min_um"], figures["keepapart_Y_n1_um"])
+        self.assertGreater(figures["keepapart_Y_n1_um"], 0)
+
+    def test_pmos_twin_distance_matches_drawn_gates(self):
+        code, figures, output = self.nand2
+        self.assertEqual(code, 0, output)
+        gates, dbu = drawn_gates(LAYOUTS["nand2"], upper=True)
+        self.assertEqual(len(gates), 2)
+        first, second = gates
+        dx = max(0, second.left - first.right, first.left - second.right)
+        dy = max(0, second.bottom - first.top, first.bottom - second.top)
+        drawn = math.hypot(dx, dy) * dbu
+        self.assertAlmostEqual(figures["pair_MP0_MP1_um"], drawn, places=3)
+
+    def test_series_neighbour_separates_within_its_latch(self):
+        code, figures, output = run_bench("trial_nand3", LAYOUTS["nand3"], NAND3_CDL, case("nand3_one_latch.toml"),
+                                          "nand3_one_latch")
+        self.assertEqual(code, 0, output)
+        self.assertEqual(figures["unseparated"], 0, output)
+        self.assertIn("twins: MLA_N0 MLA_N2 off in middle_on, separated by MLB_N1", output)
+
+    def test_series_neighbour_of_other_latch_does_not_separate(self):
+        code, figures, output = run_bench("trial_nand3", LAYOUTS["nand3"], NAND3_CDL,
+                                          case("nand3_two_latches.toml"), "nand3_two_latches")
+        self.assertEqual(code, 0, output)
+        self.assertEqual(figures["unseparated"], 1, output)
+        self.assertIn("twins: MLA_N0 MLA_N2 off in middle_on, not separated", output)
+
+    def test_double_height_cell_gets_a_tap_in_each_row(self):
+        code, figures, output = run_bench("trial_nand3", LAYOUTS["nand3_double"], NAND3_CDL,
+                                          case("nand3_one_latch.toml"), "nand3_double")
+        self.assertEqual(code, 0, output)
+        self.assertEqual(figures["unseparated"], 0, output)
+        layout = db.Layout()
+        layout.read(os.path.join(TRIALS, "nand3_double", "trial_nand3_twins.gds"))
+        boundary = layout.top_cell().begin_shapes_rec(layout.layer(189, 4))
+        boxes = sorted((shape.shape().bbox().transformed(shape.trans()).bottom for shape in boundary.each()))
+        self.assertEqual(boxes, [0, 0, 3780])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,3 @@
+MN0 Y A VSS
+.ENDS ((((
+*** not a netlist ***
