@@ -148,7 +148,9 @@ std::vector<TwinFault> twin_faults(const Placement& placement, const Netlist& ne
     };
     for (int state = 0; state < static_cast<int>(recipe.states.size()); ++state) {
         const auto& values = recipe.states[static_cast<std::size_t>(state)];
-        for (const auto& [first, second] : recipe.twins) {
+        for (std::size_t pair = 0; pair < recipe.twins.size(); ++pair) {
+            const auto& [first, second] = recipe.twins[pair];
+            const auto& latch = pair < recipe.twin_latches.size() ? recipe.twin_latches[pair] : std::string();
             if (conduction(*netlist.find_device(first), values) != 0 ||
                 conduction(*netlist.find_device(second), values) != 0)
                 continue;
@@ -162,7 +164,7 @@ std::vector<TwinFault> twin_faults(const Placement& placement, const Netlist& ne
                     for (const auto& finger : placement.fingers) {
                         if (&finger == one || &finger == other) continue;
                         const auto& device = netlist.devices[static_cast<std::size_t>(finger.device)];
-                        if (conduction(device, values) != 1) continue;
+                        if (conduction(device, values) != 1 || device.name.rfind(latch, 0) != 0) continue;
                         crossed |= segment_crosses(ax, ay, bx, by, channel_of(finger, frame));
                     }
                     separated &= crossed;

@@ -83,7 +83,17 @@ Recipe parse_recipe(const std::string& text, const std::string& source) {
         else if (key == "ground") recipe.ground = one();
         else if (key == "width") recipe.width_sites = parse_count(one(), where, 1, 200);
         else if (key == "seed") recipe.seed = static_cast<unsigned>(parse_count(one(), where, 0, 1000000));
-        else if (key == "twin") recipe.twins.push_back(pair());
+        else if (key == "twin") {
+            // A separator must belong to the twins' latch, named by a device prefix
+            std::string latch;
+            if (values.size() == 3 && values[2].rfind("latch=", 0) == 0) {
+                latch = values[2].substr(6);
+                values.pop_back();
+                if (latch.empty()) throw GeneratorError(where + "'latch=' needs a device prefix");
+            }
+            recipe.twins.push_back(pair());
+            recipe.twin_latches.push_back(latch);
+        }
         else if (key == "keepapart") recipe.keep_apart.push_back(pair());
         else if (key == "upper") recipe.upper.insert(recipe.upper.end(), values.begin(), values.end());
         else if (key == "label") recipe.labels.insert(recipe.labels.end(), values.begin(), values.end());
@@ -146,9 +156,13 @@ void check_recipe(const Recipe& recipe, const Netlist& netlist) {
     }
 
     // Twins and keep-apart nets
-    for (const auto& [first, second] : recipe.twins) {
-        for (const auto& name : {first, second})
+    for (std::size_t index = 0; index < recipe.twins.size(); ++index) {
+        const auto& [first, second] = recipe.twins[index];
+        const auto& latch = recipe.twin_latches[index];
+        for (const auto& name : {first, second}) {
             if (!netlist.find_device(name)) fail("twin " + name + " is not a device of the schematic");
+            if (name.rfind(latch, 0) != 0) fail("twin " + name + " is not in latch " + latch);
+        }
         if (first == second) fail("twin pair " + first + " names one device twice");
     }
     for (const auto& device : recipe.upper) {

@@ -26,6 +26,7 @@ struct Recipe {
     int width_sites = 0;                 // 0: narrowest legal width
     unsigned seed = 1;
     std::vector<std::pair<std::string, std::string>> twins;
+    std::vector<std::string> twin_latches;               // name prefix of each pair's latch, "" for the cell
     std::vector<std::pair<std::string, std::string>> keep_apart;
     std::vector<std::string> upper;                      // devices of the upper band
     std::vector<std::vector<std::pair<std::string, int>>> states;   // stored states, net values

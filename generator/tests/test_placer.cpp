@@ -108,6 +108,51 @@ int main() {
     auto again = place(shared, recipe, single);
     CHECK(again.fingers[0].gate_column == placed.fingers[0].gate_column);
 
+    // Twin separation on a hand-made order: P1, S, P2 in one PMOS row
+    auto trio = parse_cdl(".SUBCKT t X Y S Z VDD VSS\n"
+                          "MP1 Z X VDD VDD sg13_hv_pmos w=0.5u l=0.45u\n"
+                          "MXS Z S VDD VDD sg13_hv_pmos w=0.5u l=0.45u\n"
+                          "MP2 Z Y VDD VDD sg13_hv_pmos w=0.5u l=0.45u\n.ENDS\n", "t", "case.cdl");
+    Recipe twins;
+    twins.cell = "t";
+    twins.twins = {{"MP1", "MP2"}};
+    twins.twin_latches = {""};
+    twins.states = {{{"X", 1}, {"Y", 1}, {"S", 0}}};
+    Placement order;
+    order.fingers = make_fingers(trio, single, twins);
+    pack_rows(order, trio, 2);
+    CHECK(twin_faults(order, trio, twins, single).empty());
+    twins.states = {{{"X", 1}, {"Y", 1}, {"S", 1}}};
+    CHECK(twin_faults(order, trio, twins, single).size() == 1);
+    twins.states = {{{"X", 1}, {"Y", 1}}};
+    CHECK(twin_faults(order, trio, twins, single).size() == 1);
+    twins.states = {{{"X", 1}, {"Y", 1}, {"S", 0}}};
+    twins.twin_latches = {"MP"};
+    auto other_latch = twin_faults(order, trio, twins, single);
+    CHECK(other_latch.size() == 1 && other_latch.front().first == "MP1");
+    twins.twin_latches = {""};
+    std::swap(order.fingers[1], order.fingers[2]);
+    pack_rows(order, trio, 2);
+    CHECK(twin_faults(order, trio, twins, single).size() == 1);
+
+    // A twin rule that no order can meet stops the placer with the pair's name
+    bool unmet = false;
+    try {
+        twins.states = {{{"X", 1}, {"Y", 1}, {"S", 1}}};
+        place(trio, twins, single);
+    } catch (const GeneratorError& error) {
+        unmet = std::string(error.what()).find("twin pair MP1/MP2") != std::string::npos;
+    }
+    CHECK(unmet);
+
+    // Segment against a channel, just inside and just outside
+    Rect channel{1000, 0, 1450, 500};
+    CHECK(segment_crosses(0, 250, 3000, 250, channel));
+    CHECK(segment_crosses(0, 499, 3000, 499, channel));
+    CHECK(!segment_crosses(0, 500, 3000, 500, channel));
+    CHECK(!segment_crosses(0, 250, 999, 250, channel));
+    CHECK(segment_crosses(1450, 600, 1000, -100, channel));
+
     // Diffusion break of two columns passes Act.b, one column does not
     CHECK(count_rule(screen(two_actives(2)), "Act.b") == 0);
     CHECK(count_rule(screen(two_actives(1)), "Act.b") == 1);
