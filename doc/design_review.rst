@@ -45,7 +45,9 @@ five cases in the table below.
      - Two C-elements drive QN1 and QN2, and each keeper pulls only while QN1
        and QN2 agree (section 6.1).
      - qcrit bench (qcrit_sdt).
-     - Not built yet. It comes with thx_sdtdff_1 and the qcrit bench.
+     - In part. thx_sdtlat_1 has both C-elements and keepers that pull only
+       while QN1 and QN2 agree (cells/thx_sdtlat_1.cdl). The qcrit bench comes
+       with thx_sdtdff_1.
    * - T2
      - High
      - With the first single row flipped (``-flip_sites thx_core``), 16 of 16
@@ -89,7 +91,8 @@ five cases in the table below.
      - Q is driven by an inverting C-element on QN1 and QN2 (section 6.1).
      - qcrit bench, which counts output pulses apart from upsets
        (qcrit.sdt_output_min_fc).
-     - Not built yet. It comes with thx_sdtdff_1 and the qcrit bench.
+     - In part. Q of thx_sdtlat_1 comes from an inverting C-element on QN1
+       and QN2. The qcrit bench comes with thx_sdtdff_1.
 
 
 2. Review findings
@@ -131,7 +134,8 @@ The first round of the design review found the nine cases in the table below.
      - No node drives both halves of a latch. Each half takes CLK and makes
        its own inverted clock (section 6.3).
      - tshort bench (short_sdt, short_coverage).
-     - Not built yet. It comes with thx_sdtdff_1 and the tshort bench.
+     - In part. Each half of thx_sdtlat_1 makes its own inverted clock
+       (GN1, GN2) from G. The tshort bench comes with thx_sdtdff_1.
    * - R3
      - High
      - The stage budgets added to 58 minutes on 8 cores, and the parallel
@@ -192,7 +196,9 @@ The first round of the design review found the nine cases in the table below.
      - The generator labels the probed nets in the top cell. A later trial
        showed that such labels pass lvs, pex and lef (sections 8.1 and 11).
      - Fault d2_chain_short.
-     - Not built yet. It comes with thx_sdtdff_1 and the d2 bench.
+     - In part. The generator labels A, B, QN1 and QN2 of thx_sdtlat_1 in the
+       top cell (recipe key label), and lvs, pex and lef pass with the labels
+       (doc/sdt.rst). The d2 bench and the fault come with thx_sdtdff_1.
    * - R9
      - Low
      - Actives of two contacted columns 0.48 um apart are 0.18 um apart, and
@@ -263,8 +269,10 @@ reviewer of those sections found the four cases in the table below.
        reports strikes shared by A and B and by QN1 and QN2 (sections 5.2,
        8.1 and 8.4).
      - twins bench (keepapart_distance) and qcrit bench (qcrit_twin_pairs).
-     - Not built yet. It comes with thx_sdtlat_1 and the twins bench, and
-       with thx_sdtdff_1 and the qcrit bench.
+     - In part. The twins bench measures the drain diffusions of A and B and
+       of QN1 and QN2 across all rows of thx_sdtlat_1 (3.52 um at least,
+       doc/sdt.rst), and the placer and router keep the pairs apart. The
+       qcrit bench comes with thx_sdtdff_1.
 
 
 4. Second review of the plan
@@ -295,6 +303,9 @@ state without naming its latch.
        placer's constraint and in the layout measurement.
      - Separation bench of thx_sdtlat_1, applied to both latches of
        thx_sdtdff_1.
-     - Not built yet. It comes with thx_sdtlat_1's separation bench and
-       thx_sdtdff_1, and stands on signoff/pending under the key
-       thoxgrid-plan:twins:same-latch-separator until then.
+     - In part. The placer (a twin line's latch=PREFIX, with tests in
+       generator/tests/test_placer.cpp) and the twins bench (a pair's latch
+       prefix in analysis/twins.toml, with tests in analysis/tests) both
+       refuse a separator of another latch. Applying the rule to both latches
+       of thx_sdtdff_1 comes with that cell, and stands on signoff/pending
+       under the key plan:twins:same-latch-separator until then.

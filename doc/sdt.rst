@@ -1,0 +1,169 @@
+.. ---------------------------------------------------------------------------
+.. sdt.rst
+.. SDT latch of the thoxgrid library
+.. ---------------------------------------------------------------------------
+
+=======================
+thx_sdtlat_1 datasheet
+=======================
+
+thx_sdtlat_1 is the separate dual-transistor (SDT) latch of "Separate
+Dual-Transistor Registers" (Zhao and Dey, section 3.1), re-sized for the
+thick-oxide devices of IHP SG13G2. It is transparent while G = 1 and holds
+while G = 0. D1 is the data and D2 a delayed copy of it, so a glitch on one
+of them finds the other still at the old value, and the latch holds while
+D1 and D2 differ. The layout keeps every twin pair apart, with a
+transistor that conducts in the stored state between the two twins.
+
+1. Ports
+========
+
+The ports are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - D1
+     - input
+     - data
+   * - D2
+     - input
+     - delayed data, equal to D1 in normal operation
+   * - G
+     - input
+     - enable, transparent while 1
+   * - Q
+     - output
+     - stored value
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground
+
+2. Circuit
+==========
+
+The schematic (cells/thx_sdtlat_1.cdl) has two halves. Half h (h = 1, 2)
+takes Dh through a transmission gate to its node (A for half 1, B for half
+2), makes its own inverted clock GNh from G, restores its node with a
+clocked keeper while G = 0, and drives QNh from an inverting C-element on A
+and B. Each keeper pulls its node only while QN1 and QN2 agree, through
+series twins gated by QN1 and QN2. Q comes from an inverting C-element on
+QN1 and QN2, so the load never sits on a storage node and a strike on one
+of QN1 and QN2 leaves Q unchanged. No node drives both halves.
+
+The device names keep the twin pairs of the paper. The table gives each
+pair once; the suffix _1 or _2 names the copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 15 50
+
+   * - Pair
+     - Type
+     - Gates
+     - Role
+   * - M1, M2
+     - PMOS in series
+     - QN1, QN2
+     - keeper pull-up of A (_1) and of B (_2)
+   * - M3, M4
+     - NMOS in series
+     - QN1, QN2
+     - keeper pull-down of A and of B
+   * - M5, M6
+     - PMOS in series
+     - A, B
+     - C-element pull-up of QN1 (_1) and of QN2 (_2)
+   * - M7, M8
+     - NMOS in series
+     - A, B
+     - C-element pull-down of QN1 and of QN2
+
+3. Layout
+=========
+
+The cell is double height (site thx_core_double, 7.56 um) with the four
+device rows NMOS, PMOS, PMOS and NMOS from the bottom. Half 1 and the output
+C-element take the lower band and half 2 the upper band. The generator's
+placer treats the separation rule as a hard constraint: for both stored
+states (A = B = 0 with QN1 = QN2 = 1, and A = B = 1 with QN1 = QN2 = 0), a
+twin pair that is OFF must have, on the straight line between the centres
+of its two channels, the channel of a transistor of the same latch that is
+ON. The router charges extra for metal of A near B and of QN1 near QN2.
+
+The nets A, B, QN1 and QN2 carry Metal1 text labels in the top cell, so
+that benches can probe them in a layout fault. The kit's LVS through
+``signoff run`` accepts the labels (lvs passed with them).
+
+The figures below come from ``make test`` on 2026-12-19 at the commit that
+adds this file, the distances from the twins bench (analysis/twins.py) on
+the GDS, through the kit's LVS cross reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Width, area
+     - 12.48 um (26 sites), 94.35 um2
+   * - Twin pairs with no separator (twins.unseparated)
+     - 0
+   * - Closest channel edges of a twin pair (twins.min_distance_um)
+     - 2.070 um (M7_1/M8_1)
+   * - Closest drain diffusions of A and B, of QN1 and QN2
+     - 4.898 um and 3.522 um (twins.keepapart_min_um 3.522)
+   * - Least metal spacing of A and B, of QN1 and QN2 (generator report)
+     - 2.235 um and 0.220 um
+
+The separating transistors that the bench found are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Pair
+     - OFF in
+     - Separated by
+     - Distance (um)
+   * - M1_1, M2_1
+     - A = B = 0
+     - M5_1
+     - 2.910
+   * - M3_1, M4_1
+     - A = B = 1
+     - M7_1
+     - 2.910
+   * - M5_1, M6_1
+     - A = B = 1
+     - M1_1
+     - 2.910
+   * - M7_1, M8_1
+     - A = B = 0
+     - M4_1
+     - 2.070
+   * - M1_2, M2_2
+     - A = B = 0
+     - M6_2
+     - 2.910
+   * - M3_2, M4_2
+     - A = B = 1
+     - M8_2
+     - 2.910
+   * - M5_2, M6_2
+     - A = B = 1
+     - M2_2
+     - 2.910
+   * - M7_2, M8_2
+     - A = B = 0
+     - M4_2
+     - 2.910
+
+The planted fault tests/faults/twins_adjacent.patch removes the twin pair
+M1_1/M2_1 from the recipe. The placer then puts the two keeper transistors
+side by side on their shared diffusion, and the sign-off run requires
+spec:twins_separated to fail on that copy.

@@ -20,6 +20,7 @@ doc/block.rst.
 | thx_tap | 2 | 0.96 | NWell tie to VDD and substrate tie to VSS, also the row end cap |
 | thx_fill_1 | 1 | 0.48 | filler |
 | thx_fill_2 | 2 | 0.96 | filler |
+| thx_sdtlat_1 | 26, double height | 12.48 | SDT latch, transparent while G = 1, holds while D1 != D2 (doc/sdt.rst) |
 
 thx_inv_1 is as wide as the kit's thin-oxide sg13g2_inv_1 (1.44 um).
 Its timing and power are in lib/thoxgrid_tt_3p30V_25C.lib and
@@ -69,6 +70,7 @@ compares.
 | lef/, lib/, verilog/ | committed views |
 | signoff/ | thoxgrid.toml, the locked thoxgrid.limits.toml, pending |
 | block/ | thx_cfgreg16 netlist, testbench, flow configuration, platform, flow checks and their tests |
-| doc/ | template.rst, block.rst, design_review.rst |
+| analysis/ | twins bench: separation of twin pairs measured on the GDS |
+| doc/ | template.rst, sdt.rst, block.rst, design_review.rst |
 | tests/ | cases/ (the project's own test inputs) |
 | tools/ | CI stage timer |
