@@ -1,5 +1,3 @@
-#include <cstdio>
-#include <cstdlib>
 // ---------------------------------------------------------------------------
 // router.cpp
 // A* search with negotiated rip-up and reroute
@@ -11,6 +9,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <cstdlib>
 #include <limits>
 #include <queue>
 #include <random>
@@ -477,6 +477,7 @@ RouteResult route(const RouteGrid& grid, const std::vector<Obstacle>& fixed,
     std::mt19937 shuffle(1);
     int fewest = std::numeric_limits<int>::max();
     int stalled = 0;
+    bool trace = std::getenv("THXGEN_TRACE") != nullptr;
 
     for (int iteration = 1; iteration <= max_iterations; ++iteration) {
         for (auto own : order) {
@@ -487,6 +488,7 @@ RouteResult route(const RouteGrid& grid, const std::vector<Obstacle>& fixed,
         // Conflicts between nets, with history where they happened
         std::fill(dirty.begin(), dirty.end(), false);
         bool clean = true;
+        int pairs = 0;
         for (std::size_t a = 0; a < routed.size(); ++a)
             for (std::size_t b = a + 1; b < routed.size(); ++b)
                 for (std::size_t i = 0; i < routed[a].shapes.size(); ++i)
@@ -494,26 +496,11 @@ RouteResult route(const RouteGrid& grid, const std::vector<Obstacle>& fixed,
                         if (shapes_conflict(routed[a].shapes[i], routed[b].shapes[j])) {
                             dirty[a] = dirty[b] = true;
                             clean = false;
+                            ++pairs;
                             search.add_history(routed[a].shape_nodes[i], 1.0);
                             search.add_history(routed[b].shape_nodes[j], 1.0);
                         }
-        if (std::getenv("THXGEN_DEBUG")) {
-            int pairs = 0;
-            for (std::size_t a = 0; a < routed.size(); ++a)
-                for (std::size_t b = a + 1; b < routed.size(); ++b)
-                    for (const auto& first : routed[a].shapes)
-                        for (const auto& second : routed[b].shapes)
-                            if (shapes_conflict(first, second)) {
-                                ++pairs;
-                                if (iteration % 10 == 0)
-                                    std::fprintf(stderr, "  %s/%s kind %d (%lld %lld %lld %lld) kind %d (%lld %lld %lld %lld)\n",
-                                                 routed[a].net.c_str(), routed[b].net.c_str(), (int)first.kind,
-                                                 (long long)first.rect.x0, (long long)first.rect.y0, (long long)first.rect.x1, (long long)first.rect.y1,
-                                                 (int)second.kind, (long long)second.rect.x0, (long long)second.rect.y0,
-                                                 (long long)second.rect.x1, (long long)second.rect.y1);
-                            }
-            std::fprintf(stderr, "iteration %d: %d conflicting shape pairs\n", iteration, pairs);
-        }
+        if (trace) std::fprintf(stderr, "thxgen: routing iteration %d, %d conflicting shape pairs\n", iteration, pairs);
         if (clean) return {routed, iteration};
 
         penalty = std::min(penalty * 1.3, 2.0e5);
