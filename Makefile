@@ -3,7 +3,7 @@
 # thoxgrid build, unit tests and sign-off
 # ---------------------------------------------------------------------------
 CELLS        := thx_inv_1 thx_tap thx_fill_1 thx_fill_2 thx_sdtlat_1
-CHAR_CELLS   := thx_inv_1 thx_tap thx_fill_1 thx_fill_2
+CHAR_CELLS   := $(CELLS)
 BUILD        := build
 GENERATOR    := $(BUILD)/generator/thxgen
 JOBS         ?= $(shell nproc)
@@ -55,7 +55,10 @@ $(BUILT_LIB) $(BUILT_V) &: $(EXTRACTED) $(wildcard char/*.py char/thoxchar/*.py)
 # ---------------------------------------------------------------------------
 # Block
 # ---------------------------------------------------------------------------
+# The flow starts from a clean folder, because its KLayout technology file
+# keeps the LEF list of the run that wrote it.
 block: layout
+	$(MAKE) --no-print-directory -C block clean
 	$(MAKE) --no-print-directory -C block flow
 
 # Committed views follow the built ones

@@ -21,11 +21,12 @@ export SDC_FILE            = $(BLOCK_DIR)/thx_cfgreg16.sdc
 # ===========================================================================
 # Floorplan
 # ===========================================================================
-# The core is 140 sites by 8 rows, wide enough for three tap columns and the
-# end caps. Its corner must lie on whole sites and rows from the die origin,
-# because initialize_floorplan snaps it there.
-export DIE_AREA      = 0.00 0.00 73.92 37.80
-export CORE_AREA     = 3.36 3.78 70.56 34.02
+# The core is 210 sites by 16 rows, room for sixteen update latches at about
+# 30% utilisation with tap columns every 63 sites and the end caps. Its
+# corner must lie on whole sites and rows from the die origin, because
+# initialize_floorplan snaps it there.
+export DIE_AREA      = 0.00 0.00 107.52 68.04
+export CORE_AREA     = 3.36 3.78 104.16 64.26
 export PLACE_DENSITY = 0.40
 
 # ===========================================================================

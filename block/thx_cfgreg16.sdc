@@ -2,10 +2,10 @@
 # thx_cfgreg16.sdc
 # Timing constraints of thx_cfgreg16
 # ---------------------------------------------------------------------------
-# The block has no clock pin yet. A virtual clock times every path from an
-# input port to an output port.
+# update opens the latches, so it is the clock; the data and outputs are
+# timed against it.
 
-create_clock -name vclk -period 50.0
+create_clock -name update -period 50.0 [get_ports update]
 
-set_input_delay  10.0 -clock vclk [all_inputs]
-set_output_delay 10.0 -clock vclk [all_outputs]
+set_input_delay  10.0 -clock update [get_ports d*]
+set_output_delay 10.0 -clock update [all_outputs]

@@ -21,7 +21,27 @@ set_voltage_domain -name CORE -power VDD -ground VSS
 define_pdn_grid -name core_grid -voltage_domains CORE -pins {Metal5}
 
 add_pdn_stripe -grid core_grid -layer Metal1 -width 0.44 -followpins
-add_pdn_stripe -grid core_grid -layer Metal4 -width 1.60 -pitch 20.16 -offset 4.80
+
+# Metal4 straps run over the tap columns only, VDD and VSS in turn. Their via stacks down to the
+# followpins then land inside thx_tap, because a double-height cell may
+# cross its inner rail on Metal2, which pdngen does not keep clear of.
+set core_left [[[ord::get_db_block] getCoreArea] xMin]
+set columns {}
+foreach inst [[ord::get_db_block] getInsts] {
+  if {[[$inst getMaster] getName] == "thx_tap"} {
+    lappend columns [[$inst getBBox] xMin]
+  }
+}
+set dbu [[ord::get_db_block] getDbUnitsPerMicron]
+set strap_width 0.60
+set index 0
+foreach column [lsort -integer -unique $columns] {
+  set tap_middle [expr {double($column - $core_left) / $dbu + 0.48}]
+  set net [expr {$index % 2 == 0 ? "VDD" : "VSS"}]
+  add_pdn_stripe -grid core_grid -layer Metal4 -width $strap_width -nets $net -number_of_straps 1 \
+    -offset [expr {$tap_middle - $strap_width / 2}] -pitch 10.0
+  incr index
+}
 add_pdn_stripe -grid core_grid -layer Metal5 -width 1.60 -pitch 15.12 -offset 3.00
 
 add_pdn_connect -grid core_grid -layers {Metal1 Metal4}

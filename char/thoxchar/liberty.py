@@ -3,6 +3,7 @@
 # Liberty text of one corner
 # ---------------------------------------------------------------------------
 from .errors import CharacteriserError
+from .latch import CONSTRAINT_SLEWS_NS, HOLD_GLITCH, PUSH_OUT, SEARCH_STEPS
 from .tables import LOADS_PF, SLEWS_NS
 
 
@@ -46,7 +47,8 @@ def check_tables(cell, arc, corner):
 
 def library_text(corner, cells, generator):
     """cells: list of dicts with name, area, and for logic cells inputs, outputs, arcs,
-    capacitance, leakage (state -> pW) and functions (output -> Liberty text)."""
+    capacitance, leakage (state -> pW) and functions (output -> Liberty text).
+    A latch has latch, constraints, width and input_power in place of functions."""
     name = corner.library_name
     lines = [
         "/*",
@@ -62,6 +64,7 @@ def library_text(corner, cells, generator):
         " * Energies are internal: the load's C V^2 is taken out of rise_power.",
         " * A fall_power entry can be slightly negative, because the charge that the",
         " * input couples into VDD on its rising edge returns to the supply then.",
+        *(latch_notes() if any("latch" in cell for cell in cells) else []),
         " */",
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
@@ -107,6 +110,7 @@ def library_text(corner, cells, generator):
         f'    index_1 ("{index_text(SLEWS_NS)}");',
         f'    index_2 ("{index_text(LOADS_PF)}");',
         "  }",
+        *(latch_templates() if any("latch" in cell for cell in cells) else []),
     ]
     text = "\n".join(lines) + "\n"
     for cell in cells:
@@ -118,6 +122,8 @@ def cell_text(cell, corner):
     text = f"  cell ({cell['name']}) {{\n    area : {number(cell['area'])};\n"
     if "arcs" not in cell:
         return text + "    dont_touch : true;\n    dont_use : true;\n  }\n"
+    if "latch" in cell:
+        return text + latch_cell_text(cell, corner)
 
     leakage = cell["leakage"]
     text += f"    cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};\n"
@@ -140,14 +146,122 @@ def cell_text(cell, corner):
                  f'      function : "{cell["functions"][output]}";\n'
                  f"      max_capacitance : {number(largest)};\n")
         for arc in arcs:
-            text += (f"      timing () {{\n        related_pin : \"{arc.pin}\";\n"
-                     f"        timing_sense : {arc.sense};\n        timing_type : combinational;\n")
-            for quantity in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                text += table_text(quantity, "delay_template", arc.slews, arc.loads, arc.tables[quantity], 8)
-            text += "      }\n"
-            text += f"      internal_power () {{\n        related_pin : \"{arc.pin}\";\n"
-            for quantity in ("rise_power", "fall_power"):
-                text += table_text(quantity, "energy_template", arc.slews, arc.loads, arc.tables[quantity], 8)
-            text += "      }\n"
+            text += arc_text(arc)
         text += "    }\n"
     return text + "  }\n"
+
+
+def arc_text(arc):
+    text = f"      timing () {{\n        related_pin : \"{arc.pin}\";\n"
+    if arc.sense:
+        text += f"        timing_sense : {arc.sense};\n"
+    text += f"        timing_type : {arc.kind};\n"
+    for quantity in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        text += table_text(quantity, "delay_template", arc.slews, arc.loads, arc.tables[quantity], 8)
+    text += "      }\n"
+    text += f"      internal_power () {{\n        related_pin : \"{arc.pin}\";\n"
+    for quantity in ("rise_power", "fall_power"):
+        text += table_text(quantity, "energy_template", arc.slews, arc.loads, arc.tables[quantity], 8)
+    return text + "      }\n"
+
+
+# ---------------------------------------------------------------------------
+# Latch
+# ---------------------------------------------------------------------------
+
+def latch_notes():
+    return [
+        " *",
+        " * Latches are characterised with every data pin of a pair switching",
+        " * together, the only legal input.  Constraints are taken at the lightest",
+        f" * load and found by bisection in {SEARCH_STEPS} steps, each entry the passing end of",
+        " * the last interval.  Setup is the least time from the data edge to the",
+        " * closing edge of the enable at which the data to output delay grows by at",
+        f" * most {100 * PUSH_OUT:g}% over its value with the enable held open.  Hold is the least",
+        " * time from the closing edge to the data edge at which the output moves by",
+        f" * at most {100 * HOLD_GLITCH:g}% of VDD more than the enable and a distant data edge move",
+        " * it.  The least high pulse of the enable stores either level with the",
+        f" * enable to output delay at most {100 * PUSH_OUT:g}% beyond that of a long pulse.  Energy",
+        " * of the enable with the output standing belongs to the enable pin and is",
+        " * taken out of the output's rising_edge power, and data energy is shared",
+        " * equally among the pins that switch together.",
+    ]
+
+
+def latch_templates():
+    return [
+        "  lu_table_template (constraint_template) {",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f'    index_1 ("{index_text(CONSTRAINT_SLEWS_NS)}");',
+        f'    index_2 ("{index_text(CONSTRAINT_SLEWS_NS)}");',
+        "  }",
+        "  lu_table_template (width_template) {",
+        "    variable_1 : related_pin_transition;",
+        f'    index_1 ("{index_text(CONSTRAINT_SLEWS_NS)}");',
+        "  }",
+        "  power_lut_template (input_energy_template) {",
+        "    variable_1 : input_transition_time;",
+        f'    index_1 ("{index_text(SLEWS_NS)}");',
+        "  }",
+    ]
+
+
+def row_text(name, template, index, values, indent):
+    pad = " " * indent
+    return (f"{pad}{name} ({template}) {{\n"
+            f'{pad}  index_1 ("{index_text(index)}");\n'
+            f'{pad}  values ("{index_text(values)}");\n'
+            f"{pad}}}\n")
+
+
+def latch_cell_text(cell, corner):
+    latch = cell["latch"]
+    leakage = cell["leakage"]
+    text = f"    cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};\n"
+    for state, value in leakage.items():
+        text += f'    leakage_power () {{\n      value : {number(value)};\n      when : "{state}";\n    }}\n'
+    text += (f"    latch (IQ, IQN) {{\n      enable : \"{latch.enable}\";\n"
+             f"      data_in : \"{latch.data}\";\n    }}\n")
+
+    powers = {power.pin: power for power in cell["input_power"]}
+    for pin in cell["inputs"]:
+        rise = cell["capacitance"][pin]["rise"]
+        fall = cell["capacitance"][pin]["fall"]
+        text += f"    pin ({pin}) {{\n      direction : input;\n"
+        if pin == latch.enable:
+            text += "      clock : true;\n"
+        text += (f"      capacitance : {number((rise + fall) / 2)};\n"
+                 f"      rise_capacitance : {number(rise)};\n      fall_capacitance : {number(fall)};\n")
+        for constraint in cell["constraints"]:
+            if constraint.pin != pin:
+                continue
+            text += (f"      timing () {{\n        related_pin : \"{constraint.related}\";\n"
+                     f"        timing_type : {constraint.kind};\n")
+            for quantity in ("rise_constraint", "fall_constraint"):
+                text += table_text(quantity, "constraint_template", CONSTRAINT_SLEWS_NS, CONSTRAINT_SLEWS_NS,
+                                   constraint.tables[quantity], 8)
+            text += "      }\n"
+        if pin == cell["width"].pin:
+            text += (f"      timing () {{\n        related_pin : \"{pin}\";\n        timing_type : min_pulse_width;\n"
+                     + row_text("rise_constraint", "width_template", CONSTRAINT_SLEWS_NS, cell["width"].table, 8)
+                     + "      }\n")
+        if pin in powers:
+            power = powers[pin]
+            text += "      internal_power () {\n"
+            if power.when:
+                text += f'        when : "{power.when}";\n'
+            text += row_text("rise_power", "input_energy_template", SLEWS_NS, power.rise, 8)
+            text += row_text("fall_power", "input_energy_template", SLEWS_NS, power.fall, 8)
+            text += "      }\n"
+        text += "    }\n"
+
+    arcs = cell["arcs"]
+    for arc in arcs:
+        check_tables(cell["name"], arc, corner)
+    text += (f"    pin ({latch.output}) {{\n      direction : output;\n"
+             f'      function : "IQ";\n'
+             f"      max_capacitance : {number(max(arc.loads[-1] for arc in arcs))};\n")
+    for arc in arcs:
+        text += arc_text(arc)
+    return text + "    }\n  }\n"

@@ -10,15 +10,17 @@ import tomllib
 
 from .corners import read_corners
 from .errors import CharacteriserError
+from .latch import characterise_latch, read_latch
 from .libread import parse_liberty
 from .liberty import library_text
 from .logic import parse_function
 from .measure import (Bench, Workers, characterise_capacitance, characterise_combinational,
                       characterise_leakage)
 from .spice import read_ports
-from .verilog import module_text, physical_module_text
+from .verilog import latch_module_text, module_text, physical_module_text
 
 GENERATOR = "char/characterise.py"
+KINDS = ("functions", "latch", "physical")
 
 
 def read_recipe_pins(path):
@@ -59,10 +61,56 @@ def read_cell_table(path):
         raise CharacteriserError(f"{path}: not TOML ({error})")
 
 
+def entry_kind(where, name, entry):
+    """functions, latch or physical, of which an entry has exactly one."""
+    if not isinstance(entry, dict):
+        raise CharacteriserError(f"{where}: {name} is not a table")
+    kinds = [key for key in KINDS if key in entry]
+    unknown = sorted(set(entry) - set(KINDS) - {"drive"})
+    if unknown:
+        raise CharacteriserError(f"{where}: {name} has unknown keys {', '.join(unknown)}")
+    if len(kinds) != 1:
+        raise CharacteriserError(f"{where}: {name} needs exactly one of {', '.join(KINDS)}")
+    drive = entry.get("drive", 1)
+    if isinstance(drive, bool) or not isinstance(drive, (int, float)) or drive <= 0:
+        raise CharacteriserError(f"{where}: drive of {name} must be a positive number")
+    return kinds[0]
+
+
+def read_plans(arguments, table, cells):
+    """Kind, pins and logic of every cell, checked before any simulation."""
+    plans = {}
+    for name in cells:
+        if name not in table:
+            raise CharacteriserError(f"{arguments.cell_table}: no entry for {name}")
+        entry = table[name]
+        kind = entry_kind(arguments.cell_table, name, entry)
+        if kind == "physical":
+            plans[name] = {"kind": kind, "reason": entry["physical"]}
+            continue
+        pins = read_recipe_pins(os.path.join(arguments.recipes, name + ".recipe"))
+        plan = {"kind": kind, "pins": pins, "drive": entry.get("drive", 1)}
+        if kind == "latch":
+            plan["latch"] = read_latch(arguments.cell_table, name, entry, pins["inputs"], pins["outputs"])
+        else:
+            texts = entry["functions"]
+            if not isinstance(texts, dict) or not all(isinstance(text, str) for text in texts.values()):
+                raise CharacteriserError(f"{arguments.cell_table}: functions of {name} must map outputs to text")
+            plan["texts"] = texts
+            plan["functions"] = {output: parse_function(text) for output, text in texts.items()}
+            for output, expression in plan["functions"].items():
+                unknown = expression.pins() - set(pins["inputs"])
+                if output not in pins["outputs"] or unknown:
+                    raise CharacteriserError(f"{arguments.cell_table}: function of {name}.{output} does not fit its pins")
+        plans[name] = plan
+    return plans
+
+
 def characterise(arguments):
     corners = read_corners(arguments.limits)
     table = read_cell_table(arguments.cell_table)
     cells = arguments.cells or list(table)
+    plans = read_plans(arguments, table, cells)
     workers = Workers(arguments.work, arguments.jobs)
 
     libraries = {}
@@ -70,16 +118,14 @@ def characterise(arguments):
     for corner in corners:
         entries = []
         for name in cells:
-            if name not in table:
-                raise CharacteriserError(f"{arguments.cell_table}: no entry for {name}")
-            entry = table[name]
+            plan = plans[name]
             area = read_area(os.path.join(arguments.lef, name + ".lef"), name)
-            if "physical" in entry:
+            if plan["kind"] == "physical":
                 entries.append({"name": name, "area": area})
-                descriptions[name] = {"physical": entry["physical"]}
+                descriptions[name] = {"physical": plan["reason"]}
                 continue
 
-            pins = read_recipe_pins(os.path.join(arguments.recipes, name + ".recipe"))
+            pins = plan["pins"]
             netlist = os.path.join(arguments.extracted, name + ".spice")
             ports, devices = read_ports(netlist, name)
             if devices == 0:
@@ -87,25 +133,24 @@ def characterise(arguments):
             for pin in pins["inputs"] + pins["outputs"] + [pins["power"], pins["ground"]]:
                 if pin not in ports:
                     raise CharacteriserError(f"{netlist}: port {pin} of the recipe is missing")
-            functions = {output: parse_function(text) for output, text in entry["functions"].items()}
-            for output, expression in functions.items():
-                unknown = expression.pins() - set(pins["inputs"])
-                if output not in pins["outputs"] or unknown:
-                    raise CharacteriserError(f"{arguments.cell_table}: function of {name}.{output} does not fit its pins")
-
             bench = Bench(name, corner, netlist, ports, pins["power"], pins["ground"])
-            leakage = characterise_leakage(bench, pins["inputs"], workers)
-            capacitance = characterise_capacitance(bench, pins["inputs"], functions, workers)
-            arcs = characterise_combinational(bench, pins["inputs"], functions, entry.get("drive", 1), workers, leakage)
-            for arc in arcs:
+            named = [port for port in ports if port in pins["inputs"] + pins["outputs"]]
+            if plan["kind"] == "latch":
+                result = characterise_latch(bench, plan["latch"], plan["drive"], workers)
+                entry = {"name": name, "area": area, "inputs": pins["inputs"], "outputs": pins["outputs"], **result}
+                descriptions[name] = {"ports": named, "latch": plan["latch"]}
+            else:
+                leakage = characterise_leakage(bench, pins["inputs"], workers)
+                capacitance = characterise_capacitance(bench, pins["inputs"], plan["functions"], workers)
+                arcs = characterise_combinational(bench, pins["inputs"], plan["functions"], plan["drive"], workers, leakage)
+                entry = {"name": name, "area": area, "inputs": pins["inputs"], "outputs": pins["outputs"],
+                         "functions": plan["texts"], "leakage": leakage, "capacitance": capacitance, "arcs": arcs}
+                descriptions[name] = {"ports": named, "inputs": pins["inputs"], "outputs": pins["outputs"],
+                                      "functions": plan["texts"]}
+            for arc in entry["arcs"]:
                 for note in arc.notes:
                     print(f"{name} {corner.name} {arc.pin}->{arc.output}: {note}")
-            entries.append({"name": name, "area": area, "inputs": pins["inputs"], "outputs": pins["outputs"],
-                            "functions": entry["functions"], "leakage": leakage, "capacitance": capacitance,
-                            "arcs": arcs})
-            descriptions[name] = {"ports": [port for port in ports if port in pins["inputs"] + pins["outputs"]],
-                                  "inputs": pins["inputs"], "outputs": pins["outputs"],
-                                  "functions": entry["functions"]}
+            entries.append(entry)
         libraries[corner] = library_text(corner, entries, GENERATOR)
 
     # Verilog from the Liberty just written, typical corner first
@@ -115,6 +160,8 @@ def characterise(arguments):
         description = descriptions[name]
         if "physical" in description:
             modules[name] = physical_module_text(name, description["physical"], GENERATOR)
+        elif "latch" in description:
+            modules[name] = latch_module_text(name, description["ports"], description["latch"], parsed, GENERATOR)
         else:
             modules[name] = module_text(name, description["inputs"], description["outputs"],
                                         description["functions"], parsed, GENERATOR)

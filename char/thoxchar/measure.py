@@ -5,7 +5,7 @@
 import math
 import os
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, wait
 
 from .corners import model_lines
 from .errors import CharacteriserError
@@ -36,6 +36,7 @@ class Workers:
         self.local = threading.local()
         self.counter = 0
         self.lock = threading.Lock()
+        self.pool = None
 
     def folder(self):
         if not hasattr(self.local, "folder"):
@@ -46,12 +47,23 @@ class Workers:
 
     def run(self, decks):
         """decks: list of (name, text, keys); returns the values in the same order."""
-        def one(deck):
-            name, text, keys = deck
-            return run_deck(self.folder(), name, text, keys)
+        return self.map(lambda deck: self.one(*deck), decks)
 
-        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            return list(pool.map(one, decks))
+    def one(self, name, text, keys):
+        """One deck in the calling thread's own folder."""
+        return run_deck(self.folder(), name, text, keys)
+
+    def map(self, function, items):
+        """function(item) for every item, spread over the threads; a function
+        that runs decks through one() keeps them in its thread's folder."""
+        with self.lock:
+            if self.pool is None:
+                self.pool = ThreadPoolExecutor(max_workers=self.jobs)
+        # Every run ends before a failure is raised, so that no ngspice still
+        # writes into a run folder that the caller removes.
+        futures = [self.pool.submit(function, item) for item in items]
+        wait(futures)
+        return [future.result() for future in futures]
 
 
 # ---------------------------------------------------------------------------
@@ -94,27 +106,36 @@ class Bench:
         return f"pwl(0 {first:g} {start:g}n {first:g} {start + ramp_ns:.6g}n {last:g})"
 
 
-def timing_deck(bench, pin, rising, side, output, output_rises, slew_ns, loads_pf):
-    """One input edge at one slew, looped over the loads."""
+def transient_step(ramp_ns):
+    return round(min(max(ramp_ns / 10, 0.002), 0.02), 4)
+
+
+def timing_deck(bench, pin, rising, side, output, output_rises, slew_ns, loads_pf, together=(), numerics=None):
+    """One input edge at one slew, looped over the loads.  Pins in together
+    make the same edge as pin.  numerics (option line, print step, largest
+    step) replace the default fine steps."""
     vdd = bench.corner.vdd
     ramp = slew_ns * RAMP_PER_SLEW
     drives = dict(side)
-    drives[pin] = bench.ramp(rising, ramp)
+    for name in (pin, *together):
+        drives[name] = bench.ramp(rising, ramp)
     out = bench.node(output)
     edge = "rise" if output_rises else "fall"
     lines = bench.header(f"{pin} {'rise' if rising else 'fall'} to {output} {edge}, slew {slew_ns:g} ns", drives)
     lines.append(f"cload {out} 0 {loads_pf[0]:g}p")
+    if numerics:
+        lines.append(numerics[0])
     lines.append(".control")
     keys = []
     for index, load in enumerate(loads_pf):
         # ngspice 45 aborts the second transient of a session with 'timestep
         # too small' at its stop time unless the largest step is held to half
         # the print step, and the stop time is a whole number of steps.
-        step = round(min(max(ramp / 10, 0.002), 0.02), 4)
+        step, largest = numerics[1:] if numerics else (transient_step(ramp), transient_step(ramp) / 2)
         stop = math.ceil((SETTLE_NS + ramp + window_ns(ramp, load)) / step) * step
         low, high = (0.2 * vdd, 0.8 * vdd)
         lines += [f"alter cload {load:g}p",
-                  f"tran {step:.6g}n {stop:.6g}n 0 {step / 2:.6g}n",
+                  f"tran {step:.6g}n {stop:.6g}n 0 {largest:.6g}n",
                   f"meas tran tin when v({bench.node(pin)})={vdd / 2:g} cross=1",
                   f"meas tran tout when v({out})={vdd / 2:g} cross=1",
                   f"meas tran tlow when v({out})={low:g} cross=1",
@@ -169,10 +190,11 @@ def capacitance_deck(bench, pin, rising, side):
 # ---------------------------------------------------------------------------
 
 class ArcResult:
-    def __init__(self, output, pin, sense):
+    def __init__(self, output, pin, sense, kind="combinational"):
         self.output = output
         self.pin = pin
         self.sense = sense
+        self.kind = kind
         self.slews = []
         self.loads = []
         self.tables = {}       # cell_rise, rise_transition, cell_fall, fall_transition, rise_power, fall_power
@@ -201,8 +223,11 @@ def characterise_combinational(bench, inputs, functions, drive, workers, leakage
     return arcs
 
 
-def simulate_points(bench, inputs, arc, states, points, workers, leakage_by_state):
-    """Delay, slew and energy at each (slew, load), the slowest side state for timing."""
+def simulate_points(bench, inputs, arc, states, points, workers, leakage_by_state, together=(), state_of=None,
+                    numerics=None):
+    """Delay, slew and energy at each (slew, load), the slowest side state for
+    timing.  state_of(final inputs, output level) names the leakage state after
+    the edge, where the inputs alone do not."""
     by_slew = {}
     for slew, load in points:
         by_slew.setdefault(slew, []).append(load)
@@ -214,7 +239,8 @@ def simulate_points(bench, inputs, arc, states, points, workers, leakage_by_stat
                 output_rises = rising == high
                 name = f"{bench.cell}_{bench.corner.name}_{arc.pin}_{arc.output}_s{state_index}_" \
                        f"{'r' if rising else 'f'}_{slew:g}".replace(".", "p")
-                text, keys = timing_deck(bench, arc.pin, rising, side, arc.output, output_rises, slew, loads)
+                text, keys = timing_deck(bench, arc.pin, rising, side, arc.output, output_rises, slew, loads, together,
+                                         numerics)
                 decks.append((name, text, keys))
                 final_state = {**side, arc.pin: rising}
                 plans.append((slew, loads, output_rises, final_state))
@@ -223,7 +249,10 @@ def simulate_points(bench, inputs, arc, states, points, workers, leakage_by_stat
     collected = {}
     vdd = bench.corner.vdd
     for (slew, loads, output_rises, final_state), values in zip(plans, results):
-        leak_pw = leakage_by_state[when_text({pin: final_state[pin] for pin in inputs})]
+        if state_of:
+            leak_pw = leakage_by_state[state_of(final_state, output_rises)]
+        else:
+            leak_pw = leakage_by_state[when_text({pin: final_state[pin] for pin in inputs})]
         for index, load in enumerate(loads):
             final = values[f"f{index}"]
             target = vdd if output_rises else 0.0

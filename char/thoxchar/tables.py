@@ -45,11 +45,11 @@ def worst(values):
     return max(values)
 
 
-def refine(slews, loads, simulate, quantities, rounds=REFINE_ROUNDS):
+def refine(slews, loads, simulate, quantities, rounds=REFINE_ROUNDS, error_share=MIDPOINT_ERROR):
     """Fills the grid through simulate(points) -> {(slew, load): {quantity: value}},
     checks a sample of midpoints and adds index points where the table's
-    interpolation misses ngspice by more than 5% and 2 ps.  Returns the axes,
-    the grid and one note per midpoint that missed."""
+    interpolation misses ngspice by more than error_share and 2 ps.  Returns
+    the axes, the grid and one note per midpoint that missed."""
     slews, loads = list(slews), list(loads)
     grid = simulate([(s, c) for s in slews for c in loads])
     notes = []
@@ -64,7 +64,7 @@ def refine(slews, loads, simulate, quantities, rounds=REFINE_ROUNDS):
                 predicted = bilinear(slews, loads, table, slew, load)
                 actual = truth[(slew, load)][quantity]
                 error = abs(predicted - actual)
-                if error > MIDPOINT_ERROR * abs(actual) and error > MIDPOINT_FLOOR_NS:
+                if error > error_share * abs(actual) and error > MIDPOINT_FLOOR_NS:
                     new_slews.add(slew)
                     new_loads.add(load)
                     action = "index point added" if round_number < rounds else "still off, no rounds left"

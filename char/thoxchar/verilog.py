@@ -11,29 +11,36 @@ SLEW_INDEX = 2
 LOAD_INDEX = 2
 
 
-def arc_delays(typical_cell, other_cells, output, pin):
-    """Rise and fall delay at the chosen point of the typical corner, each
-    checked to lie inside the same table's range at every corner."""
-    delays = {}
-    points = {}
-    for edge in ("rise", "fall"):
-        timing = [group for group in typical_cell.one("pin", output).find("timing")
-                  if group.attributes.get("related_pin") == pin]
+def arc_delays(typical_cell, other_cells, output, pin, heavier=False):
+    """Rise and fall delay of the typical corner at slew SLEW_INDEX and load
+    LOAD_INDEX, each of which must lie inside the same table's range at every
+    corner.  With heavier, a corner so much slower that it does not moves the
+    point to the next heavier load."""
+    def tables(cell, edge):
+        timing = [group for group in cell.one("pin", output).find("timing") if group.attributes.get("related_pin") == pin]
         if len(timing) != 1:
-            raise CharacteriserError(f"{typical_cell.names[0]}: no single timing arc from {pin} to {output}")
-        slews, loads, values = read_table(timing[0].one(f"cell_{edge}"))
-        value = values[SLEW_INDEX][LOAD_INDEX]
-        for cell in [typical_cell] + other_cells:
-            arcs = [group for group in cell.one("pin", output).find("timing")
-                    if group.attributes.get("related_pin") == pin]
-            _, _, corner_values = read_table(arcs[0].one(f"cell_{edge}"))
-            flat = [entry for row in corner_values for entry in row]
-            if not min(flat) <= value <= max(flat):
-                raise CharacteriserError(f"{cell.names[0]}: specify delay {value:g} ns from {pin} to {output} lies "
-                                         f"outside its cell_{edge} table ({min(flat):g} to {max(flat):g} ns)")
-        delays[edge] = value
-        points[edge] = (slews[SLEW_INDEX], loads[LOAD_INDEX])
-    return delays, points
+            raise CharacteriserError(f"{cell.names[0]}: no single timing arc from {pin} to {output}")
+        return read_table(timing[0].one(f"cell_{edge}"))
+
+    typical = {edge: tables(typical_cell, edge) for edge in ("rise", "fall")}
+    ranges = {edge: [] for edge in typical}
+    for cell in [typical_cell] + other_cells:
+        for edge in typical:
+            flat = [entry for row in tables(cell, edge)[2] for entry in row]
+            ranges[edge].append((cell.names[0], min(flat), max(flat)))
+
+    misses = []
+    for load_index in range(LOAD_INDEX, len(typical["rise"][1]) if heavier else LOAD_INDEX + 1):
+        delays = {edge: values[SLEW_INDEX][load_index] for edge, (_, _, values) in typical.items()}
+        misses = [(edge, name, low, high) for edge in typical for name, low, high in ranges[edge]
+                  if not low <= delays[edge] <= high]
+        if not misses:
+            slews, loads, _ = typical["rise"]
+            point = (slews[SLEW_INDEX], loads[load_index])
+            return delays, {"rise": point, "fall": point}
+    edge, name, low, high = misses[0]
+    raise CharacteriserError(f"{name}: specify delay {delays[edge]:g} ns from {pin} to {output} lies "
+                             f"outside its cell_{edge} table ({low:g} to {high:g} ns)")
 
 
 def module_text(name, inputs, outputs, functions, libraries, generator):
@@ -85,3 +92,94 @@ def physical_module_text(name, reason, generator):
         "`endcelldefine",
         "",
     ])
+
+
+# ---------------------------------------------------------------------------
+# Latch
+# ---------------------------------------------------------------------------
+
+# Constraint table entry of the timing checks: the middle data and enable slews
+CONSTRAINT_INDEX = 1
+
+
+def constraint_value(typical_cell, other_cells, pin, kind, quantity):
+    """One entry of a constraint table at the typical corner, checked to lie
+    within the range of that constraint's tables over every corner."""
+    values, ends = None, []
+    for cell in [typical_cell] + other_cells:
+        groups = [group for group in cell.one("pin", pin).find("timing") if group.attributes.get("timing_type") == kind]
+        if len(groups) != 1:
+            raise CharacteriserError(f"{cell.names[0]}: no single {kind} timing of {pin}")
+        for edge in ("rise_constraint", "fall_constraint"):
+            data_slews, enable_slews, table = read_table(groups[0].one(edge))
+            ends += [entry for row in table for entry in row]
+            if values is None and edge == quantity:
+                point = CONSTRAINT_INDEX
+                values = (table[point][point], data_slews[point], enable_slews[point])
+        if values is None:
+            raise CharacteriserError(f"{cell.names[0]}: {kind} of {pin} has no {quantity}")
+    if not min(ends) <= values[0] <= max(ends):
+        raise CharacteriserError(f"{typical_cell.names[0]}: {kind} {values[0]:g} ns of {pin} lies outside its tables "
+                                 f"({min(ends):g} to {max(ends):g} ns)")
+    return values
+
+
+def width_value(typical_cell, pin):
+    groups = [group for group in typical_cell.one("pin", pin).find("timing")
+              if group.attributes.get("timing_type") == "min_pulse_width"]
+    if len(groups) != 1:
+        raise CharacteriserError(f"{typical_cell.names[0]}: no single min_pulse_width of {pin}")
+    table = groups[0].one("rise_constraint")
+    try:
+        slews = [float(value) for value in table.complex["index_1"][0][0].split(",")]
+        values = [float(value) for value in table.complex["values"][0][0].split(",")]
+    except (KeyError, IndexError, ValueError) as error:
+        raise CharacteriserError(f"Liberty: min_pulse_width of {pin} is garbled ({error})")
+    if len(values) != len(slews):
+        raise CharacteriserError(f"Liberty: min_pulse_width of {pin} does not match its index")
+    return values[CONSTRAINT_INDEX], slews[CONSTRAINT_INDEX]
+
+
+def latch_module_text(name, ports, latch, libraries, generator):
+    """Transparent while the enable is 1; holds while the paired data pins
+    differ.  libraries: parsed Liberty groups, the typical corner first."""
+    typical = libraries[0]
+    typical_cell = typical.one("cell", name)
+    other_cells = [library.one("cell", name) for library in libraries[1:]]
+    data = latch.data_pins
+    same = " && ".join(f"{latch.data} == {pin}" for pin in latch.together)
+    lines = [
+        "// ---------------------------------------------------------------------------",
+        f"// {name}.v",
+        f"// Generated by {generator} from {typical.names[0]}.lib",
+        "// ---------------------------------------------------------------------------",
+        "`timescale 1ns / 1ps",
+        "`celldefine",
+        f"module {name} ({', '.join(ports)});",
+    ]
+    lines += [f"  input  {pin};" for pin in ports if pin != latch.output]
+    lines += [f"  output {latch.output};", "  reg    IQ;", "",
+              f"  // Open while {latch.enable} = 1, holding while {' and '.join(data)} differ",
+              f"  always @({' or '.join([latch.enable] + data)})",
+              f"    if ({latch.enable}{' && ' + same if same else ''})",
+              f"      IQ = {latch.data};", "",
+              f"  assign {latch.output} = IQ;", "", "  specify"]
+
+    for pin in data + [latch.enable]:
+        delays, points = arc_delays(typical_cell, other_cells, latch.output, pin, heavier=True)
+        slew, load = points["rise"]
+        path = f"posedge {pin} => ({latch.output} +: {latch.data})" if pin == latch.enable else f"{pin} => {latch.output}"
+        lines.append(f"    // cell_rise and cell_fall of {typical.names[0]} at {slew:g} ns and {load:g} pF")
+        lines.append(f"    ({path}) = ({delays['rise']:.3f}, {delays['fall']:.3f});")
+    for pin in data:
+        for quantity, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+            setup, data_slew, enable_slew = constraint_value(typical_cell, other_cells, pin, "setup_falling", quantity)
+            hold, _, _ = constraint_value(typical_cell, other_cells, pin, "hold_falling", quantity)
+            lines.append(f"    // {quantity} of {typical.names[0]} at {data_slew:g} ns data and "
+                         f"{enable_slew:g} ns enable slew")
+            lines.append(f"    $setuphold(negedge {latch.enable}, {edge} {pin}, {setup:.3f}, {hold:.3f});")
+    width, slew = width_value(typical_cell, latch.enable)
+    lines.append(f"    // min_pulse_width of {typical.names[0]} at {slew:g} ns")
+    lines.append(f"    $width(posedge {latch.enable}, {width:.3f});")
+    lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)

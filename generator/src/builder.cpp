@@ -485,7 +485,8 @@ void build_logic(CellLayout& cell, const Frame& frame, const Netlist& netlist, c
 
     // Wiring into layers
     for (const auto& routed : result.nets) {
-        for (const auto& shape : routed.shapes) cell.shapes.push_back({layer_of(shape.kind), shape.rect, routed.net});
+        for (const auto& shape : routed.shapes)
+            if (!shape.keep_out) cell.shapes.push_back({layer_of(shape.kind), shape.rect, routed.net});
         report.lines.push_back(routed.net + ": " + std::to_string(routed.length) + " nm, " +
                                std::to_string(routed.vias) + " cuts");
         if (!routed.pin_nodes.empty()) {

@@ -230,6 +230,14 @@ public:
         };
     }
 
+    // Metal2 room over a pin's access point, so the block's router can drop
+    // its Via1 there; it conflicts with every net's Metal2, the pin's own too.
+    static Obstacle access_keep_out(Coord x, Coord y) {
+        Coord cut = rule::via1_size / 2;
+        return {Kind::Metal2, {x - cut - rule::m2_endcap_via1, y - cut - rule::m2_over_via1,
+                               x + cut + rule::m2_endcap_via1, y + cut + rule::m2_over_via1}, "", false, true};
+    }
+
     static Obstacle access_pad(Coord x, Coord y, const std::string& net) {
         Coord cut = rule::via1_size / 2;
         Coord cap = cut + rule::m1_endcap_via1;
@@ -242,7 +250,7 @@ public:
         double cost = 0.0;
         // Gaps within one net are closed after routing, so only its cuts are kept apart here.
         auto matters = [&](const Obstacle& shape, const Obstacle& other) {
-            return other.net != net || (is_cut(shape.kind) && is_cut(other.kind));
+            return other.keep_out || shape.keep_out || other.net != net || (is_cut(shape.kind) && is_cut(other.kind));
         };
         (void)routed;
         bool blocked = false;
@@ -255,7 +263,7 @@ public:
             routed_index_.visit(shape.rect, [&](const Obstacle& other) {
                 cost += partner_cost(shape, other, net);
                 if (!matters(shape, other) || !shapes_conflict(shape, other)) return;
-                if (other.net == net) blocked = true;
+                if (other.net == net || other.keep_out) blocked = true;
                 else cost += penalty * (1.0 + history_[static_cast<std::size_t>(at)]);
             });
             if (blocked) return unreachable;
@@ -305,8 +313,12 @@ public:
                 double pad_cost = 0.0;
                 if (terminal.pin_access) {
                     auto at = node(id);
-                    std::vector<Obstacle> pad{access_pad(grid_.xs[at.ix], grid_.ys[at.iy], net)};
-                    pad_cost = shapes_cost(pad, net, routed, id, penalty);
+                    int before = parent[static_cast<std::size_t>(id)];
+                    std::vector<Obstacle> pad{access_pad(grid_.xs[at.ix], grid_.ys[at.iy], net),
+                                              access_keep_out(grid_.xs[at.ix], grid_.ys[at.iy])};
+                    pad_cost = before != -1 && node(before).layer != at.layer
+                                   ? unreachable
+                                   : shapes_cost(pad, net, routed, id, penalty);
                 }
                 if (pad_cost != unreachable) {
                     used_pad = terminal.pin_access;
@@ -441,6 +453,8 @@ bool route_net(Search& search, const NetRequest& request, std::vector<RoutedNet>
         if (used_pad) {
             result.shapes.push_back(Search::access_pad(search.grid().xs[last.ix], search.grid().ys[last.iy], request.net));
             result.shape_nodes.push_back(path.back());
+            result.shapes.push_back(Search::access_keep_out(search.grid().xs[last.ix], search.grid().ys[last.iy]));
+            result.shape_nodes.push_back(path.back());
             result.pin_nodes.push_back(last);
         }
         for (int id : path) {
@@ -500,6 +514,17 @@ RouteResult route(const RouteGrid& grid, const std::vector<Obstacle>& fixed,
                             search.add_history(routed[a].shape_nodes[i], 1.0);
                             search.add_history(routed[b].shape_nodes[j], 1.0);
                         }
+        // A net's own Metal2 must stay off the room kept over its pin
+        for (std::size_t a = 0; a < routed.size(); ++a)
+            for (const auto& room : routed[a].shapes) {
+                if (!room.keep_out) continue;
+                for (const auto& shape : routed[a].shapes)
+                    if (!shape.keep_out && shape.kind == Kind::Metal2 && shapes_conflict(room, shape)) {
+                        dirty[a] = true;
+                        clean = false;
+                        ++pairs;
+                    }
+            }
         if (trace) std::fprintf(stderr, "thxgen: routing iteration %d, %d conflicting shape pairs\n", iteration, pairs);
         if (clean) return {routed, iteration};
 

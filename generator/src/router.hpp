@@ -22,6 +22,7 @@ struct Obstacle {
     Rect rect;
     std::string net;       // empty: no net (Activ)
     bool wide = false;     // a rail, which M1.e keeps 220 nm from other nets
+    bool keep_out = false; // room kept for the block's via on a pin, never drawn
 };
 
 struct GridNode {

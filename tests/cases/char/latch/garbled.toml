@@ -1,0 +1,8 @@
+# ---------------------------------------------------------------------------
+# garbled.toml
+# Cell table whose latch names a pin that the recipe lacks
+# ---------------------------------------------------------------------------
+
+[thx_sdtlat_1]
+latch = { enable = "G", data = "D1", together = ["D3"], output = "Q" }
+drive = 0.5
