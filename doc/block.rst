@@ -17,10 +17,12 @@ tool can infer an SDT latch, and it grows as cells are drawn.
 1. Function
 ===========
 
-In its first form every bit holds only its output drivers, two thx_inv_1
-from d to cfg_n and cfg. The shift flip-flop, the update latch and the
-readback multiplexer of each bit join the same slice when thx_sdtdff_1,
-thx_sdtlat_1 and thx_mux2_1 exist. The ports are the following.
+In its second form every bit holds its update latch, a thx_sdtlat_1 that
+takes d while update is high, and two thx_inv_1 that drive cfg_n and cfg
+from it. Both data inputs of each latch take d until the shift flip-flops,
+with their D2 delay chains, feed them. The shift flip-flop and the readback
+multiplexer of each bit join the same slice when thx_sdtdff_1 and
+thx_mux2_1 exist. The ports are the following.
 
 .. list-table::
    :header-rows: 1
@@ -32,12 +34,15 @@ thx_sdtlat_1 and thx_mux2_1 exist. The ports are the following.
    * - d[15:0]
      - input
      - configuration data
+   * - update
+     - input
+     - latches open while high
    * - cfg[15:0]
      - output
-     - cfg = d
+     - the value of d when update last fell
    * - cfg_n[15:0]
      - output
-     - cfg_n = !d
+     - the complement of cfg
 
 2. Floorplan
 ============
@@ -53,9 +58,9 @@ lies and the library's committed LEF and Liberty views and built GDS.
    * - Item
      - Value
    * - Die
-     - 73.92 um by 37.80 um
+     - 107.52 um by 68.04 um
    * - Core
-     - 67.20 um by 30.24 um, 140 sites by 8 rows, the first row unflipped
+     - 100.80 um by 60.48 um, 210 sites by 16 rows, the first row unflipped
    * - Sites
      - thx_core, with thx_core_double rows over every row pair
    * - Tracks
@@ -65,8 +70,9 @@ lies and the library's committed LEF and Liberty views and built GDS.
      - thx_tap in columns every 63 sites (30.24 um), aligned in every row,
        and at both ends of every row, placed by block/scripts/tap_columns.tcl
    * - Power
-     - Metal1 followpins, Metal4 straps of 1.6 um every 20.16 um, Metal5
-       straps of 1.6 um every 15.12 um, supply pins on Metal5
+     - Metal1 followpins, Metal4 straps of 0.6 um over the tap columns
+       (VDD and VSS in turn), Metal5 straps of 1.6 um every 15.12 um, supply
+       pins on Metal5
    * - Fillers
      - thx_fill_2 and thx_fill_1
    * - Routing
@@ -97,7 +103,15 @@ in tests/cases/block, run by block/tests/test_block_checks.py.
 OpenROAD places double-height rows from the core's lower edge whatever the
 orientation of the first single row, and neither check_placement nor
 detailed_route reports a cell on swapped rails. This is why the first row
-stays unflipped and the parity check exists.
+stays unflipped and the parity check exists. In the run below the fit
+check found thx_sdtlat_1 (26 sites) the widest double-height cell, and the
+parity check passed all 16 latches.
+
+The Metal4 straps sit over the tap columns because a double-height cell can
+cross its inner VDD rail on Metal2 (under its OBS), and pdngen placed its
+Metal1 to Metal4 via stacks over that Metal2, which shorted QN1 of a latch
+to VDD in a run of this flow with straps every 20.16 um. Over a tap there is no
+Metal2, so the via stacks land clear of every cell.
 
 4. Steps left out
 =================
@@ -132,8 +146,8 @@ signoff/pending and return with the cells.
 5. Results
 ==========
 
-The figures below come from ``make test`` on 2026-12-19 on an 8-core
-machine, at the commit that adds this file.
+The figures below come from ``make block`` and ``signoff run`` on
+2026-12-19 on an 8-core machine, at the commit that adds the second form.
 
 .. list-table::
    :header-rows: 1
@@ -142,13 +156,14 @@ machine, at the commit that adds this file.
    * - Item
      - Value
    * - Instances
-     - 555: 32 thx_inv_1, 32 thx_tap, 469 thx_fill_2, 22 thx_fill_1
+     - 1301: 16 thx_sdtlat_1, 32 thx_inv_1, 80 thx_tap, 1099 thx_fill_2,
+       74 thx_fill_1
    * - Detailed routing
-     - 0 violations, 326 um of wire, 102 vias
-   * - Timing (virtual clock of 50 ns)
-     - met at tt and ss
+     - 0 violations, 1162 um of wire, 279 vias
+   * - Timing (update as a clock of 50 ns)
+     - met at tt and ss (worst negative slack 0)
    * - Flow time
-     - 43.9 s wall, 46.6 s processor
+     - 88.3 s wall, 140.9 s processor (the CI stage, with the layouts)
    * - Sign-off routed check
      - passed (DRC and LVS of 6_final.gds, every row cell used)
 
@@ -157,8 +172,9 @@ machine, at the commit that adds this file.
 
 block/gate_level.py runs block/tb_thx_cfgreg16.v in Icarus Verilog on the
 routed netlist (build/block/6_final.v) with the cells' Verilog models. The
-testbench applies walking ones and zeros and 64 pseudo-random words and
-checks cfg and cfg_n after each. Its test also applies
+testbench loads walking ones and zeros and 32 pseudo-random words through
+the open latches, checks cfg and cfg_n, closes the latches, changes d and
+checks that cfg and cfg_n hold (132 checks). Its test also applies
 tests/faults/inv_model_buffer.patch, a deliberate test bug that makes the
 thx_inv_1 model a buffer, to a copy of verilog/, and requires the testbench
 to fail. A buffer in place of both inverters of a bit leaves cfg right, so

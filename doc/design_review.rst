@@ -13,12 +13,14 @@ with its failing case, its severity, the fix that it caused in the plan and the
 test or run that covers it in the project. Section numbers in this document
 refer to the thoxgrid architecture.
 
-The library today holds thx_inv_1, thx_tap, thx_fill_1 and thx_fill_2 from
-the C++17 generator, their Liberty and Verilog views from the characteriser,
-and the first form of thx_cfgreg16 with its OpenROAD flow. CI runs the unit
-tests and ``signoff run signoff/thoxgrid.toml``. The status column names the
-part of the library that brings each test. T3, T4, R5 and R9 are covered,
-T2, R1 and R3 in part, and every other test is not built yet.
+The library today holds thx_inv_1, thx_tap, thx_fill_1, thx_fill_2 and the
+SDT latch thx_sdtlat_1 from the C++17 generator, their Liberty and Verilog
+views from the characteriser, and thx_cfgreg16 with sixteen update latches
+and its OpenROAD flow. CI runs the unit tests and
+``signoff run signoff/thoxgrid.toml``. The status column names the part of
+the library that brings each test. T2, T3, T4, R5 and R9 are covered, T1,
+T5, R1, R2, R3, R8, D4 and the second review's case in part, and every
+other test is not built yet.
 
 
 1. Trial findings
@@ -56,11 +58,12 @@ five cases in the table below.
      - The first single row stays unflipped, and a rail-parity check after
        detailed placement stops the flow (section 9).
      - Tests of the parity check, and the routed check.
-     - In part. The flow keeps the first row unflipped, and the parity check
-       (block/scripts/check_rail_parity.tcl) runs after detailed placement.
-       Its tests in block/tests/test_block_checks.py fail a double-height test
-       cell on a flipped row pair and pass it on the right one. It runs on a
-       real double-height cell once thx_sdtlat_1 is in the block.
+     - In this landing. The flow keeps the first row unflipped, and the
+       parity check (block/scripts/check_rail_parity.tcl) runs after detailed
+       placement; it passed the 16 latches of thx_cfgreg16. Its tests in
+       block/tests/test_block_checks.py fail a double-height test cell on a
+       flipped row pair and pass it on the right one, and the routed check
+       passes the block.
    * - T3
      - Medium
      - The kit's KLayout deck passed a trial inverter with a gate 0.31 um from
@@ -124,8 +127,8 @@ The first round of the design review found the nine cases in the table below.
      - In part. block/scripts/tap_columns.tcl places aligned columns every
        63 sites and end caps, and the fit check stops the flow for a
        double-height cell wider than 61 sites; its tests pass a 61-site cell
-       and fail a 62-site one. The block with thx_sdtdff_1 comes with that
-       cell.
+       and fail a 62-site one, and in the block it passed thx_sdtlat_1 (26
+       sites). The block with thx_sdtdff_1 comes with that cell.
    * - R2
      - High
      - At ss with Q = 0 stored, CLK = 1 and D = 1, a 100 ohm, 500 ps short
@@ -167,9 +170,9 @@ The first round of the design review found the nine cases in the table below.
        with central cells only before it grows into thx_cfgreg16
        (sections 1 and 9).
      - Routed check on the first block.
-     - In this landing. thx_fill_1 and thx_fill_2 exist, and the first form
-       of thx_cfgreg16 passes the routed check with every row cell drawn so
-       far (doc/block.rst).
+     - In this landing. thx_fill_1 and thx_fill_2 exist, and thx_cfgreg16
+       passes the routed check with every row cell drawn so far
+       (doc/block.rst).
    * - R6
      - Medium
      - One inverter in place of the D2 chain makes D2 = !D1. The C-elements

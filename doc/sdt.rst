@@ -167,3 +167,89 @@ The planted fault tests/faults/twins_adjacent.patch removes the twin pair
 M1_1/M2_1 from the recipe. The placer then puts the two keeper transistors
 side by side on their shared diffusion, and the sign-off run requires
 spec:twins_separated to fail on that copy.
+
+4. Timing
+=========
+
+The Liberty views (lib/thoxgrid_tt_3p30V_25C.lib and
+lib/thoxgrid_ss_3p00V_125C.lib) come from char/characterise.py on the
+netlist that ``signoff extract`` writes, with D1 and D2 switching together,
+the only legal input (signoff key legal = "!(D1 ^ D2)"). Setup is the
+earliest data edge before the falling edge of G at which the data to Q
+delay grows by no more than 10%. Hold is the earliest data edge after it
+that moves Q by no more than 2% of VDD beyond what the closing edge alone
+does. The sign-off run re-simulates every table at one point and requires
+the cell to store at the Liberty setup and hold and to fail 30% short of
+them. The main figures at 0.1 ns input slew and 4 fF load are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt (3.3 V, 25 C)
+     - ss (3.0 V, 125 C)
+   * - D to Q, Q rise and fall
+     - 457 ps, 520 ps
+     - 716 ps, 831 ps
+   * - G to Q, Q rise and fall
+     - 505 ps, 541 ps
+     - 783 ps, 859 ps
+   * - Input capacitance D1, D2, G
+     - 12.2, 13.1, 12.6 fF
+     - 12.0, 12.9, 12.3 fF
+   * - Leakage, mean of the states
+     - 1.26 pW
+     - 168 pW
+
+5. Setup record
+===============
+
+The D2 delay chain of thx_sdtdff_1 must exceed the latch's setup time plus
+the 300 ps glitch at every corner, including the fast corner (mos_ff,
+3.6 V, -40 C), which the specification does not characterise. The setup
+times below were found by benches/sdt_setup.py with the characteriser's
+own search, on the extracted netlist at tt and ss and on the schematic at
+all three corners, on 2026-12-19 at the commit that adds this section. The
+slower edge (D falling) sets the chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner, netlist
+     - D rise, D fall at 0.02 ns data and G slew
+     - D rise, D fall at 0.3 ns data and G slew
+     - Slower edge at 0.3 ns
+   * - tt, extracted
+     - 146 ps, 245 ps
+     - 210 ps, 306 ps
+     - 306 ps
+   * - ss, extracted
+     - 245 ps, 366 ps
+     - 277 ps, 446 ps
+     - 446 ps
+   * - tt, schematic
+     - 115 ps, 182 ps
+     - 205 ps, 270 ps
+     - 270 ps
+   * - ss, schematic
+     - 175 ps, 283 ps
+     - 237 ps, 350 ps
+     - 350 ps
+   * - ff, schematic
+     - 86 ps, 151 ps
+     - 204 ps, 233 ps
+     - 233 ps
+   * - ff, extracted
+     - 115 ps, 197 ps
+     - 193 ps, 255 ps
+     - 255 ps
+
+Extraction adds some 10% to 30% to the setup. The fast-corner run on the
+extracted latch uses the same netlist as tt and ss, simulated with mos_ff
+at 3.6 V and -40 C; the specification's limits hold no ff corner, so no
+Liberty view is written for it. With a 300 ps glitch, the D2 chain of
+thx_sdtdff_1 must therefore exceed about 555 ps at ff (255 ps + 300 ps),
+746 ps at ss and 606 ps at tt at these slews, and is checked again on the
+flip-flop's own extracted cell.

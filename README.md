@@ -71,6 +71,7 @@ compares.
 | signoff/ | thoxgrid.toml, the locked thoxgrid.limits.toml, pending |
 | block/ | thx_cfgreg16 netlist, testbench, flow configuration, platform, flow checks and their tests |
 | analysis/ | twins bench: separation of twin pairs measured on the GDS |
+| benches/ | setup record of the SDT latch (sdt_setup.py) |
 | doc/ | template.rst, sdt.rst, block.rst, design_review.rst |
 | tests/ | cases/ (the project's own test inputs) |
 | tools/ | CI stage timer |
