@@ -76,6 +76,7 @@ unit: $(GENERATOR)
 	python3 -m unittest discover -s char/tests -t char
 	python3 -m unittest discover -s block/tests -t block
 	python3 -m unittest discover -s analysis/tests -t analysis
+	python3 -m unittest discover -s benches/tests -t benches
 
 signoff: all
 	signoff run signoff/thoxgrid.toml

@@ -61,13 +61,14 @@ def setup_table(bench, latch, workers, held, load):
             for (rising, data_slew, enable_slew, low, high), values in zip(searches, workers.run(decks))}
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description="Setup times of thx_sdtlat_1 at one corner.")
     parser.add_argument("corner", help="tt or ss (the specification's), or ff")
     parser.add_argument("--schematic", action="store_true", help="simulate the schematic, not the extracted cell")
+    parser.add_argument("--netlist", help="extracted netlist (default build/extracted/thx_sdtlat_1.spice)")
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "sdt_setup"))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(argv)
 
     corners = {corner.name: corner for corner in read_corners(os.path.join(ROOT, "signoff", "thoxgrid.limits.toml"))}
     corners[FAST.name] = FAST
@@ -79,7 +80,8 @@ def main():
     try:
         work = os.path.join(arguments.work, f"{corner.name}_{'schematic' if arguments.schematic else 'extracted'}")
         os.makedirs(work, exist_ok=True)
-        netlist = schematic_netlist(work) if arguments.schematic else os.path.join(ROOT, "build", "extracted", CELL + ".spice")
+        extracted = arguments.netlist or os.path.join(ROOT, "build", "extracted", CELL + ".spice")
+        netlist = schematic_netlist(work) if arguments.schematic else extracted
         ports, _ = read_ports(netlist, CELL)
         pins = read_recipe_pins(os.path.join(ROOT, "cells", CELL + ".recipe"))
         with open(os.path.join(ROOT, "char", "cells.toml"), "rb") as file:
