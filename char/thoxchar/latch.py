@@ -10,7 +10,8 @@ from dataclasses import dataclass
 
 from .errors import CharacteriserError
 from .logic import when_text
-from .measure import CAPACITANCE_SLEW_NS, RAMP_PER_SLEW, SETTLE_NS, ArcResult, simulate_points, window_ns
+from .measure import (CAPACITANCE_SLEW_NS, RAMP_PER_SLEW, SETTLE_NS, ArcResult, edge_measures, simulate_points,
+                      window_ns)
 from .tables import LOADS_PF, SLEWS_NS, refine
 
 # Data slew by enable slew of the constraint tables (ns)
@@ -408,19 +409,9 @@ def enable_deck(bench, latch, held, data_rising, slew_ns, loads_pf):
     keys = []
     for index, load in enumerate(loads_pf):
         stop = whole_steps(SETTLE_NS + ramp + window_ns(ramp, load))
-        lines += [f"alter cload {load:g}p", transient_line(stop),
-                  f"meas tran tin when v({bench.node(latch.enable)})={vdd / 2:g} rise=1",
-                  f"meas tran tout when v({out})={vdd / 2:g} cross=1",
-                  f"meas tran tlow when v({out})={0.2 * vdd:g} cross=1",
-                  f"meas tran thigh when v({out})={0.8 * vdd:g} cross=1",
-                  f"meas tran charge integ i(vvdd) from={SETTLE_NS:g}n to={stop:.6g}n",
-                  f"meas tran final find v({out}) at={stop - 2 * PRINT_STEP_NS:.6g}n",
-                  f"let d{index} = (tout - tin) * 1e9",
-                  f"let s{index} = abs(thigh - tlow) * 1e9",
-                  f"let e{index} = -charge * {vdd:g} * 1e12",
-                  f"let w{index} = ({stop:.6g} - {SETTLE_NS:g}) * 1e-9",
-                  f"let f{index} = final",
-                  f"print d{index}", f"print s{index}", f"print e{index}", f"print w{index}", f"print f{index}"]
+        lines += [f"alter cload {load:g}p", transient_line(stop)]
+        lines += edge_measures(bench, f"v({bench.node(latch.enable)})={vdd / 2:g} rise=1", out, index, stop,
+                               PRINT_STEP_NS)
         keys += [f"d{index}", f"s{index}", f"e{index}", f"w{index}", f"f{index}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), keys

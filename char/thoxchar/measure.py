@@ -133,24 +133,28 @@ def timing_deck(bench, pin, rising, side, output, output_rises, slew_ns, loads_p
         # the print step, and the stop time is a whole number of steps.
         step, largest = numerics[1:] if numerics else (transient_step(ramp), transient_step(ramp) / 2)
         stop = math.ceil((SETTLE_NS + ramp + window_ns(ramp, load)) / step) * step
-        low, high = (0.2 * vdd, 0.8 * vdd)
-        lines += [f"alter cload {load:g}p",
-                  f"tran {step:.6g}n {stop:.6g}n 0 {largest:.6g}n",
-                  f"meas tran tin when v({bench.node(pin)})={vdd / 2:g} cross=1",
-                  f"meas tran tout when v({out})={vdd / 2:g} cross=1",
-                  f"meas tran tlow when v({out})={low:g} cross=1",
-                  f"meas tran thigh when v({out})={high:g} cross=1",
-                  f"meas tran charge integ i(vvdd) from={SETTLE_NS:g}n to={stop:.6g}n",
-                  f"meas tran final find v({out}) at={stop - 2 * step:.6g}n",
-                  f"let d{index} = (tout - tin) * 1e9",
-                  f"let s{index} = abs(thigh - tlow) * 1e9",
-                  f"let e{index} = -charge * {vdd:g} * 1e12",
-                  f"let w{index} = ({stop:.6g} - {SETTLE_NS:g}) * 1e-9",
-                  f"let f{index} = final",
-                  f"print d{index}", f"print s{index}", f"print e{index}", f"print w{index}", f"print f{index}"]
+        lines += [f"alter cload {load:g}p", f"tran {step:.6g}n {stop:.6g}n 0 {largest:.6g}n"]
+        lines += edge_measures(bench, f"v({bench.node(pin)})={vdd / 2:g} cross=1", out, index, stop, step)
         keys += [f"d{index}", f"s{index}", f"e{index}", f"w{index}", f"f{index}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), keys
+
+
+def edge_measures(bench, input_crossing, out, index, stop, step):
+    """Delay, 20% to 80% slew, supply energy, window and final level of one run."""
+    vdd = bench.corner.vdd
+    return [f"meas tran tin when {input_crossing}",
+            f"meas tran tout when v({out})={vdd / 2:g} cross=1",
+            f"meas tran tlow when v({out})={0.2 * vdd:g} cross=1",
+            f"meas tran thigh when v({out})={0.8 * vdd:g} cross=1",
+            f"meas tran charge integ i(vvdd) from={SETTLE_NS:g}n to={stop:.6g}n",
+            f"meas tran final find v({out}) at={stop - 2 * step:.6g}n",
+            f"let d{index} = (tout - tin) * 1e9",
+            f"let s{index} = abs(thigh - tlow) * 1e9",
+            f"let e{index} = -charge * {vdd:g} * 1e12",
+            f"let w{index} = ({stop:.6g} - {SETTLE_NS:g}) * 1e-9",
+            f"let f{index} = final",
+            f"print d{index}", f"print s{index}", f"print e{index}", f"print w{index}", f"print f{index}"]
 
 
 def leakage_deck(bench, inputs):
