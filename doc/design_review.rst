@@ -260,7 +260,12 @@ reviewer of those sections found the four cases in the table below.
      - Long gates take as many columns as Cnt.f needs, and the chain is sized
        again on the extracted cell (sections 5.1 and 6.3).
      - drc on thx_sdtdff_1, and the d2 bench.
-     - Not built yet. It comes with thx_sdtdff_1 and the d2 bench.
+     - In part. The generator gives a long gate as many columns as Cnt.f
+       needs (with the template's 0.42 um column pitch, up to 2.14 um in
+       three columns each side); generator/tests/test_placer.cpp checks the
+       limits, and a pair of 1.7 um inverters (tests/cases/generator) passed
+       drc, abutment and lvs of the sign-off command in a scratch folder. The
+       chain of thx_sdtdff_1 and the d2 bench come with that cell.
    * - D4
      - Medium
      - In a double-height cell the two PMOS rows face each other 0.68 um

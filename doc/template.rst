@@ -101,6 +101,10 @@ equal fingers.
    * - Diffusion break
      - two columns, actives 0.54 apart
      - Act.b (0.21); one column would leave 0.12
+   * - Long gates
+     - an odd number of columns from the gate to each contact: one up to
+       L = 0.46, three up to 2.14, five up to 2.98
+     - Cnt.f (0.11) from the contact to the gate
    * - Active to the side edges
      - at least 0.11
      - half of Act.b, rounded up to the grid

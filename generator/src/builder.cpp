@@ -251,6 +251,7 @@ struct GatePiece {
     int band = 0;
     int column = 0;
     Coord low = 0, high = 0;
+    Coord length = tmpl::gate_length;
 };
 
 void build_logic(CellLayout& cell, const Frame& frame, const Netlist& netlist, const Recipe& recipe,
@@ -293,7 +294,7 @@ void build_logic(CellLayout& cell, const Frame& frame, const Netlist& netlist, c
         Coord high = low + finger.width;
         for (int side : {-1, 1}) {
             const auto& net = side < 0 ? finger.left_net(netlist) : finger.right_net(netlist);
-            auto key = std::make_pair(finger.row, finger.gate_column + side);
+            auto key = std::make_pair(finger.row, finger.gate_column + side * finger.reach);
             auto found = columns.find(key);
             if (found == columns.end()) columns[key] = {net, finger.row, key.second, low, high, true, false, Rect{}};
             else {
@@ -308,23 +309,26 @@ void build_logic(CellLayout& cell, const Frame& frame, const Netlist& netlist, c
         Coord reach_contact = rule::cont_size / 2 + rule::poly_over_cont;
         if (row.gate_contact_y > high) poly_high = std::max(poly_high, row.gate_contact_y + reach_contact);
         else poly_low = std::min(poly_low, row.gate_contact_y - reach_contact);
-        pieces.push_back({netlist.devices[finger.device].gate, row.band, finger.gate_column, poly_low, poly_high});
+        pieces.push_back({netlist.devices[finger.device].gate, row.band, finger.gate_column, poly_low, poly_high,
+                          finger.length});
     }
 
     // Actives.  The core of each finger reaches Act.c past its gate; the part
     // under the contacts spans only the height that the column's fingers
     // share, because a wider finger's step would come within Gat.d of the
     // narrower neighbour's gate.
-    const Coord core_reach = tmpl::gate_length / 2 + rule::act_extension;
+    // The core of a long gate reaches its contact columns less the same 35 nm
     const Coord contact_reach = rule::cont_size / 2 + rule::activ_over_cont;
+    const Coord core_past_column = tmpl::gate_length / 2 + rule::act_extension - tmpl::column_pitch;
     for (const auto& finger : placement.fingers) {
         const auto& row = frame.rows[finger.row];
         Coord low = row.grows_up ? row.active_low : row.active_high - finger.width;
         Coord high = low + finger.width;
         Coord gate_x = column_x(finger.gate_column);
+        Coord core_reach = finger.reach * tmpl::column_pitch + core_past_column;
         std::vector<Rect> parts{{gate_x - core_reach, low, gate_x + core_reach, high}};
         for (int side : {-1, 1}) {
-            const auto& column = columns.at({finger.row, finger.gate_column + side});
+            const auto& column = columns.at({finger.row, finger.gate_column + side * finger.reach});
             Coord x = column_x(column.column);
             Rect part = side < 0 ? Rect{x - contact_reach, column.low, gate_x - core_reach, column.high}
                                  : Rect{gate_x + core_reach, column.low, x + contact_reach, column.high};
@@ -346,13 +350,14 @@ void build_logic(CellLayout& cell, const Frame& frame, const Netlist& netlist, c
             merged.back().net == piece.net) {
             merged.back().low = std::min(merged.back().low, piece.low);
             merged.back().high = std::max(merged.back().high, piece.high);
+            merged.back().length = std::max(merged.back().length, piece.length);
         } else {
             merged.push_back(piece);
         }
     }
     for (const auto& piece : merged) {
         Coord x = column_x(piece.column);
-        Rect poly{x - tmpl::gate_length / 2, piece.low, x + tmpl::gate_length / 2, piece.high};
+        Rect poly{x - piece.length / 2, piece.low, x + piece.length / 2, piece.high};
         cell.shapes.push_back({Layer::GatPoly, poly, piece.net});
         fixed.push_back({Kind::Poly, poly, piece.net, false});
     }

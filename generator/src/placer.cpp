@@ -29,13 +29,19 @@ const std::string& Finger::right_net(const Netlist& netlist) const {
 // Fingers
 // ---------------------------------------------------------------------------
 
+int gate_reach(Coord length) {
+    Coord needed = length / 2 + rule::cont_to_gate + rule::cont_size / 2;
+    int reach = static_cast<int>((needed + tmpl::column_pitch - 1) / tmpl::column_pitch);
+    return reach % 2 == 1 ? reach : reach + 1;
+}
+
 std::vector<Finger> make_fingers(const Netlist& netlist, const Frame& frame, const Recipe& recipe) {
     std::vector<Finger> fingers;
     for (int index = 0; index < static_cast<int>(netlist.devices.size()); ++index) {
         const auto& device = netlist.devices[index];
-        if (device.length != tmpl::gate_length)
+        if (device.length < tmpl::gate_length || device.length % rule::grid != 0)
             throw GeneratorError(device.name + ": gate length " + std::to_string(device.length) +
-                                 " nm is not the template's " + std::to_string(tmpl::gate_length) + " nm");
+                                 " nm is below Gat.a3 or off the 5 nm grid");
 
         // Row of the device's type in its band
         int band = std::count(recipe.upper.begin(), recipe.upper.end(), device.name) ? 1 : 0;
@@ -60,7 +66,8 @@ std::vector<Finger> make_fingers(const Netlist& netlist, const Frame& frame, con
             throw GeneratorError(device.name + ": finger width " + std::to_string(finger_width) + " nm is below Act.a");
         if (finger_width % rule::grid != 0)
             throw GeneratorError(device.name + ": finger width " + std::to_string(finger_width) + " nm is off the 5 nm grid");
-        for (int i = 0; i < count; ++i) fingers.push_back({index, row, finger_width, false, 0});
+        for (int i = 0; i < count; ++i)
+            fingers.push_back({index, row, finger_width, false, 0, gate_reach(device.length), device.length});
     }
     return fingers;
 }
@@ -75,10 +82,12 @@ void pack_rows(Placement& placement, const Netlist& netlist, int row_count) {
         const Finger* previous = nullptr;
         for (auto& finger : placement.fingers) {
             if (finger.row != row) continue;
-            if (!previous) finger.gate_column = 1;
-            else if (finger.left_net(netlist) == previous->right_net(netlist)) finger.gate_column = previous->gate_column + 2;
-            else finger.gate_column = previous->gate_column + 4;
-            placement.columns = std::max(placement.columns, finger.gate_column + 2);
+            // A shared diffusion is one column; a break leaves one empty column
+            if (!previous) finger.gate_column = finger.reach;
+            else if (finger.left_net(netlist) == previous->right_net(netlist))
+                finger.gate_column = previous->gate_column + previous->reach + finger.reach;
+            else finger.gate_column = previous->gate_column + previous->reach + 2 + finger.reach;
+            placement.columns = std::max(placement.columns, finger.gate_column + finger.reach + 1);
             previous = &finger;
         }
     }
@@ -103,7 +112,8 @@ Rect channel_of(const Finger& finger, const Frame& frame) {
     const auto& row = frame.rows[static_cast<std::size_t>(finger.row)];
     Coord low = row.grows_up ? row.active_low : row.active_high - finger.width;
     Coord x = finger.gate_column * tmpl::column_pitch;
-    return {x - tmpl::gate_length / 2, low, x + tmpl::gate_length / 2, low + finger.width};
+    Coord length = finger.length > 0 ? finger.length : tmpl::gate_length;
+    return {x - length / 2, low, x + length / 2, low + finger.width};
 }
 
 bool segment_crosses(Coord x0, Coord y0, Coord x1, Coord y1, const Rect& rect) {
@@ -205,7 +215,7 @@ Coord net_distance(const Placement& placement, const Netlist& netlist, const Fra
             for (int side : {-1, 1}) {
                 const auto& terminal = side < 0 ? finger.left_net(netlist) : finger.right_net(netlist);
                 if (terminal != net) continue;
-                Coord x = (finger.gate_column + side) * tmpl::column_pitch;
+                Coord x = (finger.gate_column + side * finger.reach) * tmpl::column_pitch;
                 found.push_back({x - rule::cont_size / 2, channel.y0, x + rule::cont_size / 2, channel.y1});
             }
         }
@@ -255,8 +265,8 @@ double placement_cost(const Placement& placement, const Netlist& netlist, const 
         }
     };
     for (const auto& finger : placement.fingers) {
-        extend(finger.left_net(netlist), finger.gate_column - 1);
-        extend(finger.right_net(netlist), finger.gate_column + 1);
+        extend(finger.left_net(netlist), finger.gate_column - finger.reach);
+        extend(finger.right_net(netlist), finger.gate_column + finger.reach);
         extend(netlist.devices[finger.device].gate, finger.gate_column);
     }
     for (const auto& [net, range] : span) cost += range.second - range.first;

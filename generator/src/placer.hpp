@@ -20,6 +20,8 @@ struct Finger {
     Coord width = 0;
     bool flipped = false;      // drain on the left
     int gate_column = 0;
+    int reach = 1;             // columns from the gate to each contact, odd
+    Coord length = 0;          // gate length, nm
 
     const std::string& left_net(const Netlist& netlist) const;
     const std::string& right_net(const Netlist& netlist) const;
@@ -29,6 +31,9 @@ struct Placement {
     int columns = 0;           // diffusion and gate columns, always odd
     std::vector<Finger> fingers;
 };
+
+// Columns from a gate of this length to its contacts, so that Cnt.f holds.
+int gate_reach(Coord length);
 
 // Splits devices into fingers no wider than their row allows, each in the
 // row of its type in its band (the recipe's upper devices in band 1).

@@ -39,6 +39,7 @@ generator_test(unknown_net ${cells}/thx_inv_1.cdl ${cases}/unknown_net.recipe fa
 generator_test(unknown_device ${cells}/thx_inv_1.cdl ${cases}/unknown_device.recipe fail "twin M7_9 is not a device")
 generator_test(unknown_pin ${cells}/thx_inv_1.cdl ${cases}/unknown_pin.recipe fail "pin Z is not a port")
 generator_test(unknown_key ${cells}/thx_inv_1.cdl ${cases}/unknown_key.recipe fail "unknown key 'colour'")
+generator_test(long_gates ${cases}/long_gate_pair.cdl ${cases}/long_gate_pair.recipe pass "long_gate_pair: 12 sites")
 generator_test(twins_unmet ${cases}/twins_unmet.cdl ${cases}/twins_unmet.recipe fail "twin pair MP1/MP2 has no ON transistor")
 generator_test(sdtlat_1 ${cells}/thx_sdtlat_1.cdl ${cells}/thx_sdtlat_1.recipe pass "thx_sdtlat_1: 26 sites")
 generator_test(too_narrow ${cells}/thx_inv_1.cdl ${cases}/too_narrow.recipe fail "width of 2 sites cannot be met, the placement needs 3")

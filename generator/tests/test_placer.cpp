@@ -77,14 +77,14 @@ int main() {
         odd = true;
     }
     CHECK(odd);
-    bool long_gate = false;
+    bool short_gate = false;
     try {
-        make_fingers(parse_cdl(".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=0.5u l=0.5u\n.ENDS\n",
+        make_fingers(parse_cdl(".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=0.5u l=0.4u\n.ENDS\n",
                                "c", "case.cdl"), single);
     } catch (const GeneratorError&) {
-        long_gate = true;
+        short_gate = true;
     }
-    CHECK(long_gate);
+    CHECK(short_gate);
 
     // Shared diffusion packs one column pitch of two; a break costs two more
     Recipe recipe;
@@ -152,6 +152,22 @@ int main() {
     CHECK(!segment_crosses(0, 500, 3000, 500, channel));
     CHECK(!segment_crosses(0, 250, 999, 250, channel));
     CHECK(segment_crosses(1450, 600, 1000, -100, channel));
+
+    // Long gates: one column to the contacts up to 0.46 um, then three (Cnt.f)
+    CHECK(gate_reach(450) == 1);
+    CHECK(gate_reach(460) == 1);
+    CHECK(gate_reach(470) == 3);
+    CHECK(gate_reach(1700) == 3);
+    CHECK(gate_reach(2140) == 3);
+    CHECK(gate_reach(2150) == 5);
+    auto chain = parse_cdl(".SUBCKT c A Y VDD VSS\nMN0 M A VSS VSS sg13_hv_nmos w=0.5u l=1.7u\n"
+                           "MN1 Y M VSS VSS sg13_hv_nmos w=0.5u l=0.45u\n.ENDS\n", "c", "case.cdl");
+    Placement long_order;
+    long_order.fingers = make_fingers(chain, single);
+    pack_rows(long_order, chain, 2);
+    CHECK(long_order.fingers[0].gate_column == 3 && long_order.fingers[0].reach == 3);
+    CHECK(long_order.fingers[1].gate_column == 3 + 3 + 2 + 1);
+    CHECK(long_order.columns == 11);
 
     // Diffusion break of two columns passes Act.b, one column does not
     CHECK(count_rule(screen(two_actives(2)), "Act.b") == 0);
