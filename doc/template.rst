@@ -103,7 +103,7 @@ equal fingers.
      - Act.b (0.21); one column would leave 0.12
    * - Long gates
      - an odd number of columns from the gate to each contact: one up to
-       L = 0.46, three up to 2.14, five up to 2.98
+       L = 0.46, three up to 2.14, five up to 3.82
      - Cnt.f (0.11) from the contact to the gate
    * - Active to the side edges
      - at least 0.11
