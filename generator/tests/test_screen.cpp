@@ -681,6 +681,26 @@ void test_deck_gaps() {
     CHECK(reports(overlapped, "pSD.d1"));
 }
 
+// Listed miss: two fingers of unequal width on one diffusion, drawn with
+// each active reaching its own contacts in full, put the wider active's step
+// 45 nm from the narrower finger's poly end cap.  The kit's deck reports
+// Gat.d there; the screen merges the actives, sees the poly cross them and
+// does not measure it.  The case stays in and prints until the screen
+// catches it.
+void test_listed_misses() {
+    CellLayout cell;
+    cell.name = "miss";
+    cell.outline = {-1000, 0, 2500, 3780};
+    add(cell, Layer::ThickGateOx, -1000, 0, 2500, 3780);
+    add(cell, Layer::Activ, -455, 600, 795, 1000);
+    add(cell, Layer::Activ, 495, 500, 1520, 1000);
+    add(cell, Layer::GatPoly, 0, 420, 450, 1180);
+    add(cell, Layer::GatPoly, 840, 320, 1290, 1180);
+    if (!reports(cell, "Gat.d"))
+        std::cout << "test_screen: listed miss: Gat.d between a gate end cap and the step of a wider "
+                     "active on the same diffusion is not reported\n";
+}
+
 }  // namespace
 
 int main() {
@@ -697,5 +717,6 @@ int main() {
     test_implant_enclosure();
     test_separation();
     test_deck_gaps();
+    test_listed_misses();
     return thx::test::finish("test_screen");
 }
