@@ -22,7 +22,6 @@ MISMATCH = "ERROR : Netlists don't match"
 TAP = "thx_tap"
 ROW_HEIGHT = 3780
 BOUNDARY = (189, 4)
-LVS_MINUTES = 10
 
 
 class TwinsError(Exception):
@@ -324,9 +323,7 @@ def run_lvs(layout, schematic, top, folder):
                f"--run_dir={folder}", f"--topcell={top}", "--run_mode=deep"]
     try:
         with open(os.path.join(folder, "run_lvs.out"), "w") as output:
-            subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, timeout=LVS_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise TwinsError(f"LVS ran past {LVS_MINUTES} minutes in {folder}")
+            subprocess.run(command, stdout=output, stderr=subprocess.STDOUT)
     except OSError as error:
         raise TwinsError(f"cannot start LVS: {error}")
 
