@@ -148,10 +148,11 @@ The first round of the design review found the nine cases in the table below.
        nodes struck while their latch holds, 3 by 3 constraint tables, and CI
        printing processor and wall time per stage (section 12).
      - CI stage times at every landing, and one CI run restricted to 2 cores.
-     - In part. CI prints each stage's processor and wall time. A CI run of
-       the first landing restricted to 2 cores took about one minute, but it
-       holds none of the characterisation and bench stages that carry most
-       of the budget, so the 2-core run is repeated once they exist.
+     - In part. CI prints each stage's processor and wall time. A clean-clone
+       CI run restricted to 2 cores took 7.7 minutes on 2026-12-19, with the
+       characterisation (156 s wall, 297 s processor) and the block flow, but
+       without the glitch, short and charge benches that carry most of the
+       budget, so the 2-core run is repeated once they exist.
    * - R4
      - Medium
      - A 589 ps chain at tt scales to about 409 ps at mos_ff (3.6 V, -40 C)
