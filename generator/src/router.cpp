@@ -245,14 +245,12 @@ public:
     }
 
     // Cost of shapes against fixed shapes, own net and other nets
-    double shapes_cost(const std::vector<Obstacle>& shapes, const std::string& net,
-                       const std::vector<RoutedNet>& routed, int at, double penalty) const {
+    double shapes_cost(const std::vector<Obstacle>& shapes, const std::string& net, int at, double penalty) const {
         double cost = 0.0;
         // Gaps within one net are closed after routing, so only its cuts are kept apart here.
         auto matters = [&](const Obstacle& shape, const Obstacle& other) {
             return other.keep_out || shape.keep_out || other.net != net || (is_cut(shape.kind) && is_cut(other.kind));
         };
-        (void)routed;
         bool blocked = false;
         for (const auto& shape : shapes) {
             fixed_index_.visit(shape.rect, [&](const Obstacle& other) {
@@ -272,8 +270,7 @@ public:
     }
 
     // One connection from the tree to any node of a terminal
-    bool connect(const std::vector<int>& tree, const Terminal& terminal, const std::string& net,
-                 std::vector<RoutedNet>& routed, std::size_t own, double penalty,
+    bool connect(const std::vector<int>& tree, const Terminal& terminal, const std::string& net, double penalty,
                  std::vector<int>& path, bool& used_pad) const {
         std::vector<double> best(static_cast<std::size_t>(size()), unreachable);
         std::vector<int> parent(static_cast<std::size_t>(size()), -1);
@@ -318,7 +315,7 @@ public:
                                               access_keep_out(grid_.xs[at.ix], grid_.ys[at.iy])};
                     pad_cost = before != -1 && node(before).layer != at.layer
                                    ? unreachable
-                                   : shapes_cost(pad, net, routed, id, penalty);
+                                   : shapes_cost(pad, net, id, penalty);
                 }
                 if (pad_cost != unreachable) {
                     used_pad = terminal.pin_access;
@@ -362,7 +359,7 @@ public:
                 }
                 auto shapes = move_shapes(from, to, net);
                 if (to.layer != from.layer && cut_near_path(shapes.front(), id, parent)) continue;
-                double extra = shapes_cost(shapes, net, routed, to_id, penalty);
+                double extra = shapes_cost(shapes, net, to_id, penalty);
                 if (extra == unreachable) continue;
                 double total = cost + base + extra;
                 if (total < best[static_cast<std::size_t>(to_id)]) {
@@ -372,7 +369,6 @@ public:
                 }
             }
         }
-        (void)own;
         return false;
     }
 
@@ -406,11 +402,10 @@ private:
 
 // Routes one net in place of its previous route
 bool route_net(Search& search, const NetRequest& request, std::vector<RoutedNet>& routed, std::size_t own,
-               double penalty, std::vector<std::vector<int>>& node_lists) {
+               double penalty) {
     auto& result = routed[own];
     result = RoutedNet{};
     result.net = request.net;
-    node_lists[own].clear();
     if (request.terminals.size() < 2) return true;
 
     std::vector<int> tree;
@@ -424,7 +419,7 @@ bool route_net(Search& search, const NetRequest& request, std::vector<RoutedNet>
         std::vector<int> path;
         bool used_pad = false;
         search.index_routed(routed);
-        if (!search.connect(tree, request.terminals[t], request.net, routed, own, penalty, path, used_pad)) return false;
+        if (!search.connect(tree, request.terminals[t], request.net, penalty, path, used_pad)) return false;
 
         // Straight runs become one wire
         std::vector<int> corners{path.front()};
@@ -457,10 +452,7 @@ bool route_net(Search& search, const NetRequest& request, std::vector<RoutedNet>
             result.shape_nodes.push_back(path.back());
             result.pin_nodes.push_back(last);
         }
-        for (int id : path) {
-            tree.push_back(id);
-            node_lists[own].push_back(id);
-        }
+        tree.insert(tree.end(), path.begin(), path.end());
         // Every node of the reached terminal joins the tree
         for (const auto& member : request.terminals[t].nodes)
             if (!request.terminals[t].pin_access && search.valid(member)) tree.push_back(search.index(member));
@@ -479,7 +471,6 @@ RouteResult route(const RouteGrid& grid, const std::vector<Obstacle>& fixed,
                   const std::vector<std::pair<std::string, std::string>>& keep_apart, int max_iterations) {
     Search search(grid, fixed, keep_apart);
     std::vector<RoutedNet> routed(requests.size());
-    std::vector<std::vector<int>> node_lists(requests.size());
     std::vector<std::size_t> order(requests.size());
     for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
     std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) {
@@ -495,7 +486,7 @@ RouteResult route(const RouteGrid& grid, const std::vector<Obstacle>& fixed,
 
     for (int iteration = 1; iteration <= max_iterations; ++iteration) {
         for (auto own : order) {
-            if (!route_net(search, requests[own], routed, own, penalty, node_lists))
+            if (!route_net(search, requests[own], routed, own, penalty))
                 throw GeneratorError("net " + requests[own].net + " cannot be routed");
         }
 
