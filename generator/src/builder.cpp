@@ -137,6 +137,14 @@ void close_notches(CellLayout& cell, Layer layer, Coord space) {
     }
 }
 
+// Space to a shape, with M1.e and M2.e for wide lines
+Coord spacing_to(Layer layer, const Rect& other, Coord space) {
+    Coord narrow = std::min(other.width(), other.height());
+    if (layer == Layer::Metal1 && narrow > 300) return rule::m1_wide_space;
+    if (layer == Layer::Metal2 && narrow > 390) return rule::m2_wide_space;
+    return space;
+}
+
 // Grows each piece of one net's metal that is under the layer's least area
 // along one side, where no other net's shape comes nearer than the space.
 void fix_min_area(CellLayout& cell, Layer layer, Coord least_area, Coord space, Coord side_margin) {
@@ -179,10 +187,7 @@ void fix_min_area(CellLayout& cell, Layer layer, Coord least_area, Coord space, 
                 bool clear = true;
                 for (const auto& other : cell.shapes) {
                     if (other.layer != layer || other.net == net) continue;
-                    Coord needed = other.rect.width() > 300 && other.rect.height() > 300 ? rule::m1_wide_space : space;
-                    Coord dx = std::max<Coord>({0, other.rect.x0 - extra.x1, extra.x0 - other.rect.x1});
-                    Coord dy = std::max<Coord>({0, other.rect.y0 - extra.y1, extra.y0 - other.rect.y1});
-                    if (static_cast<double>(dx) * dx + static_cast<double>(dy) * dy < static_cast<double>(needed) * needed)
+                    if (rect_distance(extra, other.rect) < static_cast<double>(spacing_to(layer, other.rect, space)))
                         clear = false;
                 }
                 if (!clear) continue;
@@ -290,8 +295,8 @@ void build_logic(CellLayout& cell, const Frame& frame, const Netlist& netlist, c
     std::vector<GatePiece> pieces;
     for (const auto& finger : placement.fingers) {
         const auto& row = frame.rows[finger.row];
-        Coord low = row.grows_up ? row.active_low : row.active_high - finger.width;
-        Coord high = low + finger.width;
+        Rect channel = channel_of(finger, frame);
+        Coord low = channel.y0, high = channel.y1;
         for (int side : {-1, 1}) {
             const auto& net = side < 0 ? finger.left_net(netlist) : finger.right_net(netlist);
             auto key = std::make_pair(finger.row, finger.gate_column + side * finger.reach);
@@ -321,9 +326,8 @@ void build_logic(CellLayout& cell, const Frame& frame, const Netlist& netlist, c
     const Coord contact_reach = rule::cont_size / 2 + rule::activ_over_cont;
     const Coord core_past_column = tmpl::gate_length / 2 + rule::act_extension - tmpl::column_pitch;
     for (const auto& finger : placement.fingers) {
-        const auto& row = frame.rows[finger.row];
-        Coord low = row.grows_up ? row.active_low : row.active_high - finger.width;
-        Coord high = low + finger.width;
+        Rect channel = channel_of(finger, frame);
+        Coord low = channel.y0, high = channel.y1;
         Coord gate_x = column_x(finger.gate_column);
         Coord core_reach = finger.reach * tmpl::column_pitch + core_past_column;
         std::vector<Rect> parts{{gate_x - core_reach, low, gate_x + core_reach, high}};

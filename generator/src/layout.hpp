@@ -4,6 +4,8 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <algorithm>
+#include <cmath>
 #include <cstdint>
 #include <string>
 #include <vector>
@@ -23,6 +25,13 @@ struct Rect {
         return x0 == other.x0 && y0 == other.y0 && x1 == other.x1 && y1 == other.y1;
     }
 };
+
+// Least Euclidean distance between two rectangles, 0 when they touch or overlap
+inline double rect_distance(const Rect& first, const Rect& second) {
+    Coord dx = std::max<Coord>({0, second.x0 - first.x1, first.x0 - second.x1});
+    Coord dy = std::max<Coord>({0, second.y0 - first.y1, first.y0 - second.y1});
+    return std::sqrt(static_cast<double>(dx) * dx + static_cast<double>(dy) * dy);
+}
 
 // ---------------------------------------------------------------------------
 // Layers of the SG13G2 kit

@@ -62,7 +62,7 @@ std::vector<Finger> make_fingers(const Netlist& netlist, const Frame& frame, con
             throw GeneratorError(device.name + ": width " + std::to_string(device.width) +
                                  " nm does not split into equal fingers on the 5 nm grid");
         Coord finger_width = device.width / count;
-        if (finger_width < rule::act_width + 0)
+        if (finger_width < rule::act_width)
             throw GeneratorError(device.name + ": finger width " + std::to_string(finger_width) + " nm is below Act.a");
         if (finger_width % rule::grid != 0)
             throw GeneratorError(device.name + ": finger width " + std::to_string(finger_width) + " nm is off the 5 nm grid");
@@ -194,10 +194,8 @@ Coord least_twin_distance(const Placement& placement, const Netlist& netlist, co
                 if (netlist.devices[static_cast<std::size_t>(one.device)].name != first ||
                     netlist.devices[static_cast<std::size_t>(other.device)].name != second)
                     continue;
-                Rect a = channel_of(one, frame), b = channel_of(other, frame);
-                Coord dx = std::max<Coord>({0, b.x0 - a.x1, a.x0 - b.x1});
-                Coord dy = std::max<Coord>({0, b.y0 - a.y1, a.y0 - b.y1});
-                least = std::min(least, static_cast<Coord>(std::llround(std::sqrt(double(dx) * dx + double(dy) * dy))));
+                auto distance = std::llround(rect_distance(channel_of(one, frame), channel_of(other, frame)));
+                least = std::min(least, static_cast<Coord>(distance));
             }
     return least;
 }
@@ -222,11 +220,7 @@ Coord net_distance(const Placement& placement, const Netlist& netlist, const Fra
         return found;
     };
     for (const auto& a : boxes(first))
-        for (const auto& b : boxes(second)) {
-            Coord dx = std::max<Coord>({0, b.x0 - a.x1, a.x0 - b.x1});
-            Coord dy = std::max<Coord>({0, b.y0 - a.y1, a.y0 - b.y1});
-            least = std::min(least, static_cast<Coord>(std::llround(std::sqrt(double(dx) * dx + double(dy) * dy))));
-        }
+        for (const auto& b : boxes(second)) least = std::min(least, static_cast<Coord>(std::llround(rect_distance(a, b))));
     return least;
 }
 

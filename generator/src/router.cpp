@@ -23,12 +23,6 @@ namespace thx {
 // Spacing
 // ---------------------------------------------------------------------------
 
-double rect_distance(const Rect& first, const Rect& second) {
-    Coord dx = std::max<Coord>({0, second.x0 - first.x1, first.x0 - second.x1});
-    Coord dy = std::max<Coord>({0, second.y0 - first.y1, first.y0 - second.y1});
-    return std::sqrt(static_cast<double>(dx) * dx + static_cast<double>(dy) * dy);
-}
-
 namespace {
 
 bool is_wiring(Kind kind) { return kind == Kind::Poly || kind == Kind::Metal1 || kind == Kind::Metal2; }

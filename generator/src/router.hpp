@@ -78,7 +78,4 @@ RouteResult route(const RouteGrid& grid, const std::vector<Obstacle>& fixed,
 // Spacing between two shapes that the router and its tests apply.
 bool shapes_conflict(const Obstacle& first, const Obstacle& second);
 
-// Least Euclidean distance between two rectangles, 0 when they touch or overlap.
-double rect_distance(const Rect& first, const Rect& second);
-
 }  // namespace thx

@@ -68,6 +68,7 @@ constexpr Coord m1_endcap_via1 = 50;    // V1.c1
 
 constexpr Coord m2_width       = 200;   // M2.a
 constexpr Coord m2_space       = 210;   // M2.b
+constexpr Coord m2_wide_space  = 240;   // M2.e
 constexpr Coord m2_over_via1   = 5;     // M2.c
 constexpr Coord m2_endcap_via1 = 50;    // M2.c1
 constexpr Coord m2_area        = 144000;// M2.d, in nm^2
