@@ -209,9 +209,10 @@ The D2 delay chain of thx_sdtdff_1 must exceed the latch's setup time plus
 the 300 ps glitch at every corner, including the fast corner (mos_ff,
 3.6 V, -40 C), which the specification does not characterise. The setup
 times below were found by benches/sdt_setup.py with the characteriser's
-own search, on the extracted netlist at tt and ss and on the schematic at
-all three corners, on 2026-12-19 at the commit that adds this section. The
-slower edge (D falling) sets the chain.
+own search, on the extracted netlist and on the schematic, each at tt, ss
+and ff, on 2026-12-19 at commit fd307f7, which added this section. The
+table gives the extracted netlist first. The slower edge (D falling) sets
+the chain.
 
 .. list-table::
    :header-rows: 1
@@ -229,6 +230,10 @@ slower edge (D falling) sets the chain.
      - 245 ps, 366 ps
      - 277 ps, 446 ps
      - 446 ps
+   * - ff, extracted
+     - 115 ps, 197 ps
+     - 193 ps, 255 ps
+     - 255 ps
    * - tt, schematic
      - 115 ps, 182 ps
      - 205 ps, 270 ps
@@ -241,10 +246,6 @@ slower edge (D falling) sets the chain.
      - 86 ps, 151 ps
      - 204 ps, 233 ps
      - 233 ps
-   * - ff, extracted
-     - 115 ps, 197 ps
-     - 193 ps, 255 ps
-     - 255 ps
 
 Extraction adds some 10% to 30% to the setup. The fast-corner run on the
 extracted latch uses the same netlist as tt and ss, simulated with mos_ff
