@@ -75,7 +75,6 @@ unit: $(GENERATOR)
 	cd $(BUILD)/generator && ctest --output-on-failure -j $(JOBS)
 	python3 -m unittest discover -s char/tests -t char
 	python3 -m unittest discover -s block/tests -t block
-	python3 -m unittest discover -s analysis/tests -t analysis
 	python3 -m unittest discover -s benches/tests -t benches
 
 signoff: all

@@ -12,7 +12,7 @@ import unittest
 import klayout.db as db
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
-sys.path.insert(0, os.path.join(ROOT, "analysis"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import twins  # noqa: E402
 
@@ -20,7 +20,7 @@ CASES = os.path.join(ROOT, "tests", "cases", "twins")
 GENERATOR_CASES = os.path.join(ROOT, "tests", "cases", "generator")
 GENERATOR = os.path.join(ROOT, "build", "generator", "thxgen")
 TRIALS = os.path.join(ROOT, "build", "twins", "tests")
-SCRIPT = os.path.join(ROOT, "analysis", "twins.py")
+SCRIPT = os.path.join(ROOT, "benches", "twins.py")
 
 NAND2_CDL = os.path.join(GENERATOR_CASES, "trial_nand2.cdl")
 NAND3_CDL = os.path.join(CASES, "trial_nand3.cdl")

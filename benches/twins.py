@@ -14,7 +14,7 @@ import tomllib
 import klayout.db as db
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-DEFINITION = os.path.join(ROOT, "analysis", "twins.toml")
+DEFINITION = os.path.join(ROOT, "benches", "twins.toml")
 LVS_SCRIPT = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
 MATCH = "INFO : Congratulations! Netlists match."
 MISMATCH = "ERROR : Netlists don't match"
