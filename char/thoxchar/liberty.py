@@ -60,7 +60,7 @@ def library_text(corner, cells, generator):
         f" * Input slew axis {SLEWS_NS[0]:g} to {SLEWS_NS[-1]:g} ns: from a sharp edge to the slowest edge that",
         " * a drive-1 thick-oxide cell gives at the largest load at ss.  Load axis",
         f" * {LOADS_PF[0]:g} to {LOADS_PF[-1]:g} pF times the cell's drive: up to some twenty inputs and their",
-        " * their wiring, which keeps every output slew at ss inside the slew axis.",
+        " * wiring, which keeps every output slew at ss inside the slew axis.",
         " * Energies are internal: the load's C V^2 is taken out of rise_power.",
         " * A fall_power entry can be slightly negative, because the charge that the",
         " * input couples into VDD on its rising edge returns to the supply then.",
