@@ -49,7 +49,7 @@ $(BUILD)/lef/thoxgrid_sites.lef: $(GENERATOR)
 $(EXTRACTED) &: $(GDS) $(BUILT_LEF) $(CELLS:%=cells/%.cdl) signoff/thoxgrid.toml
 	signoff extract signoff/thoxgrid.toml $(CELLS)
 
-$(BUILT_LIB) $(BUILT_V) &: $(EXTRACTED) $(wildcard char/*.py char/thoxchar/*.py) char/cells.toml signoff/thoxgrid.limits.toml
+$(BUILT_LIB) $(BUILT_V) &: $(EXTRACTED) $(CHAR_CELLS:%=$(BUILD)/lef/%.lef) $(wildcard char/*.py char/thoxchar/*.py) char/cells.toml signoff/thoxgrid.limits.toml
 	python3 char/characterise.py $(CHAR_CELLS) --jobs $(JOBS)
 
 # ---------------------------------------------------------------------------

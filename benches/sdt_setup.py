@@ -16,8 +16,8 @@ from thoxchar.corners import Corner, read_corners  # noqa: E402
 from thoxchar.errors import CharacteriserError  # noqa: E402
 from thoxchar.latch import (CONSTRAINT_SLEWS_NS, characterise_states, read_latch, reference_deck,  # noqa: E402
                             reference_delay, search_limit, setup_search)
+from thoxchar.lefread import read_macro  # noqa: E402
 from thoxchar.measure import RAMP_PER_SLEW  # noqa: E402
-from thoxchar.main import read_recipe_pins  # noqa: E402
 from thoxchar.measure import Bench, Workers  # noqa: E402
 from thoxchar.spice import read_ports  # noqa: E402
 from thoxchar.tables import LOADS_PF  # noqa: E402
@@ -66,6 +66,7 @@ def main(argv=None):
     parser.add_argument("corner", help="tt or ss (the specification's), or ff")
     parser.add_argument("--schematic", action="store_true", help="simulate the schematic, not the extracted cell")
     parser.add_argument("--netlist", help="extracted netlist (default build/extracted/thx_sdtlat_1.spice)")
+    parser.add_argument("--lef", default=os.path.join(ROOT, "build", "lef", CELL + ".lef"))
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "sdt_setup"))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     arguments = parser.parse_args(argv)
@@ -83,12 +84,12 @@ def main(argv=None):
         extracted = arguments.netlist or os.path.join(ROOT, "build", "extracted", CELL + ".spice")
         netlist = schematic_netlist(work) if arguments.schematic else extracted
         ports, _ = read_ports(netlist, CELL)
-        pins = read_recipe_pins(os.path.join(ROOT, "cells", CELL + ".recipe"))
+        macro = read_macro(arguments.lef, CELL)
         with open(os.path.join(ROOT, "char", "cells.toml"), "rb") as file:
             entry = tomllib.load(file)[CELL]
-        latch = read_latch("char/cells.toml", CELL, entry, pins["inputs"], pins["outputs"])
+        latch = read_latch("char/cells.toml", CELL, entry, macro.inputs, macro.outputs)
 
-        bench = Bench(CELL, corner, netlist, ports, pins["power"], pins["ground"])
+        bench = Bench(CELL, corner, netlist, ports, macro.power, macro.ground)
         workers = Workers(work, arguments.jobs)
         _, held = characterise_states(bench, latch, workers)
         load = LOADS_PF[0] * entry.get("drive", 1)

@@ -33,6 +33,12 @@ class BadInputTest(unittest.TestCase):
         self.assertEqual(status, 1)
         self.assertIn("cannot read the extracted netlist", errors)
 
+    def test_missing_lef(self):
+        with tempfile.TemporaryDirectory() as folder:
+            status, errors = run(["tt", "--lef", os.path.join(folder, "absent.lef"), "--work", folder])
+        self.assertEqual(status, 1)
+        self.assertIn("cannot read the LEF", errors)
+
     def test_fast_corner_is_known(self):
         self.assertEqual((sdt_setup.FAST.process, sdt_setup.FAST.vdd, sdt_setup.FAST.temp), ("ff", 3.6, -40))
 

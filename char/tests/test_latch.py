@@ -209,8 +209,8 @@ class EntryTest(unittest.TestCase):
             ({"enable": "G", "data": "D1", "together": ["D2"], "output": "Q", "clear": "R"}, "has unknown clear"),
             ({"enable": "G", "data": "D1", "together": "D2", "output": "Q"}, "together as a list"),
             ({"enable": "G", "data": "D1", "together": ["D1"], "output": "Q"}, "names a pin twice"),
-            ({"enable": "G", "data": "D1", "together": ["D3"], "output": "Q"}, "recipe's inputs"),
-            ({"enable": "G", "data": "D1", "together": ["D2"], "output": "QN"}, "recipe's outputs"),
+            ({"enable": "G", "data": "D1", "together": ["D3"], "output": "Q"}, "LEF's inputs"),
+            ({"enable": "G", "data": "D1", "together": ["D2"], "output": "QN"}, "LEF's outputs"),
         ]
         for latch, message in cases:
             with self.assertRaisesRegex(CharacteriserError, message, msg=str(latch)):
@@ -235,7 +235,6 @@ class EntryTest(unittest.TestCase):
             arguments = ["thx_sdtlat_1",
                          "--limits", os.path.join(ROOT, "signoff", "thoxgrid.limits.toml"),
                          "--cell-table", os.path.join(CASES, "garbled.toml"),
-                         "--recipes", CASES,
                          "--extracted", CASES,
                          "--lef", os.path.join(ROOT, "lef"),
                          "--lib-out", os.path.join(folder, "lib"),

@@ -20,7 +20,6 @@ def run(extracted, cells=("thx_inv_1",), cell_table=None):
         arguments = list(cells) + [
             "--limits", os.path.join(ROOT, "signoff", "thoxgrid.limits.toml"),
             "--cell-table", cell_table or os.path.join(ROOT, "char", "cells.toml"),
-            "--recipes", os.path.join(ROOT, "cells"),
             "--extracted", extracted,
             "--lef", os.path.join(ROOT, "lef"),
             "--lib-out", os.path.join(folder, "lib"),

@@ -81,7 +81,7 @@ class InputPower:
 # ---------------------------------------------------------------------------
 
 def read_latch(where, name, entry, inputs, outputs):
-    """The latch of a cell table entry, checked against the recipe's pins."""
+    """The latch of a cell table entry, checked against the pins of its LEF."""
     latch = entry.get("latch")
     if not isinstance(latch, dict):
         raise CharacteriserError(f"{where}: latch of {name} must be a table with {', '.join(sorted(LATCH_KEYS))}")
@@ -101,10 +101,10 @@ def read_latch(where, name, entry, inputs, outputs):
     if len(set(named)) != len(named):
         raise CharacteriserError(f"{where}: latch of {name} names a pin twice")
     if sorted(named) != sorted(inputs):
-        raise CharacteriserError(f"{where}: latch of {name} names {', '.join(named)}, and the recipe's inputs are "
+        raise CharacteriserError(f"{where}: latch of {name} names {', '.join(named)}, and the LEF's inputs are "
                                  f"{', '.join(inputs)}")
     if [latch["output"]] != list(outputs):
-        raise CharacteriserError(f"{where}: latch of {name} has output {latch['output']}, and the recipe's outputs are "
+        raise CharacteriserError(f"{where}: latch of {name} has output {latch['output']}, and the LEF's outputs are "
                                  f"{', '.join(outputs)}")
     return Latch(latch["enable"], latch["data"], tuple(together), latch["output"])
 

@@ -11,6 +11,7 @@ import tomllib
 from .corners import read_corners
 from .errors import CharacteriserError
 from .latch import characterise_latch, read_latch
+from .lefread import read_macro
 from .libread import parse_liberty
 from .liberty import library_text
 from .logic import parse_function
@@ -21,34 +22,6 @@ from .verilog import latch_module_text, module_text, physical_module_text
 
 GENERATOR = "char/characterise.py"
 KINDS = ("functions", "latch", "physical")
-
-
-def read_recipe_pins(path):
-    """Inputs, outputs and supplies from a generator recipe."""
-    pins = {"inputs": [], "outputs": [], "power": "VDD", "ground": "VSS"}
-    try:
-        with open(path) as file:
-            for line in file:
-                words = line.split("#")[0].split()
-                if words and words[0] in ("inputs", "outputs"):
-                    pins[words[0]] = words[1:]
-                elif words and words[0] in ("power", "ground"):
-                    pins[words[0]] = words[1]
-    except OSError as error:
-        raise CharacteriserError(f"{path}: cannot read the recipe ({error.strerror})")
-    return pins
-
-
-def read_area(lef_path, cell):
-    try:
-        with open(lef_path) as file:
-            for line in file:
-                words = line.split()
-                if len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
-                    return float(words[1]) * float(words[3].rstrip(";"))
-    except (OSError, ValueError) as error:
-        raise CharacteriserError(f"{lef_path}: cannot read the size of {cell} ({error})")
-    raise CharacteriserError(f"{lef_path}: no SIZE for {cell}")
 
 
 def read_cell_table(path):
@@ -78,20 +51,20 @@ def entry_kind(where, name, entry):
 
 
 def read_plans(arguments, table, cells):
-    """Kind, pins and logic of every cell, checked before any simulation."""
+    """Kind, LEF macro and logic of every cell, checked before any simulation."""
     plans = {}
     for name in cells:
         if name not in table:
             raise CharacteriserError(f"{arguments.cell_table}: no entry for {name}")
         entry = table[name]
         kind = entry_kind(arguments.cell_table, name, entry)
+        macro = read_macro(os.path.join(arguments.lef, name + ".lef"), name)
         if kind == "physical":
-            plans[name] = {"kind": kind, "reason": entry["physical"]}
+            plans[name] = {"kind": kind, "macro": macro, "reason": entry["physical"]}
             continue
-        pins = read_recipe_pins(os.path.join(arguments.recipes, name + ".recipe"))
-        plan = {"kind": kind, "pins": pins, "drive": entry.get("drive", 1)}
+        plan = {"kind": kind, "macro": macro, "drive": entry.get("drive", 1)}
         if kind == "latch":
-            plan["latch"] = read_latch(arguments.cell_table, name, entry, pins["inputs"], pins["outputs"])
+            plan["latch"] = read_latch(arguments.cell_table, name, entry, macro.inputs, macro.outputs)
         else:
             texts = entry["functions"]
             if not isinstance(texts, dict) or not all(isinstance(text, str) for text in texts.values()):
@@ -99,8 +72,8 @@ def read_plans(arguments, table, cells):
             plan["texts"] = texts
             plan["functions"] = {output: parse_function(text) for output, text in texts.items()}
             for output, expression in plan["functions"].items():
-                unknown = expression.pins() - set(pins["inputs"])
-                if output not in pins["outputs"] or unknown:
+                unknown = expression.pins() - set(macro.inputs)
+                if output not in macro.outputs or unknown:
                     raise CharacteriserError(f"{arguments.cell_table}: function of {name}.{output} does not fit its pins")
         plans[name] = plan
     return plans
@@ -119,33 +92,32 @@ def characterise(arguments):
         entries = []
         for name in cells:
             plan = plans[name]
-            area = read_area(os.path.join(arguments.lef, name + ".lef"), name)
+            macro = plan["macro"]
             if plan["kind"] == "physical":
-                entries.append({"name": name, "area": area})
+                entries.append({"name": name, "area": macro.area})
                 descriptions[name] = {"physical": plan["reason"]}
                 continue
 
-            pins = plan["pins"]
             netlist = os.path.join(arguments.extracted, name + ".spice")
             ports, devices = read_ports(netlist, name)
             if devices == 0:
                 raise CharacteriserError(f"{netlist}: {name} has no transistor")
-            for pin in pins["inputs"] + pins["outputs"] + [pins["power"], pins["ground"]]:
+            for pin in macro.inputs + macro.outputs + [macro.power, macro.ground]:
                 if pin not in ports:
-                    raise CharacteriserError(f"{netlist}: port {pin} of the recipe is missing")
-            bench = Bench(name, corner, netlist, ports, pins["power"], pins["ground"])
-            named = [port for port in ports if port in pins["inputs"] + pins["outputs"]]
+                    raise CharacteriserError(f"{netlist}: port {pin} of the LEF is missing")
+            bench = Bench(name, corner, netlist, ports, macro.power, macro.ground)
+            named = [port for port in ports if port in macro.inputs + macro.outputs]
             if plan["kind"] == "latch":
                 result = characterise_latch(bench, plan["latch"], plan["drive"], workers)
-                entry = {"name": name, "area": area, "inputs": pins["inputs"], "outputs": pins["outputs"], **result}
+                entry = {"name": name, "area": macro.area, "inputs": macro.inputs, "outputs": macro.outputs, **result}
                 descriptions[name] = {"ports": named, "latch": plan["latch"]}
             else:
-                leakage = characterise_leakage(bench, pins["inputs"], workers)
-                capacitance = characterise_capacitance(bench, pins["inputs"], plan["functions"], workers)
-                arcs = characterise_combinational(bench, pins["inputs"], plan["functions"], plan["drive"], workers, leakage)
-                entry = {"name": name, "area": area, "inputs": pins["inputs"], "outputs": pins["outputs"],
+                leakage = characterise_leakage(bench, macro.inputs, workers)
+                capacitance = characterise_capacitance(bench, macro.inputs, plan["functions"], workers)
+                arcs = characterise_combinational(bench, macro.inputs, plan["functions"], plan["drive"], workers, leakage)
+                entry = {"name": name, "area": macro.area, "inputs": macro.inputs, "outputs": macro.outputs,
                          "functions": plan["texts"], "leakage": leakage, "capacitance": capacitance, "arcs": arcs}
-                descriptions[name] = {"ports": named, "inputs": pins["inputs"], "outputs": pins["outputs"],
+                descriptions[name] = {"ports": named, "inputs": macro.inputs, "outputs": macro.outputs,
                                       "functions": plan["texts"]}
             for arc in entry["arcs"]:
                 for note in arc.notes:
@@ -187,7 +159,6 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to characterise (default: every cell of the cell table)")
     parser.add_argument("--limits", default="signoff/thoxgrid.limits.toml")
     parser.add_argument("--cell-table", default="char/cells.toml")
-    parser.add_argument("--recipes", default="cells")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--lef", default="build/lef")
     parser.add_argument("--lib-out", default="build/lib")

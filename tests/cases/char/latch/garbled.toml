@@ -1,6 +1,6 @@
 # ---------------------------------------------------------------------------
 # garbled.toml
-# Cell table whose latch names a pin that the recipe lacks
+# Cell table whose latch names a pin that the LEF lacks
 # ---------------------------------------------------------------------------
 
 [thx_sdtlat_1]
