@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 import unittest
 
 import klayout.db as db
@@ -274,6 +275,12 @@ class DefinitionTest(unittest.TestCase):
         self.definition["pairs"][0]["twins"] = ["M1_1", "M3_1"]
         self.expect_error(self.definition, "OFF together in no stored state")
 
+    def test_state_value_other_than_0_or_1_fails(self):
+        for cell, value in (("value_two", "2"), ("value_true", "True")):
+            with self.assertRaises(twins.TwinsError) as raised:
+                twins.read_definition(case("state_values.toml"), cell)
+            self.assertIn(f"gives B the value {value}, not 0 or 1", str(raised.exception))
+
     def test_missing_or_garbled_definition_fails(self):
         for path, cell in ((case("absent.toml"), "trial_nand2"), (case("garbled.cdl"), "trial_nand2"),
                            (case("nand2.toml"), "trial_nand3")):
@@ -315,6 +322,14 @@ class SchematicTest(unittest.TestCase):
         with self.assertRaises(twins.TwinsError):
             twins.spice_number("wide")
 
+    def test_continuation_lines_join_their_device(self):
+        _, body = twins.read_subcircuit(case("continued.cdl"), "trial_nand2")
+        self.assertEqual(body[1], "MN1 n1 B VSS VSS sg13_hv_nmos w=0.77u l=0.45u")
+        self.assertEqual(body[3], "MP1 Y B VDD VDD sg13_hv_pmos w=0.93u l=0.45u")
+        widths = twins.netlist_widths(case("continued.cdl"), "trial_nand2")
+        self.assertEqual({model: round(width, 3) for model, width in widths.items()},
+                         {"sg13_hv_pmos": 1.86, "sg13_hv_nmos": 1.54})
+
     def test_subcircuit_without_ends_fails(self):
         with self.assertRaises(twins.TwinsError) as raised:
             twins.read_subcircuit(case("unended.cdl"), "trial_nand2")
@@ -324,6 +339,18 @@ class SchematicTest(unittest.TestCase):
         with self.assertRaises(twins.TwinsError) as raised:
             twins.read_subcircuit(case("garbled.cdl"), "trial_nand2")
         self.assertIn("no subcircuit", str(raised.exception))
+
+
+class RunFolderTest(unittest.TestCase):
+    def test_only_files_of_an_earlier_run_are_removed(self):
+        with tempfile.TemporaryDirectory() as folder:
+            earlier = ["trial_nand2_twins.gds", "trial_nand2_twins.log", "run_lvs.out", "lvs_run_1.log"]
+            kept = ["notes.txt", "trial_nand3_twins.gds"]
+            for name in earlier + kept:
+                with open(os.path.join(folder, name), "w") as file:
+                    file.write(name + "\n")
+            twins.clear_run_folder(folder, "trial_nand2_twins")
+            self.assertEqual(sorted(os.listdir(folder)), sorted(kept))
 
 
 # ---------------------------------------------------------------------------

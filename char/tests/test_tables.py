@@ -2,10 +2,14 @@
 # test_tables.py
 # Interpolation, worst picks and refinement of coarse tables
 # ---------------------------------------------------------------------------
+import os
 import unittest
 
 from thoxchar.errors import CharacteriserError
-from thoxchar.tables import bilinear, midpoint_sample, refine, worst
+from thoxchar.libread import parse_liberty, read_table
+from thoxchar.tables import LOADS_PF, SLEWS_NS, bilinear, midpoint_sample, refine, worst
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 
 
 def simulator(function, calls):
@@ -23,6 +27,32 @@ class TableTest(unittest.TestCase):
         self.assertAlmostEqual(bilinear(slews, loads, values, 0.4, 4.0), 3 * 0.4 + 2 * 4.0)
         with self.assertRaises(CharacteriserError):
             bilinear(slews, loads, values, 0.5, 1.0)
+
+    def test_bilinear_picks_the_cell_of_the_point(self):
+        # Delay that grows with the square of the load: the table is not a
+        # plane, so a point read from a neighbouring cell comes out wrong.
+        slews, loads = [0.1, 0.2, 0.4], [1.0, 2.0, 4.0]
+        values = [[s * c * c for c in loads] for s in slews]
+        self.assertAlmostEqual(bilinear(slews, loads, values, 0.3, 1.5), 0.75)
+        self.assertAlmostEqual(bilinear(slews, loads, values, 0.3, 3.0), 3.0)
+        self.assertAlmostEqual(bilinear(loads, slews, [list(row) for row in zip(*values)], 3.0, 0.3), 3.0)
+        self.assertAlmostEqual(bilinear(loads, slews, [list(row) for row in zip(*values)], 1.5, 0.3), 0.75)
+
+    def test_axes_rise_strictly(self):
+        for axis in (SLEWS_NS, LOADS_PF):
+            self.assertGreater(axis[0], 0)
+            for low, high in zip(axis, axis[1:]):
+                self.assertLess(low, high, axis)
+
+    def test_axes_are_those_of_the_committed_library(self):
+        # Refinement only adds index points, so every axis point of thx_inv_1
+        # (drive 1) stands in each of its tables.
+        with open(os.path.join(ROOT, "lib", "thoxgrid_tt_3p30V_25C.lib")) as file:
+            cell = parse_liberty(file.read()).one("cell", "thx_inv_1")
+        slews, loads, _ = read_table(cell.one("pin", "Y").one("timing").one("cell_rise"))
+        self.assertLessEqual(set(SLEWS_NS), set(slews))
+        self.assertLessEqual(set(LOADS_PF), set(loads))
+        self.assertEqual((loads[0], loads[-1]), (LOADS_PF[0], LOADS_PF[-1]))
 
     def test_worst_in_both_orders(self):
         self.assertEqual(worst([0.120, 0.118]), 0.120)
