@@ -331,9 +331,9 @@ class VerilogTest(unittest.TestCase):
         self.assertIn("at 0.1 ns and 0.01 pF", text)
         self.assertIn("(D1 => Q) = (0.600, 0.660);", text)
         self.assertIn("(posedge G => (Q +: D1)) = (", text)
-        self.assertIn("$setuphold(negedge G, posedge D1, 0.350, 0.020);", text)
-        self.assertIn("$setuphold(negedge G, negedge D2, 0.420, -0.030);", text)
-        self.assertIn("$width(posedge G, 0.290);", text)
+        self.assertIn("$setuphold(negedge G, posedge D1, 0.350, 0.020, notifier, , , delayed_G, delayed_D1);", text)
+        self.assertIn("$setuphold(negedge G, negedge D2, 0.420, -0.030, notifier, , , delayed_G, delayed_D2);", text)
+        self.assertIn("$width(posedge G, 0.290, 0, notifier);", text)
 
     def test_holds_while_data_differ(self):
         model = latch_module_text("thx_sdtlat_1", ["D1", "D2", "G", "Q"], LATCH, libraries(), "test")

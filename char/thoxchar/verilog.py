@@ -152,14 +152,22 @@ def latch_module_text(name, ports, latch, libraries, generator):
     typical_cell = typical.one("cell", name)
     other_cells = [library.one("cell", name) for library in libraries[1:]]
     data = latch.data_pins
-    same = " && ".join(f"{latch.data} == {pin}" for pin in latch.together)
+    delayed = {pin: f"delayed_{pin}" for pin in [latch.enable] + data}
+    same = " && ".join(f"{delayed[latch.data]} == {delayed[pin]}" for pin in latch.together)
     lines = module_head(name, ports, generator, typical)
     lines += [f"  input  {pin};" for pin in ports if pin != latch.output]
-    lines += [f"  output {latch.output};", "  reg    IQ;", "",
+    lines += [f"  output {latch.output};",
+              "  reg    IQ;",
+              "  reg    notifier;", "",
+              f"  // {', '.join(delayed)} as the timing checks delay them for negative holds",
+              f"  wire   {', '.join(delayed.values())};", "",
               f"  // Open while {latch.enable} = 1, holding while {' and '.join(data)} differ",
-              f"  always @({' or '.join([latch.enable] + data)})",
-              f"    if ({latch.enable}{' && ' + same if same else ''})",
-              f"      IQ = {latch.data};", "",
+              f"  always @({' or '.join(delayed.values())})",
+              f"    if ({delayed[latch.enable]}{' && ' + same if same else ''})",
+              f"      IQ = {delayed[latch.data]};", "",
+              "  // A timing violation stores X",
+              "  always @(notifier)",
+              "    IQ = 1'bx;", "",
               f"  assign {latch.output} = IQ;", "", "  specify"]
 
     for pin in data + [latch.enable]:
@@ -174,9 +182,10 @@ def latch_module_text(name, ports, latch, libraries, generator):
             hold, _, _ = constraint_value(typical_cell, other_cells, pin, "hold_falling", quantity)
             lines.append(f"    // {quantity} of {typical.names[0]} at {data_slew:g} ns data and "
                          f"{enable_slew:g} ns enable slew")
-            lines.append(f"    $setuphold(negedge {latch.enable}, {edge} {pin}, {setup:.3f}, {hold:.3f});")
+            lines.append(f"    $setuphold(negedge {latch.enable}, {edge} {pin}, {setup:.3f}, {hold:.3f}, notifier, , , "
+                         f"{delayed[latch.enable]}, {delayed[pin]});")
     width, slew = width_value(typical_cell, latch.enable)
     lines.append(f"    // min_pulse_width of {typical.names[0]} at {slew:g} ns")
-    lines.append(f"    $width(posedge {latch.enable}, {width:.3f});")
+    lines.append(f"    $width(posedge {latch.enable}, {width:.3f}, 0, notifier);")
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
