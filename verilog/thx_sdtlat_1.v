@@ -10,11 +10,19 @@ module thx_sdtlat_1 (D1, D2, G, Q);
   input  G;
   output Q;
   reg    IQ;
+  reg    notifier;
+
+  // G, D1, D2 as the timing checks delay them for negative holds
+  wire   delayed_G, delayed_D1, delayed_D2;
 
   // Open while G = 1, holding while D1 and D2 differ
-  always @(G or D1 or D2)
-    if (G && D1 == D2)
-      IQ = D1;
+  always @(delayed_G or delayed_D1 or delayed_D2)
+    if (delayed_G && delayed_D1 == delayed_D2)
+      IQ = delayed_D1;
+
+  // A timing violation stores X
+  always @(notifier)
+    IQ = 1'bx;
 
   assign Q = IQ;
 
@@ -26,15 +34,15 @@ module thx_sdtlat_1 (D1, D2, G, Q);
     // cell_rise and cell_fall of thoxgrid_tt_3p30V_25C at 0.1 ns and 0.02 pF
     (posedge G => (Q +: D1)) = (0.791, 0.723);
     // rise_constraint of thoxgrid_tt_3p30V_25C at 0.3 ns data and 0.3 ns enable slew
-    $setuphold(negedge G, posedge D1, 0.210, -0.126);
+    $setuphold(negedge G, posedge D1, 0.210, -0.126, notifier, , , delayed_G, delayed_D1);
     // fall_constraint of thoxgrid_tt_3p30V_25C at 0.3 ns data and 0.3 ns enable slew
-    $setuphold(negedge G, negedge D1, 0.306, -0.212);
+    $setuphold(negedge G, negedge D1, 0.306, -0.212, notifier, , , delayed_G, delayed_D1);
     // rise_constraint of thoxgrid_tt_3p30V_25C at 0.3 ns data and 0.3 ns enable slew
-    $setuphold(negedge G, posedge D2, 0.210, -0.126);
+    $setuphold(negedge G, posedge D2, 0.210, -0.126, notifier, , , delayed_G, delayed_D2);
     // fall_constraint of thoxgrid_tt_3p30V_25C at 0.3 ns data and 0.3 ns enable slew
-    $setuphold(negedge G, negedge D2, 0.306, -0.212);
+    $setuphold(negedge G, negedge D2, 0.306, -0.212, notifier, , , delayed_G, delayed_D2);
     // min_pulse_width of thoxgrid_tt_3p30V_25C at 0.3 ns
-    $width(posedge G, 0.329);
+    $width(posedge G, 0.329, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
