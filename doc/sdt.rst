@@ -202,6 +202,22 @@ them. The main figures at 0.1 ns input slew and 4 fF load are the following.
      - 1.26 pW
      - 168 pW
 
+The Verilog model (verilog/thx_sdtlat_1.v) takes its delays and timing
+checks from the typical Liberty view. It holds a ``$setuphold`` for each
+data pin and edge against the falling edge of G, with the negative holds of
+the tables, and a ``$width`` on the high pulse of G. Every check names the
+same notifier, which a violation toggles, and a toggle stores X in the
+latch. The latch reads the delayed copies of G, D1 and D2 that the checks
+name, because a simulator that supports negative limits shifts those nets
+so that the stored value agrees with the checks.
+
+Icarus Verilog 13 runs no timing check and makes the delayed nets plain
+copies, so a violation leaves no X there. The setup testbench
+(tests/cases/verilog/sdtlat_setup.v) stores the data there when setup is
+met, and its violating case is a listed miss in
+char/tests/test_timing_checks.py. Icarus Verilog 12 leaves the delayed nets
+undriven, so the model needs version 13.
+
 5. Setup record
 ===============
 
