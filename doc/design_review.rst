@@ -314,7 +314,7 @@ state without naming its latch.
        thx_sdtdff_1.
      - In part. The placer (a twin line's latch=PREFIX, with tests in
        generator/tests/test_placer.cpp) and the twins bench (a pair's latch
-       prefix in analysis/twins.toml, with tests in analysis/tests) both
+       prefix in benches/twins.toml, with tests in benches/tests) both
        refuse a separator of another latch. Applying the rule to both latches
        of thx_sdtdff_1 comes with that cell, and stands on signoff/pending
        under the key plan:twins:same-latch-separator until then.

@@ -100,7 +100,7 @@ that benches can probe them in a layout fault. The kit's LVS through
 ``signoff run`` accepts the labels (lvs passed with them).
 
 The figures below come from ``make test`` on 2026-12-19 at the commit that
-adds this file, the distances from the twins bench (analysis/twins.py) on
+adds this file, the distances from the twins bench (benches/twins.py) on
 the GDS, through the kit's LVS cross reference.
 
 .. list-table::
