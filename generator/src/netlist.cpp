@@ -9,6 +9,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <map>
 #include <sstream>
@@ -31,27 +32,40 @@ std::vector<std::string> split(const std::string& line) {
     return words;
 }
 
-// Joins continuation lines and drops comments.
-std::vector<std::pair<int, std::string>> logical_lines(const std::string& text) {
+// Joins continuation lines and drops comments other than *.PININFO.
+std::vector<std::pair<int, std::string>> logical_lines(const std::string& text, const std::string& source) {
     std::vector<std::pair<int, std::string>> lines;
     std::istringstream stream(text);
     std::string raw;
     int number = 0;
     while (std::getline(stream, raw)) {
         ++number;
+        auto where = source + ":" + std::to_string(number) + ": ";
         if (!raw.empty() && raw.back() == '\r') raw.pop_back();
         auto first = raw.find_first_not_of(" \t");
         if (first == std::string::npos) continue;
-        if (raw[first] == '*') continue;
+        if (raw[first] == '*' && lower(split(raw)[0]) != "*.pininfo") continue;
+        check_printable(raw, where);
         if (raw[first] == '+') {
-            if (lines.empty())
-                throw GeneratorError("line " + std::to_string(number) + ": continuation with no line before it");
+            if (lines.empty()) throw GeneratorError(where + "continuation with no line before it");
             lines.back().second += " " + raw.substr(first + 1);
             continue;
         }
         lines.emplace_back(number, raw);
     }
     return lines;
+}
+
+// Whole count of ng= or m=, digits only
+int parse_count(const std::string& key, const std::string& value) {
+    bool digits = !value.empty() && std::all_of(value.begin(), value.end(),
+                                                [](unsigned char c) { return std::isdigit(c) != 0; });
+    if (!digits) throw GeneratorError(key + "=" + value + " is not an integer");
+    try {
+        return std::stoi(value);
+    } catch (const std::exception&) {
+        throw GeneratorError(key + "=" + value + " is out of range");
+    }
 }
 
 }  // namespace
@@ -62,8 +76,9 @@ std::vector<std::pair<int, std::string>> logical_lines(const std::string& text) 
 
 Coord parse_length_nm(const std::string& value) {
     static const std::map<std::string, double> scale = {
-        {"", 1.0}, {"m", 1e-3}, {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12},
+        {"", 1.0}, {"meg", 1e6}, {"m", 1e-3}, {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12},
     };
+    constexpr double most_nm = 1e6;
     std::size_t used = 0;
     double number = 0.0;
     try {
@@ -72,14 +87,42 @@ Coord parse_length_nm(const std::string& value) {
         throw GeneratorError("'" + value + "' is not a number");
     }
     std::string suffix = lower(value.substr(used));
-    if (suffix == "meg") suffix = "";
     auto factor = scale.find(suffix);
     if (factor == scale.end()) throw GeneratorError("'" + value + "' has an unknown scale suffix");
     double metres = number * factor->second;
     double nanometres = metres * 1e9;
     if (!std::isfinite(nanometres) || nanometres <= 0.0)
         throw GeneratorError("'" + value + "' is not a positive length");
+
+    // A bare SPICE number is in metres, so w=0.5 is half a metre
+    if (nanometres >= most_nm + 0.5) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%g", metres);
+        std::string message = "'" + value + "' is " + text + " m, above the 1 mm limit of a device length or width";
+        if (suffix.empty()) message += " (the unit suffix, such as u, is missing)";
+        throw GeneratorError(message);
+    }
     return static_cast<Coord>(std::llround(nanometres));
+}
+
+void check_printable(const std::string& line, const std::string& where) {
+    auto control = [](unsigned char c) { return (c < 0x20 && c != '\t') || c == 0x7f; };
+    auto bad = std::find_if(line.begin(), line.end(), control);
+    if (bad == line.end()) return;
+
+    auto position = static_cast<std::size_t>(bad - line.begin());
+    auto start = line.find_last_of(" \t", position);
+    start = start == std::string::npos ? 0 : start + 1;
+    auto end = line.find_first_of(" \t", position);
+    std::string word;
+    for (unsigned char c : line.substr(start, end == std::string::npos ? std::string::npos : end - start)) {
+        char hex[8];
+        std::snprintf(hex, sizeof hex, "\\x%02x", c);
+        word += control(c) ? std::string(hex) : std::string(1, static_cast<char>(c));
+    }
+    char code[8];
+    std::snprintf(code, sizeof code, "0x%02x", static_cast<unsigned char>(*bad));
+    throw GeneratorError(where + "name '" + word + "' holds control byte " + code);
 }
 
 // ---------------------------------------------------------------------------
@@ -108,8 +151,16 @@ Netlist parse_cdl(const std::string& text, const std::string& cell, const std::s
     Netlist netlist;
     bool inside = false;
     bool found = false;
+    std::map<std::string, std::string> port_names;                  // lower case to as written
+    std::map<std::string, std::pair<std::string, int>> device_names; // lower case to name and line
+    std::vector<int> device_lines;
 
-    for (const auto& [number, line] : logical_lines(text)) {
+    // SPICE names are case-insensitive, so MN0 and mn0 are one name
+    auto clash = [](const std::string& name, const std::string& earlier) {
+        return name == earlier ? std::string() : " (as " + earlier + ", SPICE names are case-insensitive)";
+    };
+
+    for (const auto& [number, line] : logical_lines(text, source)) {
         auto where = source + ":" + std::to_string(number) + ": ";
         auto words = split(line);
         auto keyword = lower(words[0]);
@@ -123,6 +174,10 @@ Netlist parse_cdl(const std::string& text, const std::string& cell, const std::s
             netlist.name = cell;
             for (std::size_t i = 2; i < words.size(); ++i) {
                 if (words[i].find('=') != std::string::npos) break;
+                auto [earlier, fresh] = port_names.emplace(lower(words[i]), words[i]);
+                if (!fresh)
+                    throw GeneratorError(where + "port " + words[i] + " is listed twice on the .SUBCKT line" +
+                                         clash(words[i], earlier->second));
                 netlist.ports.push_back(words[i]);
             }
             continue;
@@ -133,9 +188,39 @@ Netlist parse_cdl(const std::string& text, const std::string& cell, const std::s
         }
         if (!inside) continue;
 
+        // Pin directions
+        if (keyword == "*.pininfo") {
+            for (std::size_t i = 1; i < words.size(); ++i) {
+                auto colon = words[i].rfind(':');
+                if (colon == std::string::npos || colon == 0)
+                    throw GeneratorError(where + "PININFO entry '" + words[i] + "' is not PIN:DIRECTION");
+                auto pin = words[i].substr(0, colon);
+                auto direction = words[i].substr(colon + 1);
+                if (direction != "I" && direction != "O" && direction != "B")
+                    throw GeneratorError(where + "PININFO direction '" + direction + "' of " + pin +
+                                         " is not I, O or B");
+                if (std::find(netlist.ports.begin(), netlist.ports.end(), pin) == netlist.ports.end())
+                    throw GeneratorError(where + "PININFO names " + pin + ", which is no port of " + cell);
+                for (const auto& [given, unused] : netlist.pin_info)
+                    if (given == pin) throw GeneratorError(where + "PININFO gives " + pin + " twice");
+                netlist.pin_info.emplace_back(pin, direction[0]);
+            }
+            continue;
+        }
+
         if (keyword[0] != 'm')
             throw GeneratorError(where + "element '" + words[0] + "' is not supported (M elements only)");
-        if (words.size() < 6) throw GeneratorError(where + "device " + words[0] + " needs four nets and a model");
+
+        // Terminals and model are the words before the first parameter
+        std::size_t positional = 1;
+        while (positional < words.size() && words[positional].find('=') == std::string::npos) ++positional;
+        if (positional != 6) {
+            auto terminals = positional < 2 ? 0 : positional - 2;
+            auto model = positional < 2 ? std::string("no model") : "model '" + words[positional - 1] + "'";
+            throw GeneratorError(where + "device " + words[0] + " has " + std::to_string(terminals) +
+                                 " terminals before " + model +
+                                 ", an M element needs four terminals (drain, gate, source, body) and a model");
+        }
 
         Device device;
         device.name = words[0];
@@ -148,6 +233,12 @@ Netlist parse_cdl(const std::string& text, const std::string& cell, const std::s
         else if (model == "sg13_hv_pmos") device.type = DeviceType::Pmos;
         else throw GeneratorError(where + "model '" + model + "' is not a thick-oxide device of the library");
 
+        auto [earlier, fresh] = device_names.emplace(lower(device.name), std::make_pair(device.name, number));
+        if (!fresh)
+            throw GeneratorError(where + "device " + device.name + " is defined twice, first on line " +
+                                 std::to_string(earlier->second.second) +
+                                 clash(device.name, earlier->second.first));
+
         int multiplier = 1;
         for (std::size_t i = 6; i < words.size(); ++i) {
             auto equals = words[i].find('=');
@@ -158,14 +249,12 @@ Netlist parse_cdl(const std::string& text, const std::string& cell, const std::s
             try {
                 if (key == "w") device.width = parse_length_nm(value);
                 else if (key == "l") device.length = parse_length_nm(value);
-                else if (key == "ng") device.fingers = std::stoi(value);
-                else if (key == "m") multiplier = std::stoi(value);
+                else if (key == "ng") device.fingers = parse_count(key, value);
+                else if (key == "m") multiplier = parse_count(key, value);
                 else if (key == "as" || key == "ad" || key == "ps" || key == "pd") continue;
                 else throw GeneratorError("unknown parameter '" + key + "'");
             } catch (const GeneratorError& error) {
                 throw GeneratorError(where + device.name + ": " + error.what());
-            } catch (const std::exception&) {
-                throw GeneratorError(where + device.name + ": '" + value + "' is not an integer");
             }
         }
         if (device.width <= 0) throw GeneratorError(where + device.name + " has no w");
@@ -173,11 +262,23 @@ Netlist parse_cdl(const std::string& text, const std::string& cell, const std::s
         if (device.fingers < 1) throw GeneratorError(where + device.name + " has ng below 1");
         if (multiplier != 1) throw GeneratorError(where + device.name + ": m other than 1 is not supported, use ng");
         netlist.devices.push_back(device);
+        device_lines.push_back(number);
     }
 
     if (!found) throw GeneratorError(source + ": no subcircuit " + cell);
     if (inside) throw GeneratorError(source + ": subcircuit " + cell + " has no .ENDS");
     if (netlist.ports.empty()) throw GeneratorError(source + ": subcircuit " + cell + " has no ports");
+
+    // Floating gates
+    for (std::size_t index = 0; index < netlist.devices.size(); ++index) {
+        const auto& gate = netlist.devices[index].gate;
+        bool driven = std::find(netlist.ports.begin(), netlist.ports.end(), gate) != netlist.ports.end();
+        for (const auto& device : netlist.devices) driven |= device.drain == gate || device.source == gate;
+        if (!driven)
+            throw GeneratorError(source + ":" + std::to_string(device_lines[index]) + ": gate net " + gate +
+                                 " of " + netlist.devices[index].name +
+                                 " is floating, it reaches no port and no drain or source");
+    }
     return netlist;
 }
 

@@ -7,6 +7,7 @@
 #include "layout.hpp"
 
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace thx {
@@ -26,6 +27,7 @@ struct Netlist {
     std::string name;
     std::vector<std::string> ports;
     std::vector<Device> devices;
+    std::vector<std::pair<std::string, char>> pin_info;   // *.PININFO pin and I, O or B
 
     bool has_net(const std::string& net) const;
     const Device* find_device(const std::string& device) const;
@@ -35,7 +37,12 @@ struct Netlist {
 Netlist read_cdl(const std::string& path, const std::string& cell);
 Netlist parse_cdl(const std::string& text, const std::string& cell, const std::string& source);
 
-// Parses a SPICE number with an optional scale suffix into nanometres.
+// Parses a SPICE number with an optional scale suffix into nanometres, at
+// most 1 mm.
 Coord parse_length_nm(const std::string& value);
+
+// Throws GeneratorError naming the word of line that holds a control byte
+// (tab aside); where leads the message.
+void check_printable(const std::string& line, const std::string& where);
 
 }  // namespace thx

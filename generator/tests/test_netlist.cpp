@@ -9,6 +9,7 @@
 #include <string>
 
 using namespace thx;
+using namespace std::string_literals;
 
 namespace {
 
@@ -38,6 +39,16 @@ int main() {
     CHECK(parse_length_nm("450n") == 450);
     CHECK(parse_length_nm("1.5e-6") == 1500);
     CHECK(parse_length_nm("0.00093m") == 930);
+    CHECK(parse_length_nm("1000u") == 1000000);
+    std::string metres;
+    CHECK(thx::test::throws<GeneratorError>([] { parse_length_nm("0.5"); }, &metres));
+    CHECK(metres.find("'0.5' is 0.5 m, above the 1 mm limit") != std::string::npos);
+    CHECK(metres.find("unit suffix, such as u, is missing") != std::string::npos);
+    std::string past;
+    CHECK(thx::test::throws<GeneratorError>([] { parse_length_nm("1001u"); }, &past));
+    CHECK(past.find("is 0.001001 m, above the 1 mm limit") != std::string::npos);
+    CHECK(past.find("suffix") == std::string::npos);
+    CHECK(thx::test::throws<GeneratorError>([] { parse_length_nm("1e30"); }));
 
     // A good inverter with a continuation line
     auto netlist = parse_cdl(inverter, "thx_inv_1", "case.cdl");
@@ -65,13 +76,78 @@ int main() {
     CHECK(fails_with(".SUBCKT c A VDD VSS\nMN0 A A VSS VSS nokit_nmos w=1u l=0.45u\n.ENDS\n", "c", "not a thick-oxide device"));
     CHECK(fails_with(".SUBCKT c A VDD VSS\nMN0 A A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n", "c", "not a thick-oxide device"));
     CHECK(fails_with(".SUBCKT c A VDD VSS\nXI0 A VSS inv\n.ENDS\n", "c", "is not supported"));
-    CHECK(fails_with(".SUBCKT c A VDD VSS\nMN0 A A VSS\n.ENDS\n", "c", "needs four nets and a model"));
+    CHECK(fails_with(".SUBCKT c A VDD VSS\nMN0 A A VSS\n.ENDS\n", "c",
+                     "MN0 has 2 terminals before model 'VSS', an M element needs four terminals"));
     CHECK(fails_with(".SUBCKT c A VDD VSS\nMN0 A A VSS VSS sg13_hv_nmos w=1u l=0.45u m=2\n.ENDS\n", "c", "m other than 1"));
     CHECK(fails_with(".SUBCKT c A VDD VSS\nMN0 A A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=x\n.ENDS\n", "c", "is not an integer"));
     CHECK(fails_with(".SUBCKT c A VDD VSS\nMN0 A A VSS VSS sg13_hv_nmos w=1u l=0.45u junk\n.ENDS\n", "c", "is not name=value"));
     CHECK(fails_with("+ w=1u\n", "c", "continuation with no line before it"));
     CHECK(fails_with(".SUBCKT c\n.ENDS\n", "c", "has no ports"));
     CHECK(fails_with(".SUBCKT c A\n.ENDS\n.SUBCKT c A\n.ENDS\n", "c", "defined twice"));
+
+    // Terminal counts and lengths in metres
+    CHECK(fails_with(".SUBCKT c A Y VDD VSS\nMN0 Y A VSS sg13_hv_nmos w=1u l=0.45u\n.ENDS\n", "c",
+                     "case.cdl:2: device MN0 has 3 terminals before model 'sg13_hv_nmos'"));
+    CHECK(fails_with(".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ENDS\n", "c",
+                     "case.cdl:2: device MN0 has 5 terminals before model 'sg13_hv_nmos'"));
+    CHECK(fails_with(".SUBCKT c A Y VDD VSS\nMN0 w=1u\n.ENDS\n", "c", "MN0 has 0 terminals before no model"));
+    CHECK(fails_with(".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=0.5 l=0.45u\n.ENDS\n", "c",
+                     "case.cdl:2: MN0: '0.5' is 0.5 m"));
+
+    // Whole counts
+    CHECK(fails_with(".SUBCKT c A VDD VSS\nMN0 A A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1.5\n.ENDS\n", "c",
+                     "MN0: ng=1.5 is not an integer"));
+    CHECK(fails_with(".SUBCKT c A VDD VSS\nMN0 A A VSS VSS sg13_hv_nmos w=1u l=0.45u m=1.5\n.ENDS\n", "c",
+                     "MN0: m=1.5 is not an integer"));
+    CHECK(fails_with(".SUBCKT c A VDD VSS\nMN0 A A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=+2\n.ENDS\n", "c",
+                     "ng=+2 is not an integer"));
+    CHECK(fails_with(".SUBCKT c A VDD VSS\nMN0 A A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=99999999999\n.ENDS\n",
+                     "c", "ng=99999999999 is out of range"));
+    CHECK(parse_cdl(".SUBCKT c A VDD VSS\nMN0 A A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=2 m=1\n.ENDS\n", "c",
+                    "case.cdl").devices[0].fingers == 2);
+
+    // Names given twice, SPICE names ignoring case
+    CHECK(fails_with(".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n"
+                     "MN0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ENDS\n", "c",
+                     "case.cdl:3: device MN0 is defined twice, first on line 2"));
+    CHECK(fails_with(".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n"
+                     "mn0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ENDS\n", "c",
+                     "device mn0 is defined twice, first on line 2 (as MN0, SPICE names are case-insensitive)"));
+    CHECK(fails_with(".SUBCKT c A Y A VDD VSS\n.ENDS\n", "c", "port A is listed twice on the .SUBCKT line"));
+    CHECK(fails_with(".SUBCKT c A Y a VDD VSS\n.ENDS\n", "c", "port a is listed twice on the .SUBCKT line (as A"));
+
+    // Floating gates, also a net that joins only gates
+    CHECK(fails_with(".SUBCKT c A Y VDD VSS\nMN0 Y G VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ENDS\n", "c",
+                     "case.cdl:2: gate net G of MN0 is floating"));
+    CHECK(fails_with(".SUBCKT c A Y VDD VSS\nMN0 Y G VSS VSS sg13_hv_nmos w=1u l=0.45u\n"
+                     "MP0 Y G VDD VDD sg13_hv_pmos w=1u l=0.45u\n.ENDS\n", "c", "gate net G of MN0 is floating"));
+    CHECK(fails_with(".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n"
+                     "MN1 Y G VSS G sg13_hv_nmos w=1u l=0.45u\n.ENDS\n", "c", "gate net G of MN1 is floating"));
+    CHECK(parse_cdl(".SUBCKT c A Y VDD VSS\nMN0 M A VSS VSS sg13_hv_nmos w=1u l=0.45u\n"
+                    "MN1 Y M VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ENDS\n", "c", "case.cdl").devices.size() == 2);
+
+    // Control bytes in names
+    CHECK(fails_with(".SUBCKT c A VDD VSS\nMN0\0 A A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ENDS\n"s,
+                     "c", "case.cdl:2: name 'MN0\\x00' holds control byte 0x00"));
+    CHECK(fails_with(".SUBCKT c A\x1b VDD VSS\n.ENDS\n", "c", "case.cdl:1: name 'A\\x1b' holds control byte 0x1b"));
+    CHECK(fails_with(".SUBCKT c\x7f A VDD VSS\n.ENDS\n", "c\x7f", "name 'c\\x7f' holds control byte 0x7f"));
+    CHECK(fails_with(".SUBCKT c A VDD VSS\nMN0 A A\vB VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ENDS\n", "c",
+                     "holds control byte 0x0b"));
+    CHECK(parse_cdl(".SUBCKT c A VDD VSS\n* comment \x01\n.ENDS\r\n", "c", "case.cdl").ports.size() == 3);
+
+    // PININFO entries
+    auto pininfo = [](const std::string& entries) {
+        return ".SUBCKT c A Y VDD VSS\n*.PININFO " + entries + "\n.ENDS\n";
+    };
+    auto described = parse_cdl(pininfo("A:I Y:O VDD:B VSS:B"), "c", "case.cdl");
+    CHECK(described.pin_info.size() == 4 && described.pin_info[0].first == "A" && described.pin_info[1].second == 'O');
+    CHECK(fails_with(pininfo("A:I Z:O"), "c", "case.cdl:2: PININFO names Z, which is no port of c"));
+    CHECK(fails_with(pininfo("A:X"), "c", "PININFO direction 'X' of A is not I, O or B"));
+    CHECK(fails_with(pininfo("A:i"), "c", "PININFO direction 'i' of A is not I, O or B"));
+    CHECK(fails_with(pininfo("A:"), "c", "PININFO direction '' of A is not I, O or B"));
+    CHECK(fails_with(pininfo("A"), "c", "PININFO entry 'A' is not PIN:DIRECTION"));
+    CHECK(fails_with(pininfo("A:I A:I"), "c", "PININFO gives A twice"));
+    CHECK(parse_cdl(".SUBCKT other A\n*.PININFO Q:X\n.ENDS\n" + pininfo("A:I"), "c", "case.cdl").pin_info.size() == 1);
 
     // Missing file
     bool missing = false;
