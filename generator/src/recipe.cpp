@@ -8,6 +8,7 @@
 
 #include <algorithm>
 #include <fstream>
+#include <map>
 #include <set>
 #include <sstream>
 
@@ -42,6 +43,8 @@ Recipe parse_recipe(const std::string& text, const std::string& source) {
         ++number;
         auto hash = line.find('#');
         if (hash != std::string::npos) line.erase(hash);
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        check_printable(line, source + ":" + std::to_string(number) + ": ");
         std::istringstream words_stream(line);
         std::vector<std::string> words;
         std::string word;
@@ -155,7 +158,35 @@ void check_recipe(const Recipe& recipe, const Netlist& netlist) {
         if (device.body != expected) fail("device " + device.name + " has body " + device.body + ", not " + expected);
     }
 
+    // Pin directions of the schematic
+    for (const auto& [pin, direction] : netlist.pin_info) {
+        bool input = std::count(recipe.inputs.begin(), recipe.inputs.end(), pin) > 0;
+        bool output = std::count(recipe.outputs.begin(), recipe.outputs.end(), pin) > 0;
+        bool supply = pin == recipe.power || pin == recipe.ground;
+        bool agrees = direction == 'I' ? input : direction == 'O' ? output : supply;
+        if (!agrees)
+            fail("PININFO gives " + pin + " direction " + direction + " but the recipe makes it " +
+                 (input ? "an input" : output ? "an output" : "a supply"));
+    }
+    if (!netlist.pin_info.empty())
+        for (const auto& port : netlist.ports) {
+            bool listed = std::any_of(netlist.pin_info.begin(), netlist.pin_info.end(),
+                                      [&](const auto& entry) { return entry.first == port; });
+            if (!listed) fail("port " + port + " has no PININFO entry");
+        }
+
+    // Channels between the supplies
+    for (const auto& device : netlist.devices) {
+        bool across = (device.drain == recipe.power && device.source == recipe.ground) ||
+                      (device.drain == recipe.ground && device.source == recipe.power);
+        if (across)
+            fail("device " + device.name + " joins the supplies " + recipe.power + " and " + recipe.ground +
+                 " through its channel");
+    }
+
     // Twins and keep-apart nets
+    std::map<std::string, std::size_t> paired;
+    auto pair_text = [&](std::size_t index) { return recipe.twins[index].first + "/" + recipe.twins[index].second; };
     for (std::size_t index = 0; index < recipe.twins.size(); ++index) {
         const auto& [first, second] = recipe.twins[index];
         const auto& latch = recipe.twin_latches[index];
@@ -164,6 +195,14 @@ void check_recipe(const Recipe& recipe, const Netlist& netlist) {
             if (name.rfind(latch, 0) != 0) fail("twin " + name + " is not in latch " + latch);
         }
         if (first == second) fail("twin pair " + first + " names one device twice");
+        if (netlist.find_device(first)->type != netlist.find_device(second)->type)
+            fail("twin pair " + pair_text(index) + " joins an NMOS and a PMOS");
+        for (const auto& name : {first, second}) {
+            auto [earlier, fresh] = paired.emplace(name, index);
+            if (!fresh)
+                fail("device " + name + " is named in twin pairs " + pair_text(earlier->second) + " and " +
+                     pair_text(index));
+        }
     }
     for (const auto& device : recipe.upper) {
         if (!netlist.find_device(device)) fail("upper device " + device + " is not a device of the schematic");

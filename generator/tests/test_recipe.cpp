@@ -9,12 +9,14 @@
 #include <string>
 
 using namespace thx;
+using namespace std::string_literals;
 
 namespace {
 
 const char* schematic =
     ".SUBCKT thx_inv_1 A Y VDD VSS\n"
     "MN0 Y A VSS VSS sg13_hv_nmos w=0.64u l=0.45u\n"
+    "MN1 Y A VSS VSS sg13_hv_nmos w=0.64u l=0.45u\n"
     "MP0 Y A VDD VDD sg13_hv_pmos w=0.93u l=0.45u\n"
     ".ENDS\n";
 
@@ -29,9 +31,9 @@ bool parse_fails(const std::string& text, const std::string& message) {
     return false;
 }
 
-bool check_fails(const std::string& text, const std::string& message) {
+bool check_fails(const std::string& text, const std::string& message, const std::string& cdl = schematic) {
     try {
-        check_recipe(parse_recipe(text, "case.recipe"), parse_cdl(schematic, "thx_inv_1", "case.cdl"));
+        check_recipe(parse_recipe(text, "case.recipe"), parse_cdl(cdl, "thx_inv_1", "case.cdl"));
     } catch (const GeneratorError& error) {
         return std::string(error.what()).find(message) != std::string::npos;
     }
@@ -44,7 +46,7 @@ int main() {
     auto netlist = parse_cdl(schematic, "thx_inv_1", "case.cdl");
 
     // A good recipe with comments, twins and keep-apart nets
-    auto recipe = parse_recipe(good + "# note\nheight single\nwidth 4\nseed 7\ntwin MN0 MP0\nkeepapart A Y\n"
+    auto recipe = parse_recipe(good + "# note\nheight single\nwidth 4\nseed 7\ntwin MN0 MN1\nkeepapart A Y\n"
                                "state A=0 Y=1\nstate A=1 Y=0\nlabel Y\n", "case.recipe");
     CHECK(recipe.cell == "thx_inv_1");
     CHECK(recipe.height_rows == 1 && recipe.width_sites == 4 && recipe.seed == 7);
@@ -71,7 +73,7 @@ int main() {
     CHECK(check_fails("cell thx_nand2_1\nkind logic\n", "schematic thx_inv_1"));
     CHECK(check_fails(good + "twin MN0 M7_9\nstate A=0\n", "twin M7_9 is not a device"));
     CHECK(check_fails(good + "twin MN0 MN0\nstate A=0\n", "names one device twice"));
-    CHECK(check_fails(good + "twin MN0 MP0\n", "twin pairs need at least one stored state"));
+    CHECK(check_fails(good + "twin MN0 MN1\n", "twin pairs need at least one stored state"));
     CHECK(check_fails(good + "state QN9=1\n", "state net QN9 is not a net"));
     CHECK(check_fails(good + "label QN9\n", "label net QN9 is not a net"));
     CHECK(check_fails(good + "upper MN0\n", "needs a double-height cell"));
@@ -82,6 +84,37 @@ int main() {
     CHECK(check_fails("cell thx_inv_1\nkind logic\ninputs A Y\noutputs Y\n", "pin Y is named twice"));
     CHECK(check_fails(good + "power VCC\n", "supply VCC is not a port"));
     CHECK(check_fails("cell thx_inv_1\nkind tap\ninputs A\noutputs Y\n", "has no transistors"));
+
+    // Twins of one kind, each device in one pair
+    CHECK(check_fails(good + "twin MN0 MP0\nstate A=0\n", "twin pair MN0/MP0 joins an NMOS and a PMOS"));
+    CHECK(check_fails(good + "twin MP0 MN0\nstate A=0\n", "twin pair MP0/MN0 joins an NMOS and a PMOS"));
+    CHECK(check_fails(good + "twin MN0 MN1\ntwin MN1 MN0\nstate A=0\n",
+                      "device MN1 is named in twin pairs MN0/MN1 and MN1/MN0"));
+
+    // Names with a control byte
+    CHECK(parse_fails(good + "label Y\x01\n", "name 'Y\\x01' holds control byte 0x01"));
+    CHECK(parse_fails("cell thx_inv_1\0\n"s, "name 'thx_inv_1\\x00' holds control byte 0x00"));
+    CHECK(parse_recipe(good + "seed 3\r\n", "case.recipe").seed == 3);
+
+    // A channel from supply to supply, in both orders
+    CHECK(check_fails(good, "device MN9 joins the supplies VDD and VSS",
+                      ".SUBCKT thx_inv_1 A Y VDD VSS\nMN9 VDD A VSS VSS sg13_hv_nmos w=0.64u l=0.45u\n"
+                      "MN0 Y A VSS VSS sg13_hv_nmos w=0.64u l=0.45u\n.ENDS\n"));
+    CHECK(check_fails(good, "device MP9 joins the supplies VDD and VSS",
+                      ".SUBCKT thx_inv_1 A Y VDD VSS\nMP9 VSS A VDD VDD sg13_hv_pmos w=0.64u l=0.45u\n"
+                      "MN0 Y A VSS VSS sg13_hv_nmos w=0.64u l=0.45u\n.ENDS\n"));
+
+    // PININFO against the recipe
+    auto with_pininfo = [](const std::string& entries) {
+        return ".SUBCKT thx_inv_1 A Y VDD VSS\n*.PININFO " + entries + "\n"
+               "MN0 Y A VSS VSS sg13_hv_nmos w=0.64u l=0.45u\nMP0 Y A VDD VDD sg13_hv_pmos w=0.93u l=0.45u\n.ENDS\n";
+    };
+    check_recipe(parse_recipe(good, "case.recipe"), parse_cdl(with_pininfo("A:I Y:O VDD:B VSS:B"), "thx_inv_1", "case.cdl"));
+    CHECK(check_fails(good, "PININFO gives A direction O but the recipe makes it an input", with_pininfo("A:O")));
+    CHECK(check_fails(good, "PININFO gives Y direction I but the recipe makes it an output", with_pininfo("Y:I")));
+    CHECK(check_fails(good, "PININFO gives VDD direction I but the recipe makes it a supply", with_pininfo("VDD:I")));
+    CHECK(check_fails(good, "PININFO gives A direction B but the recipe makes it an input", with_pininfo("A:B")));
+    CHECK(check_fails(good, "port VSS has no PININFO entry", with_pininfo("A:I Y:O VDD:B")));
 
     // Missing file
     bool missing = false;
