@@ -209,7 +209,10 @@ std::vector<std::uint8_t> gds_bytes(const CellLayout& cell) {
 }
 
 void write_gds(const CellLayout& cell, const std::string& path) {
-    std::vector<std::uint8_t> bytes = gds_bytes(cell);   // validation before touching the disk
+    write_gds_bytes(gds_bytes(cell), path);   // validation before touching the disk
+}
+
+void write_gds_bytes(const std::vector<std::uint8_t>& bytes, const std::string& path) {
     const std::string part = path + ".part";
     {
         std::ofstream out(part, std::ios::binary | std::ios::trunc);

@@ -19,6 +19,7 @@ std::vector<std::uint8_t> gds_bytes(const CellLayout& cell);
 
 // Written through PATH.part and renamed, so a failure leaves no file.
 void write_gds(const CellLayout& cell, const std::string& path);
+void write_gds_bytes(const std::vector<std::uint8_t>& bytes, const std::string& path);
 
 // GDSII 8-byte real (excess-64, base 16)
 std::array<std::uint8_t, 8> gds_real8_encode(double value);

@@ -176,7 +176,10 @@ std::string lef_text(const CellLayout& cell) {
 }
 
 void write_lef(const CellLayout& cell, const std::string& path) {
-    std::string text = lef_text(cell);   // validation before touching the disk
+    write_lef_text(lef_text(cell), path);   // validation before touching the disk
+}
+
+void write_lef_text(const std::string& text, const std::string& path) {
     write_text_file(text, path, "LEF");
 }
 

@@ -16,6 +16,7 @@ std::string lef_text(const CellLayout& cell);
 
 // Written through PATH.part and renamed, so a failure leaves no file.
 void write_lef(const CellLayout& cell, const std::string& path);
+void write_lef_text(const std::string& text, const std::string& path);
 
 // SITE thx_core and thx_core_double
 std::string site_lef_text();

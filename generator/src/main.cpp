@@ -11,6 +11,7 @@
 #include "recipe.hpp"
 #include "screen.hpp"
 
+#include <cstdio>
 #include <fstream>
 #include <iostream>
 #include <map>
@@ -76,8 +77,17 @@ int main(int argc, char** argv) {
         if (faults > 0)
             throw thx::GeneratorError(cell.name + ": " + std::to_string(faults) + " screen violations, no GDS written");
 
-        thx::write_gds(cell, options["gds"]);
-        thx::write_lef(cell, options["lef"]);
+        // Both views pass their own checks before either file is written
+        auto gds = thx::gds_bytes(cell);
+        auto lef = thx::lef_text(cell);
+        try {
+            thx::write_gds_bytes(gds, options["gds"]);
+            thx::write_lef_text(lef, options["lef"]);
+        } catch (const std::exception&) {
+            std::remove(options["gds"].c_str());
+            std::remove(options["lef"].c_str());
+            throw;
+        }
 
         std::cout << cell.name << ": " << report.width_sites << " sites ("
                   << report.width_sites * 0.48 << " um), " << report.columns << " columns, routed in "
