@@ -1,0 +1,7 @@
+* inverter with a second pair whose gate net G joins only gates
+.SUBCKT thx_inv_1 A Y VDD VSS
+MN0 Y A VSS VSS sg13_hv_nmos w=0.64u l=0.45u
+MP0 Y A VDD VDD sg13_hv_pmos w=0.93u l=0.45u
+MN1 Y G VSS VSS sg13_hv_nmos w=0.64u l=0.45u
+MP1 Y G VDD VDD sg13_hv_pmos w=0.93u l=0.45u
+.ENDS
