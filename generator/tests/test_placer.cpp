@@ -135,6 +135,16 @@ int main() {
     pack_rows(order, trio, 2);
     CHECK(twin_faults(order, trio, twins, single).size() == 1);
 
+    // Pairs with no latch given count every ON transistor of the cell
+    Recipe unlatched;
+    unlatched.cell = "t";
+    unlatched.twins = {{"MP1", "MP2"}};
+    unlatched.states = {{{"X", 1}, {"Y", 1}, {"S", 0}}};
+    CHECK(twin_faults(order, trio, unlatched, single).size() == 1);
+    std::swap(order.fingers[1], order.fingers[2]);
+    pack_rows(order, trio, 2);
+    CHECK(twin_faults(order, trio, unlatched, single).empty());
+
     // A twin rule that no order can meet stops the placer with the pair's name
     bool unmet = false;
     try {

@@ -16,7 +16,8 @@ using namespace thx;
 
 namespace {
 
-// Every limit case is built twice: 5 nm past the limit and exactly at it.
+// Every limit case is built twice: past the limit, by 5 nm unless given,
+// and exactly at it.
 constexpr Coord past = 5;
 
 // ---------------------------------------------------------------------------
@@ -88,8 +89,8 @@ bool clean(const CellLayout& cell) {
 }
 
 // Past the limit only the rule is reported, at the limit nothing is.
-void limit_case(const std::string& rule, const std::function<CellLayout(Coord)>& build) {
-    CellLayout over = build(past);
+void limit_case(const std::string& rule, const std::function<CellLayout(Coord)>& build, Coord by = past) {
+    CellLayout over = build(by);
     CellLayout at = build(0);
     over.name = rule + " past";
     at.name = rule + " at limit";
@@ -296,6 +297,23 @@ void test_width() {
 
     // a contact one size too large is reported as well
     CHECK(reports_only(contact(rule::cont_size + past), "Cnt.a"));
+
+    // 1 nm past the limit, across x and y
+    limit_case("M1.a", [](Coord over) {
+        CellLayout cell;
+        add(cell, Layer::Metal1, 0, 0, rule::m1_width - over, 2000);
+        return cell;
+    }, 1);
+    limit_case("M1.a", [](Coord over) {
+        CellLayout cell;
+        add(cell, Layer::Metal1, 0, 0, 2000, rule::m1_width - over);
+        return cell;
+    }, 1);
+    limit_case("Gat.a3", [](Coord over) {
+        CellLayout cell = nmos();
+        shape(cell, Layer::GatPoly).x1 -= over;
+        return cell;
+    }, 1);
 }
 
 void test_area() {
@@ -463,6 +481,20 @@ void test_contact_enclosure() {
         return cell;
     });
 
+    // Metal1 beside the contact steps down to the contact's top edge line.
+    // The outside box above the step meets that line only and must not count
+    // as facing the east side.
+    limit_case("M1.c1", [](Coord over) {
+        Coord cap = rule::m1_endcap_cont - over;
+        CellLayout cell;
+        add(cell, Layer::Activ,  -100, -100, 260, 260);
+        add(cell, Layer::Cont,   0,    0,    160, 160);
+        add(cell, Layer::Metal1, -cap, -20,  190, 400);
+        add(cell, Layer::Metal1, 190,  -20,  700, 160);
+        add_oxide(cell);
+        return cell;
+    });
+
     // a contact off Activ, and one on it
     CellLayout off_activ = diffusion();
     off_activ.name = "off_activ";
@@ -501,6 +533,17 @@ void test_via_enclosure() {
         add(cell, Layer::Metal1, 200, -cap, 600, 150);
         return cell;
     });
+
+    // one end short at a time, with both sides at 10 nm
+    for (bool north : {false, true}) {
+        limit_case("V1.c1", [north](Coord over) {
+            Coord cap = rule::m1_endcap_via1 - over;
+            Coord south = north ? rule::m1_endcap_via1 : cap;
+            CellLayout cell = via(rule::via1_size, {10, 10, south, north ? cap : rule::m1_endcap_via1}, wide_metal2);
+            add(cell, Layer::Metal1, 200, -south, 600, 150);
+            return cell;
+        });
+    }
     limit_case("M2.c", [](Coord over) {
         return via(rule::via1_size, wide_metal1, {rule::m2_over_via1 - over, 10, 50, 500});
     });
