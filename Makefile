@@ -55,9 +55,10 @@ $(BUILT_LIB) $(BUILT_V) &: $(EXTRACTED) $(wildcard char/*.py char/thoxchar/*.py)
 # ---------------------------------------------------------------------------
 # Block
 # ---------------------------------------------------------------------------
-# The flow starts from a clean folder, because its KLayout technology file
-# keeps the LEF list of the run that wrote it.
-block: layout
+# The flow reads LEF, GDS and Liberty from build/, so it waits for all three.
+# It starts from a clean folder, because its KLayout technology file keeps
+# the LEF list of the run that wrote it.
+block: layout $(BUILT_LIB)
 	$(MAKE) --no-print-directory -C block clean
 	$(MAKE) --no-print-directory -C block flow
 
@@ -74,6 +75,7 @@ views: all
 unit: $(GENERATOR)
 	cd $(BUILD)/generator && ctest --output-on-failure -j $(JOBS)
 	python3 -m unittest discover -s char/tests -t char
+	python3 -m unittest discover -s platform/tests -t platform
 	python3 -m unittest discover -s block/tests -t block
 	python3 -m unittest discover -s analysis/tests -t analysis
 	python3 -m unittest discover -s benches/tests -t benches

@@ -9,11 +9,12 @@ ORFS      = $(MAKE) --no-print-directory -C $(ROOT_DIR) -f $(FLOW_HOME)/Makefile
 .PHONY: flow clean check-flow-home
 
 flow: check-flow-home
-	$(MAKE) --no-print-directory -C $(ROOT_DIR) layout
+	$(MAKE) --no-print-directory -C $(ROOT_DIR) layout characterise
 	$(ORFS)
 
 check-flow-home:
-	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || \
+	  { echo "block: FLOW_HOME must name the flow folder of OpenROAD-flow-scripts (the one with its Makefile)"; exit 1; }
 
 clean:
 	rm -rf $(ROOT_DIR)/build/block

@@ -5,9 +5,10 @@
 BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 ROOT_DIR  := $(abspath $(BLOCK_DIR)/..)
 
-export DESIGN_NAME   = thx_cfgreg16
-export PLATFORM      = thoxgrid
-export PLATFORM_DIR  = $(BLOCK_DIR)/platform
+export DESIGN_NAME        = thx_cfgreg16
+export PLATFORM           = thoxgrid
+export PLATFORM_DIR       = $(ROOT_DIR)/platform
+export THOXGRID_VIEW_DIR  = $(ROOT_DIR)/build
 
 # ===========================================================================
 # Netlist and constraints
@@ -32,7 +33,7 @@ export PLACE_DENSITY = 0.40
 # ===========================================================================
 # Run
 # ===========================================================================
-export NUM_CORES := $(shell nproc)
+export NUM_CORES ?= $(shell nproc)
 export OR_SEED    = 1
 
 # The flow sets these folders after reading this file, so they are

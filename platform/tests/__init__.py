@@ -1,8 +1,4 @@
 # ---------------------------------------------------------------------------
-# post_detail_place.tcl
-# Rail parity of double-height cells after detailed placement
+# __init__.py
+# Platform check tests
 # ---------------------------------------------------------------------------
-
-source block/scripts/check_rail_parity.tcl
-
-thx_check_rail_parity

@@ -1,8 +1,9 @@
 # ---------------------------------------------------------------------------
 # run_check.tcl
-# One block check on a test database
+# One platform check on a test database
 # ---------------------------------------------------------------------------
-# THX_LEFS, THX_DEF and THX_CHECK come from the environment.
+# THX_LEFS, THX_DEF, THX_CHECK, TAP_CELL_NAME and TAP_PITCH_SITES come from
+# the environment.
 
 set scripts [file join [file dirname [info script]] .. scripts]
 source [file join $scripts tap_columns.tcl]
@@ -18,9 +19,9 @@ if {[info exists ::env(THX_DEF)] && $::env(THX_DEF) != ""} {
 
 switch $::env(THX_CHECK) {
   parity { thx_check_rail_parity }
-  fit     { thx_check_tap_fit 63 2 }
+  fit     { thx_check_tap_fit $::env(TAP_PITCH_SITES) $::env(TAP_CELL_NAME) }
   columns {
-    thx_place_tap_columns thx_tap 63
+    thx_place_tap_columns $::env(TAP_CELL_NAME) $::env(TAP_PITCH_SITES)
     foreach inst [[ord::get_db_block] getInsts] {
       puts "placed [$inst getName] [[$inst getBBox] xMin] [[$inst getBBox] yMin] [$inst getOrient]"
     }

@@ -1,11 +1,11 @@
-# Double-height test cell of 4.800 um for the block checks' tests, not a library cell
+# Double-height test cell of 29.760 um for the platform checks' tests, not a library cell
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
-MACRO thx_testdff
+MACRO thx_testwide
   CLASS CORE ;
   ORIGIN 0 0 ;
-  SIZE 4.800 BY 7.560 ;
+  SIZE 29.760 BY 7.560 ;
   SYMMETRY X Y ;
   SITE thx_core_double ;
   PIN D
@@ -22,7 +22,7 @@ MACRO thx_testdff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 4.800 4.000 ;
+        RECT 0.000 3.560 29.760 4.000 ;
     END
   END VDD
   PIN VSS
@@ -31,9 +31,9 @@ MACRO thx_testdff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 4.800 0.220 ;
-        RECT 0.000 7.340 4.800 7.780 ;
+        RECT 0.000 -0.220 29.760 0.220 ;
+        RECT 0.000 7.340 29.760 7.780 ;
     END
   END VSS
-END thx_testdff
+END thx_testwide
 END LIBRARY

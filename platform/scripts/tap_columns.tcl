@@ -7,6 +7,9 @@
 # placed here at the same x in every single-height row.
 
 proc thx_place_tap_columns {tap_name pitch_sites} {
+  if {![string is integer -strict $pitch_sites] || $pitch_sites <= 0} {
+    error "tap columns: tap pitch '$pitch_sites' is not a whole number of sites"
+  }
   set db [ord::get_db]
   set block [ord::get_db_block]
   set master [$db findMaster $tap_name]

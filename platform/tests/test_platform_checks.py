@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_block_checks.py
+# test_platform_checks.py
 # Tap columns, tap fit and rail parity on small databases
 # ---------------------------------------------------------------------------
 import os
@@ -7,15 +7,16 @@ import subprocess
 import unittest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
-CASES = os.path.join(ROOT, "tests", "cases", "block")
+CASES = os.path.join(ROOT, "tests", "cases", "platform")
 TECH = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
                     "lef", "sg13g2_tech.lef")
 SITES = os.path.join(ROOT, "lef", "thoxgrid_sites.lef")
 TAP = os.path.join(ROOT, "lef", "thx_tap.lef")
 
 
-def run(check, lefs, definition=""):
-    environment = dict(os.environ, THX_CHECK=check, THX_LEFS=":".join(lefs), THX_DEF=definition)
+def run(check, lefs, definition="", pitch="63", tap="thx_tap"):
+    environment = dict(os.environ, THX_CHECK=check, THX_LEFS=":".join(lefs), THX_DEF=definition,
+                       TAP_PITCH_SITES=pitch, TAP_CELL_NAME=tap)
     result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1",
                              os.path.join(os.path.dirname(__file__), "run_check.tcl")],
                             env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -65,11 +66,37 @@ class TapFitTest(unittest.TestCase):
         self.assertFalse(passed, log)
         self.assertIn("62 sites wide", log)
 
+    def test_pitch_one_site_longer_fits_the_wider_cell(self):
+        passed, log = run("fit", [TECH, SITES, TAP, case("wide_62_sites.lef")], pitch="64")
+        self.assertTrue(passed, log)
+        self.assertIn("at 62 sites, fits the 62 free sites", log)
+
+    def test_pitch_one_site_shorter_fails(self):
+        passed, log = run("fit", [TECH, SITES, TAP, case("fit_61_sites.lef")], pitch="62")
+        self.assertFalse(passed, log)
+        self.assertIn("every 62 sites leave 60", log)
+
+    def test_wider_tap_leaves_less(self):
+        passed, log = run("fit", [TECH, SITES, case("tap_3_sites.lef"), case("fit_61_sites.lef")], tap="thx_testtap")
+        self.assertFalse(passed, log)
+        self.assertIn("every 63 sites leave 60", log)
+
     def test_widest_is_taken_in_both_orders(self):
         for order in (["fit_61_sites.lef", "double_cell.lef"], ["double_cell.lef", "fit_61_sites.lef"]):
             passed, log = run("fit", [TECH, SITES, TAP] + [case(name) for name in order])
             self.assertTrue(passed, log)
             self.assertIn("thx_testwide, the widest", log)
+
+    def test_missing_tap_fails(self):
+        passed, log = run("fit", [TECH, SITES, case("fit_61_sites.lef")])
+        self.assertFalse(passed, log)
+        self.assertIn("no master thx_tap", log)
+
+    def test_garbled_pitch_fails(self):
+        for pitch in ("6x3", "63.5", "0", "-63", ""):
+            passed, log = run("fit", [TECH, SITES, TAP, case("fit_61_sites.lef")], pitch=pitch)
+            self.assertFalse(passed, log)
+            self.assertIn("is not a whole number of sites", log)
 
     def test_garbled_lef_fails(self):
         passed, log = run("fit", [TECH, SITES, TAP, case("garbled.lef")])
@@ -91,6 +118,12 @@ class TapColumnsTest(unittest.TestCase):
         self.assertEqual(sorted(by_row), [0, 3780, 7560])
         for xs in by_row.values():
             self.assertEqual(sorted(xs), [0, 30240, 60480, 71040])
+
+    def test_garbled_pitch_fails(self):
+        for pitch in ("6x3", "0", "-63"):
+            passed, log = run("columns", [TECH, SITES, TAP], case("empty_rows.def"), pitch=pitch)
+            self.assertFalse(passed, log)
+            self.assertIn("is not a whole number of sites", log)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,11 @@
-# Double-height test cell of 4.800 um for the block checks' tests, not a library cell
+# Double-height test cell of 29.280 um for the platform checks' tests, not a library cell
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
-MACRO thx_testdff
+MACRO thx_testwide
   CLASS CORE ;
   ORIGIN 0 0 ;
-  SIZE 4.800 BY 7.560 ;
+  SIZE 29.280 BY 7.560 ;
   SYMMETRY X Y ;
   SITE thx_core_double ;
   PIN D
@@ -22,10 +22,18 @@ MACRO thx_testdff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 4.800 4.000 ;
+        RECT 0.000 3.560 29.280 4.000 ;
     END
   END VDD
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
-    SHAPE AB
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 29.280 0.220 ;
+        RECT 0.000 7.340 29.280 7.780 ;
+    END
+  END VSS
+END thx_testwide
+END LIBRARY

@@ -26,17 +26,22 @@ add_pdn_stripe -grid core_grid -layer Metal1 -width 0.44 -followpins
 # followpins then land inside thx_tap, because a double-height cell may
 # cross its inner rail on Metal2, which pdngen does not keep clear of.
 set core_left [[[ord::get_db_block] getCoreArea] xMin]
+set dbu [[ord::get_db_block] getDbUnitsPerMicron]
+set tap_master [[ord::get_db] findMaster $::env(TAP_CELL_NAME)]
+if {$tap_master == "NULL"} {
+  error "pdn: no master $::env(TAP_CELL_NAME)"
+}
+set tap_half [expr {double([$tap_master getWidth]) / $dbu / 2}]
 set columns {}
 foreach inst [[ord::get_db_block] getInsts] {
-  if {[[$inst getMaster] getName] == "thx_tap"} {
+  if {[[$inst getMaster] getName] == $::env(TAP_CELL_NAME)} {
     lappend columns [[$inst getBBox] xMin]
   }
 }
-set dbu [[ord::get_db_block] getDbUnitsPerMicron]
 set strap_width 0.60
 set index 0
 foreach column [lsort -integer -unique $columns] {
-  set tap_middle [expr {double($column - $core_left) / $dbu + 0.48}]
+  set tap_middle [expr {double($column - $core_left) / $dbu + $tap_half}]
   set net [expr {$index % 2 == 0 ? "VDD" : "VSS"}]
   add_pdn_stripe -grid core_grid -layer Metal4 -width $strap_width -nets $net -number_of_straps 1 \
     -offset [expr {$tap_middle - $strap_width / 2}] -pitch 10.0

@@ -2,28 +2,52 @@
 # config.mk
 # ORFS platform of the thoxgrid library
 # ---------------------------------------------------------------------------
-THOXGRID_ROOT  := $(abspath $(PLATFORM_DIR)/../..)
-KIT_PLATFORM   := $(FLOW_HOME)/platforms/ihp-sg13g2
+KIT_PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
 
 # ===========================================================================
-# Technology and library views
+# Library views
 # ===========================================================================
+# LEF, Liberty and GDS are read from one build of the library, the lef/,
+# lib/ and gds/ folders under THOXGRID_VIEW_DIR. The default is this
+# repository's build folder, which `make` writes.
+export THOXGRID_VIEW_DIR ?= $(abspath $(PLATFORM_DIR)/../build)
+
 export TECH_LEF         = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
 # OpenROAD reads SC_LEF as one file, so the sites come first and the cells
 # follow as additional LEFs.
-export SC_LEF           = $(THOXGRID_ROOT)/lef/thoxgrid_sites.lef
-export ADDITIONAL_LEFS += $(filter-out $(SC_LEF),$(sort $(wildcard $(THOXGRID_ROOT)/lef/*.lef)))
+THOXGRID_CELL_LEFS      = $(filter-out $(SC_LEF),$(sort $(wildcard $(THOXGRID_VIEW_DIR)/lef/*.lef)))
+export SC_LEF           = $(THOXGRID_VIEW_DIR)/lef/thoxgrid_sites.lef
+export ADDITIONAL_LEFS += $(THOXGRID_CELL_LEFS)
 
 export CORNERS          = tt ss
-export TT_LIB_FILES     = $(THOXGRID_ROOT)/lib/thoxgrid_tt_3p30V_25C.lib
-export SS_LIB_FILES     = $(THOXGRID_ROOT)/lib/thoxgrid_ss_3p00V_125C.lib
+export TT_LIB_FILES     = $(THOXGRID_VIEW_DIR)/lib/thoxgrid_tt_3p30V_25C.lib
+export SS_LIB_FILES     = $(THOXGRID_VIEW_DIR)/lib/thoxgrid_ss_3p00V_125C.lib
 export LIB_FILES        = $(TT_LIB_FILES)
 
-export GDS_FILES        = $(sort $(wildcard $(THOXGRID_ROOT)/build/gds/*.gds))
+export GDS_FILES        = $(sort $(wildcard $(THOXGRID_VIEW_DIR)/gds/*.gds))
 
+# Missing views
+THOXGRID_VIEW_FILES   = $(SC_LEF) $(TT_LIB_FILES) $(SS_LIB_FILES)
+THOXGRID_VIEW_MISSING = $(filter-out $(wildcard $(THOXGRID_VIEW_FILES)),$(THOXGRID_VIEW_FILES))
+ifneq ($(THOXGRID_VIEW_MISSING),)
+  $(error thoxgrid platform: no $(THOXGRID_VIEW_MISSING); THOXGRID_VIEW_DIR must name the folder with the library's lef, lib and gds views)
+endif
+ifeq ($(THOXGRID_CELL_LEFS),)
+  $(error thoxgrid platform: no cell LEF in $(THOXGRID_VIEW_DIR)/lef)
+endif
+ifneq ($(notdir $(THOXGRID_CELL_LEFS:.lef=)),$(notdir $(GDS_FILES:.gds=)))
+  $(error thoxgrid platform: the cells of $(THOXGRID_VIEW_DIR)/lef and $(THOXGRID_VIEW_DIR)/gds differ)
+endif
+
+# ===========================================================================
 # Physical cells
-export DONT_USE_CELLS   = thx_tap thx_fill_1 thx_fill_2
+# ===========================================================================
+# The tap pitch is counted in thx_core sites, and both the tap columns and
+# the fit check of the widest double-height cell read it.
+export TAP_CELL_NAME    = thx_tap
+export TAP_PITCH_SITES  = 63
+export DONT_USE_CELLS   = $(TAP_CELL_NAME) thx_fill_1 thx_fill_2
 export FILL_CELLS       = thx_fill_2 thx_fill_1
 
 # ===========================================================================

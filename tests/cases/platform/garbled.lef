@@ -1,11 +1,11 @@
-# Double-height test cell of 29.760 um for the block checks' tests, not a library cell
+# Double-height test cell of 4.800 um for the platform checks' tests, not a library cell
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
-MACRO thx_testwide
+MACRO thx_testdff
   CLASS CORE ;
   ORIGIN 0 0 ;
-  SIZE 29.760 BY 7.560 ;
+  SIZE 4.800 BY 7.560 ;
   SYMMETRY X Y ;
   SITE thx_core_double ;
   PIN D
@@ -22,18 +22,10 @@ MACRO thx_testwide
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 29.760 4.000 ;
+        RECT 0.000 3.560 4.800 4.000 ;
     END
   END VDD
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.220 29.760 0.220 ;
-        RECT 0.000 7.340 29.760 7.780 ;
-    END
-  END VSS
-END thx_testwide
-END LIBRARY
+    SHAPE AB
