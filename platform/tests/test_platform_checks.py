@@ -40,6 +40,21 @@ class RailParityTest(unittest.TestCase):
         passed, log = run("parity", self.lefs, case("mirrored_cell.def"))
         self.assertTrue(passed, log)
 
+    def test_rotated_cell_passes(self):
+        passed, log = run("parity", self.lefs, case("rotated_cell.def"))
+        self.assertTrue(passed, log)
+        self.assertIn("1 double-height instances on rails of their own nets", log)
+
+    def test_taps_are_not_counted(self):
+        passed, log = run("parity", self.lefs + [TAP], case("tap_beside_cell.def"))
+        self.assertTrue(passed, log)
+        self.assertIn("1 double-height instances on rails of their own nets", log)
+
+    def test_metal2_supply_shape_is_left_out(self):
+        passed, log = run("parity", [TECH, SITES, case("metal2_supply.lef")], case("right_rows.def"))
+        self.assertTrue(passed, log)
+        self.assertIn("1 double-height instances on rails of their own nets", log)
+
     def test_flipped_rows_fail(self):
         passed, log = run("parity", self.lefs, case("flipped_rows.def"))
         self.assertFalse(passed, log)
@@ -86,6 +101,17 @@ class TapFitTest(unittest.TestCase):
             passed, log = run("fit", [TECH, SITES, TAP] + [case(name) for name in order])
             self.assertTrue(passed, log)
             self.assertIn("thx_testwide, the widest", log)
+
+    def test_wide_single_height_cell_is_left_out(self):
+        for order in (["wide_single.lef", "fit_61_sites.lef"], ["fit_61_sites.lef", "wide_single.lef"]):
+            passed, log = run("fit", [TECH, SITES, TAP] + [case(name) for name in order])
+            self.assertTrue(passed, log)
+            self.assertIn("thx_testwide, the widest double-height cell at 61 sites", log)
+
+    def test_no_double_height_cell(self):
+        passed, log = run("fit", [TECH, SITES, TAP, case("wide_single.lef")])
+        self.assertTrue(passed, log)
+        self.assertIn("nothing to fit", log)
 
     def test_missing_tap_fails(self):
         passed, log = run("fit", [TECH, SITES, case("fit_61_sites.lef")])
