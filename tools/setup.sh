@@ -13,6 +13,16 @@ for tool in signoff klayout magic netgen ngspice openroad yosys iverilog vvp pyt
   fi
 done
 
+# Flow and kit
+if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
+  echo "setup: FLOW_HOME must name the flow folder of OpenROAD-flow-scripts (the one with its Makefile); the block stage stops without it" >&2
+  exit 1
+fi
+if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
+  echo "setup: PDK_ROOT must name the folder that holds the ihp-sg13g2 kit; the characteriser, the sign-off and the block flow read it" >&2
+  exit 1
+fi
+
 # Debian packages
 packages=(cmake g++ make libboost-dev patch)
 missing=()

@@ -33,19 +33,33 @@ covers each finding is in doc/design_review.rst.
 
 ## 2. Commands
 
-Two commands do all the work on a fresh machine of this kind.
+Four make targets build and test the library. On a prepared machine (see
+below), `make` and `make test` take a clean clone to the sign-off verdict,
+and `make block` and `make views` run one step of it.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the generator (build/generator), every cell's GDS (build/gds) and LEF (build/lef), the extracted netlists (build/extracted, from `signoff extract`), and the Liberty and Verilog views (build/lib, build/verilog) |
-| `make test` | the above, the block flow, the unit tests (ctest, the characteriser's and the block's unittest cases, the gate-level test), the whole `signoff run signoff/thoxgrid.toml`, and a print of signoff/pending |
-| `make block` | places and routes thx_cfgreg16 with OpenROAD-flow-scripts into build/block (6_final.odb, 6_final.gds, 6_final.v) |
+| `make test` | the above, the block flow, the unit tests (ctest, the unittest cases of the characteriser, the platform and the block, the gate-level test), the whole `signoff run signoff/thoxgrid.toml`, and a print of signoff/pending |
+| `make block` | places and routes thx_cfgreg16 with OpenROAD-flow-scripts into build/block (6_final.odb, 6_final.gds, 6_final.v), reading the LEF, GDS and Liberty of build/, which it builds first where they are out of date |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, to be committed with the change that moved them |
 
+The machine must provide the items below. tools/setup.sh checks each of
+them and stops with a message naming the one that is missing, except the
+Debian packages, which it installs.
+
+| Item | Required |
+|---|---|
+| FLOW_HOME | the flow folder of OpenROAD-flow-scripts, the one that holds its Makefile; without it the block stage of `make block` and `make test` stops |
+| PDK_ROOT | a folder that holds the kit, ihp-sg13g2 |
+| Tools on PATH | signoff, klayout, magic, netgen, ngspice, openroad, yosys, iverilog, vvp, python3 |
+| Debian packages | cmake, g++, make, libboost-dev, patch |
+
 `make test` prints the wall and processor time of each stage. CI runs
-`.ci/run`, which installs the Debian packages it needs (cmake, g++, make,
-libboost-dev) and calls `make test`. The characteriser needs only Python
-3.11's standard library and ngspice.
+`.ci/run`, which calls tools/setup.sh and then `make test` with a home
+folder of its own, so FLOW_HOME and PDK_ROOT must come from the
+environment, not from a file in the home folder. The characteriser needs
+only Python 3.11's standard library and ngspice.
 
 ## 3. Sign-off
 
@@ -69,9 +83,10 @@ compares.
 | char/ | characteriser and Verilog writer (Python), its cell table and tests |
 | lef/, lib/, verilog/ | committed views |
 | signoff/ | thoxgrid.toml, the locked thoxgrid.limits.toml, pending |
-| block/ | thx_cfgreg16 netlist, testbench, flow configuration, platform, flow checks and their tests |
+| platform/ | the library's OpenROAD-flow-scripts platform (configuration, tracks, power grid, tap columns and their checks) and the checks' tests, usable by any block |
+| block/ | thx_cfgreg16 netlist, constraints, testbench, design configuration and gate-level test |
 | analysis/ | twins bench: separation of twin pairs measured on the GDS |
 | benches/ | setup record of the SDT latch (sdt_setup.py) |
 | doc/ | template.rst, sdt.rst, block.rst, design_review.rst |
 | tests/ | cases/ (the project's own test inputs) |
-| tools/ | CI stage timer |
+| tools/ | set-up check and CI stage timer |
