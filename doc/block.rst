@@ -3,9 +3,9 @@
 .. thx_cfgreg16 and its place-and-route flow
 .. ---------------------------------------------------------------------------
 
-=====================
+======================
 thx_cfgreg16 datasheet
-=====================
+======================
 
 thx_cfgreg16 is the library's test block: a 16-bit configuration register
 with readback, built from thoxgrid cells only and placed and routed with
@@ -48,8 +48,11 @@ thx_mux2_1 exist. The ports are the following.
 ============
 
 The flow runs from block/Makefile (``make -C block flow``) with the
-platform folder block/platform. It reads the kit's technology LEF where it
-lies and the library's committed LEF and Liberty views and built GDS.
+library's platform folder platform/ (section 7). It reads the kit's
+technology LEF where it lies, and the LEF, Liberty and GDS of the cells from
+one build of the library (build/lef, build/lib and build/gds), so a cell
+edit reaches every view that the flow reads. ``make block`` builds those
+views first where they are out of date.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +71,8 @@ lies and the library's committed LEF and Liberty views and built GDS.
        row's origin, so they meet the cells' pin access points
    * - Taps
      - thx_tap in columns every 63 sites (30.24 um), aligned in every row,
-       and at both ends of every row, placed by block/scripts/tap_columns.tcl
+       and at both ends of every row, placed by
+       platform/scripts/tap_columns.tcl
    * - Power
      - Metal1 followpins, Metal4 straps of 0.6 um over the tap columns
        (VDD and VSS in turn), Metal5 straps of 1.6 um every 15.12 um, supply
@@ -81,8 +85,8 @@ lies and the library's committed LEF and Liberty views and built GDS.
 3. Flow checks
 ==============
 
-Two checks of the project stop the flow. Each has tests on small databases
-in tests/cases/block, run by block/tests/test_block_checks.py.
+Two checks of the platform stop the flow. Each has tests on small databases
+in tests/cases/platform, run by platform/tests/test_platform_checks.py.
 
 .. list-table::
    :header-rows: 1
@@ -135,9 +139,9 @@ signoff/pending and return with the cells.
    * - Timing-driven placement
      - GPL_TIMING_DRIVEN = 0
    * - Resizing
-     - block/platform/skip_resize.tcl ends the stage before repair_design
+     - platform/skip_resize.tcl ends the stage before repair_design
    * - Clock tree synthesis
-     - block/platform/skip_cts.tcl ends the stage (the block has only a
+     - platform/skip_cts.tcl ends the stage (the block has only a
        virtual clock)
    * - Repair after global routing, antenna repair
      - SKIP_INCREMENTAL_REPAIR, SKIP_ANTENNA_REPAIR,
@@ -181,3 +185,61 @@ to fail. A buffer in place of both inverters of a bit leaves cfg right, so
 the cfg_n outputs are what catch it. The same patch is a [[fault]] of
 signoff/thoxgrid.toml, so the sign-off run plants it in a copy of the
 project and requires the gate-level test to fail there.
+
+7. Platform
+===========
+
+The OpenROAD-flow-scripts platform of the library lies in platform/ at the
+top of the repository, outside $FLOW_HOME, and any design can name it as
+PLATFORM_DIR. Every script of the platform is found from PLATFORM_DIR, so
+the flow may run from any folder. The cells' LEF, Liberty and GDS are read
+from the lef/, lib/ and gds/ folders under THOXGRID_VIEW_DIR, which is the
+build folder beside platform/ unless the design's config.mk or the
+environment sets it. The platform stops the flow when a view is missing or
+when the cells of lef/ and gds/ differ. The platform sets the variables below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 30 45
+
+   * - Variable
+     - Value
+     - Use
+   * - THOXGRID_VIEW_DIR
+     - $(PLATFORM_DIR)/../build
+     - folder of the library's lef/, lib/ and gds/ views
+   * - TAP_CELL_NAME
+     - thx_tap
+     - tap and row end cap, under the Metal4 straps
+   * - TAP_PITCH_SITES
+     - 63
+     - tap column pitch in thx_core sites, read by the tap columns and the
+       fit check
+   * - PLACE_SITE, ADDITIONAL_SITES
+     - thx_core, thx_core_double
+     - single-height and double-height rows
+
+A design of a library user points at the platform and at a build of the
+library in its config.mk, as below. The netlist is structural and is taken
+as the synthesis result, as for thx_cfgreg16.
+
+.. code-block:: make
+
+   DESIGN_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+   export DESIGN_NAME         = ctrl_regs
+   export PLATFORM            = thoxgrid
+   export PLATFORM_DIR        = /opt/thoxgrid/platform
+   export THOXGRID_VIEW_DIR   = /opt/thoxgrid/build
+   export VERILOG_FILES       = $(DESIGN_DIR)/ctrl_regs.v
+   export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
+   export SDC_FILE            = $(DESIGN_DIR)/ctrl_regs.sdc
+
+The flow then runs with ``make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=config.mk``. The core area must start on whole sites and rows
+from the die origin, and the first row stays unflipped (section 3). The
+fit check and the tap columns read TAP_PITCH_SITES, so a wider
+double-height cell is met by changing that one value, within LU.a. In a run
+of this kind from a folder outside the repository, with thx_cfgreg16's
+netlist, constraints and floorplan, the platform placed 80 taps and routed
+the block with 0 violations.

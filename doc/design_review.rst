@@ -59,9 +59,9 @@ five cases in the table below.
        detailed placement stops the flow (section 9).
      - Tests of the parity check, and the routed check.
      - In this landing. The flow keeps the first row unflipped, and the
-       parity check (block/scripts/check_rail_parity.tcl) runs after detailed
+       parity check (platform/scripts/check_rail_parity.tcl) runs after detailed
        placement; it passed the 16 latches of thx_cfgreg16. Its tests in
-       block/tests/test_block_checks.py fail a double-height test cell on a
+       platform/tests/test_platform_checks.py fail a double-height test cell on a
        flipped row pair and pass it on the right one, and the routed check
        passes the block.
    * - T3
@@ -124,7 +124,7 @@ The first round of the design review found the nine cases in the table below.
        (sections 3 and 9).
      - Block with thx_sdtdff_1 passing the routed check, and tests of the fit
        check.
-     - In part. block/scripts/tap_columns.tcl places aligned columns every
+     - In part. platform/scripts/tap_columns.tcl places aligned columns every
        63 sites and end caps, and the fit check stops the flow for a
        double-height cell wider than 61 sites; its tests pass a 61-site cell
        and fail a 62-site one, and in the block it passed thx_sdtlat_1 (26
