@@ -78,6 +78,7 @@ unit: $(GENERATOR)
 	python3 -m unittest discover -s platform/tests -t platform
 	python3 -m unittest discover -s block/tests -t block
 	python3 -m unittest discover -s benches/tests -t benches
+	python3 -m unittest discover -s tools/tests -t tools
 
 signoff: all
 	signoff run signoff/thoxgrid.toml

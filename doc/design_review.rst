@@ -20,7 +20,8 @@ and its OpenROAD flow. CI runs the unit tests and
 ``signoff run signoff/thoxgrid.toml``. The status column names the part of
 the library that brings each test. T2, T3, T4, R5 and R9 are covered, T1,
 T5, R1, R2, R3, R8, D4 and the second review's case in part, and every
-other test is not built yet.
+other test is not built yet. Section 5 gives the repairs that a review of
+the landed library asked for, each with its test.
 
 
 1. Trial findings
@@ -318,3 +319,209 @@ state without naming its latch.
        refuse a separator of another latch. Applying the rule to both latches
        of thx_sdtdff_1 comes with that cell, and stands on signoff/pending
        under the key plan:twins:same-latch-separator until then.
+
+
+5. Review of the landed library
+===============================
+
+A review of what had landed probed the generator with bad input, read the
+block flow and the views against the kit's and the flow's own, and started
+the project as a new user would. Its findings were repairs, each of which
+has the test or run in the table below. The runs are ``make test`` on a
+clean clone of the landing that brings these repairs, with its ctest, its
+unittest suites, the block flow, the gate-level test and the whole sign-off
+run. No check was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - The generator accepted, with exit 0 or a file left behind, two
+       devices of one name, a floating gate, a channel from VDD to VSS,
+       ``ng=1.5`` and ``m=1.5``, a control byte in a name, a PININFO entry
+       that is no port, a device in two twin pairs, a twin pair of an NMOS
+       and a PMOS, and a pin name that the LEF writer refused after the GDS
+       was written. A line with three or five terminals was reported as a
+       bad model, and ``w=0.5`` was blamed on the 5 nm grid.
+     - The CDL reader and the recipe check refuse each case with its cause,
+       PININFO must agree with the recipe, lengths above 1 mm are refused as
+       a missing unit, and both views are made before either file is
+       written.
+     - One ctest case a class in generator/tests/commands.cmake
+       (cli_duplicate_device to cli_unwritable_lef, 18 cases), each of which
+       failed with the generator of the landing before and passes now, and
+       unit cases in test_netlist.cpp and test_recipe.cpp. The GDS and LEF
+       of every library cell and every trial cell are byte-identical to
+       those of the landing before.
+   * - L2
+     - The block flow read LEF and Liberty from the committed views and GDS
+       from build/gds, so after a cell edit it placed the old LEF with the
+       new GDS.
+     - The platform reads LEF, Liberty and GDS from one view folder
+       (THOXGRID_VIEW_DIR, build/ in this repository) and stops when the
+       cells of its LEF and GDS differ. ``make block`` builds the Liberty
+       first.
+     - platform/tests/test_platform_views.py (a missing sites LEF or
+       Liberty, LEF and GDS that differ either way, no cell LEF, an absent
+       folder), and the block flow of ``make test``.
+   * - L3
+     - The flow's platform lay inside block/ and found its scripts relative
+       to the repository root, so no other design could use it.
+     - platform/ at the top, with TAP_CELL_NAME and TAP_PITCH_SITES of its
+       own and every script found through PLATFORM_DIR. doc/block.rst,
+       section 7, shows a user's design configuration.
+     - The block flow, the gate-level test and the routed check of
+       ``make test``, all from platform/, and the tap-column and fit tests
+       in platform/tests with a garbled or missing pitch and tap cell.
+   * - L4
+     - The block stage stopped when FLOW_HOME was unset, and neither the
+       README nor tools/setup.sh said so. The README's command text did not
+       match its table.
+     - tools/setup.sh stops with a message when FLOW_HOME is unset or holds
+       no Makefile, or when PDK_ROOT lacks the kit, and the README lists
+       what the machine must provide.
+     - tools/tests/test_setup.py (FLOW_HOME unset or without a Makefile,
+       PDK_ROOT unset or without the kit), and .ci/run with an empty home
+       folder.
+   * - L5
+     - ``$setuphold`` and ``$width`` of the latch model carried no notifier,
+       so a gate-level simulation never turned a violation into X.
+     - The model follows the kit's form, with a notifier in every check and
+       the function on the delayed nets, and a toggle stores X.
+     - char/tests/test_verilog.py holds the text. The setup testbench
+       tests/cases/verilog/sdtlat_setup.v stores the data when setup is met
+       (char/tests/test_timing_checks.py). Its violating case is a listed
+       miss on signoff/pending (plan:verilog:timing_check_x), because no
+       simulator on this machine runs timing checks. The gate-level test
+       passes with the new models.
+   * - L6
+     - The benches lay in two folders, both Liberty files held a doubled
+       word, doc/sdt.rst section 5 mixed its rows, and pins and directions
+       were read from the recipe a second time, more loosely, by the
+       characteriser.
+     - Every bench is under benches/, the header and the table are mended,
+       and the characteriser takes pins, directions and supplies from the
+       LEF that the generator wrote for the same build.
+     - char/tests/test_lefread.py (a good LEF, a pin with no DIRECTION, a
+       garbled SIZE, two power pins, a missing file, another cell's macro),
+       and the rebuilt check of the sign-off run, which holds lib/ and
+       verilog/ to the views built from the LEF.
+   * - L7
+     - A mutation draw of 62 small changes in the own checks and
+       measurements (seed 20261220) left 31 that no unit test noticed, 21
+       of which change behaviour.
+     - A short case for each real gap, with no change to product code.
+     - Section 5.1.
+
+5.1 Mutation survivors
+----------------------
+
+The table below gives each survivor of the draw with the test that now
+fails on it. Each mutant was applied to a scratch copy, the named test was
+run there and failed, and the copy was restored. The rows marked equivalent
+change no verdict or figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Mutant
+     - Test that fails on it
+     - Note
+   * - twins-06
+     - benches/tests/test_twins.py, test_state_value_other_than_0_or_1_fails
+     -
+   * - twins-07, twins-08
+     - benches/tests/test_twins.py, test_continuation_lines_join_their_device
+     -
+   * - twins-14
+     - none
+     - Equivalent, because layout widths lie on the 1 nm grid.
+   * - twins-15
+     - benches/tests/test_twins.py,
+       test_only_files_of_an_earlier_run_are_removed
+     -
+   * - measure-01, measure-06, measure-07
+     - none
+     - Equivalent. Simulated at four inverter table points, the largest
+       relative changes of a figure were 1.1e-6, 3.5e-3 and none at the
+       printed precision.
+   * - measure-02
+     - char/tests/test_measure.py, LatchPointTest
+     - The inverter settles inside the shorter window, so one point of the
+       latch's data arc catches it.
+   * - measure-03
+     - char/tests/test_measure.py, test_every_thread_gets_its_own_folder
+     -
+   * - measure-04
+     - char/tests/test_measure.py, test_ten_steps_per_ramp_between_floor_and_cap
+     -
+   * - measure-05
+     - char/tests/test_measure.py, test_numerics_replace_the_fine_steps
+     -
+   * - measure-09
+     - char/tests/test_measure.py, InverterPointTest.test_capacitance
+     - One point of thx_inv_1 through the real decks, against the committed
+       tt Liberty within 1%.
+   * - measure-10
+     - char/tests/test_measure.py, InverterPointTest and LatchPointTest
+     -
+   * - tables-01
+     - char/tests/test_tables.py, test_axes_rise_strictly
+     -
+   * - tables-02
+     - char/tests/test_tables.py, test_axes_are_those_of_the_committed_library
+     -
+   * - tables-03, tables-04
+     - char/tests/test_tables.py, test_bilinear_picks_the_cell_of_the_point
+     - A table in the square of the load, because a plane cannot show the
+       wrong cell.
+   * - liberty-04, liberty-07
+     - none
+     - Equivalent, because only the indent changes.
+   * - tcl-01
+     - none
+     - Equivalent in practice, because the pin's x extent only widens and
+       followpins span the row.
+   * - tcl-02
+     - platform/tests/test_platform_checks.py, test_rotated_cell_passes
+     -
+   * - tcl-03
+     - platform/tests/test_platform_checks.py, test_taps_are_not_counted
+     -
+   * - tcl-04
+     - platform/tests/test_platform_checks.py,
+       test_metal2_supply_shape_is_left_out
+     -
+   * - tcl-05
+     - none
+     - Equivalent, because only the log message changes.
+   * - screen-01, screen-07
+     - none
+     - Equivalent, because the frame pads only the outside and a tie changes
+       only the box that is named.
+   * - screen-02
+     - generator/tests/test_screen.cpp, test_contact_enclosure (Metal1 step
+       flush with the contact's top edge)
+     -
+   * - screen-04
+     - generator/tests/test_screen.cpp, test_width (M1.a and Gat.a3 1 nm
+       short)
+     -
+   * - screen-06
+     - generator/tests/test_screen.cpp, test_via_enclosure (one end short,
+       in both orders)
+     -
+   * - placer-01
+     - generator/tests/test_placer.cpp, twin_faults with twin_latches empty
+     - The mutant reads past an empty list and the test crashes, which
+       fails it.
+
+check_tap_fit.tcl had no mutant in the draw. Its tests now also hold a wide
+single-height cell in both read orders, a pitch of 64 and 62 sites, a
+three-site tap, a missing tap cell and a garbled pitch.

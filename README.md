@@ -26,10 +26,13 @@ thx_inv_1 is as wide as the kit's thin-oxide sg13g2_inv_1 (1.44 um).
 Its timing and power are in lib/thoxgrid_tt_3p30V_25C.lib and
 lib/thoxgrid_ss_3p00V_125C.lib, written by char/characterise.py with
 ngspice on the extracted netlists, and its Verilog model with specify delays
-from those tables is verilog/thx_inv_1.v. The
-template, with each number and the rule that sets it, is in
-doc/template.rst, and the design review of the plan with the test that
-covers each finding is in doc/design_review.rst.
+from those tables is verilog/thx_inv_1.v. The latch model carries timing
+checks with a notifier and delayed nets, as the kit's models do. Icarus
+Verilog 13, which runs the gate-level test, runs no timing check, so a
+violation there leaves no X (doc/sdt.rst, section 4). The template, with
+each number and the rule that sets it, is in doc/template.rst, and the
+design review of the plan with the test that covers each finding is in
+doc/design_review.rst.
 
 ## 2. Commands
 
@@ -40,7 +43,7 @@ and `make block` and `make views` run one step of it.
 | Command | What it does |
 |---|---|
 | `make` | builds the generator (build/generator), every cell's GDS (build/gds) and LEF (build/lef), the extracted netlists (build/extracted, from `signoff extract`), and the Liberty and Verilog views (build/lib, build/verilog) |
-| `make test` | the above, the block flow, the unit tests (ctest, the unittest cases of the characteriser, the platform and the block, the gate-level test), the whole `signoff run signoff/thoxgrid.toml`, and a print of signoff/pending |
+| `make test` | the above, the block flow, the unit tests (ctest, the unittest cases of the characteriser, the platform, the block, the benches and the set-up, the gate-level test), the whole `signoff run signoff/thoxgrid.toml`, and a print of signoff/pending |
 | `make block` | places and routes thx_cfgreg16 with OpenROAD-flow-scripts into build/block (6_final.odb, 6_final.gds, 6_final.v), reading the LEF, GDS and Liberty of build/, which it builds first where they are out of date |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, to be committed with the change that moved them |
 
@@ -52,7 +55,7 @@ Debian packages, which it installs.
 |---|---|
 | FLOW_HOME | the flow folder of OpenROAD-flow-scripts, the one that holds its Makefile; without it the block stage of `make block` and `make test` stops |
 | PDK_ROOT | a folder that holds the kit, ihp-sg13g2 |
-| Tools on PATH | signoff, klayout, magic, netgen, ngspice, openroad, yosys, iverilog, vvp, python3 |
+| Tools on PATH | signoff, klayout, magic, netgen, ngspice, openroad, yosys, iverilog and vvp (Icarus Verilog 13, because version 12 leaves the delayed nets of the latch model undriven), python3 |
 | Debian packages | cmake, g++, make, libboost-dev, patch |
 
 `make test` prints the wall and processor time of each stage. CI runs
@@ -85,8 +88,7 @@ compares.
 | signoff/ | thoxgrid.toml, the locked thoxgrid.limits.toml, pending |
 | platform/ | the library's OpenROAD-flow-scripts platform (configuration, tracks, power grid, tap columns and their checks) and the checks' tests, usable by any block |
 | block/ | thx_cfgreg16 netlist, constraints, testbench, design configuration and gate-level test |
-| analysis/ | twins bench: separation of twin pairs measured on the GDS |
-| benches/ | setup record of the SDT latch (sdt_setup.py) |
+| benches/ | own benches and their tests: twin separation and keep-apart distances on the GDS (twins.py), setup record of the SDT latch (sdt_setup.py) |
 | doc/ | template.rst, sdt.rst, block.rst, design_review.rst |
-| tests/ | cases/ (the project's own test inputs) |
-| tools/ | set-up check and CI stage timer |
+| tests/ | cases/ (the project's own test inputs), faults/ (deliberate test bugs that the sign-off run applies to a copy) |
+| tools/ | set-up check and its tests, CI stage timer |
