@@ -240,6 +240,7 @@ DESIGN_CONFIG=config.mk``. The core area must start on whole sites and rows
 from the die origin, and the first row stays unflipped (section 3). The
 fit check and the tap columns read TAP_PITCH_SITES, so a wider
 double-height cell is met by changing that one value, within LU.a. In a run
-of this kind from a folder outside the repository, with thx_cfgreg16's
-netlist, constraints and floorplan, the platform placed 80 taps and routed
-the block with 0 violations.
+on 2026-12-20 at commit 1ecb883, from a folder outside the repository with a
+config.mk of this form and thx_cfgreg16's netlist, constraints and
+floorplan, the platform placed 80 taps in 16 rows and detailed routing ended
+with 0 violations.
