@@ -327,10 +327,12 @@ state without naming its latch.
 A review of what had landed probed the generator with bad input, read the
 block flow and the views against the kit's and the flow's own, and started
 the project as a new user would. Its findings were repairs, each of which
-has the test or run in the table below. The runs are ``make test`` on a
-clean clone of the landing that brings these repairs, with its ctest, its
-unittest suites, the block flow, the gate-level test and the whole sign-off
-run. No check was eased.
+has the test or run in the table below. The runs are those of ``make
+test`` through .ci/run on a clean clone at commit 1ecb883 on 2026-12-20,
+with its ctest (51 of 51 passed), its unittest suites (one listed miss),
+the block flow, the gate-level test and the whole sign-off run, which ended
+SIGNOFF OPEN with the spec and goals rows that stood before. No check was
+eased.
 
 .. list-table::
    :header-rows: 1
