@@ -100,8 +100,10 @@ that benches can probe them in a layout fault. The kit's LVS through
 ``signoff run`` accepts the labels (lvs passed with them).
 
 The figures below come from ``make test`` on 2026-12-19 at the commit that
-adds this file, the distances from the twins bench (benches/twins.py) on
-the GDS, through the kit's LVS cross reference.
+adds this file, the distances from the twins bench on the GDS, through the
+kit's LVS cross reference. The bench now lies in benches/twins.py, and the
+CI run of 2026-12-20 at commit 1ecb883 gave the same twin and keep-apart
+distances (2.07 um and 3.522 um at least).
 
 .. list-table::
    :header-rows: 1

@@ -22,9 +22,10 @@ define_pdn_grid -name core_grid -voltage_domains CORE -pins {Metal5}
 
 add_pdn_stripe -grid core_grid -layer Metal1 -width 0.44 -followpins
 
-# Metal4 straps run over the tap columns only, VDD and VSS in turn. Their via stacks down to the
-# followpins then land inside thx_tap, because a double-height cell may
-# cross its inner rail on Metal2, which pdngen does not keep clear of.
+# Metal4 straps run over the tap columns only, VDD and VSS in turn. Their
+# via stacks down to the followpins then land inside thx_tap, because a
+# double-height cell may cross its inner rail on Metal2, which pdngen does
+# not keep clear of.
 set core_left [[[ord::get_db_block] getCoreArea] xMin]
 set dbu [[ord::get_db_block] getDbUnitsPerMicron]
 set tap_master [[ord::get_db] findMaster $::env(TAP_CELL_NAME)]
