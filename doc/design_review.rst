@@ -451,9 +451,9 @@ change no verdict or figure.
    * - measure-01, measure-06, measure-07
      - none
      - Equivalent. Simulated on 2026-12-20 in scratch copies of the
-       characteriser at commit cab7e2d, at four table points of thx_inv_1,
-       the largest relative changes of a figure were 1.1e-6, 3.5e-3 and
-       none at the printed precision.
+       characteriser (measure.py as at fbe61fc), at four table points of
+       thx_inv_1, the largest relative changes of a figure were 1.1e-6,
+       3.5e-3 and none at the printed precision.
    * - measure-02
      - char/tests/test_measure.py, LatchPointTest
      - The inverter settles inside the shorter window, so one point of the
