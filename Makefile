@@ -2,7 +2,7 @@
 # Makefile
 # thoxgrid build, unit tests and sign-off
 # ---------------------------------------------------------------------------
-CELLS        := thx_inv_1 thx_tap thx_fill_1 thx_fill_2 thx_sdtlat_1
+CELLS        := thx_inv_1 thx_tap thx_fill_1 thx_fill_2 thx_sdtlat_1 thx_sdtdff_1
 CHAR_CELLS   := $(CELLS)
 BUILD        := build
 GENERATOR    := $(BUILD)/generator/thxgen
@@ -37,7 +37,7 @@ $(GENERATOR): $(wildcard generator/src/*) generator/CMakeLists.txt
 # ---------------------------------------------------------------------------
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef &: cells/%.cdl cells/%.recipe $(GENERATOR)
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef
-	$(GENERATOR) --cdl cells/$*.cdl --recipe cells/$*.recipe --gds $(BUILD)/gds/$*.gds --lef $(BUILD)/lef/$*.lef
+	@python3 tools/stage.py "generator $*" $(GENERATOR) --cdl cells/$*.cdl --recipe cells/$*.recipe --gds $(BUILD)/gds/$*.gds --lef $(BUILD)/lef/$*.lef
 
 $(BUILD)/lef/thoxgrid_sites.lef: $(GENERATOR)
 	@mkdir -p $(BUILD)/lef

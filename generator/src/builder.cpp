@@ -95,48 +95,6 @@ void add_pins(CellLayout& cell, const Netlist& netlist, const Recipe& recipe) {
     cell.shapes.insert(cell.shapes.end(), pin_shapes.begin(), pin_shapes.end());
 }
 
-// Fills gaps narrower than the layer's space between shapes of one net
-// that face each other, which the kit's deck reports as notches.
-void close_notches(CellLayout& cell, Layer layer, Coord space) {
-    bool changed = true;
-    while (changed) {
-        changed = false;
-        std::vector<Shape> fills;
-        for (std::size_t a = 0; a < cell.shapes.size(); ++a)
-            for (std::size_t b = a + 1; b < cell.shapes.size(); ++b) {
-                const auto& first = cell.shapes[a];
-                const auto& second = cell.shapes[b];
-                if (first.layer != layer || second.layer != layer || first.net.empty() || first.net != second.net) continue;
-                const Rect& p = first.rect;
-                const Rect& q = second.rect;
-                Coord overlap_x0 = std::max(p.x0, q.x0), overlap_x1 = std::min(p.x1, q.x1);
-                Coord overlap_y0 = std::max(p.y0, q.y0), overlap_y1 = std::min(p.y1, q.y1);
-                Coord gap_x = std::max(p.x0, q.x0) - std::min(p.x1, q.x1);
-                Coord gap_y = std::max(p.y0, q.y0) - std::min(p.y1, q.y1);
-                if (overlap_y1 > overlap_y0 && gap_x > 0 && gap_x < space)
-                    fills.push_back({layer, {std::min(p.x1, q.x1), overlap_y0, std::max(p.x0, q.x0), overlap_y1}, first.net});
-                else if (overlap_x1 > overlap_x0 && gap_y > 0 && gap_y < space)
-                    fills.push_back({layer, {overlap_x0, std::min(p.y1, q.y1), overlap_x1, std::max(p.y0, q.y0)}, first.net});
-            }
-        for (const auto& fill : fills) {
-            namespace gtl = boost::polygon;
-            gtl::polygon_90_set_data<Coord> covered, missing;
-            for (const auto& shape : cell.shapes)
-                if (shape.layer == layer && shape.net == fill.net)
-                    covered.insert(gtl::rectangle_data<Coord>(shape.rect.x0, shape.rect.y0, shape.rect.x1, shape.rect.y1));
-            missing.insert(gtl::rectangle_data<Coord>(fill.rect.x0, fill.rect.y0, fill.rect.x1, fill.rect.y1));
-            {
-                using namespace gtl::operators;
-                missing -= covered;
-            }
-            if (!missing.empty()) {
-                cell.shapes.push_back(fill);
-                changed = true;
-            }
-        }
-    }
-}
-
 // Space to a shape, with M1.e and M2.e for wide lines
 Coord spacing_to(Layer layer, const Rect& other, Coord space) {
     Coord narrow = std::min(other.width(), other.height());
@@ -517,9 +475,9 @@ void build_logic(CellLayout& cell, const Frame& frame, const Netlist& netlist, c
                                (least < 0 ? std::string("none") : std::to_string(static_cast<long long>(least)) + " nm"));
     }
 
-    close_notches(cell, Layer::Metal1, rule::m1_space);
-    close_notches(cell, Layer::Metal2, rule::m2_space);
-    close_notches(cell, Layer::GatPoly, rule::poly_space);
+    close_notches(cell, Layer::Metal1, rule::m1_space, rule::m1_width);
+    close_notches(cell, Layer::Metal2, rule::m2_space, rule::m2_width);
+    close_notches(cell, Layer::GatPoly, rule::poly_space, rule::poly_width);
     fix_min_area(cell, Layer::Metal1, rule::m1_area, rule::m1_space, tmpl::metal_side_margin);
     fix_min_area(cell, Layer::Metal2, rule::m2_area, rule::m2_space, rule::m2_space / 2);
 
@@ -544,6 +502,101 @@ void build_logic(CellLayout& cell, const Frame& frame, const Netlist& netlist, c
 }
 
 }  // namespace
+
+// ---------------------------------------------------------------------------
+// Notches
+// ---------------------------------------------------------------------------
+
+// Fills gaps narrower than the layer's space between shapes of one net
+// that face each other, which the kit's deck reports as notches.
+void close_notches(CellLayout& cell, Layer layer, Coord space, Coord width) {
+    bool changed = true;
+    while (changed) {
+        changed = false;
+        std::vector<Shape> fills;
+        for (std::size_t a = 0; a < cell.shapes.size(); ++a)
+            for (std::size_t b = a + 1; b < cell.shapes.size(); ++b) {
+                const auto& first = cell.shapes[a];
+                const auto& second = cell.shapes[b];
+                if (first.layer != layer || second.layer != layer || first.net.empty() || first.net != second.net) continue;
+                const Rect& p = first.rect;
+                const Rect& q = second.rect;
+                Coord overlap_x0 = std::max(p.x0, q.x0), overlap_x1 = std::min(p.x1, q.x1);
+                Coord overlap_y0 = std::max(p.y0, q.y0), overlap_y1 = std::min(p.y1, q.y1);
+                Coord gap_x = std::max(p.x0, q.x0) - std::min(p.x1, q.x1);
+                Coord gap_y = std::max(p.y0, q.y0) - std::min(p.y1, q.y1);
+                Shape fill{layer, {}, first.net};
+                if (overlap_y1 > overlap_y0 && gap_x > 0 && gap_x < space)
+                    fill.rect = {std::min(p.x1, q.x1), overlap_y0, std::max(p.x0, q.x0), overlap_y1};
+                else if (overlap_x1 > overlap_x0 && gap_y > 0 && gap_y < space)
+                    fill.rect = {overlap_x0, std::min(p.y1, q.y1), overlap_x1, std::max(p.y0, q.y0)};
+                else if (gap_x > 0 && gap_y > 0 && rect_distance(p, q) < static_cast<double>(space)) {
+                    // Corners too near: a bar across the wider gap joins them,
+                    // reaching into both shapes up to the least width
+                    auto clear = [&](const Rect& rect) {
+                        for (const auto& other : cell.shapes)
+                            if (other.layer == layer && other.net != first.net &&
+                                rect_distance(rect, other.rect) < static_cast<double>(space))
+                                return false;
+                        return true;
+                    };
+                    auto grow = [&](Coord gap) {
+                        return (std::max<Coord>(0, width - gap) / 2 + rule::grid - 1) / rule::grid * rule::grid;
+                    };
+                    Rect across_y{std::max(std::min(p.x0, q.x0), std::min(p.x1, q.x1) - width),
+                                  std::min(p.y1, q.y1) - grow(gap_y),
+                                  std::min(std::max(p.x1, q.x1), std::max(p.x0, q.x0) + width),
+                                  std::max(p.y0, q.y0) + grow(gap_y)};
+                    Rect across_x{std::min(p.x1, q.x1) - grow(gap_x),
+                                  std::max(std::min(p.y0, q.y0), std::min(p.y1, q.y1) - width),
+                                  std::max(p.x0, q.x0) + grow(gap_x),
+                                  std::min(std::max(p.y1, q.y1), std::max(p.y0, q.y0) + width)};
+                    if (gap_x > gap_y) std::swap(across_x, across_y);
+                    if (clear(across_y)) fill.rect = across_y;
+                    else if (clear(across_x)) fill.rect = across_x;
+                    else continue;
+                    fills.push_back(fill);
+                    continue;
+                }
+                else continue;
+
+                // A fill shorter than the least width leaves a neck, so it
+                // takes the whole side of the narrower shape where that
+                // keeps clear of other nets
+                bool along_y = gap_x > 0;
+                Coord extent = along_y ? fill.rect.height() : fill.rect.width();
+                if (extent < width) {
+                    const Rect& narrow = (along_y ? p.height() <= q.height() : p.width() <= q.width()) ? p : q;
+                    Rect grown = fill.rect;
+                    if (along_y) grown.y0 = narrow.y0, grown.y1 = narrow.y1;
+                    else grown.x0 = narrow.x0, grown.x1 = narrow.x1;
+                    bool clear = true;
+                    for (const auto& other : cell.shapes)
+                        if (other.layer == layer && other.net != first.net &&
+                            rect_distance(grown, other.rect) < static_cast<double>(space))
+                            clear = false;
+                    if (clear) fill.rect = grown;
+                }
+                fills.push_back(fill);
+            }
+        for (const auto& fill : fills) {
+            namespace gtl = boost::polygon;
+            gtl::polygon_90_set_data<Coord> covered, missing;
+            for (const auto& shape : cell.shapes)
+                if (shape.layer == layer && shape.net == fill.net)
+                    covered.insert(gtl::rectangle_data<Coord>(shape.rect.x0, shape.rect.y0, shape.rect.x1, shape.rect.y1));
+            missing.insert(gtl::rectangle_data<Coord>(fill.rect.x0, fill.rect.y0, fill.rect.x1, fill.rect.y1));
+            {
+                using namespace gtl::operators;
+                missing -= covered;
+            }
+            if (!missing.empty()) {
+                cell.shapes.push_back(fill);
+                changed = true;
+            }
+        }
+    }
+}
 
 // ---------------------------------------------------------------------------
 // Entry

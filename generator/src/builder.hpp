@@ -22,4 +22,8 @@ struct BuildReport {
 
 CellLayout build_cell(const Netlist& netlist, const Recipe& recipe, BuildReport& report);
 
+// Joins shapes of one net on a layer that come nearer than its space,
+// with fills no thinner than its least width where other nets allow.
+void close_notches(CellLayout& cell, Layer layer, Coord space, Coord width);
+
 }  // namespace thx

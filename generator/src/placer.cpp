@@ -8,6 +8,7 @@
 #include "rules.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <limits>
 #include <map>
@@ -33,6 +34,11 @@ int gate_reach(Coord length) {
     Coord needed = length / 2 + rule::cont_to_gate + rule::cont_size / 2;
     int reach = static_cast<int>((needed + tmpl::column_pitch - 1) / tmpl::column_pitch);
     return reach % 2 == 1 ? reach : reach + 1;
+}
+
+void order_groups(std::vector<Finger>& fingers) {
+    std::stable_sort(fingers.begin(), fingers.end(),
+                     [](const Finger& first, const Finger& second) { return first.group < second.group; });
 }
 
 std::vector<Finger> make_fingers(const Netlist& netlist, const Frame& frame, const Recipe& recipe) {
@@ -66,9 +72,15 @@ std::vector<Finger> make_fingers(const Netlist& netlist, const Frame& frame, con
             throw GeneratorError(device.name + ": finger width " + std::to_string(finger_width) + " nm is below Act.a");
         if (finger_width % rule::grid != 0)
             throw GeneratorError(device.name + ": finger width " + std::to_string(finger_width) + " nm is off the 5 nm grid");
+        int group = 0;
+        for (int rank = 0; rank < static_cast<int>(recipe.groups.size()); ++rank) {
+            const auto& members = recipe.groups[static_cast<std::size_t>(rank)].second;
+            if (std::count(members.begin(), members.end(), device.name)) group = rank;
+        }
         for (int i = 0; i < count; ++i)
-            fingers.push_back({index, row, finger_width, false, 0, gate_reach(device.length), device.length});
+            fingers.push_back({index, row, finger_width, false, 0, gate_reach(device.length), device.length, group});
     }
+    order_groups(fingers);
     return fingers;
 }
 
@@ -202,70 +214,162 @@ Coord least_twin_distance(const Placement& placement, const Netlist& netlist, co
 
 namespace {
 
-// Least distance between the diffusion columns of two nets
-Coord net_distance(const Placement& placement, const Netlist& netlist, const Frame& frame,
-                   const std::string& first, const std::string& second) {
-    Coord least = std::numeric_limits<Coord>::max();
-    auto boxes = [&](const std::string& net) {
-        std::vector<Rect> found;
-        for (const auto& finger : placement.fingers) {
-            Rect channel = channel_of(finger, frame);
-            for (int side : {-1, 1}) {
-                const auto& terminal = side < 0 ? finger.left_net(netlist) : finger.right_net(netlist);
-                if (terminal != net) continue;
-                Coord x = (finger.gate_column + side * finger.reach) * tmpl::column_pitch;
-                found.push_back({x - rule::cont_size / 2, channel.y0, x + rule::cont_size / 2, channel.y1});
-            }
-        }
-        return found;
-    };
-    for (const auto& a : boxes(first))
-        for (const auto& b : boxes(second)) least = std::min(least, static_cast<Coord>(std::llround(rect_distance(a, b))));
-    return least;
-}
-
 constexpr Coord wanted_distance = 2000;
 
-double placement_cost(const Placement& placement, const Netlist& netlist, const Recipe& recipe, const Frame& frame) {
-    double cost = 10.0 * placement.columns;
-
-    // Twins: separation is hard, distance and keep-apart nets are soft
-    cost += 500.0 * static_cast<double>(twin_faults(placement, netlist, recipe, frame).size());
-    if (!recipe.twins.empty()) {
-        Coord twin = least_twin_distance(placement, netlist, recipe, frame);
-        if (twin < wanted_distance) cost += static_cast<double>(wanted_distance - twin) / 200.0;
-    }
-    for (const auto& [first, second] : recipe.keep_apart) {
-        Coord apart = net_distance(placement, netlist, frame, first, second);
-        if (apart < wanted_distance) cost += static_cast<double>(wanted_distance - apart) / 100.0;
-    }
-
-    // Split gate columns within a band
-    std::map<std::pair<int, int>, std::vector<std::string>> gates;
-    for (const auto& finger : placement.fingers)
-        gates[{frame.rows[finger.row].band, finger.gate_column}].push_back(netlist.devices[finger.device].gate);
-    for (const auto& [where, nets] : gates)
-        for (std::size_t i = 1; i < nets.size(); ++i)
-            if (nets[i] != nets[0]) cost += 15.0;
-
-    // Column span of each net
-    std::map<std::string, std::pair<int, int>> span;
-    auto extend = [&](const std::string& net, int column) {
-        auto found = span.find(net);
-        if (found == span.end()) span[net] = {column, column};
-        else {
-            found->second.first = std::min(found->second.first, column);
-            found->second.second = std::max(found->second.second, column);
+// The annealing's cost, with names turned into numbers once, because the
+// string compares of the plain functions above dominated its run time.
+class CostModel {
+public:
+    CostModel(const Netlist& netlist, const Recipe& recipe, const Frame& frame)
+        : netlist_(netlist), recipe_(recipe), frame_(frame) {
+        std::map<std::string, int> ids;
+        auto id_of = [&](const std::string& net) { return ids.emplace(net, static_cast<int>(ids.size())).first->second; };
+        for (const auto& device : netlist.devices) {
+            terminals_.push_back({id_of(device.source), id_of(device.gate), id_of(device.drain)});
         }
-    };
-    for (const auto& finger : placement.fingers) {
-        extend(finger.left_net(netlist), finger.gate_column - finger.reach);
-        extend(finger.right_net(netlist), finger.gate_column + finger.reach);
-        extend(netlist.devices[finger.device].gate, finger.gate_column);
+        net_count_ = static_cast<int>(ids.size());
+        for (const auto& [net, id] : ids) sorted_nets_.push_back(id);
+
+        auto device_index = [&](const std::string& name) {
+            return static_cast<int>(netlist.find_device(name) - netlist.devices.data());
+        };
+        for (std::size_t pair = 0; pair < recipe.twins.size(); ++pair) {
+            twins_.emplace_back(device_index(recipe.twins[pair].first), device_index(recipe.twins[pair].second));
+            const auto& latch = pair < recipe.twin_latches.size() ? recipe.twin_latches[pair] : std::string();
+            std::vector<bool> member;
+            for (const auto& device : netlist.devices) member.push_back(device.name.rfind(latch, 0) == 0);
+            in_latch_.push_back(member);
+        }
+        for (const auto& state : recipe.states) {
+            std::vector<int> row;
+            for (const auto& device : netlist.devices) row.push_back(conduction(device, state));
+            conduction_.push_back(row);
+        }
+        for (const auto& [first, second] : recipe.keep_apart) {
+            auto first_id = ids.find(first), second_id = ids.find(second);
+            keep_apart_.emplace_back(first_id == ids.end() ? -1 : first_id->second,
+                                     second_id == ids.end() ? -1 : second_id->second);
+        }
     }
-    for (const auto& [net, range] : span) cost += range.second - range.first;
-    return cost;
-}
+
+    double cost(const Placement& placement) const {
+        const auto& fingers = placement.fingers;
+        std::vector<std::vector<int>> by_device(netlist_.devices.size());
+        for (int index = 0; index < static_cast<int>(fingers.size()); ++index)
+            by_device[static_cast<std::size_t>(fingers[static_cast<std::size_t>(index)].device)].push_back(index);
+        std::vector<Rect> channels;
+        for (const auto& finger : fingers) channels.push_back(channel_of(finger, frame_));
+
+        double total = 10.0 * placement.columns;
+
+        // Twins: separation is hard, distance and keep-apart nets are soft
+        int faults = 0;
+        for (std::size_t state = 0; state < conduction_.size(); ++state) {
+            const auto& on = conduction_[state];
+            for (std::size_t pair = 0; pair < twins_.size(); ++pair) {
+                auto [first, second] = twins_[pair];
+                if (on[static_cast<std::size_t>(first)] != 0 || on[static_cast<std::size_t>(second)] != 0) continue;
+                bool separated = true;
+                for (int one : by_device[static_cast<std::size_t>(first)])
+                    for (int other : by_device[static_cast<std::size_t>(second)]) {
+                        const Rect& a = channels[static_cast<std::size_t>(one)];
+                        const Rect& b = channels[static_cast<std::size_t>(other)];
+                        Coord ax = (a.x0 + a.x1) / 2, ay = (a.y0 + a.y1) / 2;
+                        Coord bx = (b.x0 + b.x1) / 2, by = (b.y0 + b.y1) / 2;
+                        bool crossed = false;
+                        for (int index = 0; index < static_cast<int>(fingers.size()) && !crossed; ++index) {
+                            if (index == one || index == other) continue;
+                            auto device = static_cast<std::size_t>(fingers[static_cast<std::size_t>(index)].device);
+                            if (on[device] != 1 || !in_latch_[pair][device]) continue;
+                            crossed = segment_crosses(ax, ay, bx, by, channels[static_cast<std::size_t>(index)]);
+                        }
+                        separated &= crossed;
+                    }
+                if (!separated) ++faults;
+            }
+        }
+        total += 500.0 * faults;
+        if (!twins_.empty()) {
+            Coord least = std::numeric_limits<Coord>::max();
+            for (auto [first, second] : twins_)
+                for (int one : by_device[static_cast<std::size_t>(first)])
+                    for (int other : by_device[static_cast<std::size_t>(second)]) {
+                        auto distance = std::llround(rect_distance(channels[static_cast<std::size_t>(one)],
+                                                                   channels[static_cast<std::size_t>(other)]));
+                        least = std::min(least, static_cast<Coord>(distance));
+                    }
+            if (least < wanted_distance) total += static_cast<double>(wanted_distance - least) / 200.0;
+        }
+        for (auto [first, second] : keep_apart_) {
+            Coord apart = net_distance(placement, channels, first, second);
+            if (apart < wanted_distance) total += static_cast<double>(wanted_distance - apart) / 100.0;
+        }
+
+        // Split gate columns within a band
+        std::map<std::pair<int, int>, int> first_gate;
+        for (const auto& finger : fingers) {
+            int gate = terminals_[static_cast<std::size_t>(finger.device)][1];
+            auto [found, fresh] = first_gate.emplace(std::make_pair(frame_.rows[finger.row].band, finger.gate_column), gate);
+            if (!fresh && found->second != gate) total += 15.0;
+        }
+
+        // Column span of each net
+        std::vector<std::pair<int, int>> span(static_cast<std::size_t>(net_count_), {1 << 30, -(1 << 30)});
+        auto extend = [&](int net, int column) {
+            auto& range = span[static_cast<std::size_t>(net)];
+            range.first = std::min(range.first, column);
+            range.second = std::max(range.second, column);
+        };
+        for (const auto& finger : fingers) {
+            const auto& ends = terminals_[static_cast<std::size_t>(finger.device)];
+            extend(finger.flipped ? ends[2] : ends[0], finger.gate_column - finger.reach);
+            extend(finger.flipped ? ends[0] : ends[2], finger.gate_column + finger.reach);
+            extend(ends[1], finger.gate_column);
+        }
+        for (int net : sorted_nets_) {
+            const auto& range = span[static_cast<std::size_t>(net)];
+            if (range.first <= range.second) total += range.second - range.first;
+        }
+        return total;
+    }
+
+private:
+    // Least distance between the diffusion columns of two nets
+    Coord net_distance(const Placement& placement, const std::vector<Rect>& channels, int first, int second) const {
+        Coord least = std::numeric_limits<Coord>::max();
+        auto boxes = [&](int net) {
+            std::vector<Rect> found;
+            for (std::size_t index = 0; index < placement.fingers.size(); ++index) {
+                const auto& finger = placement.fingers[index];
+                const auto& ends = terminals_[static_cast<std::size_t>(finger.device)];
+                const Rect& channel = channels[index];
+                for (int side : {-1, 1}) {
+                    int terminal = (side < 0) != finger.flipped ? ends[0] : ends[2];
+                    if (terminal != net) continue;
+                    Coord x = (finger.gate_column + side * finger.reach) * tmpl::column_pitch;
+                    found.push_back({x - rule::cont_size / 2, channel.y0, x + rule::cont_size / 2, channel.y1});
+                }
+            }
+            return found;
+        };
+        auto first_boxes = boxes(first), second_boxes = boxes(second);
+        for (const auto& a : first_boxes)
+            for (const auto& b : second_boxes)
+                least = std::min(least, static_cast<Coord>(std::llround(rect_distance(a, b))));
+        return least;
+    }
+
+    const Netlist& netlist_;
+    const Recipe& recipe_;
+    const Frame& frame_;
+    std::vector<std::array<int, 3>> terminals_;       // source, gate and drain net of each device
+    int net_count_ = 0;
+    std::vector<int> sorted_nets_;                    // net numbers in name order
+    std::vector<std::pair<int, int>> twins_;
+    std::vector<std::vector<bool>> in_latch_;         // each pair's latch members
+    std::vector<std::vector<int>> conduction_;        // each state's conduction of each device
+    std::vector<std::pair<int, int>> keep_apart_;
+};
 
 }  // namespace
 
@@ -278,7 +382,8 @@ Placement place(const Netlist& netlist, const Recipe& recipe, const Frame& frame
     current.fingers = make_fingers(netlist, frame, recipe);
     int row_count = static_cast<int>(frame.rows.size());
     pack_rows(current, netlist, row_count);
-    double current_cost = placement_cost(current, netlist, recipe, frame);
+    CostModel model(netlist, recipe, frame);
+    double current_cost = model.cost(current);
 
     Placement best = current;
     double best_cost = current_cost;
@@ -312,8 +417,9 @@ Placement place(const Netlist& netlist, const Recipe& recipe, const Frame& frame
             break;
         }
         }
+        order_groups(candidate.fingers);
         pack_rows(candidate, netlist, row_count);
-        double cost = placement_cost(candidate, netlist, recipe, frame);
+        double cost = model.cost(candidate);
         double accept = std::exp((current_cost - cost) / temperature);
         double draw = static_cast<double>(random()) / static_cast<double>(std::mt19937::max());
         if (cost <= current_cost || draw < accept) {

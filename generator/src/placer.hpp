@@ -22,6 +22,7 @@ struct Finger {
     int gate_column = 0;
     int reach = 1;             // columns from the gate to each contact, odd
     Coord length = 0;          // gate length, nm
+    int group = 0;             // rank of the recipe group, left to right
 
     const std::string& left_net(const Netlist& netlist) const;
     const std::string& right_net(const Netlist& netlist) const;
@@ -38,6 +39,9 @@ int gate_reach(Coord length);
 // Splits devices into fingers no wider than their row allows, each in the
 // row of its type in its band (the recipe's upper devices in band 1).
 std::vector<Finger> make_fingers(const Netlist& netlist, const Frame& frame, const Recipe& recipe = Recipe{});
+
+// Fingers of each recipe group ahead of the next group's, order kept within one
+void order_groups(std::vector<Finger>& fingers);
 
 // Columns of each finger from an order and flips, packed from the left.
 void pack_rows(Placement& placement, const Netlist& netlist, int row_count);

@@ -54,7 +54,8 @@ Recipe parse_recipe(const std::string& text, const std::string& source) {
         auto where = source + ":" + std::to_string(number) + ": ";
         const auto& key = words[0];
         std::vector<std::string> values(words.begin() + 1, words.end());
-        bool repeatable = key == "twin" || key == "keepapart" || key == "state" || key == "upper" || key == "label";
+        bool repeatable = key == "twin" || key == "keepapart" || key == "state" || key == "upper" || key == "label" ||
+                          key == "group";
         if (!repeatable && !seen.insert(key).second) throw GeneratorError(where + "key '" + key + "' given twice");
 
         auto one = [&]() -> const std::string& {
@@ -100,6 +101,13 @@ Recipe parse_recipe(const std::string& text, const std::string& source) {
         else if (key == "keepapart") recipe.keep_apart.push_back(pair());
         else if (key == "upper") recipe.upper.insert(recipe.upper.end(), values.begin(), values.end());
         else if (key == "label") recipe.labels.insert(recipe.labels.end(), values.begin(), values.end());
+        else if (key == "group") {
+            if (values.size() < 2) throw GeneratorError(where + "'group' takes a name and its devices");
+            auto found = std::find_if(recipe.groups.begin(), recipe.groups.end(),
+                                      [&](const auto& group) { return group.first == values[0]; });
+            if (found == recipe.groups.end()) found = recipe.groups.insert(recipe.groups.end(), {values[0], {}});
+            found->second.insert(found->second.end(), values.begin() + 1, values.end());
+        }
         else if (key == "state") {
             std::vector<std::pair<std::string, int>> state;
             for (const auto& value : values) {
@@ -208,6 +216,18 @@ void check_recipe(const Recipe& recipe, const Netlist& netlist) {
         if (!netlist.find_device(device)) fail("upper device " + device + " is not a device of the schematic");
         if (recipe.height_rows != 2) fail("upper device " + device + " needs a double-height cell");
     }
+    // Groups, when given, hold every device once
+    std::map<std::string, std::string> grouped;
+    for (const auto& [group, devices] : recipe.groups)
+        for (const auto& device : devices) {
+            if (!netlist.find_device(device)) fail("group " + group + " names " + device + ", no device of the schematic");
+            auto [earlier, fresh] = grouped.emplace(device, group);
+            if (!fresh) fail("device " + device + " is in groups " + earlier->second + " and " + group);
+        }
+    if (!recipe.groups.empty())
+        for (const auto& device : netlist.devices)
+            if (!grouped.count(device.name)) fail("device " + device.name + " is in no group");
+
     for (const auto& state : recipe.states)
         for (const auto& [net, value] : state)
             if (!netlist.has_net(net)) fail("state net " + net + " is not a net of the schematic");

@@ -29,6 +29,7 @@ struct Recipe {
     std::vector<std::string> twin_latches;               // name prefix of each pair's latch, "" for the cell
     std::vector<std::pair<std::string, std::string>> keep_apart;
     std::vector<std::string> upper;                      // devices of the upper band
+    std::vector<std::pair<std::string, std::vector<std::string>>> groups;   // left to right in each row
     std::vector<std::vector<std::pair<std::string, int>>> states;   // stored states, net values
     std::vector<std::string> labels;                     // inner nets labelled for probing
 };

@@ -93,21 +93,27 @@ constexpr double via1_cost = 800.0;
 // Buckets of shapes on a coarse grid, for the spacing queries
 class ShapeIndex {
 public:
-    void clear() { buckets_.clear(); }
-
-    void insert(const Obstacle* shape) {
-        for_buckets(shape->rect, [&](long long key) { buckets_[key].push_back(shape); });
+    void clear() {
+        buckets_.clear();
+        marks_.clear();
     }
 
+    void insert(const Obstacle* shape) {
+        int id = static_cast<int>(marks_.size());
+        marks_.push_back(0);
+        for_buckets(shape->rect, [&](long long key) { buckets_[key].push_back({shape, id}); });
+    }
+
+    // Each shape once, though it may sit in several buckets
     template <typename Visit>
     void visit(const Rect& rect, Visit&& visit_one) const {
-        std::vector<const Obstacle*> seen;
+        ++visit_count_;
         for_buckets(rect, [&](long long key) {
             auto found = buckets_.find(key);
             if (found == buckets_.end()) return;
-            for (const auto* shape : found->second) {
-                if (std::find(seen.begin(), seen.end(), shape) != seen.end()) continue;
-                seen.push_back(shape);
+            for (const auto& [shape, id] : found->second) {
+                if (marks_[static_cast<std::size_t>(id)] == visit_count_) continue;
+                marks_[static_cast<std::size_t>(id)] = visit_count_;
                 visit_one(*shape);
             }
         });
@@ -125,7 +131,9 @@ private:
                 each(x * 1000003LL + y);
     }
 
-    std::unordered_map<long long, std::vector<const Obstacle*>> buckets_;
+    std::unordered_map<long long, std::vector<std::pair<const Obstacle*, int>>> buckets_;
+    mutable std::vector<unsigned> marks_;
+    mutable unsigned visit_count_ = 0;
 };
 
 class Search {
@@ -144,15 +152,23 @@ public:
     // Soft cost of metal near a keep-apart partner
     double partner_cost(const Obstacle& shape, const Obstacle& other, const std::string& net) const {
         if (shape.kind != other.kind || (shape.kind != Kind::Metal1 && shape.kind != Kind::Metal2)) return 0.0;
-        if (!partners_.count({net, other.net})) return 0.0;
-        return rect_distance(shape.rect, other.rect) < static_cast<double>(keep_apart_space) ? partner_penalty : 0.0;
+        if (partners_.empty() || other.net.empty() || other.net == net) return 0.0;
+        if (rect_distance(shape.rect, other.rect) >= static_cast<double>(keep_apart_space)) return 0.0;
+        return partners_.count({net, other.net}) ? partner_penalty : 0.0;
     }
 
-    // Shapes of every routed net, indexed before each search
-    void index_routed(const std::vector<RoutedNet>& routed) {
+    // Shapes of the other nets, indexed before a net is routed
+    void index_others(const std::vector<RoutedNet>& routed, std::size_t own) {
         routed_index_.clear();
-        for (const auto& net : routed)
-            for (const auto& shape : net.shapes) routed_index_.insert(&shape);
+        for (std::size_t net = 0; net < routed.size(); ++net)
+            if (net != own)
+                for (const auto& shape : routed[net].shapes) routed_index_.insert(&shape);
+    }
+
+    // Shapes of the net being routed, indexed before each connection
+    void index_own(const RoutedNet& own) {
+        own_index_.clear();
+        for (const auto& shape : own.shapes) own_index_.insert(&shape);
     }
 
     int index(const GridNode& node) const { return (node.layer * ny_ + node.iy) * nx_ + node.ix; }
@@ -252,12 +268,14 @@ public:
                 cost += partner_cost(shape, other, net);
             });
             if (blocked) return unreachable;
-            routed_index_.visit(shape.rect, [&](const Obstacle& other) {
+            auto against = [&](const Obstacle& other) {
                 cost += partner_cost(shape, other, net);
                 if (!matters(shape, other) || !shapes_conflict(shape, other)) return;
                 if (other.net == net || other.keep_out) blocked = true;
                 else cost += penalty * (1.0 + history_[static_cast<std::size_t>(at)]);
-            });
+            };
+            routed_index_.visit(shape.rect, against);
+            own_index_.visit(shape.rect, against);
             if (blocked) return unreachable;
         }
         return cost;
@@ -388,6 +406,7 @@ private:
     const std::vector<Obstacle>& fixed_;
     ShapeIndex fixed_index_;
     ShapeIndex routed_index_;
+    ShapeIndex own_index_;
     std::set<std::pair<std::string, std::string>> partners_;
     static constexpr double partner_penalty = 300.0;
     int nx_, ny_;
@@ -402,6 +421,7 @@ bool route_net(Search& search, const NetRequest& request, std::vector<RoutedNet>
     result.net = request.net;
     if (request.terminals.size() < 2) return true;
 
+    search.index_others(routed, own);
     std::vector<int> tree;
     for (const auto& start : request.terminals.front().nodes) {
         if (!search.valid(start)) continue;
@@ -412,7 +432,7 @@ bool route_net(Search& search, const NetRequest& request, std::vector<RoutedNet>
     for (std::size_t t = 1; t < request.terminals.size(); ++t) {
         std::vector<int> path;
         bool used_pad = false;
-        search.index_routed(routed);
+        search.index_own(result);
         if (!search.connect(tree, request.terminals[t], request.net, penalty, path, used_pad)) return false;
 
         // Straight runs become one wire
@@ -493,6 +513,18 @@ RouteResult route(const RouteGrid& grid, const std::vector<Obstacle>& fixed,
                 for (std::size_t i = 0; i < routed[a].shapes.size(); ++i)
                     for (std::size_t j = 0; j < routed[b].shapes.size(); ++j)
                         if (shapes_conflict(routed[a].shapes[i], routed[b].shapes[j])) {
+                            if (trace) {
+                                auto text = [](const RoutedNet& net, const Obstacle& shape) {
+                                    char line[160];
+                                    std::snprintf(line, sizeof line, "%s kind %d (%lld %lld %lld %lld)", net.net.c_str(),
+                                                  static_cast<int>(shape.kind), static_cast<long long>(shape.rect.x0),
+                                                  static_cast<long long>(shape.rect.y0), static_cast<long long>(shape.rect.x1),
+                                                  static_cast<long long>(shape.rect.y1));
+                                    return std::string(line);
+                                };
+                                std::fprintf(stderr, "  %s / %s\n", text(routed[a], routed[a].shapes[i]).c_str(),
+                                             text(routed[b], routed[b].shapes[j]).c_str());
+                            }
                             dirty[a] = dirty[b] = true;
                             clean = false;
                             ++pairs;

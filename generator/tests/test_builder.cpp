@@ -30,9 +30,72 @@ int count_layer(const CellLayout& cell, Layer layer) {
     return count;
 }
 
+bool has_shape(const CellLayout& cell, Layer layer, const Rect& rect) {
+    for (const auto& shape : cell.shapes)
+        if (shape.layer == layer && shape.rect == rect) return true;
+    return false;
+}
+
+void test_notches() {
+    // A gap of 45 nm over 110 nm of two poly pieces: the fill takes the pad's whole side
+    for (bool swapped : {false, true}) {
+        CellLayout cell;
+        Rect pad{6930, 1950, 7230, 2250}, gate{7275, 2140, 7725, 3190};
+        cell.shapes.push_back({Layer::GatPoly, swapped ? gate : pad, "N"});
+        cell.shapes.push_back({Layer::GatPoly, swapped ? pad : gate, "N"});
+        close_notches(cell, Layer::GatPoly, rule::poly_space, rule::poly_width);
+        CHECK(has_shape(cell, Layer::GatPoly, {7230, 1950, 7275, 2250}));
+    }
+
+    // Corners 161 nm apart: a bar of the least width across the narrow gap,
+    // because another net sits beside the wide one
+    for (bool swapped : {false, true}) {
+        CellLayout cell;
+        Rect lower{14500, 5330, 14660, 5590}, upper{14320, 5750, 14480, 6010};
+        cell.shapes.push_back({Layer::Metal1, swapped ? upper : lower, "N"});
+        cell.shapes.push_back({Layer::Metal1, swapped ? lower : upper, "N"});
+        cell.shapes.push_back({Layer::Metal1, {14775, 5735, 14985, 6025}, "M"});
+        close_notches(cell, Layer::Metal1, rule::m1_space, rule::m1_width);
+        CHECK(has_shape(cell, Layer::Metal1, {14410, 5430, 14570, 5910}));
+        CHECK(cell.shapes.size() == 4);
+    }
+
+    // The same corners with the other net gone: the bar across the wide gap
+    {
+        CellLayout cell;
+        cell.shapes.push_back({Layer::Metal1, {14500, 5330, 14660, 5590}, "N"});
+        cell.shapes.push_back({Layer::Metal1, {14320, 5750, 14480, 6010}, "N"});
+        close_notches(cell, Layer::Metal1, rule::m1_space, rule::m1_width);
+        CHECK(has_shape(cell, Layer::Metal1, {14320, 5590, 14660, 5750}));
+    }
+
+    // Both bars blocked: nothing is drawn, and the screen reports the gap
+    {
+        CellLayout cell;
+        cell.shapes.push_back({Layer::Metal1, {14500, 5330, 14660, 5590}, "N"});
+        cell.shapes.push_back({Layer::Metal1, {14320, 5750, 14480, 6010}, "N"});
+        cell.shapes.push_back({Layer::Metal1, {14775, 5735, 14985, 6025}, "M"});
+        cell.shapes.push_back({Layer::Metal1, {14060, 5400, 14240, 5900}, "M"});
+        close_notches(cell, Layer::Metal1, rule::m1_space, rule::m1_width);
+        CHECK(cell.shapes.size() == 4);
+    }
+
+    // Corners at exactly the space need no fill
+    {
+        CellLayout cell;
+        cell.shapes.push_back({Layer::Metal1, {0, 0, 160, 160}, "N"});
+        cell.shapes.push_back({Layer::Metal1, {340, 0, 500, 160}, "N"});
+        cell.shapes.push_back({Layer::Metal1, {160, 340, 320, 500}, "N"});
+        close_notches(cell, Layer::Metal1, rule::m1_space, rule::m1_width);
+        CHECK(cell.shapes.size() == 3);
+    }
+}
+
 }  // namespace
 
 int main() {
+    test_notches();
+
     // Inverter at three sites, clean alone and abutted
     BuildReport report;
     auto inverter = build("thx_inv_1", report);

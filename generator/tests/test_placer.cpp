@@ -145,6 +145,23 @@ int main() {
     pack_rows(order, trio, 2);
     CHECK(twin_faults(order, trio, unlatched, single).empty());
 
+    // Groups keep their order left to right, and the annealer still separates
+    Recipe ordered = unlatched;
+    ordered.groups = {{"first", {"MP2"}}, {"second", {"MP1", "MXS"}}};
+    auto grouped = place(trio, ordered, single);
+    auto column_of = [&](const std::string& name) {
+        for (const auto& finger : grouped.fingers)
+            if (trio.devices[static_cast<std::size_t>(finger.device)].name == name) return finger.gate_column;
+        return -1;
+    };
+    CHECK(column_of("MP2") < column_of("MP1") && column_of("MP2") < column_of("MXS"));
+    CHECK(column_of("MXS") < column_of("MP1"));
+    CHECK(twin_faults(grouped, trio, ordered, single).empty());
+    ordered.groups = {{"first", {"MP1", "MXS"}}, {"second", {"MP2"}}};
+    grouped = place(trio, ordered, single);
+    CHECK(column_of("MP2") > column_of("MP1") && column_of("MP2") > column_of("MXS"));
+    CHECK(column_of("MXS") > column_of("MP1"));
+
     // A twin rule that no order can meet stops the placer with the pair's name
     bool unmet = false;
     try {

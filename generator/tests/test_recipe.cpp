@@ -91,6 +91,17 @@ int main() {
     CHECK(check_fails(good + "twin MN0 MN1\ntwin MN1 MN0\nstate A=0\n",
                       "device MN1 is named in twin pairs MN0/MN1 and MN1/MN0"));
 
+    // Groups: each device once, every device in one when any is given
+    auto grouped = parse_recipe(good + "group left MN0 MN1\ngroup right MP0\n", "case.recipe");
+    CHECK(grouped.groups.size() == 2);
+    CHECK(parse_fails(good + "group left\n", "'group' takes a name and its devices"));
+    auto joined = parse_recipe(good + "group left MN0\ngroup right MP0\ngroup left MN1\n", "case.recipe");
+    CHECK(joined.groups.size() == 2 && joined.groups[0].second.size() == 2);
+    check_recipe(joined, netlist);
+    CHECK(check_fails(good + "group left MN0 MN1\n", "device MP0 is in no group"));
+    CHECK(check_fails(good + "group left MN0 MN1 MP0 M9\n", "group left names M9, no device"));
+    CHECK(check_fails(good + "group left MN0 MN1 MP0\ngroup right MN1\n", "device MN1 is in groups left and right"));
+
     // Names with a control byte
     CHECK(parse_fails(good + "label Y\x01\n", "name 'Y\\x01' holds control byte 0x01"));
     CHECK(parse_fails("cell thx_inv_1\0\n"s, "name 'thx_inv_1\\x00' holds control byte 0x00"));
