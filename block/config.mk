@@ -22,13 +22,14 @@ export SDC_FILE            = $(BLOCK_DIR)/thx_cfgreg16.sdc
 # ===========================================================================
 # Floorplan
 # ===========================================================================
-# The core is 210 sites by 16 rows, room for sixteen update latches at about
-# 30% utilisation with tap columns every 63 sites and the end caps. Its
-# corner must lie on whole sites and rows from the die origin, because
-# initialize_floorplan snaps it there.
-export DIE_AREA      = 0.00 0.00 107.52 68.04
-export CORE_AREA     = 3.36 3.78 104.16 64.26
-export PLACE_DENSITY = 0.40
+# The core is 254 sites by 24 rows. Tap columns every 63 sites leave four
+# gaps of 61 sites in every row, so each row pair can take four flip-flops
+# (59 sites) or eight latches (26 sites), and the cells fill about half of
+# the free sites. Its corner must lie on whole sites and rows from the die
+# origin, because initialize_floorplan snaps it there.
+export DIE_AREA      = 0.00 0.00 128.64 98.28
+export CORE_AREA     = 3.36 3.78 125.28 94.50
+export PLACE_DENSITY = 0.60
 
 # ===========================================================================
 # Run
