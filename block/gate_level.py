@@ -14,6 +14,27 @@ import tempfile
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 TESTBENCH = os.path.join(ROOT, "block", "tb_thx_cfgreg16.v")
+KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "reg", "assign", "supply0", "supply1"}
+
+
+def modules(text):
+    """Names of the modules and primitives that a Verilog text defines."""
+    return set(re.findall(r"^\s*(?:module|primitive)\s+([A-Za-z_]\w*)", text, re.M))
+
+
+def instanced_cells(text):
+    """Names of the modules that a structural netlist instantiates."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
+    found = re.findall(r"^\s*([A-Za-z_]\w*)\s+(?:\\\S+|[A-Za-z_][\w$]*)\s*\(", text, re.M)
+    return {name for name in found if name not in KEYWORDS}
+
+
+def missing_models(netlist_text, model_texts):
+    """Cells of the netlist that neither it nor a model defines, sorted."""
+    defined = modules(netlist_text)
+    for text in model_texts:
+        defined |= modules(text)
+    return sorted(instanced_cells(netlist_text) - defined)
 
 
 def run(netlist, patch=None):
@@ -30,6 +51,18 @@ def run(netlist, patch=None):
                 return False, f"gate-level: patch {patch} does not apply:\n{applied.stdout}"
 
         models = sorted(glob.glob(os.path.join(folder, "verilog", "*.v")))
+        with open(netlist) as text:
+            netlist_text = text.read()
+        if not modules(netlist_text):
+            return False, f"gate-level: {netlist} defines no module"
+        model_texts = []
+        for model in models:
+            with open(model) as text:
+                model_texts.append(text.read())
+        missing = missing_models(netlist_text, model_texts)
+        if missing:
+            return False, f"gate-level: no model in verilog/ for {', '.join(missing)}"
+
         program = os.path.join(folder, "bench.vvp")
         compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", program, TESTBENCH, netlist] + models,
                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
