@@ -24,7 +24,7 @@ MACRO thx_sdtlat_1
         RECT 1.960 2.440 2.120 2.840 ;
         RECT 0.400 0.760 0.560 0.990 ;
         RECT 0.375 0.695 0.585 0.985 ;
-        RECT 0.375 0.990 0.440 1.115 ;
+        RECT 0.280 0.990 0.440 1.115 ;
         RECT 0.375 0.985 0.585 1.115 ;
     END
   END D1
@@ -64,7 +64,7 @@ MACRO thx_sdtlat_1
         RECT 9.940 5.750 10.100 6.010 ;
         RECT 0.880 1.600 1.040 2.180 ;
         RECT 0.855 1.535 1.065 1.825 ;
-        RECT 0.855 1.825 0.860 1.970 ;
+        RECT 0.700 1.825 0.860 1.970 ;
         RECT 0.855 1.825 1.065 1.955 ;
         RECT 3.220 1.955 3.465 2.325 ;
         RECT 7.095 5.735 7.410 6.025 ;
@@ -85,7 +85,7 @@ MACRO thx_sdtlat_1
         RECT 10.360 2.440 11.600 2.600 ;
         RECT 10.360 2.440 10.520 2.840 ;
         RECT 11.895 1.535 12.105 1.825 ;
-        RECT 12.040 1.410 12.105 1.535 ;
+        RECT 12.040 1.410 12.200 1.535 ;
     END
   END Q
   PIN VDD
@@ -314,32 +314,33 @@ MACRO thx_sdtlat_1
       RECT 1.280 0.780 1.335 0.985 ;
       RECT 2.120 0.780 2.295 0.985 ;
       RECT 4.425 0.780 4.480 0.985 ;
+      RECT 7.625 0.995 8.000 1.160 ;
+      RECT 1.280 2.560 1.360 3.160 ;
       RECT 4.640 2.630 4.720 2.840 ;
-      RECT 6.825 2.630 7.000 2.665 ;
+      RECT 4.640 2.630 4.695 2.890 ;
+      RECT 6.825 2.630 7.000 2.890 ;
       RECT 1.280 4.475 1.335 4.765 ;
-      RECT 2.120 4.895 2.295 4.930 ;
+      RECT 2.120 4.670 2.295 4.930 ;
       RECT 3.465 4.475 3.640 4.765 ;
       RECT 4.400 4.540 4.480 4.880 ;
       RECT 4.425 4.475 4.480 4.765 ;
-      RECT 6.825 4.895 7.000 4.930 ;
+      RECT 6.825 4.670 7.000 4.930 ;
       RECT 8.000 4.720 8.080 4.930 ;
       RECT 8.000 4.670 8.080 4.880 ;
-      RECT 0.375 6.445 0.440 6.570 ;
+      RECT 0.280 6.445 0.440 6.570 ;
       RECT 2.120 6.575 2.295 6.780 ;
       RECT 3.280 6.445 3.465 6.570 ;
       RECT 1.520 1.250 1.540 1.460 ;
+      RECT 8.420 6.220 8.560 6.380 ;
+      RECT 8.240 6.150 8.260 6.310 ;
       RECT 2.295 4.880 2.480 4.895 ;
       RECT 6.640 4.880 6.825 4.895 ;
       RECT 7.785 1.115 7.840 1.340 ;
       RECT 6.640 2.665 6.825 2.680 ;
-      RECT 7.280 2.160 7.420 2.180 ;
-      RECT 7.305 2.160 7.420 2.245 ;
+      RECT 7.280 2.160 7.420 2.420 ;
       RECT 9.495 2.665 9.705 2.795 ;
       RECT 3.920 2.210 4.060 2.420 ;
       RECT 10.640 1.970 10.780 2.180 ;
-      RECT 6.825 2.665 7.000 2.680 ;
-      RECT 2.120 4.880 2.295 4.895 ;
-      RECT 6.825 4.880 7.000 4.895 ;
       RECT 9.015 1.955 9.260 2.325 ;
       RECT 9.495 6.520 9.705 6.950 ;
       RECT 7.000 0.695 7.305 0.995 ;

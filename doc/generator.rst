@@ -1,0 +1,203 @@
+.. ---------------------------------------------------------------------------
+.. generator.rst
+.. Layout generator of the thoxgrid library
+.. ---------------------------------------------------------------------------
+
+==================
+thoxgrid generator
+==================
+
+The generator (generator/, C++17, build/generator/thxgen) reads a cell's
+CDL schematic and its recipe, places the devices on the symbolic grid of
+doc/template.rst, routes the nets on GatPoly, Metal1 and Metal2, screens the
+result with Boost.Polygon and writes GDS and LEF. It is deterministic: the
+placer and the router draw from fixed seeds, and the same inputs give the
+same bytes. A cell that cannot be placed, routed or screened stops the build
+with the reason, and neither view is written.
+
+1. Recipe
+=========
+
+The recipe holds what the schematic does not. Its keys are listed below.
+Keys marked as repeatable may be given on several lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 60 12
+
+   * - Key
+     - Meaning
+     - Repeatable
+   * - cell, kind
+     - cell name (must equal the schematic's) and logic, tap or fill
+     - no
+   * - height
+     - single or double
+     - no
+   * - inputs, outputs, power, ground
+     - pin directions and the two supplies; every port must be named once
+     - no
+   * - width
+     - sites, where a cell must be wider than its placement
+     - no
+   * - seed
+     - seed of the placer's annealing
+     - no
+   * - upper
+     - devices of the upper band of a double-height cell
+     - yes
+   * - group NAME DEVICE ...
+     - devices placed left of every later group in each row; when groups
+       are given, every device is in exactly one
+     - yes
+   * - state NET=0 ...
+     - one stored state; a device whose gate the state does not set is
+       neither ON nor OFF in it
+     - yes
+   * - twin A B [latch=PREFIX]
+     - twin pair; a separator must be ON in a state where both twins are OFF
+       and its name must start with PREFIX
+     - yes
+   * - keepapart A B
+     - nets whose drains and wires are kept apart
+     - yes
+   * - label NET ...
+     - inner nets labelled on Metal1 in the top cell, for the benches
+     - yes
+
+2. Placer
+=========
+
+Each device is folded into fingers that fit its row, and a seeded annealing
+orders and flips the fingers of each row. It runs 4,000 moves a finger, at
+most 200,000, cooling from 8 to 0.02. After every move the fingers are
+sorted by group, keeping their order within a group, so groups stay in
+recipe order from left to right. The cost below is minimised. Twin
+separation is also a hard rule: a placement that leaves a pair unseparated
+stops the build with the pair's name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Term
+     - Weight
+   * - columns of the widest row
+     - 10 a column
+   * - twin pairs unseparated in a stored state
+     - 500 each
+   * - least twin distance under 2.0 um
+     - 1 per 200 nm short
+   * - keep-apart drains nearer than 2.0 um, each pair
+     - 1 per 100 nm short
+   * - gates of different nets in one column of a band
+     - 15 each
+   * - column span of every net
+     - 1 a column
+
+The annealing evaluates the cost some 200,000 times for a flip-flop, so it
+works on net and device numbers that are set up once. The plain functions
+that take names (twin_faults, least_twin_distance) give the final verdict
+and are tested against hand-made orders.
+
+3. Router
+=========
+
+The router searches a grid of the diffusion and gate columns, the Metal2
+tracks (0.48 um in x, 0.42 um in y) and the contact rows with A*. It
+negotiates: every net is routed in each iteration, nets in conflict go
+first in the next, the penalty for crossing another net grows by 1.3 a round
+up to 200,000, and each conflict adds history at the node where its shape
+was charged. When the number of nets in conflict has not fallen for 15
+iterations, the order is shuffled with a fixed seed and the penalty starts
+again at 400. After 400 iterations the build stops with the nets still in
+conflict. Keep-apart nets pay 300 for metal nearer than 0.6 um to their
+partner. Before each net is routed the shapes of the other nets are indexed
+once, and the net's own shapes again before each of its connections.
+
+After routing, gaps narrower than the layer's space between shapes of one
+net are filled. A fill that would be thinner than the layer's least width
+takes the whole side of the narrower shape, and two corners of one net that
+come nearer than the space are joined by a bar of the least width across the
+wider gap, or across the other gap where another net is too near. Pieces
+under the least area then grow along a free side.
+
+4. SDT flip-flop
+================
+
+thx_sdtdff_1 holds 70 devices in four rows. A first trial of it, with half 2
+of both latches in the upper band and no groups, placed it in about a minute
+and did not route in 400 iterations, at 2 to 3 s an iteration. Three
+changes made it route, and the first two left the layouts of every other cell
+unchanged byte for byte.
+
+* The placement cost was computed on names, and string compares took most of
+  the run. It now works on numbers and places the flip-flop in about 7 s.
+* The index of routed shapes was rebuilt for every connection, and each query
+  searched its list of seen shapes linearly. The index is now built once a
+  net, and a mark per shape removes the repeats, so an iteration takes about
+  0.5 s.
+* The recipe groups the devices by stage from left to right: the input
+  inverter with the chain, the master, the transfer inverters, the slave and
+  the output C-element. Each latch is then wired within its own span, and
+  no latch's nets cross the other's.
+
+A run of the flip-flop alone on 2026-12-20, with the generator of commit
+f6812ec, ended its first routing iteration after 8.1 s, converged after
+15.7 s and wrote both views after 19.5 s of wall time.
+
+The notch fills of section 3 were changed in the same work, because the
+routed flip-flop left a poly neck of 110 nm and two Metal1 corners of one net
+0.161 um apart, which the screen refused. That change redraws some Metal1 of
+thx_sdtlat_1.
+
+The table below gives the generator on thx_sdtdff_1 for four seeds, with and
+without the groups, from a run on 2026-12-20 with the generator of commit
+f6812ec, each run limited to 150 s of wall time, several runs sharing the
+machine. The recipe takes seed 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 14 16
+
+   * - Groups
+     - Seed
+     - Sites
+     - Iterations
+     - Processor (s)
+   * - yes
+     - 1
+     - not routed in 150 s
+     -
+     -
+   * - yes
+     - 2
+     - 59
+     - 14
+     - 21.2
+   * - yes
+     - 3
+     - 58
+     - 56
+     - 41.3
+   * - yes
+     - 4
+     - 58
+     - 124
+     - 79.0
+   * - no
+     - 1
+     - not routed in 150 s
+     -
+     -
+   * - no
+     - 2
+     - 59
+     - 31
+     - 28.1
+
+The router still fails to converge for some placements (seed 1 above), so a
+new cell may need another seed. The flip-flop is 59 sites (28.32 um) wide,
+which fits the 61 free sites between the tap columns, and its area is
+214.1 um\ :sup:`2` (signoff lvs figure), 2.27 times that of thx_sdtlat_1
+(26 sites, 94.349 um\ :sup:`2`).

@@ -21,6 +21,7 @@ doc/block.rst.
 | thx_fill_1 | 1 | 0.48 | filler |
 | thx_fill_2 | 2 | 0.96 | filler |
 | thx_sdtlat_1 | 26, double height | 12.48 | SDT latch, transparent while G = 1, holds while D1 != D2 (doc/sdt.rst) |
+| thx_sdtdff_1 | 59, double height | 28.32 | SDT flip-flop, Q = D at the rising CLK edge, with the D2 delay chain (doc/sdt.rst) |
 
 thx_inv_1 is as wide as the kit's thin-oxide sg13g2_inv_1 (1.44 um).
 Its timing and power are in lib/thoxgrid_tt_3p30V_25C.lib and
@@ -89,6 +90,6 @@ compares.
 | platform/ | the library's OpenROAD-flow-scripts platform (configuration, tracks, power grid, tap columns and their checks) and the checks' tests, usable by any block |
 | block/ | thx_cfgreg16 netlist, constraints, testbench, design configuration and gate-level test |
 | benches/ | own benches and their tests: twin separation and keep-apart distances on the GDS (twins.py), setup record of the SDT latch (sdt_setup.py) |
-| doc/ | template.rst, sdt.rst, block.rst, design_review.rst |
+| doc/ | template.rst, generator.rst, sdt.rst, block.rst, design_review.rst |
 | tests/ | cases/ (the project's own test inputs), faults/ (deliberate test bugs that the sign-off run applies to a copy) |
 | tools/ | set-up check and its tests, CI stage timer |
