@@ -502,6 +502,44 @@ def check_netlist(path, cell, lvs, top):
         raise TwinsError(f"widths per model differ between {path} {extracted} and the layout {measured}")
 
 
+def subcircuit_names(path):
+    if not os.path.isfile(path):
+        raise TwinsError(f"no netlist {path}")
+    try:
+        with open(path) as file:
+            return {line.split()[1].upper() for line in file
+                    if len(line.split()) > 1 and line.split()[0].upper() == ".SUBCKT"}
+    except (OSError, UnicodeDecodeError) as error:
+        raise TwinsError(f"cannot read the netlist {path}: {error}")
+
+
+def held_netlists(cells, given, extracted):
+    """Netlist per cell that its layout is held to, None for every cell when none is given.
+
+    Sign-off hands a command bench the netlist of its own cell only. Every
+    other cell is held to the netlist that `signoff extract` wrote into
+    EXTRACTED, from the same GDS path with the same extraction. That file is
+    only as fresh as the last `make extract`, so a layout fault on such a cell
+    must rebuild it.
+    """
+    if not given:
+        return {cell: None for cell in cells}
+    held = {}
+    for path in given:
+        names = subcircuit_names(path)
+        matched = [cell for cell in cells if cell.upper() in names]
+        if not matched:
+            raise TwinsError(f"netlist {path} holds none of the cells {' '.join(cells)}")
+        for cell in matched:
+            held.setdefault(cell, path)
+    for cell in cells:
+        if cell not in held:
+            held[cell] = os.path.join(extracted, cell + ".spice")
+            if not os.path.isfile(held[cell]):
+                raise TwinsError(f"no netlist {held[cell]}")
+    return held
+
+
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -520,8 +558,7 @@ def clear_run_folder(folder, top):
             os.remove(path)
 
 
-def measure(cell, layout, schematic, tap_layout, tap_schematic, definition_path, folder, netlist=None):
-    definition = read_definition(definition_path, cell)
+def measure(cell, definition, layout, schematic, tap_layout, tap_schematic, folder, netlist=None):
     top = cell + "_twins"
     clear_run_folder(folder, top)
     tapped_layout = os.path.join(folder, top + ".gds")
@@ -544,53 +581,101 @@ def measure(cell, layout, schematic, tap_layout, tap_schematic, definition_path,
     for first, second in definition["keepapart"]:
         boxes = [diffusion_boxes(lvs, nets[net.upper()], net) for net in (first, second)]
         spacings.append(((first, second), least_distance(*boxes) * dbu))
-    return report(judged, spacings)
+    return {"cell": cell, "judged": judged, "spacings": spacings, "netlist": netlist}
 
 
-def report(judged, spacings):
+def least(entries):
+    """The least value and every (cell, names) that has it."""
+    value = min(value for _, _, value in entries)
+    return value, [(cell, names) for cell, names, value_here in entries if value_here == value]
+
+
+def report(results):
     """Lines for sign-off, which reads NAME = NUMBER as figure twins.NAME and passes over the rest."""
     lines = []
-    for names, distance, cases, _ in judged:
-        label = " ".join(names)
-        for state, found in cases:
-            if found:
-                lines.append(f"twins: {label} off in {state}, separated by {' '.join(found)}")
-            else:
-                lines.append(f"twins: {label} off in {state}, not separated")
-        lines.append(f"pair_{figure_name('_'.join(names))}_um = {distance:.3f}")
-    for nets, spacing in spacings:
-        lines.append(f"keepapart_{figure_name('_'.join(nets))}_um = {spacing:.3f}")
+    distances, spacings = [], []
+    for result in results:
+        cell = result["cell"]
+        if result["netlist"]:
+            lines.append(f"twins: {cell} held to {result['netlist']} (channel width per model)")
+        for names, distance, cases, _ in result["judged"]:
+            label = " ".join(names)
+            for state, found in cases:
+                if found:
+                    lines.append(f"twins: {cell} {label} off in {state}, separated by {' '.join(found)}")
+                else:
+                    lines.append(f"twins: {cell} {label} off in {state}, not separated")
+            lines.append(f"{figure_name(cell)}_pair_{figure_name('_'.join(names))}_um = {distance:.3f}")
+            distances.append((cell, names, distance))
+        for nets, spacing in result["spacings"]:
+            lines.append(f"{figure_name(cell)}_keepapart_{figure_name('_'.join(nets))}_um = {spacing:.3f}")
+            spacings.append((cell, nets, spacing))
 
-    lines.append(f"unseparated = {sum(1 for *_, missed in judged if missed)}")
-    lines.append(f"min_distance_um = {min(distance for _, distance, *_ in judged):.3f}")
-    lines.append(f"keepapart_min_um = {min(spacing for _, spacing in spacings):.3f}")
+    unseparated = sum(1 for result in results for *_, missed in result["judged"] if missed)
+    least_distance_um, closest_pairs = least(distances)
+    least_spacing_um, closest_nets = least(spacings)
+    lines.append(f"twins: least twin distance {least_distance_um:.3f} um in "
+                 + ", ".join(f"{cell} {'/'.join(names)}" for cell, names in closest_pairs))
+    lines.append(f"twins: least keep-apart distance {least_spacing_um:.3f} um in "
+                 + ", ".join(f"{cell} {'/'.join(nets)}" for cell, nets in closest_nets))
+    lines.append(f"unseparated = {unseparated}")
+    lines.append(f"min_distance_um = {least_distance_um:.3f}")
+    lines.append(f"keepapart_min_um = {least_spacing_um:.3f}")
     return lines
 
 
+def cell_paths(values, cells, option):
+    """Reads CELL=PATH values of a repeated option."""
+    paths = {}
+    for value in values:
+        cell, separator, path = value.partition("=")
+        if not separator or not path or cell not in cells:
+            raise TwinsError(f"{option} {value} is not CELL=PATH for one of the cells {' '.join(cells)}")
+        if cell in paths:
+            raise TwinsError(f"{option} names {cell} twice")
+        paths[cell] = path
+    return paths
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Twin separation measured on a cell's GDS.")
-    parser.add_argument("cell", nargs="?", default="thx_sdtlat_1")
-    parser.add_argument("--gds", help="default build/gds/CELL.gds")
-    parser.add_argument("--cdl", help="default cells/CELL.cdl")
+    parser = argparse.ArgumentParser(description="Twin separation measured on the GDS of SDT cells.")
+    parser.add_argument("cells", nargs="*", default=["thx_sdtlat_1"])
+    parser.add_argument("--gds", action="append", default=[], metavar="CELL=PATH", help="default build/gds/CELL.gds")
+    parser.add_argument("--cdl", action="append", default=[], metavar="CELL=PATH", help="default cells/CELL.cdl")
     parser.add_argument("--tap-gds", default=os.path.join(ROOT, "build", "gds", TAP + ".gds"))
     parser.add_argument("--tap-cdl", default=os.path.join(ROOT, "cells", TAP + ".cdl"))
     parser.add_argument("--definition", default=DEFINITION)
-    parser.add_argument("--run-dir", help="default $SIGNOFF_DIR/twins, else build/twins/CELL")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="extracted netlist of the cell to hold the layout to, default $SIGNOFF_NETLIST")
+    parser.add_argument("--run-dir", help="holds a folder per cell, default $SIGNOFF_DIR/twins, else build/twins")
+    parser.add_argument("--netlist", action="append",
+                        help="extracted netlist to hold the layout of the cells it holds to, default $SIGNOFF_NETLIST")
+    parser.add_argument("--extracted", default=os.path.join(ROOT, "build", "extracted"),
+                        help="netlists of the cells that no --netlist holds, when a netlist is given")
     arguments = parser.parse_args()
 
-    cell = arguments.cell
-    layout = arguments.gds or os.path.join(ROOT, "build", "gds", cell + ".gds")
-    schematic = arguments.cdl or os.path.join(ROOT, "cells", cell + ".cdl")
+    cells = arguments.cells
     folder = arguments.run_dir
     if folder is None:
         signoff = os.environ.get("SIGNOFF_DIR")
-        folder = os.path.join(signoff, "twins") if signoff else os.path.join(ROOT, "build", "twins", cell)
+        folder = os.path.join(signoff, "twins") if signoff else os.path.join(ROOT, "build", "twins")
+    given = arguments.netlist
+    if given is None:
+        given = [os.environ["SIGNOFF_NETLIST"]] if os.environ.get("SIGNOFF_NETLIST") else []
 
     try:
-        lines = measure(cell, layout, schematic, arguments.tap_gds, arguments.tap_cdl, arguments.definition,
-                        os.path.abspath(folder), arguments.netlist)
+        if len(set(cells)) != len(cells):
+            raise TwinsError(f"a cell is named twice in {' '.join(cells)}")
+        layouts = cell_paths(arguments.gds, cells, "--gds")
+        schematics = cell_paths(arguments.cdl, cells, "--cdl")
+        netlists = held_netlists(cells, given, arguments.extracted)
+        definitions = {cell: read_definition(arguments.definition, cell) for cell in cells}
+
+        results = []
+        for cell in cells:
+            layout = layouts.get(cell, os.path.join(ROOT, "build", "gds", cell + ".gds"))
+            schematic = schematics.get(cell, os.path.join(ROOT, "cells", cell + ".cdl"))
+            results.append(measure(cell, definitions[cell], layout, schematic, arguments.tap_gds, arguments.tap_cdl,
+                                   os.path.abspath(os.path.join(folder, cell)), netlists[cell]))
+        lines = report(results)
     except TwinsError as error:
         print(f"twins: error: {error}", file=sys.stderr)
         return 1

@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -50,14 +51,23 @@ def setUpModule():
 
 
 def run_bench(cell, gds, cdl, definition, folder, *extra, kit=None):
-    """Returns (exit code, figures, whole output); sign-off's own variables are kept out."""
+    return run_cells([(cell, gds, cdl)], definition, folder, *extra, kit=kit)
+
+
+def run_cells(trials, definition, folder, *extra, kit=None):
+    """Runs the bench on (cell, GDS, CDL) trials and returns (exit code, figures, whole output).
+
+    Sign-off's own variables are kept out.
+    """
     environment = {key: value for key, value in os.environ.items()
                    if key not in ("SIGNOFF_NETLIST", "SIGNOFF_DIR")}
     if kit:
         environment["PDK_ROOT"] = kit
-    result = subprocess.run([sys.executable, SCRIPT, cell, "--gds", gds, "--cdl", cdl, "--definition", definition,
-                             "--run-dir", os.path.join(TRIALS, folder), *extra],
-                            env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    command = [sys.executable, SCRIPT, *(cell for cell, _, _ in trials)]
+    for cell, gds, cdl in trials:
+        command += ["--gds", f"{cell}={gds}", "--cdl", f"{cell}={cdl}"]
+    command += ["--definition", definition, "--run-dir", os.path.join(TRIALS, folder), *extra]
+    result = subprocess.run(command, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     figures = {}
     for line in result.stdout.splitlines():
         match = re.fullmatch(r"(\w+) = (\S+)", line)
@@ -181,9 +191,58 @@ class RuleTest(unittest.TestCase):
         self.assertTrue(unseparated)
 
 
+def result(cell, judged, spacings, netlist=None):
+    return {"cell": cell, "judged": judged, "spacings": spacings, "netlist": netlist}
+
+
+class PerLatchRuleTest(unittest.TestCase):
+    """The flip-flop's own states and pairs, on made-up channels in a line."""
+
+    def setUp(self):
+        self.definition = twins.read_definition(twins.DEFINITION, "thx_sdtdff_1")
+        devices, _ = schematic_devices(os.path.join(ROOT, "cells", "thx_sdtdff_1.cdl"))
+        self.by_name = {d["name"]: d for d in devices}
+        self.pair = next(p for p in self.definition["pairs"] if p["twins"] == ["MM_1_1", "MM_2_1"])
+
+    def judge(self, between, states=None):
+        cell = [dict(self.by_name["MM_1_1"], channel=[(0, 0, 100, 100)]),
+                dict(self.by_name["MM_2_1"], channel=[(400, 0, 500, 100)]),
+                dict(self.by_name[between], channel=[(200, 0, 300, 100)])]
+        return twins.judge_pair(self.pair, states or self.definition["states"], cell)
+
+    def test_master_pair_is_judged_in_master_states_only(self):
+        _, cases, unseparated = self.judge("MM_5_1")
+        self.assertEqual(cases, [("master_stored_0", ["MM_5_1"])])
+        self.assertFalse(unseparated)
+
+    def test_slave_separator_does_not_count(self):
+        _, cases, unseparated = self.judge("MS_5_1")
+        self.assertEqual(cases, [("master_stored_0", [])])
+        self.assertTrue(unseparated)
+
+    def test_slave_separator_does_not_count_where_it_is_on(self):
+        both = {"name": "both_stored_0", "nets": {"M_A": 0, "M_B": 0, "M_QN1": 1, "M_QN2": 1, "S_A": 0}}
+        self.assertTrue(twins.is_on(self.by_name["MS_5_1"], both))
+        _, cases, unseparated = self.judge("MS_5_1", [both])
+        self.assertEqual(cases, [("both_stored_0", [])])
+        self.assertTrue(unseparated)
+
+    def test_device_whose_gate_the_state_does_not_set_is_not_on(self):
+        for name in ("MM_KP_1", "MM_TP_1"):
+            _, cases, unseparated = self.judge(name)
+            self.assertEqual(cases, [("master_stored_0", [])], name)
+            self.assertTrue(unseparated, name)
+
+    def test_twins_whose_gates_the_state_does_not_set_are_not_off(self):
+        slave_states = [state for state in self.definition["states"] if state["name"].startswith("slave")]
+        _, cases, unseparated = self.judge("MM_5_1", slave_states)
+        self.assertEqual(cases, [])
+        self.assertFalse(unseparated)
+
+
 class ReportTest(unittest.TestCase):
-    def figures(self, judged, spacings):
-        lines = twins.report(judged, spacings)
+    def figures(self, *results):
+        lines = twins.report(list(results))
         return dict(line.split(" = ") for line in lines if " = " in line), lines
 
     def test_least_distances_in_both_orders(self):
@@ -191,17 +250,43 @@ class ReportTest(unittest.TestCase):
         far = (["M3", "M4"], 2.5, [("s", [])], True)
         apart = [(("A", "B"), 3.1), (("QN1", "QN2"), 1.7)]
         for judged, spacings in (([near, far], apart), ([far, near], apart[::-1])):
-            figures, lines = self.figures(judged, spacings)
+            figures, lines = self.figures(result("cell", judged, spacings))
             self.assertEqual(figures["min_distance_um"], "0.900")
             self.assertEqual(figures["keepapart_min_um"], "1.700")
             self.assertEqual(figures["unseparated"], "1")
-            self.assertEqual(figures["pair_M3_M4_um"], "2.500")
-            self.assertEqual(figures["keepapart_QN1_QN2_um"], "1.700")
-            self.assertIn("twins: M1 M2 off in s, separated by M5", lines)
-            self.assertIn("twins: M3 M4 off in s, not separated", lines)
+            self.assertEqual(figures["cell_pair_M3_M4_um"], "2.500")
+            self.assertEqual(figures["cell_keepapart_QN1_QN2_um"], "1.700")
+            self.assertIn("twins: cell M1 M2 off in s, separated by M5", lines)
+            self.assertIn("twins: cell M3 M4 off in s, not separated", lines)
+
+    def test_least_over_two_cells_in_both_orders(self):
+        latch = result("latch", [(["M1", "M2"], 2.07, [("s", ["M5"])], False)],
+                       [(("A", "B"), 4.9), (("QN1", "QN2"), 3.52)])
+        flop = result("flop", [(["MM_1", "MM_2"], 2.91, [("m", [])], True),
+                               (["MS_1", "MS_2"], 2.08, [("s", [])], True)],
+                      [(("S_D1", "S_D2"), 1.72), (("M_A", "M_B"), 8.68)])
+        for order in ((latch, flop), (flop, latch)):
+            figures, lines = self.figures(*order)
+            self.assertEqual(figures["min_distance_um"], "2.070")
+            self.assertEqual(figures["keepapart_min_um"], "1.720")
+            self.assertEqual(figures["unseparated"], "2")
+            self.assertEqual(figures["latch_pair_M1_M2_um"], "2.070")
+            self.assertEqual(figures["flop_pair_MS_1_MS_2_um"], "2.080")
+            self.assertEqual(figures["flop_keepapart_S_D1_S_D2_um"], "1.720")
+            self.assertIn("twins: least twin distance 2.070 um in latch M1/M2", lines)
+            self.assertIn("twins: least keep-apart distance 1.720 um in flop S_D1/S_D2", lines)
+
+    def test_least_names_every_tied_pair(self):
+        first = result("latch", [(["M7", "M8"], 2.07, [], False)], [(("A", "B"), 3.0)])
+        second = result("flop", [(["MM_7", "MM_8"], 2.07, [], False)], [(("M_A", "M_B"), 3.0)])
+        _, lines = self.figures(first, second)
+        self.assertIn("twins: least twin distance 2.070 um in latch M7/M8, flop MM_7/MM_8", lines)
+        self.assertIn("twins: least keep-apart distance 3.000 um in latch A/B, flop M_A/M_B", lines)
 
     def test_text_lines_carry_no_figure(self):
-        _, lines = self.figures([(["M1", "M2"], 1.0, [("s", ["M5"])], False)], [(("A", "B"), 2.0)])
+        _, lines = self.figures(result("cell", [(["M1", "M2"], 1.0, [("s", ["M5"])], False)], [(("A", "B"), 2.0)],
+                                       "cells.spice"))
+        self.assertIn("twins: cell held to cells.spice (channel width per model)", lines)
         for line in lines:
             self.assertTrue(line.startswith("twins: ") != (" = " in line), line)
 
@@ -288,6 +373,77 @@ class DefinitionTest(unittest.TestCase):
                 twins.read_definition(path, cell)
 
 
+class FlipFlopDefinitionTest(unittest.TestCase):
+    plan = {"stored_0": {("1", "2"): ("5", "6"), ("7", "8"): ("3", "4")},
+            "stored_1": {("5", "6"): ("1", "2"), ("3", "4"): ("7", "8")}}
+    latches = {"master": ("MM_", "M_"), "slave": ("MS_", "S_")}
+
+    def setUp(self):
+        self.definition = twins.read_definition(twins.DEFINITION, "thx_sdtdff_1")
+        self.devices, self.nets = schematic_devices(os.path.join(ROOT, "cells", "thx_sdtdff_1.cdl"))
+        self.by_name = {d["name"]: d for d in self.devices}
+
+    def test_definition_fits_its_schematic(self):
+        twins.check_definition(self.definition, self.devices, self.nets)
+        pairs = {(pair["latch"], *pair["twins"]) for pair in self.definition["pairs"]}
+        expected = {(prefix, f"{prefix}{first}_{copy}", f"{prefix}{second}_{copy}")
+                    for prefix in ("MM_", "MS_") for first, second in (("1", "2"), ("3", "4"), ("5", "6"), ("7", "8"))
+                    for copy in (1, 2)}
+        self.assertEqual(pairs, expected)
+        keepapart = sorted(map(tuple, self.definition["keepapart"]))
+        self.assertEqual(keepapart, sorted((f"{net}_{first}", f"{net}_{second}") for net in ("M", "S")
+                                           for first, second in (("A", "B"), ("QN1", "QN2"), ("GN1", "GN2"),
+                                                                 ("D1", "D2"))))
+
+    def test_off_pairs_and_separators_follow_the_plan_in_each_latch(self):
+        for state in self.definition["states"]:
+            latch, stored = state["name"].split("_", 1)
+            prefix, nets = self.latches[latch]
+            self.assertTrue(all(net.startswith(nets) for net in state["nets"]), state["name"])
+            off = set()
+            for pair in self.definition["pairs"]:
+                first, second = (self.by_name[name] for name in pair["twins"])
+                if twins.is_off(first, state) and twins.is_off(second, state):
+                    off.add(tuple(pair["twins"]))
+            expected = {(f"{prefix}{first}_{copy}", f"{prefix}{second}_{copy}")
+                        for first, second in self.plan[stored] for copy in (1, 2)}
+            self.assertEqual(off, expected, state["name"])
+            for separators in self.plan[stored].values():
+                for separator in separators:
+                    for copy in (1, 2):
+                        self.assertTrue(twins.is_on(self.by_name[f"{prefix}{separator}_{copy}"], state))
+
+    def test_other_latch_and_clocked_devices_are_neither_on_nor_off(self):
+        for state in self.definition["states"]:
+            own = self.latches[state["name"].split("_")[0]][0]
+            for device in self.devices:
+                if not device["name"].startswith(("MM_", "MS_")):
+                    continue
+                if device["name"].startswith(own) and device["gate"].upper() in state["nets"]:
+                    continue
+                self.assertFalse(twins.is_on(device, state), (state["name"], device["name"]))
+                self.assertFalse(twins.is_off(device, state), (state["name"], device["name"]))
+
+    def test_pair_named_in_the_other_latch_fails(self):
+        self.definition["pairs"][0]["latch"] = "MS_"
+        with self.assertRaises(twins.TwinsError) as raised:
+            twins.check_definition(self.definition, self.devices, self.nets)
+        self.assertIn("outside its latch 'MS_'", str(raised.exception))
+
+    def test_garbled_pairs_fail(self):
+        for cell, text in (("one_twin", "pair 1 of one_twin needs two twins"),
+                           ("no_latch", "pair 1 of no_latch needs two twins and a latch prefix"),
+                           ("same_twin", "names MM_1_1 twice")):
+            with self.assertRaises(twins.TwinsError) as raised:
+                twins.read_definition(case("garbled_pairs.toml"), cell)
+            self.assertIn(text, str(raised.exception))
+
+    def test_missing_cell_table_fails(self):
+        with self.assertRaises(twins.TwinsError) as raised:
+            twins.read_definition(case("nand2.toml"), "thx_sdtdff_1")
+        self.assertIn("has no section [thx_sdtdff_1]", str(raised.exception))
+
+
 # ---------------------------------------------------------------------------
 # LVS log and netlists
 # ---------------------------------------------------------------------------
@@ -341,6 +497,32 @@ class SchematicTest(unittest.TestCase):
         self.assertIn("no subcircuit", str(raised.exception))
 
 
+class HeldNetlistTest(unittest.TestCase):
+    cells = ["trial_nand2", "trial_nand3"]
+
+    def test_no_netlist_holds_no_cell(self):
+        self.assertEqual(twins.held_netlists(self.cells, [], case("extracted")),
+                         {"trial_nand2": None, "trial_nand3": None})
+
+    def test_cell_outside_the_given_netlist_is_held_to_its_extracted_netlist(self):
+        given = case("trial_nand2_extracted.spice")
+        for cells in (self.cells, self.cells[::-1]):
+            self.assertEqual(twins.held_netlists(cells, [given], case("extracted")),
+                             {"trial_nand2": given, "trial_nand3": os.path.join(case("extracted"), "trial_nand3.spice")})
+
+    def test_netlist_of_neither_cell_fails(self):
+        with self.assertRaises(twins.TwinsError) as raised:
+            twins.held_netlists(["trial_nand3"], [case("trial_nand2_extracted.spice")], case("extracted"))
+        self.assertIn("holds none of the cells trial_nand3", str(raised.exception))
+
+    def test_missing_netlists_fail(self):
+        for given, extracted in (([case("absent.spice")], case("extracted")),
+                                 ([case("trial_nand2_extracted.spice")], case("absent"))):
+            with self.assertRaises(twins.TwinsError) as raised:
+                twins.held_netlists(self.cells, given, extracted)
+            self.assertIn("no netlist", str(raised.exception))
+
+
 class RunFolderTest(unittest.TestCase):
     def test_only_files_of_an_earlier_run_are_removed(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -384,7 +566,7 @@ class FailureTest(unittest.TestCase):
         self.expect_failure("widths per model differ", None, NAND2_CDL, "--netlist", case("trial_nand2_other.spice"))
 
     def test_deck_that_passes_only_in_its_summary_fails(self):
-        folder = os.path.join(TRIALS, "stale")
+        folder = os.path.join(TRIALS, "stale", "trial_nand2")
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, "trial_nand2_twins.log"), "w") as file:
             file.write(twins.MATCH + "\n")
@@ -396,6 +578,41 @@ class FailureTest(unittest.TestCase):
 
     def test_missing_netlist_fails(self):
         self.expect_failure("no netlist", None, NAND2_CDL, "--netlist", case("absent.spice"))
+
+    def expect_two_cell_failure(self, text, definition, folder, *extra, trials=None):
+        shutil.rmtree(os.path.join(TRIALS, folder), ignore_errors=True)
+        trials = trials or [("trial_nand2", LAYOUTS["nand2"], NAND2_CDL), ("trial_nand3", LAYOUTS["nand3"], NAND3_CDL)]
+        code, figures, output = run_cells(trials, definition, folder, *extra)
+        self.assertNotEqual(code, 0, output)
+        self.assertEqual(figures, {}, output)
+        self.assertIn(text, output)
+        return output
+
+    def test_missing_cell_table_fails_before_any_lvs(self):
+        self.expect_two_cell_failure("has no section [trial_nand3]", case("nand2.toml"), "no_table")
+        self.assertFalse(os.path.exists(os.path.join(TRIALS, "no_table")))
+
+    def test_garbled_pair_of_the_second_cell_fails(self):
+        self.expect_two_cell_failure("pair 1 of trial_nand3 needs two twins", case("two_cells_garbled_pair.toml"),
+                                     "garbled_pair")
+
+    def test_cell_named_twice_fails(self):
+        self.expect_two_cell_failure("twice", case("two_cells.toml"), "twice",
+                                     trials=[("trial_nand2", LAYOUTS["nand2"], NAND2_CDL)] * 2)
+
+    def test_layout_of_an_unmeasured_cell_fails(self):
+        self.expect_two_cell_failure("--gds trial_nand4=", case("two_cells.toml"), "unmeasured",
+                                     "--gds", "trial_nand4=" + LAYOUTS["nand3"])
+
+    def test_lvs_mismatch_of_the_second_cell_fails_the_run(self):
+        trials = [("trial_nand3", LAYOUTS["nand3"], NAND3_CDL),
+                  ("trial_nand2", LAYOUTS["nand2"], case("trial_nand2_swapped.cdl"))]
+        self.expect_two_cell_failure("LVS mismatch", case("two_cells.toml"), "second_mismatch", trials=trials)
+
+    def test_missing_extracted_netlist_of_the_second_cell_fails(self):
+        self.expect_two_cell_failure("no netlist " + os.path.join(case("absent"), "trial_nand3.spice"),
+                                     case("two_cells.toml"), "no_extracted", "--netlist",
+                                     case("trial_nand2_extracted.spice"), "--extracted", case("absent"))
 
 
 # ---------------------------------------------------------------------------
@@ -425,11 +642,11 @@ class TrialRunTest(unittest.TestCase):
         code, figures, output = self.nand2
         self.assertEqual(code, 0, output)
         self.assertEqual(figures["unseparated"], 2, output)
-        self.assertIn("twins: MP0 MP1 off in inputs_high, not separated", output)
-        self.assertIn("twins: MN0 MN1 off in inputs_low, not separated", output)
-        self.assertEqual(figures["min_distance_um"], min(figures["pair_MP0_MP1_um"], figures["pair_MN0_MN1_um"]))
-        self.assertEqual(figures["keepapart_min_um"], figures["keepapart_Y_n1_um"])
-        self.assertGreater(figures["keepapart_Y_n1_um"], 0)
+        self.assertIn("twins: trial_nand2 MP0 MP1 off in inputs_high, not separated", output)
+        self.assertIn("twins: trial_nand2 MN0 MN1 off in inputs_low, not separated", output)
+        self.assertEqual(figures["min_distance_um"],
+                         min(figures["trial_nand2_pair_MP0_MP1_um"], figures["trial_nand2_pair_MN0_MN1_um"]))
+        self.assertEqual(figures["keepapart_min_um"], figures["trial_nand2_keepapart_Y_n1_um"])
 
     def test_pmos_twin_distance_matches_drawn_gates(self):
         code, figures, output = self.nand2
@@ -440,21 +657,30 @@ class TrialRunTest(unittest.TestCase):
         dx = max(0, second.left - first.right, first.left - second.right)
         dy = max(0, second.bottom - first.top, first.bottom - second.top)
         drawn = math.hypot(dx, dy) * dbu
-        self.assertAlmostEqual(figures["pair_MP0_MP1_um"], drawn, places=3)
+        self.assertAlmostEqual(figures["trial_nand2_pair_MP0_MP1_um"], drawn, places=3)
+
+    def test_keepapart_distance_is_the_gate_between_the_nets(self):
+        # Y and n1 are the diffusions on either side of MN0's gate.
+        code, figures, output = self.nand2
+        self.assertEqual(code, 0, output)
+        gates, dbu = drawn_gates(LAYOUTS["nand2"], upper=False)
+        self.assertEqual(len(gates), 2)
+        self.assertAlmostEqual(figures["trial_nand2_keepapart_Y_n1_um"], gates[0].width() * dbu, places=3)
+        self.assertAlmostEqual(figures["trial_nand2_keepapart_Y_n1_um"], 0.45, places=3)
 
     def test_series_neighbour_separates_within_its_latch(self):
         code, figures, output = run_bench("trial_nand3", LAYOUTS["nand3"], NAND3_CDL, case("nand3_one_latch.toml"),
                                           "nand3_one_latch")
         self.assertEqual(code, 0, output)
         self.assertEqual(figures["unseparated"], 0, output)
-        self.assertIn("twins: MLA_N0 MLA_N2 off in middle_on, separated by MLB_N1", output)
+        self.assertIn("twins: trial_nand3 MLA_N0 MLA_N2 off in middle_on, separated by MLB_N1", output)
 
     def test_series_neighbour_of_other_latch_does_not_separate(self):
         code, figures, output = run_bench("trial_nand3", LAYOUTS["nand3"], NAND3_CDL,
                                           case("nand3_two_latches.toml"), "nand3_two_latches")
         self.assertEqual(code, 0, output)
         self.assertEqual(figures["unseparated"], 1, output)
-        self.assertIn("twins: MLA_N0 MLA_N2 off in middle_on, not separated", output)
+        self.assertIn("twins: trial_nand3 MLA_N0 MLA_N2 off in middle_on, not separated", output)
 
     def test_double_height_cell_gets_a_tap_in_each_row(self):
         code, figures, output = run_bench("trial_nand3", LAYOUTS["nand3_double"], NAND3_CDL,
@@ -462,10 +688,53 @@ class TrialRunTest(unittest.TestCase):
         self.assertEqual(code, 0, output)
         self.assertEqual(figures["unseparated"], 0, output)
         layout = db.Layout()
-        layout.read(os.path.join(TRIALS, "nand3_double", "trial_nand3_twins.gds"))
+        layout.read(os.path.join(TRIALS, "nand3_double", "trial_nand3", "trial_nand3_twins.gds"))
         boundary = layout.top_cell().begin_shapes_rec(layout.layer(189, 4))
         boxes = sorted((shape.shape().bbox().transformed(shape.trans()).bottom for shape in boundary.each()))
         self.assertEqual(boxes, [0, 0, 3780])
+
+
+class TwoCellRunTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        trials = [("trial_nand2", LAYOUTS["nand2"], NAND2_CDL), ("trial_nand3", LAYOUTS["nand3"], NAND3_CDL)]
+        extra = ("--netlist", case("trial_nand2_extracted.spice"), "--extracted", case("extracted"))
+        cls.runs = [run_cells(trials, case("two_cells.toml"), "two_cells", *extra),
+                    run_cells(trials[::-1], case("two_cells.toml"), "two_cells_reversed", *extra)]
+
+    def test_both_orders_give_the_same_figures(self):
+        (first_code, first, first_output), (second_code, second, second_output) = self.runs
+        self.assertEqual(first_code, 0, first_output)
+        self.assertEqual(second_code, 0, second_output)
+        self.assertEqual(first, second)
+
+    def test_least_and_sum_over_both_cells(self):
+        for code, figures, output in self.runs:
+            self.assertEqual(code, 0, output)
+            pairs = [value for name, value in figures.items() if "_pair_" in name]
+            spacings = [value for name, value in figures.items() if "_keepapart_" in name]
+            self.assertEqual(len(pairs), 3, output)
+            self.assertEqual(len(spacings), 2, output)
+            self.assertEqual(figures["min_distance_um"], min(pairs))
+            self.assertEqual(figures["keepapart_min_um"], min(spacings))
+            self.assertNotEqual(figures["trial_nand2_keepapart_Y_n1_um"], figures["trial_nand3_keepapart_Y_n2_um"])
+            self.assertEqual(figures["unseparated"], 2, output)
+            self.assertIn("twins: trial_nand3 MLA_N0 MLA_N2 off in middle_on, separated by MLB_N1", output)
+
+    def test_least_line_names_the_cell(self):
+        for code, figures, output in self.runs:
+            self.assertEqual(code, 0, output)
+            least = min(("trial_nand2", "Y/n1", figures["trial_nand2_keepapart_Y_n1_um"]),
+                        ("trial_nand3", "Y/n2", figures["trial_nand3_keepapart_Y_n2_um"]), key=lambda entry: entry[2])
+            self.assertIn(f"twins: least keep-apart distance {least[2]:.3f} um in {least[0]} {least[1]}\n", output)
+
+    def test_each_cell_is_held_to_its_own_netlist_in_its_own_folder(self):
+        for (code, _, output), folder in zip(self.runs, ("two_cells", "two_cells_reversed")):
+            self.assertEqual(code, 0, output)
+            self.assertIn(f"twins: trial_nand2 held to {case('trial_nand2_extracted.spice')}", output)
+            self.assertIn(f"twins: trial_nand3 held to {os.path.join(case('extracted'), 'trial_nand3.spice')}", output)
+            for cell in ("trial_nand2", "trial_nand3"):
+                self.assertTrue(os.path.isfile(os.path.join(TRIALS, folder, cell, cell + "_twins.lvsdb")))
 
 
 if __name__ == "__main__":
