@@ -10,10 +10,10 @@ MI_N   M_D1 D    VSS  VSS sg13_hv_nmos w=0.64u l=0.45u
 MI_P   M_D1 D    VDD  VDD sg13_hv_pmos w=0.93u l=0.45u
 
 * D2 chain, two long-channel inverters
-MC_N1  DC   M_D1 VSS  VSS sg13_hv_nmos w=0.40u l=1.70u
-MC_P1  DC   M_D1 VDD  VDD sg13_hv_pmos w=0.50u l=1.70u
-MC_N2  M_D2 DC   VSS  VSS sg13_hv_nmos w=0.40u l=1.70u
-MC_P2  M_D2 DC   VDD  VDD sg13_hv_pmos w=0.50u l=1.70u
+MC_N1  DC   M_D1 VSS  VSS sg13_hv_nmos w=0.30u l=1.50u
+MC_P1  DC   M_D1 VDD  VDD sg13_hv_pmos w=0.30u l=1.50u
+MC_N2  M_D2 DC   VSS  VSS sg13_hv_nmos w=0.30u l=1.50u
+MC_P2  M_D2 DC   VDD  VDD sg13_hv_pmos w=0.50u l=1.50u
 
 * Master half 1, transparent while CLK = 0
 MM_CN_1  M_GN1 CLK   VSS   VSS sg13_hv_nmos w=0.50u l=0.45u

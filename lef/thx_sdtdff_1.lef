@@ -123,7 +123,7 @@ MACRO thx_sdtdff_1
         RECT 18.700 2.630 18.860 3.780 ;
         RECT 20.380 2.560 20.540 3.780 ;
         RECT 25.420 2.675 25.580 3.780 ;
-        RECT 0.220 3.780 0.380 4.930 ;
+        RECT 0.220 3.780 0.380 5.030 ;
         RECT 3.580 3.780 3.740 4.930 ;
         RECT 11.140 3.780 11.300 4.930 ;
         RECT 17.020 3.780 17.180 5.000 ;
@@ -148,8 +148,8 @@ MACRO thx_sdtdff_1
         RECT 19.540 0.000 19.700 0.990 ;
         RECT 22.060 0.000 22.220 1.040 ;
         RECT 24.580 0.000 24.740 1.090 ;
-        RECT 0.220 6.520 0.380 7.560 ;
-        RECT 3.580 6.520 3.740 7.560 ;
+        RECT 0.220 6.470 0.380 7.560 ;
+        RECT 3.580 6.470 3.740 7.560 ;
         RECT 7.780 6.520 7.940 7.560 ;
         RECT 15.340 6.570 15.500 7.560 ;
         RECT 17.860 6.570 18.020 7.560 ;
@@ -200,7 +200,7 @@ MACRO thx_sdtdff_1
       RECT 22.900 2.630 23.060 2.890 ;
       RECT 23.740 2.560 23.900 3.160 ;
       RECT 24.580 2.560 24.740 3.160 ;
-      RECT 2.740 4.670 2.900 4.930 ;
+      RECT 2.740 4.770 2.900 5.030 ;
       RECT 6.100 4.670 6.260 4.930 ;
       RECT 6.940 4.400 7.100 5.000 ;
       RECT 7.780 4.400 7.940 5.000 ;
@@ -223,8 +223,8 @@ MACRO thx_sdtdff_1
       RECT 25.420 4.400 25.580 5.000 ;
       RECT 26.260 4.670 26.420 4.930 ;
       RECT 27.940 4.670 28.100 4.930 ;
-      RECT 2.740 6.520 2.900 6.780 ;
-      RECT 6.100 6.520 6.260 6.780 ;
+      RECT 2.740 6.470 2.900 6.730 ;
+      RECT 6.100 6.470 6.260 6.730 ;
       RECT 6.940 6.570 7.100 6.830 ;
       RECT 8.620 6.520 8.780 6.780 ;
       RECT 9.460 6.570 9.620 6.830 ;
@@ -243,7 +243,7 @@ MACRO thx_sdtdff_1
       RECT 23.740 6.570 23.900 6.830 ;
       RECT 24.580 6.520 24.740 6.780 ;
       RECT 26.260 6.570 26.420 6.830 ;
-      RECT 2.740 4.720 2.900 6.730 ;
+      RECT 2.740 4.820 2.900 6.680 ;
       RECT 2.740 5.190 5.000 5.350 ;
       RECT 4.840 5.140 5.000 5.400 ;
       RECT 4.420 0.830 4.580 2.180 ;
@@ -278,11 +278,11 @@ MACRO thx_sdtdff_1
       RECT 15.255 4.475 15.465 4.765 ;
       RECT 15.280 4.540 15.500 4.700 ;
       RECT 15.340 4.540 15.500 4.780 ;
-      RECT 12.820 4.720 12.980 6.730 ;
-      RECT 15.280 4.720 15.500 4.880 ;
-      RECT 15.280 4.720 15.440 6.380 ;
+      RECT 12.820 4.820 12.980 6.680 ;
+      RECT 15.280 4.820 15.500 4.980 ;
+      RECT 15.280 4.820 15.440 6.380 ;
       RECT 14.500 6.220 15.440 6.380 ;
-      RECT 14.500 6.220 14.660 6.730 ;
+      RECT 14.500 6.220 14.660 6.680 ;
       RECT 7.095 1.535 7.305 1.825 ;
       RECT 7.120 1.600 7.520 1.760 ;
       RECT 7.360 1.550 7.520 1.810 ;
@@ -304,8 +304,8 @@ MACRO thx_sdtdff_1
       RECT 8.055 0.695 8.265 0.985 ;
       RECT 9.975 0.695 10.185 0.985 ;
       RECT 10.000 0.760 10.460 0.920 ;
-      RECT 6.940 6.570 7.520 6.730 ;
-      RECT 7.360 6.150 7.520 6.730 ;
+      RECT 6.940 6.520 7.520 6.680 ;
+      RECT 7.360 6.150 7.520 6.680 ;
       RECT 7.360 6.150 9.200 6.310 ;
       RECT 9.040 6.150 9.200 6.730 ;
       RECT 9.040 6.570 9.620 6.730 ;
@@ -338,16 +338,16 @@ MACRO thx_sdtdff_1
       RECT 1.840 4.540 2.000 5.350 ;
       RECT 1.480 5.190 2.000 5.350 ;
       RECT 1.480 5.140 1.640 5.400 ;
-      RECT 6.100 4.720 6.320 4.880 ;
-      RECT 6.160 4.720 6.320 6.380 ;
+      RECT 6.100 4.820 6.320 4.980 ;
+      RECT 6.160 4.820 6.320 6.380 ;
       RECT 6.135 6.155 6.345 6.445 ;
       RECT 13.335 6.155 13.545 6.445 ;
-      RECT 13.360 4.720 13.520 6.380 ;
-      RECT 13.360 4.720 13.820 4.880 ;
+      RECT 13.360 4.820 13.520 6.380 ;
+      RECT 13.360 4.820 13.820 4.980 ;
       RECT 6.100 6.220 6.320 6.380 ;
-      RECT 6.100 6.220 6.260 6.730 ;
+      RECT 6.100 6.220 6.260 6.680 ;
       RECT 13.360 6.220 13.820 6.380 ;
-      RECT 13.660 6.220 13.820 6.730 ;
+      RECT 13.660 6.220 13.820 6.680 ;
       RECT 2.740 0.830 2.960 0.990 ;
       RECT 2.800 0.830 2.960 1.340 ;
       RECT 2.800 1.180 3.920 1.340 ;
@@ -364,7 +364,7 @@ MACRO thx_sdtdff_1
       RECT 16.215 4.475 16.425 4.765 ;
       RECT 16.215 6.155 16.425 6.445 ;
       RECT 16.180 6.220 16.400 6.380 ;
-      RECT 16.180 6.220 16.340 6.730 ;
+      RECT 16.180 6.220 16.340 6.680 ;
       RECT 14.775 5.735 14.985 6.025 ;
       RECT 14.080 5.800 14.960 5.960 ;
       RECT 14.080 5.800 14.240 6.310 ;
@@ -382,8 +382,10 @@ MACRO thx_sdtdff_1
       RECT 9.520 4.540 9.680 4.780 ;
       RECT 9.495 4.475 9.705 4.765 ;
       RECT 13.815 5.315 14.025 5.605 ;
-      RECT 13.840 5.380 14.660 5.540 ;
-      RECT 14.500 4.720 14.660 5.540 ;
+      RECT 13.840 5.190 14.000 5.540 ;
+      RECT 13.840 5.190 14.240 5.350 ;
+      RECT 14.080 4.820 14.240 5.350 ;
+      RECT 14.080 4.820 14.660 4.980 ;
       RECT 6.100 0.830 6.680 0.990 ;
       RECT 6.520 0.830 6.680 1.340 ;
       RECT 6.520 1.180 8.780 1.340 ;
@@ -398,12 +400,12 @@ MACRO thx_sdtdff_1
       RECT 9.495 2.795 9.705 3.085 ;
       RECT 9.460 2.860 9.680 3.020 ;
       RECT 9.460 2.780 9.620 3.020 ;
-      RECT 8.560 4.720 8.780 4.880 ;
-      RECT 8.560 4.720 8.720 5.540 ;
+      RECT 8.560 4.820 8.780 4.980 ;
+      RECT 8.560 4.820 8.720 5.540 ;
       RECT 8.535 5.315 8.745 5.605 ;
       RECT 10.455 5.735 10.665 6.025 ;
       RECT 10.480 5.800 12.140 5.960 ;
-      RECT 11.980 4.720 12.140 5.960 ;
+      RECT 11.980 4.820 12.140 5.960 ;
       RECT 11.140 0.830 11.720 0.990 ;
       RECT 11.560 0.830 11.720 1.340 ;
       RECT 11.560 1.180 12.140 1.340 ;
@@ -423,11 +425,11 @@ MACRO thx_sdtdff_1
       RECT 11.415 5.315 11.625 5.605 ;
       RECT 11.440 5.380 11.720 5.540 ;
       RECT 11.560 5.330 11.720 5.590 ;
-      RECT 6.940 4.720 7.100 5.960 ;
+      RECT 6.940 4.820 7.100 5.960 ;
       RECT 6.940 5.800 9.680 5.960 ;
       RECT 9.520 5.800 9.680 6.380 ;
       RECT 9.520 6.220 10.460 6.380 ;
-      RECT 10.300 6.220 10.460 6.730 ;
+      RECT 10.300 6.220 10.460 6.680 ;
       RECT 6.640 4.540 7.100 4.700 ;
       RECT 6.615 4.475 6.825 4.765 ;
       RECT 6.615 1.955 6.825 2.245 ;
@@ -462,8 +464,8 @@ MACRO thx_sdtdff_1
       RECT 24.580 5.380 25.160 5.540 ;
       RECT 25.000 5.190 25.160 5.540 ;
       RECT 25.000 5.140 25.160 5.400 ;
-      RECT 20.380 4.720 20.720 4.880 ;
-      RECT 20.560 4.720 20.720 5.120 ;
+      RECT 20.380 4.820 20.720 4.980 ;
+      RECT 20.560 4.820 20.720 5.120 ;
       RECT 20.535 4.895 20.745 5.185 ;
       RECT 26.295 4.475 26.505 4.765 ;
       RECT 26.260 4.540 26.480 4.700 ;
@@ -472,7 +474,7 @@ MACRO thx_sdtdff_1
       RECT 20.560 5.380 21.200 5.540 ;
       RECT 21.040 5.380 21.200 6.380 ;
       RECT 21.040 6.220 21.380 6.380 ;
-      RECT 21.220 6.220 21.380 6.730 ;
+      RECT 21.220 6.220 21.380 6.680 ;
       RECT 20.055 1.535 20.265 1.825 ;
       RECT 19.960 1.600 20.240 1.760 ;
       RECT 19.960 1.550 20.120 1.810 ;
@@ -483,8 +485,8 @@ MACRO thx_sdtdff_1
       RECT 22.455 4.895 22.665 5.185 ;
       RECT 22.480 4.960 22.640 5.350 ;
       RECT 22.480 5.140 22.640 5.400 ;
-      RECT 25.840 4.720 26.420 4.880 ;
-      RECT 25.840 4.720 26.000 5.540 ;
+      RECT 25.840 4.820 26.420 4.980 ;
+      RECT 25.840 4.820 26.000 5.540 ;
       RECT 25.840 5.330 26.000 5.590 ;
       RECT 20.380 0.760 20.720 0.920 ;
       RECT 20.535 0.695 20.745 0.985 ;
@@ -517,8 +519,9 @@ MACRO thx_sdtdff_1
       RECT 18.135 4.475 18.345 4.765 ;
       RECT 21.015 4.475 21.225 4.765 ;
       RECT 21.040 4.540 21.380 4.700 ;
-      RECT 17.680 4.720 18.020 4.880 ;
-      RECT 17.680 4.720 17.840 5.540 ;
+      RECT 17.860 4.820 18.020 5.120 ;
+      RECT 17.680 4.960 18.020 5.120 ;
+      RECT 17.680 4.960 17.840 5.540 ;
       RECT 17.200 5.380 17.840 5.540 ;
       RECT 17.200 5.380 17.360 5.960 ;
       RECT 17.175 5.735 17.385 6.025 ;
@@ -531,10 +534,10 @@ MACRO thx_sdtdff_1
       RECT 14.295 1.955 14.505 2.245 ;
       RECT 16.215 1.955 16.425 2.245 ;
       RECT 16.240 1.970 16.400 2.230 ;
-      RECT 19.540 4.720 19.700 6.310 ;
+      RECT 19.540 4.820 19.700 6.310 ;
       RECT 19.120 6.150 19.700 6.310 ;
-      RECT 19.120 6.150 19.280 6.730 ;
-      RECT 18.700 6.570 19.280 6.730 ;
+      RECT 19.120 6.150 19.280 6.680 ;
+      RECT 18.700 6.520 19.280 6.680 ;
       RECT 19.540 5.800 20.720 5.960 ;
       RECT 20.560 5.750 20.720 6.010 ;
       RECT 17.860 2.780 18.320 2.940 ;
@@ -564,7 +567,7 @@ MACRO thx_sdtdff_1
       RECT 21.975 2.795 22.185 3.085 ;
       RECT 22.000 2.860 22.220 3.020 ;
       RECT 22.060 2.780 22.220 3.020 ;
-      RECT 23.740 4.720 23.900 5.120 ;
+      RECT 23.740 4.820 23.900 5.120 ;
       RECT 23.440 4.960 23.900 5.120 ;
       RECT 23.415 4.895 23.625 5.185 ;
       RECT 27.255 4.475 27.465 4.765 ;
@@ -595,10 +598,10 @@ MACRO thx_sdtdff_1
       RECT 22.960 5.380 24.320 5.540 ;
       RECT 24.160 5.190 24.320 5.540 ;
       RECT 24.160 5.140 24.320 5.400 ;
-      RECT 22.060 4.720 22.220 6.380 ;
+      RECT 22.060 4.820 22.220 6.380 ;
       RECT 22.060 6.220 22.640 6.380 ;
-      RECT 22.480 6.220 22.640 6.730 ;
-      RECT 22.480 6.570 23.060 6.730 ;
+      RECT 22.480 6.220 22.640 6.680 ;
+      RECT 22.480 6.520 23.060 6.680 ;
       RECT 22.000 4.540 22.220 4.700 ;
       RECT 21.975 4.475 22.185 4.765 ;
       RECT 22.455 2.375 22.665 2.665 ;
@@ -618,8 +621,8 @@ MACRO thx_sdtdff_1
       RECT 25.420 2.020 25.580 2.370 ;
       RECT 25.420 2.210 26.840 2.370 ;
       RECT 26.680 2.160 26.840 2.420 ;
-      RECT 22.900 6.570 23.120 6.730 ;
-      RECT 22.960 6.220 23.120 6.730 ;
+      RECT 22.900 6.520 23.120 6.680 ;
+      RECT 22.960 6.220 23.120 6.680 ;
       RECT 22.960 6.220 23.900 6.380 ;
       RECT 23.740 6.150 23.900 6.380 ;
       RECT 23.740 6.150 25.160 6.310 ;
@@ -640,10 +643,9 @@ MACRO thx_sdtdff_1
       RECT 23.600 2.560 23.740 2.840 ;
       RECT 6.825 4.475 6.940 4.765 ;
       RECT 7.940 4.475 8.055 4.765 ;
-      RECT 13.520 4.720 13.660 5.000 ;
+      RECT 13.520 4.820 13.660 5.000 ;
       RECT 18.020 4.475 18.135 4.765 ;
-      RECT 17.840 4.720 17.860 5.000 ;
-      RECT 20.540 4.720 20.560 5.000 ;
+      RECT 17.840 4.960 17.860 5.540 ;
       RECT 20.540 4.960 20.560 5.540 ;
       RECT 23.625 4.670 23.740 4.930 ;
       RECT 13.385 6.425 13.820 6.590 ;
@@ -654,23 +656,28 @@ MACRO thx_sdtdff_1
       RECT 9.705 5.380 9.880 5.605 ;
       RECT 10.640 5.380 10.720 5.540 ;
       RECT 10.640 5.190 10.720 5.400 ;
+      RECT 15.280 4.765 15.465 4.820 ;
       RECT 7.305 1.550 7.360 1.810 ;
       RECT 7.520 5.330 7.575 5.590 ;
       RECT 9.015 2.665 9.200 2.680 ;
       RECT 13.545 6.220 13.660 6.445 ;
       RECT 3.920 1.180 4.000 1.340 ;
       RECT 3.920 1.200 4.000 1.460 ;
+      RECT 14.025 5.315 14.080 5.605 ;
       RECT 10.935 0.990 11.145 1.115 ;
+      RECT 6.800 4.605 6.965 4.980 ;
       RECT 20.960 2.160 21.040 2.370 ;
+      RECT 26.295 4.765 26.505 4.820 ;
       RECT 24.320 2.160 24.375 2.420 ;
-      RECT 17.680 4.630 18.020 4.790 ;
-      RECT 18.020 4.720 18.135 4.880 ;
+      RECT 17.995 4.605 18.160 4.980 ;
       RECT 23.625 4.895 23.740 5.120 ;
       RECT 19.785 2.160 19.960 2.420 ;
+      RECT 22.480 6.380 23.060 6.520 ;
       RECT 22.455 2.370 22.640 2.375 ;
       RECT 22.480 2.370 22.665 2.375 ;
       RECT 27.440 5.190 27.520 5.400 ;
       RECT 10.960 1.065 11.300 1.230 ;
+      RECT 17.840 4.605 17.995 4.980 ;
       RECT 8.535 6.520 8.780 6.890 ;
       RECT 11.415 5.315 11.720 5.615 ;
       RECT 19.960 1.535 20.265 1.835 ;
