@@ -89,7 +89,7 @@ compares.
 | signoff/ | thoxgrid.toml, the locked thoxgrid.limits.toml, pending |
 | platform/ | the library's OpenROAD-flow-scripts platform (configuration, tracks, power grid, tap columns and their checks) and the checks' tests, usable by any block |
 | block/ | thx_cfgreg16 netlist, constraints, testbench, design configuration and gate-level test |
-| benches/ | own benches and their tests: twin separation and keep-apart distances on the GDS (twins.py), setup record of the SDT latch (sdt_setup.py) |
+| benches/ | own benches and their tests: twin separation and keep-apart distances on the GDS (twins.py), setup record of the SDT latch (sdt_setup.py), D2 chain margin of the SDT flip-flop (d2.py) |
 | doc/ | template.rst, generator.rst, sdt.rst, block.rst, design_review.rst |
 | tests/ | cases/ (the project's own test inputs), faults/ (deliberate test bugs that the sign-off run applies to a copy) |
 | tools/ | set-up check and its tests, CI stage timer |
