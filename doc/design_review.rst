@@ -139,7 +139,11 @@ The first round of the design review found the nine cases in the table below.
        its own inverted clock (section 6.3).
      - tshort bench (short_sdt, short_coverage).
      - In part. Each half of thx_sdtlat_1 makes its own inverted clock
-       (GN1, GN2) from G. The tshort bench comes with thx_sdtdff_1.
+       (GN1, GN2) from G, and each half of both latches of thx_sdtdff_1
+       makes its own from CLK (M_GN1, M_GN2, S_GN1, S_GN2 in
+       cells/thx_sdtdff_1.cdl), so no node drives both halves of a latch
+       there. The tshort bench, which shorts each clock device, comes with
+       thx_dff_1.
    * - R3
      - High
      - The stage budgets added to 58 minutes on 8 cores, and the parallel
@@ -162,7 +166,10 @@ The first round of the design review found the nine cases in the table below.
      - The chain is sized for the fast corner now, with an even number of
        inverters, and that run is recorded with the design (section 6.3).
      - d2 bench at tt and ss (d2.margin_ps), and the recorded fast-corner run.
-     - Not built yet. It comes with thx_sdtdff_1 and the d2 bench.
+     - In this landing. The chain of two inverters with 1.50 um channels
+       gives d2.margin_ps of 749 ps at tt and 1468 ps at ss in the sign-off
+       run, and 359 ps at mos_ff (3.6 V, -40 C) in the recorded run of the
+       same script on the same extracted netlist (doc/sdt.rst, section 6.4).
    * - R5
      - Medium
      - thx_cfgreg16 needs thx_mux2_1 and the ties. Two cells two sites apart
@@ -201,9 +208,12 @@ The first round of the design review found the nine cases in the table below.
      - The generator labels the probed nets in the top cell. A later trial
        showed that such labels pass lvs, pex and lef (sections 8.1 and 11).
      - Fault d2_chain_short.
-     - In part. The generator labels A, B, QN1 and QN2 of thx_sdtlat_1 in the
-       top cell (recipe key label), and lvs, pex and lef pass with the labels
-       (doc/sdt.rst). The d2 bench and the fault come with thx_sdtdff_1.
+     - In this landing. The generator labels M_D1, M_D2, M_A, M_B, M_QN1,
+       M_QN2 and the slave's six nets of thx_sdtdff_1 in the top cell, lvs,
+       pex and lef pass with them, and the d2 bench probes M_A, M_B, M_D1 and
+       M_D2 through those labels. The sign-off entry d2_chain_short requires
+       spec:d2_margin to fail on the copy whose chain has 0.45 um channels
+       (section 6 below gives the run).
    * - R9
      - Low
      - Actives of two contacted columns 0.48 um apart are 0.18 um apart, and
@@ -313,12 +323,16 @@ state without naming its latch.
        placer's constraint and in the layout measurement.
      - Separation bench of thx_sdtlat_1, applied to both latches of
        thx_sdtdff_1.
-     - In part. The placer (a twin line's latch=PREFIX, with tests in
+     - In this landing. The placer (a twin line's latch=PREFIX, with tests in
        generator/tests/test_placer.cpp) and the twins bench (a pair's latch
        prefix in benches/twins.toml, with tests in benches/tests) both
-       refuse a separator of another latch. Applying the rule to both latches
-       of thx_sdtdff_1 comes with that cell, and stands on signoff/pending
-       under the key plan:twins:same-latch-separator until then.
+       refuse a separator of another latch. In this landing both apply the
+       rule to both latches of thx_sdtdff_1 (latch=MM\_ and latch=MS\_ in
+       its recipe and in benches/twins.toml, the states given per latch):
+       the sign-off run found all 16 pairs separated by a device of their
+       own latch (doc/sdt.rst, section 6.3), and benches/tests holds cases in
+       which a separator of the other latch, or a device whose gate the state
+       does not set, does not count.
 
 
 5. Review of the landed library
@@ -528,3 +542,95 @@ change no verdict or figure.
 check_tap_fit.tcl had no mutant in the draw. Its tests now also hold a wide
 single-height cell in both read orders, a pitch of 64 and 62 sites, a
 three-site tap, a missing tap cell and a garbled pitch.
+
+
+6. Review of the flip-flop plan
+===============================
+
+A reviewer read the plan again after the first landing, when it recorded
+what was built and a trial of the flip-flop on the landed generator, and
+found the five cases in the table below. Their tests came with
+thx_sdtdff_1 in this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 16 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - E1
+     - High
+     - A fault whose row is a bench's re-runs that bench at every corner on
+       a rebuilt copy. The five glitch and d2 entries cost two glitch
+       benches, three d2 benches and five rebuilds of thx_sdtdff_1, more than
+       the 20 core-minutes that were left.
+     - A faults row of 20 core-minutes, the glitch width search only after
+       the SDT flip-flop held every phase, and one transient's time recorded
+       at the first flip-flop landing (section 12).
+     - The 2-core CI run with every bench.
+     - In part. One transient of the extracted flip-flop (10 ns, 10 ps
+       steps) took 1.7 s of processor time at tt and 1.9 s at ss, against
+       0.6 to 1.0 s in the schematic-level trial (doc/sdt.rst, section 6.6),
+       so the glitch bench's 270 runs a corner would take some 16
+       core-minutes for both corners, not 7. The d2 bench took about 21 s a
+       corner, and the generator 20 s for the flip-flop. The glitch, short
+       and charge benches and the 2-core run come with thx_dff_1.
+   * - E2
+     - Medium
+     - The master has the other clock polarity, its node A also drives the
+       slave's inverter, and the input inverter's unequal edges widen a
+       300 ps glitch. All three shrink the margin that a setup taken from
+       thx_sdtlat_1 gives.
+     - The d2 bench glitches D of the extracted flip-flop, measures at the
+       master's A and B, and subtracts the master's own setup found on the
+       same netlist (sections 6.3 and 8).
+     - d2 bench, and a second opinion at one point.
+     - In this landing. benches/d2.py does so at tt and ss in the sign-off
+       run (748.5 ps and 1468.3 ps). Its tests compare the ends of one glitch
+       with a separate plain ngspice deck, which agrees within 1 ps at tt,
+       and check the arithmetic of the margin with cases just past zero.
+   * - E3
+     - Medium
+     - With D2 of the master rewired to D1, a margin measured between the
+       nets D1 and D2 still reads the chain's delay, and with D2 merged into
+       D1 the probe of a vanished net voids the run.
+     - The chain is measured at A and B, which are labelled in every variant
+       (sections 6.3 and 11).
+     - Fault entry d2_wired_to_d1 on spec:d2_margin.
+     - In part. The bench measures at M_A and M_B. A scratch netlist with the
+       master's half-2 gate fed from M_D1, run while the bench was written,
+       gave a margin of -839 ps at tt, -1141 ps at ss and -703 ps at ff. The
+       fault entry comes with the glitch bench and stands on
+       signoff/pending.
+   * - E4
+     - Medium
+     - The glitch, short and charge benches need thx_dff_1, so the central
+       cells could not pass every check before it existed.
+     - The hardness benches come after the rest of the core; the central
+       cells pass the drawn and model checks and the d2 and twins benches
+       first (section 1).
+     - The order of the issues.
+     - In this landing. thx_sdtdff_1 passes the drawn checks, the d2 bench
+       and the twins bench; the glitch, short and charge rows stand on
+       signoff/pending until thx_dff_1 lands.
+   * - E5
+     - Medium
+     - With the master holding, a strike that raises the drains of both
+       local inverted clocks, facing each other 0.68 um apart across the
+       PMOS rows, opens both pass gates and turns off both keepers. The
+       slave's D1 and D2 inverters near the falling edge are alike.
+     - The two inverted clocks of each latch, the slave's D1 and D2 and the
+       master's D1 and D2 are keep-apart pairs, measured by the twins bench
+       and struck together by the qcrit bench (section 6.3).
+     - keepapart_distance and qcrit_twin_pairs.
+     - In part. The recipe and benches/twins.toml hold all eight pairs, and
+       the twins bench measures them: the inverted clocks are 11.472 um
+       (master) and 4.788 um (slave) apart, the master's D1 and D2
+       3.743 um, and the slave's D1 and D2 1.722 um, which misses the
+       stretch row of 2.0 um and stands on signoff/pending. The qcrit bench
+       comes with thx_dff_1.
+

@@ -143,7 +143,7 @@ unchanged byte for byte.
   no latch's nets cross the other's.
 
 A run of the flip-flop alone on 2026-12-20, with the generator of commit
-f6812ec, ended its first routing iteration after 8.1 s, converged after
+f6812ec and the first schematic (chain gates of 1.70 um), ended its first routing iteration after 8.1 s, converged after
 15.7 s and wrote both views after 19.5 s of wall time.
 
 The notch fills of section 3 were changed in the same work, because the
@@ -153,8 +153,8 @@ thx_sdtlat_1.
 
 The table below gives the generator on thx_sdtdff_1 for four seeds, with and
 without the groups, from a run on 2026-12-20 with the generator of commit
-f6812ec, each run limited to 150 s of wall time, several runs sharing the
-machine. The recipe takes seed 2.
+f6812ec and the schematic of commit 10eaea7, each run limited to 150 s of
+wall time, six runs sharing the machine. The recipe takes seed 2.
 
 .. list-table::
    :header-rows: 1
@@ -174,17 +174,17 @@ machine. The recipe takes seed 2.
      - 2
      - 59
      - 14
-     - 21.2
+     - 20.0
    * - yes
      - 3
      - 58
-     - 56
-     - 41.3
+     - 21
+     - 25.2
    * - yes
      - 4
-     - 58
-     - 124
-     - 79.0
+     - not routed in 150 s
+     -
+     -
    * - no
      - 1
      - not routed in 150 s
@@ -193,11 +193,11 @@ machine. The recipe takes seed 2.
    * - no
      - 2
      - 59
-     - 31
-     - 28.1
+     - 73
+     - 45.1
 
-The router still fails to converge for some placements (seed 1 above), so a
-new cell may need another seed. The flip-flop is 59 sites (28.32 um) wide,
+The router still fails to converge for some placements (seeds 1 and 4
+above), so a new cell may need another seed. The flip-flop is 59 sites (28.32 um) wide,
 which fits the 61 free sites between the tap columns, and its area is
 214.1 um\ :sup:`2` (signoff lvs figure), 2.27 times that of thx_sdtlat_1
 (26 sites, 94.349 um\ :sup:`2`).

@@ -1,11 +1,11 @@
 .. ---------------------------------------------------------------------------
 .. sdt.rst
-.. SDT latch of the thoxgrid library
+.. SDT latch and flip-flop of the thoxgrid library
 .. ---------------------------------------------------------------------------
 
-=======================
-thx_sdtlat_1 datasheet
-=======================
+==============================================
+thx_sdtlat_1 and thx_sdtdff_1 datasheet
+==============================================
 
 thx_sdtlat_1 is the separate dual-transistor (SDT) latch of "Separate
 Dual-Transistor Registers" (Zhao and Dey, section 3.1), re-sized for the
@@ -272,3 +272,259 @@ Liberty view is written for it. With a 300 ps glitch, the D2 chain of
 thx_sdtdff_1 must therefore exceed about 555 ps at ff (255 ps + 300 ps),
 746 ps at ss and 606 ps at tt at these slews, and is checked again on the
 flip-flop's own extracted cell.
+
+
+6. Flip-flop thx_sdtdff_1
+=========================
+
+thx_sdtdff_1 is the SDT flip-flop: a master SDT latch, transparent while
+CLK = 0, and a slave SDT latch, transparent while CLK = 1, built as
+thx_sdtlat_1 is. Q takes D at the rising edge of CLK. D is inverted once at
+the input and reaches the master's D1 directly and its D2 through the D2
+delay chain, so a glitch on D reaches the master's two nodes at different
+times and the master holds while its copies differ.
+
+6.1 Ports
+---------
+
+The ports are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock, rising edge
+   * - D
+     - input
+     - data
+   * - Q
+     - output
+     - stored value
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground
+
+6.2 Circuit
+-----------
+
+The schematic (cells/thx_sdtdff_1.cdl) holds 70 transistors. Every device
+name carries its stage: MI for the input inverter, MC for the chain, MM_ for
+the master, MX for the two inverters from the master to the slave, MS_ for
+the slave and MQ for the output C-element. Net names of the master start
+with M\_ and those of the slave with S\_.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Stage
+     - Circuit
+   * - Input inverter
+     - D to M_D1, as thx_inv_1 (0.64 um and 0.93 um)
+   * - D2 chain
+     - two inverters, M_D1 to DC to M_D2, channels of 1.50 um, widths
+       0.30 um except the last PMOS (0.50 um)
+   * - Master
+     - half h takes M_Dh through a transmission gate to M_A or M_B, makes its
+       own inverted clock M_GNh from CLK, and drives M_QNh from an inverting
+       C-element; the gates pass while CLK = 0 and the keepers pull while
+       CLK = 1
+   * - Transfer inverters
+     - M_A to S_D1 and M_B to S_D2, one each
+   * - Slave
+     - as thx_sdtlat_1 with G = CLK, its nets S_A, S_B, S_QN1, S_QN2, S_GN1,
+       S_GN2
+   * - Output
+     - inverting C-element on S_QN1 and S_QN2 to Q
+
+No node drives both halves of a latch, and there is no shared inverted
+clock. Each latch holds the eight twin pairs of thx_sdtlat_1 (M1 to M8 in
+both halves), 16 pairs in all.
+
+6.3 Layout
+----------
+
+The cell is double height and 59 sites (28.32 um) wide, 214.1 um2 by the
+lvs figure of ``signoff run``, 2.27 times the area of thx_sdtlat_1. The
+generator's recipe puts half 1 of both latches, the input inverter, the
+first transfer inverter and the output C-element in the lower band, and
+half 2 of both latches, the chain and the second transfer inverter in the
+upper band. Its groups keep, from left to right, the input inverter and
+the chain, the master, the transfer inverters, the slave and the output
+C-element, so each latch is wired within its own span (doc/generator.rst,
+section 4). The nets M_D1, M_D2, M_A, M_B, M_QN1, M_QN2, S_D1, S_D2, S_A,
+S_B, S_QN1 and S_QN2 carry Metal1 labels for the benches.
+
+Each twin pair is judged in its own latch's two stored states, and its
+separator must be ON in that state and belong to the same latch (a device
+name starting with MM\_ or MS\_). The figures below come from the twins
+bench in the sign-off run of 2026-12-20 at commit b6fb902.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 26 24
+
+   * - Pair
+     - OFF in
+     - Separated by
+     - Distance (um)
+   * - MM_1_1, MM_2_1
+     - M_A = M_B = 0
+     - MM_5_1
+     - 2.910
+   * - MM_3_1, MM_4_1
+     - M_A = M_B = 1
+     - MM_8_1
+     - 2.910
+   * - MM_5_1, MM_6_1
+     - M_A = M_B = 1
+     - MM_1_1
+     - 2.910
+   * - MM_7_1, MM_8_1
+     - M_A = M_B = 0
+     - MM_4_1
+     - 2.910
+   * - MM_1_2, MM_2_2
+     - M_A = M_B = 0
+     - MM_5_2
+     - 2.070
+   * - MM_3_2, MM_4_2
+     - M_A = M_B = 1
+     - MM_7_2
+     - 2.910
+   * - MM_5_2, MM_6_2
+     - M_A = M_B = 1
+     - MM_2_2
+     - 2.910
+   * - MM_7_2, MM_8_2
+     - M_A = M_B = 0
+     - MM_4_2
+     - 2.070
+   * - MS_1_1, MS_2_1
+     - S_A = S_B = 0
+     - MS_5_1
+     - 2.910
+   * - MS_3_1, MS_4_1
+     - S_A = S_B = 1
+     - MS_8_1
+     - 2.910
+   * - MS_5_1, MS_6_1
+     - S_A = S_B = 1
+     - MS_2_1
+     - 2.910
+   * - MS_7_1, MS_8_1
+     - S_A = S_B = 0
+     - MS_4_1
+     - 2.910
+   * - MS_1_2, MS_2_2
+     - S_A = S_B = 0
+     - MS_5_2
+     - 2.910
+   * - MS_3_2, MS_4_2
+     - S_A = S_B = 1
+     - MS_7_2
+     - 4.590
+   * - MS_5_2, MS_6_2
+     - S_A = S_B = 1
+     - MS_1_2
+     - 2.070
+   * - MS_7_2, MS_8_2
+     - S_A = S_B = 0
+     - MS_4_2
+     - 2.070
+
+The keep-apart pairs of both latches are the two nodes, the two C-element
+outputs, the two local inverted clocks and the two data inputs. The least
+distances between their drain diffusions, from the same run, are the
+following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Pair
+     - Master (um)
+     - Slave (um)
+   * - A, B
+     - 8.682
+     - 3.299
+   * - QN1, QN2
+     - 3.504
+     - 2.416
+   * - GN1, GN2
+     - 11.472
+     - 4.788
+   * - D1, D2
+     - 3.743
+     - 1.722
+
+The slave's D1 and D2 miss the specification's stretch row of 2.0 um: the
+PMOS drains of the two transfer inverters face each other across the PMOS
+rows, 1.29 um apart in x and 1.14 um in y. The row stands on
+signoff/pending.
+
+6.4 D2 margin
+-------------
+
+The D2 chain must delay a glitch on D by more than the master's setup plus
+the 300 ps of the glitch. benches/d2.py places a 300 ps glitch on D of the
+extracted flip-flop with the master transparent (CLK = 0), in both senses,
+and measures at M_A and M_B the gap from the end of the glitch on M_A to
+the start of its copy on M_B. The master's own setup is found on the same
+netlist, with M_D2 held equal to M_D1 so that the chain is not counted, as
+the least lead of D before the rising CLK edge at which Q reaches 10% of
+the new rail 2 ns after the clock ramp. The margin is the gap less the
+slower setup, for the worse sense. The sign-off run simulates tt and ss.
+The ff corner is run by the same script outside sign-off
+(``python3 benches/d2.py --corner ff --netlist
+build/extracted/thx_sdtdff_1.spice``). The figures below come from that
+script on the extracted netlist of commit b6fb902 on 2026-12-20, with 20 ps
+edges on D and a 300 ps edge on CLK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure (ps)
+     - tt (3.3 V, 25 C)
+     - ss (3.0 V, 125 C)
+     - ff (3.6 V, -40 C)
+   * - Chain delay, faster and slower edge
+     - 1530, 1669
+     - 2478, 2505
+     - 1031, 1169
+   * - Gap, 0-1-0 and 1-0-1 glitch
+     - 1182, 1565
+     - 2136, 2619
+     - 687, 959
+   * - Master setup, D rise and D fall
+     - 297, 434
+     - 426, 668
+     - 242, 328
+   * - Margin (d2.margin_ps)
+     - 749
+     - 1468
+     - 359
+
+The planted fault tests/faults/d2_chain_short.patch cuts the chain's
+channels to 0.45 um. In a run of the d2 bench on the extracted netlist of
+the faulty copy on 2026-12-20, the chain delay fell to 193 ps at tt, 296 ps
+at ss and 145 ps at ff, and the margin to -508, -637 and -453 ps, while the
+faulty flip-flop still stored 1, 0, 0, 1. The sign-off run requires
+spec:d2_margin to fail on that copy.
+
+
+6.6 Simulation time
+-------------------
+
+The hardness benches simulate the extracted flip-flop many times, so the
+time of one transient sets their budget. One transient of 10 ns with steps
+of at most 10 ps, with a glitch on D and one rising clock edge, took 1.5 s
+of analysis and 1.7 s of processor time at tt, and 1.7 s and 1.9 s at ss,
+with one ngspice thread, on the extracted netlist of commit b6fb902 on
+2026-12-20. The schematic-level trial of the plan had taken 0.6 to 1.0 s.
