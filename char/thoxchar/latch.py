@@ -40,6 +40,7 @@ NUMERICS        = (LATCH_OPTIONS, PRINT_STEP_NS, LARGEST_STEP_NS)
 MIDPOINT_SHARE = 0.03
 
 LATCH_KEYS = {"enable", "data", "together", "output"}
+OPERATING_STARTS = ("walk", "clipped", "rails")
 
 
 @dataclass(frozen=True)
@@ -65,7 +66,8 @@ class Constraint:
 @dataclass
 class Width:
     pin: str
-    table: list             # one value for each enable slew
+    table: list             # high pulse, one value for each enable slew
+    low: list = None        # low pulse of a flip-flop's clock, likewise
 
 
 @dataclass
@@ -160,9 +162,9 @@ def stored(final, vdd, high):
     return abs(final - (vdd if high else 0.0)) <= SETTLED * vdd
 
 
-def deck_start(bench, title, drives, held, output, load):
+def deck_start(bench, title, drives, held, output, load, options=LATCH_OPTIONS):
     """Header, held node voltages of a closed latch, load and options."""
-    return bench.header(title, drives) + list(held) + [f"cload {bench.node(output)} 0 {load:g}p", LATCH_OPTIONS]
+    return bench.header(title, drives) + list(held) + [f"cload {bench.node(output)} 0 {load:g}p", options]
 
 
 def crossing_lines(bench, pin, name, rising, which):
@@ -172,10 +174,10 @@ def crossing_lines(bench, pin, name, rising, which):
     return [f"let {name} = -1", f"meas tran {name} when v({bench.node(pin)})={level:g} {edge}={which}"]
 
 
-def single_deck(bench, title, drives, held, output, load, stop, measures, keys):
+def single_deck(bench, title, drives, held, output, load, stop, measures, keys, options=LATCH_OPTIONS):
     """One transient; measures are control lines."""
     stop = whole_steps(stop)
-    lines = deck_start(bench, title, drives, held, output, load) + [".control", transient_line(stop)]
+    lines = deck_start(bench, title, drives, held, output, load, options) + [".control", transient_line(stop)]
     lines += [line.replace("STOP", f"{stop:.6g}").replace("LAST", f"{stop - 2 * PRINT_STEP_NS:.6g}") for line in measures]
     lines += [f"print {key}" for key in keys] + [".endc", ".end", ""]
     return "\n".join(lines), keys
@@ -220,9 +222,10 @@ def held_lines(text, output_node):
     return [f".ic v({node})={volts}" for node, volts in found if node.startswith("xdut.") or node == output_node]
 
 
-def operating_deck(bench, latch, states, nodesets):
+def operating_deck(bench, latch, states, nodesets, start="walk"):
     """Supply power of every state at once, each a copy of the cell started
-    from its own node voltages."""
+    from its own node voltages (start walk), from those clipped to the rails
+    (clipped) or from the nearer rail of each (rails)."""
     vdd = bench.corner.vdd
     header = bench.header("leakage", {})
     lines = header[:3]
@@ -234,6 +237,10 @@ def operating_deck(bench, latch, states, nodesets):
         lines += [f"v{bench.node(pin)} {bench.node(pin)} 0 {vdd if high else 0:g}" for pin, high in levels.items()]
         lines += [".ends", f"x{index} state{index}"]
         for node, volts in re.findall(r"v\((\S+?)\)\s*=\s*(\S+)", nodesets[index]):
+            if start == "clipped":
+                volts = f"{min(max(float(volts), 0.0), vdd):.6g}"
+            elif start == "rails":
+                volts = f"{vdd if float(volts) > vdd / 2 else 0:g}"
             lines.append(f".nodeset v(x{index}.{node})={volts}")
     lines += [".control", "op"]
     for index in range(len(states)):
@@ -244,25 +251,44 @@ def operating_deck(bench, latch, states, nodesets):
     return "\n".join(lines), keys
 
 
-def characterise_states(bench, latch, workers):
-    """Leakage of every legal state, and the held node voltages of each."""
-    states = latch_states(latch)
+def characterise_states(bench, latch, workers, states=None, walk_deck=state_deck, retry=False):
+    """Leakage of every legal state, and the held node voltages of each.
+    states and walk_deck default to the latch's own.  With retry, each state's
+    operating point runs on its own and, where it loses the state, again
+    from the other starts of operating_deck."""
+    states = states or latch_states(latch)
+    tag = f"{bench.cell}_{bench.corner.name}"
 
-    def walk(_):
-        folder = workers.folder()
-        nodesets = []
-        for (enable, data, level), _ in states:
-            text, keys, nodes = state_deck(bench, latch, enable, data, level)
-            name = f"{bench.cell}_{bench.corner.name}_state_{int(enable)}{int(data)}{int(level)}"
-            if not stored(workers.one(name, text, keys)["final"], bench.corner.vdd, level):
-                raise CharacteriserError(f"{bench.cell} at {bench.corner.name}: the walk into state "
-                                         f"G={int(enable)} D={int(data)} did not store {int(level)}")
-            with open(os.path.join(folder, nodes)) as file:
-                nodesets.append(file.read())
-        text, keys = operating_deck(bench, latch, states, nodesets)
-        return nodesets, workers.one(f"{bench.cell}_{bench.corner.name}_leakage", text, keys)
+    def walk(state):
+        enable, data, level = state
+        text, keys, nodes = walk_deck(bench, latch, enable, data, level)
+        if not stored(workers.one(f"{tag}_state_{int(enable)}{int(data)}{int(level)}", text, keys)["final"],
+                      bench.corner.vdd, level):
+            raise CharacteriserError(f"{bench.cell} at {bench.corner.name}: the walk into state "
+                                     f"{latch.enable}={int(enable)} {latch.data}={int(data)} did not store "
+                                     f"{int(level)}")
+        with open(os.path.join(workers.folder(), nodes)) as file:
+            return file.read()
 
-    nodesets, values = workers.map(walk, [None])[0]
+    nodesets = workers.map(walk, [state for state, _ in states])
+    if not retry:
+        values = workers.run([(f"{tag}_leakage", *operating_deck(bench, latch, states, nodesets))])[0]
+    else:
+        # Newton's method can lose a held state from any one start: floating
+        # stack nodes that coupling left beyond the rails, or node sets
+        # rounded to the wrong rail, send it to gmin stepping.
+        def settle(index):
+            level = states[index][0][2]
+            for start in OPERATING_STARTS:
+                text, keys = operating_deck(bench, latch, [states[index]], [nodesets[index]], start)
+                found = workers.one(f"{tag}_leakage_{index}_{start}", text, keys)
+                if stored(found["q0"], bench.corner.vdd, level):
+                    break
+            return found
+
+        values = {}
+        for index, found in enumerate(workers.map(settle, range(len(states)))):
+            values.update({f"p{index}": found["p0"], f"q{index}": found["q0"]})
     leakage, held = {}, {}
     for index, ((enable, data, level), when) in enumerate(states):
         if not stored(values[f"q{index}"], bench.corner.vdd, level):
@@ -313,8 +339,14 @@ def characterise_latch_capacitance(bench, latch, workers, held):
             decks.append((f"{bench.cell}_{bench.corner.name}_enable_{'r' if rising else 'f'}{int(level)}_cap", text, keys))
             plans.append(([latch.enable], rising))
 
+    return average_capacitance(bench, plans, workers.run(decks))
+
+
+def average_capacitance(bench, plans, results):
+    """{pin: {rise, fall}} from charge decks, each plan (pins, rising), averaged
+    over the runs of each pin and edge."""
     found = {}
-    for (pins, rising), values in zip(plans, workers.run(decks)):
+    for (pins, rising), values in zip(plans, results):
         for index, pin in enumerate(pins):
             found.setdefault(pin, {}).setdefault("rise" if rising else "fall", []).append(values[f"c{index}"])
     capacitance = {}
@@ -330,15 +362,17 @@ def characterise_latch_capacitance(bench, latch, workers, held):
 # Input energy with the output standing
 # ---------------------------------------------------------------------------
 
-def quiet_deck(bench, latch, held, pin_kind, rising, level):
+def quiet_deck(bench, latch, held, pin_kind, rising, level, held_high=False, data_tail_ns=0.0):
     """An edge of the enable with data equal to the stored level, or of the
-    data while the latch is closed and stores level, looped over SLEWS_NS."""
+    data while the latch is closed and stores level, looped over SLEWS_NS.
+    With held_high, a falling enable starts from the held state at 1.  The
+    energy window of a data edge grows by data_tail_ns."""
     vdd = bench.corner.vdd
     load = LOADS_PF[0]
     moving = [latch.enable] if pin_kind == "enable" else latch.data_pins
     if pin_kind == "enable":
         drives = {pin: level for pin in latch.data_pins}
-        start_state = (False, level, level) if rising else None
+        start_state = (False, level, level) if rising else ((True, level, level) if held_high else None)
         final = (rising, level, level)
     else:
         drives = {latch.enable: False}
@@ -350,9 +384,10 @@ def quiet_deck(bench, latch, held, pin_kind, rising, level):
     lines = deck_start(bench, title, drives, held[start_state] if start_state else [], latch.output, load)
     lines.append(".control")
     keys = []
+    tail = data_tail_ns if pin_kind == "data" else 0.0
     for index, slew in enumerate(SLEWS_NS):
         ramp = slew * RAMP_PER_SLEW
-        stop = whole_steps(SETTLE_NS + ramp + window_ns(ramp, load))
+        stop = whole_steps(SETTLE_NS + ramp + window_ns(ramp, load) + tail)
         lines += [alter_line(bench, pin, vdd, not rising, [(SETTLE_NS + ramp / 2, slew)]) for pin in moving]
         lines += [transient_line(stop),
                   f"meas tran charge integ i(vvdd) from={SETTLE_NS:g}n to={stop:.6g}n",
@@ -364,11 +399,11 @@ def quiet_deck(bench, latch, held, pin_kind, rising, level):
     return "\n".join(lines), keys, final
 
 
-def characterise_quiet_energy(bench, latch, workers, held, leakage, when_of):
+def characterise_quiet_energy(bench, latch, workers, held, leakage, when_of, held_high=False, data_tail_ns=0.0):
     """{(pin kind, rising): energy for each slew of SLEWS_NS}, averaged over the stored level."""
     decks, plans = [], []
     for pin_kind, rising, level in itertools.product(("enable", "data"), (True, False), (False, True)):
-        text, keys, final = quiet_deck(bench, latch, held, pin_kind, rising, level)
+        text, keys, final = quiet_deck(bench, latch, held, pin_kind, rising, level, held_high, data_tail_ns)
         decks.append((f"{bench.cell}_{bench.corner.name}_{pin_kind}_{'r' if rising else 'f'}{int(level)}_quiet", text, keys))
         plans.append((pin_kind, rising, final))
     energies = {}
@@ -455,7 +490,7 @@ def simulate_enable(bench, latch, held, points, workers, leakage, when_of, quiet
 # Constraint searches
 # ---------------------------------------------------------------------------
 
-def reference_deck(bench, latch, held, kind, data_rising, slew, load):
+def reference_deck(bench, latch, held, kind, data_rising, slew, load, options=LATCH_OPTIONS):
     """Delay with the enable held open (a data edge) or opened for good."""
     vdd = bench.corner.vdd
     edge = [(SETTLE_NS + slew * RAMP_PER_SLEW / 2, slew)]
@@ -471,7 +506,7 @@ def reference_deck(bench, latch, held, kind, data_rising, slew, load):
                 + crossing_lines(bench, latch.output, "tout", data_rising, "last"))
     stop = SETTLE_NS + slew * RAMP_PER_SLEW + SEARCH_TAIL_NS
     return single_deck(bench, f"{kind} reference, data {'rise' if data_rising else 'fall'}, slew {slew:g} ns", drives,
-                       state, latch.output, load, stop, measures, ["tin", "tout"])
+                       state, latch.output, load, stop, measures, ["tin", "tout"], options)
 
 
 def reference_delay(values, what):
@@ -485,7 +520,8 @@ def search_deck(start, stop, low, high, probe_lines, measures, good, steps, base
     (ns) at which good holds, below which it must fail.  probe_lines set the
     sources from the vector value (s); measures and good follow each transient.
     baseline (expression, margin) first runs value = high and sets the vector
-    allowed to the expression there plus the margin."""
+    allowed to the expression there plus the margin.  A third entry, a
+    ceiling, fails every probe where the expression at high exceeds it."""
     stop = whole_steps(stop)
     last = f"{stop - 2 * PRINT_STEP_NS:.6g}"
     trial = probe_lines + [transient_line(stop)]
@@ -494,7 +530,10 @@ def search_deck(start, stop, low, high, probe_lines, measures, good, steps, base
     if baseline:
         # The session's first transient is plot tran1.
         lines += [f"let value = {seconds(high)}"] + trial
-        lines += [f"let far = {baseline[0]}", "setplot const", f"let allowed = tran1.far + {baseline[1]:.6g}", "destroy all"]
+        lines += [f"let far = {baseline[0]}", "setplot const", f"let allowed = tran1.far + {baseline[1]:.6g}"]
+        if len(baseline) > 2:
+            lines += [f"if tran1.far > {baseline[2]:.6g}", "  let allowed = -1", "end"]
+        lines.append("destroy all")
     lines += [f"let low = {seconds(low)}", f"let high = {seconds(high)}",
               "let passed = 0", "let failed = 0", "let probe = 0",
               f"while probe < {steps}",
@@ -565,14 +604,19 @@ def hold_search(bench, latch, data_rising, data_slew, enable_slew, low, high, lo
                        (moved, HOLD_GLITCH * vdd))
 
 
-def pulse_search(bench, latch, held, data_rising, enable_slew, reference_ns, low, high, load, steps=SEARCH_STEPS):
+def pulse_search(bench, latch, held, data_rising, enable_slew, reference_ns, low, high, load, steps=SEARCH_STEPS,
+                 positive=True, options=LATCH_OPTIONS):
     """High pulse of the enable, value ns wide at 50%, that should store new
-    data.  Edges of a pulse shorter than its ramps add up to a lower peak."""
+    data.  Edges of a pulse shorter than its ramps add up to a lower peak.
+    A pulse that is not positive is a low pulse from the held state at 1,
+    after whose rising edge the output should follow."""
     vdd = bench.corner.vdd
+    rest = 0.0 if positive else vdd
     ramp = enable_slew * RAMP_PER_SLEW
     drives = {pin: data_rising for pin in latch.data_pins}
     opened = SETTLE_NS + ramp / 2
-    drives[latch.enable] = wave(vdd, False, [(opened, enable_slew), (opened + high, enable_slew)])
+    drives[latch.enable] = wave(vdd, not positive, [(opened, enable_slew), (opened + high, enable_slew)])
+    peak = f"{vdd:g} * shorter / {seconds(ramp)}" if positive else f"{vdd:g} - {vdd:g} * shorter / {seconds(ramp)}"
     probe_lines = ["let shorter = value",
                    f"if value > {seconds(ramp)}",
                    f"  let shorter = {seconds(ramp)}",
@@ -580,14 +624,15 @@ def pulse_search(bench, latch, held, data_rising, enable_slew, reference_ns, low
                    f"let second = {seconds(SETTLE_NS)} + shorter",
                    f"let third = {seconds(SETTLE_NS + ramp)} + value - shorter + 1e-14",
                    f"let fourth = {seconds(SETTLE_NS + ramp)} + value",
-                   f"let peak = {vdd:g} * shorter / {seconds(ramp)}",
-                   f"alter @v{bench.node(latch.enable)}[pwl] = [ 0 0 {seconds(SETTLE_NS)} 0 "
-                   f"$&second $&peak $&third $&peak $&fourth 0 ]"]
+                   f"let peak = {peak}",
+                   f"alter @v{bench.node(latch.enable)}[pwl] = [ 0 {rest:g} {seconds(SETTLE_NS)} {rest:g} "
+                   f"$&second $&peak $&third $&peak $&fourth {rest:g} ]"]
     measures = (crossing_lines(bench, latch.enable, "tin", True, 1)
                 + crossing_lines(bench, latch.output, "tout", data_rising, "last")
                 + [f"meas tran final find v({bench.node(latch.output)}) at=LASTn"])
-    start = deck_start(bench, f"pulse search, data {'rise' if data_rising else 'fall'}", drives,
-                       held[(False, data_rising, not data_rising)], latch.output, load)
+    title = f"{'pulse' if positive else 'low pulse'} search, data {'rise' if data_rising else 'fall'}"
+    start = deck_start(bench, title, drives, held[(not positive, data_rising, not data_rising)], latch.output, load,
+                       options)
     stop = SETTLE_NS + ramp + high + SEARCH_TAIL_NS
     return search_deck(start, stop, low, high, probe_lines, measures,
                        timely_condition(vdd, data_rising, reference_ns), steps)

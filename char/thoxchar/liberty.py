@@ -48,7 +48,8 @@ def check_tables(cell, arc, corner):
 def library_text(corner, cells, generator):
     """cells: list of dicts with name, area, and for logic cells inputs, outputs, arcs,
     capacitance, leakage (state -> pW) and functions (output -> Liberty text).
-    A latch has latch, constraints, width and input_power in place of functions."""
+    A latch has latch, constraints, width and input_power in place of functions,
+    and a flip-flop has flipflop in place of latch."""
     name = corner.library_name
     lines = [
         "/*",
@@ -65,6 +66,7 @@ def library_text(corner, cells, generator):
         " * A fall_power entry can be slightly negative, because the charge that the",
         " * input couples into VDD on its rising edge returns to the supply then.",
         *(latch_notes() if any("latch" in cell for cell in cells) else []),
+        *(flipflop_notes() if any("flipflop" in cell for cell in cells) else []),
         " */",
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
@@ -110,7 +112,7 @@ def library_text(corner, cells, generator):
         f'    index_1 ("{index_text(SLEWS_NS)}");',
         f'    index_2 ("{index_text(LOADS_PF)}");',
         "  }",
-        *(latch_templates() if any("latch" in cell for cell in cells) else []),
+        *(latch_templates() if any("latch" in cell or "flipflop" in cell for cell in cells) else []),
     ]
     text = "\n".join(lines) + "\n"
     for cell in cells:
@@ -122,8 +124,8 @@ def cell_text(cell, corner):
     text = f"  cell ({cell['name']}) {{\n    area : {number(cell['area'])};\n"
     if "arcs" not in cell:
         return text + "    dont_touch : true;\n    dont_use : true;\n  }\n"
-    if "latch" in cell:
-        return text + latch_cell_text(cell, corner)
+    if "latch" in cell or "flipflop" in cell:
+        return text + sequential_cell_text(cell, corner)
 
     leakage = cell["leakage"]
     text += f"    cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};\n"
@@ -166,7 +168,7 @@ def arc_text(arc):
 
 
 # ---------------------------------------------------------------------------
-# Latch
+# Latch and flip-flop
 # ---------------------------------------------------------------------------
 
 def latch_notes():
@@ -185,6 +187,23 @@ def latch_notes():
         " * of the enable with the output standing belongs to the enable pin and is",
         " * taken out of the output's rising_edge power, and data energy is shared",
         " * equally among the pins that switch together.",
+    ]
+
+
+def flipflop_notes():
+    return [
+        " *",
+        " * Flip-flops are characterised like latches, at the lightest load, with",
+        f" * each constraint found by bisection in {SEARCH_STEPS} steps.  Setup is the least time",
+        " * from the data edge to the rising clock edge at which the clock to output",
+        f" * delay grows by at most {100 * PUSH_OUT:g}% over its value with the data long settled.",
+        " * Hold is the least time from the rising clock edge to the data edge at",
+        f" * which the output moves by at most {100 * HOLD_GLITCH:g}% of VDD more than a distant data edge",
+        " * moves it.  The least high and low pulses of the clock store either level",
+        f" * with the clock to output delay at most {100 * PUSH_OUT:g}% beyond that of a long pulse.",
+        " * Energy of the clock with the output standing belongs to the clock pin,",
+        " * whose rise_power can be slightly negative for the reason above, and the",
+        " * data's energy is taken while the clock is low.",
     ]
 
 
@@ -215,14 +234,19 @@ def row_text(name, template, index, values, indent):
             f"{pad}}}\n")
 
 
-def latch_cell_text(cell, corner):
-    latch = cell["latch"]
+def sequential_cell_text(cell, corner):
+    """Cell of a latch or of a flip-flop, whose clock takes the enable's place."""
+    latch = cell.get("latch") or cell["flipflop"]
     leakage = cell["leakage"]
     text = f"    cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};\n"
     for state, value in leakage.items():
         text += f'    leakage_power () {{\n      value : {number(value)};\n      when : "{state}";\n    }}\n'
-    text += (f"    latch (IQ, IQN) {{\n      enable : \"{latch.enable}\";\n"
-             f"      data_in : \"{latch.data}\";\n    }}\n")
+    if "latch" in cell:
+        text += (f"    latch (IQ, IQN) {{\n      enable : \"{latch.enable}\";\n"
+                 f"      data_in : \"{latch.data}\";\n    }}\n")
+    else:
+        text += (f"    ff (IQ, IQN) {{\n      clocked_on : \"{latch.clock}\";\n"
+                 f"      next_state : \"{latch.data}\";\n    }}\n")
 
     powers = {power.pin: power for power in cell["input_power"]}
     for pin in cell["inputs"]:
@@ -242,10 +266,13 @@ def latch_cell_text(cell, corner):
                 text += table_text(quantity, "constraint_template", CONSTRAINT_SLEWS_NS, CONSTRAINT_SLEWS_NS,
                                    constraint.tables[quantity], 8)
             text += "      }\n"
-        if pin == cell["width"].pin:
+        width = cell["width"]
+        if pin == width.pin:
             text += (f"      timing () {{\n        related_pin : \"{pin}\";\n        timing_type : min_pulse_width;\n"
-                     + row_text("rise_constraint", "width_template", CONSTRAINT_SLEWS_NS, cell["width"].table, 8)
-                     + "      }\n")
+                     + row_text("rise_constraint", "width_template", CONSTRAINT_SLEWS_NS, width.table, 8))
+            if width.low:
+                text += row_text("fall_constraint", "width_template", CONSTRAINT_SLEWS_NS, width.low, 8)
+            text += "      }\n"
         if pin in powers:
             power = powers[pin]
             text += "      internal_power () {\n"

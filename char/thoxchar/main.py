@@ -10,6 +10,7 @@ import tomllib
 
 from .corners import read_corners
 from .errors import CharacteriserError
+from .flipflop import characterise_flipflop, read_flipflop
 from .latch import characterise_latch, read_latch
 from .lefread import read_macro
 from .libread import parse_liberty
@@ -18,10 +19,10 @@ from .logic import parse_function
 from .measure import (Bench, Workers, characterise_capacitance, characterise_combinational,
                       characterise_leakage)
 from .spice import read_ports
-from .verilog import latch_module_text, module_text, physical_module_text
+from .verilog import flipflop_module_text, latch_module_text, module_text, physical_module_text
 
 GENERATOR = "char/characterise.py"
-KINDS = ("functions", "latch", "physical")
+KINDS = ("functions", "latch", "flipflop", "physical")
 
 
 def read_cell_table(path):
@@ -35,7 +36,7 @@ def read_cell_table(path):
 
 
 def entry_kind(where, name, entry):
-    """functions, latch or physical, of which an entry has exactly one."""
+    """functions, latch, flipflop or physical, of which an entry has exactly one."""
     if not isinstance(entry, dict):
         raise CharacteriserError(f"{where}: {name} is not a table")
     kinds = [key for key in KINDS if key in entry]
@@ -65,6 +66,8 @@ def read_plans(arguments, table, cells):
         plan = {"kind": kind, "macro": macro, "drive": entry.get("drive", 1)}
         if kind == "latch":
             plan["latch"] = read_latch(arguments.cell_table, name, entry, macro.inputs, macro.outputs)
+        elif kind == "flipflop":
+            plan["flipflop"] = read_flipflop(arguments.cell_table, name, entry, macro.inputs, macro.outputs)
         else:
             texts = entry["functions"]
             if not isinstance(texts, dict) or not all(isinstance(text, str) for text in texts.values()):
@@ -107,10 +110,15 @@ def characterise(arguments):
                     raise CharacteriserError(f"{netlist}: port {pin} of the LEF is missing")
             bench = Bench(name, corner, netlist, ports, macro.power, macro.ground)
             named = [port for port in ports if port in macro.inputs + macro.outputs]
+            started = processor_seconds()
             if plan["kind"] == "latch":
                 result = characterise_latch(bench, plan["latch"], plan["drive"], workers)
                 entry = {"name": name, "area": macro.area, "inputs": macro.inputs, "outputs": macro.outputs, **result}
                 descriptions[name] = {"ports": named, "latch": plan["latch"]}
+            elif plan["kind"] == "flipflop":
+                result = characterise_flipflop(bench, plan["flipflop"], plan["drive"], workers)
+                entry = {"name": name, "area": macro.area, "inputs": macro.inputs, "outputs": macro.outputs, **result}
+                descriptions[name] = {"ports": named, "flipflop": plan["flipflop"]}
             else:
                 leakage = characterise_leakage(bench, macro.inputs, workers)
                 capacitance = characterise_capacitance(bench, macro.inputs, plan["functions"], workers)
@@ -122,6 +130,7 @@ def characterise(arguments):
             for arc in entry["arcs"]:
                 for note in arc.notes:
                     print(f"{name} {corner.name} {arc.pin}->{arc.output}: {note}")
+            print(f"{name} {corner.name}: {processor_seconds() - started:.1f} s of processor time")
             entries.append(entry)
         libraries[corner] = library_text(corner, entries, GENERATOR)
 
@@ -134,6 +143,9 @@ def characterise(arguments):
             modules[name] = physical_module_text(name, description["physical"], GENERATOR)
         elif "latch" in description:
             modules[name] = latch_module_text(name, description["ports"], description["latch"], parsed, GENERATOR)
+        elif "flipflop" in description:
+            modules[name] = flipflop_module_text(name, description["ports"], description["flipflop"], parsed,
+                                                 GENERATOR)
         else:
             modules[name] = module_text(name, description["inputs"], description["outputs"],
                                         description["functions"], parsed, GENERATOR)
@@ -145,6 +157,12 @@ def characterise(arguments):
         write_file(os.path.join(arguments.lib_out, corner.library_name + ".lib"), libraries[corner])
     for name, text in modules.items():
         write_file(os.path.join(arguments.verilog_out, name + ".v"), text)
+
+
+def processor_seconds():
+    """User and system time of this process and of the ngspice runs it waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
 
 
 def write_file(path, text):

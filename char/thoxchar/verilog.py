@@ -129,12 +129,13 @@ def constraint_value(typical_cell, other_cells, pin, kind, quantity):
     return values
 
 
-def width_value(typical_cell, pin):
+def width_value(typical_cell, pin, quantity="rise_constraint"):
+    """Least high (rise_constraint) or low (fall_constraint) pulse at the middle slew."""
     groups = [group for group in typical_cell.one("pin", pin).find("timing")
               if group.attributes.get("timing_type") == "min_pulse_width"]
     if len(groups) != 1:
         raise CharacteriserError(f"{typical_cell.names[0]}: no single min_pulse_width of {pin}")
-    table = groups[0].one("rise_constraint")
+    table = groups[0].one(quantity)
     try:
         slews = [float(value) for value in table.complex["index_1"][0][0].split(",")]
         values = [float(value) for value in table.complex["values"][0][0].split(",")]
@@ -187,5 +188,55 @@ def latch_module_text(name, ports, latch, libraries, generator):
     width, slew = width_value(typical_cell, latch.enable)
     lines.append(f"    // min_pulse_width of {typical.names[0]} at {slew:g} ns")
     lines.append(f"    $width(posedge {latch.enable}, {width:.3f}, 0, notifier);")
+    lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# Flip-flop
+# ---------------------------------------------------------------------------
+
+def flipflop_module_text(name, ports, flipflop, libraries, generator):
+    """Stores the data on the rising clock edge.  libraries: parsed Liberty
+    groups, the typical corner first."""
+    typical = libraries[0]
+    typical_cell = typical.one("cell", name)
+    other_cells = [library.one("cell", name) for library in libraries[1:]]
+    clock, data, output = flipflop.clock, flipflop.data, flipflop.output
+    delayed = {pin: f"delayed_{pin}" for pin in (clock, data)}
+    lines = module_head(name, ports, generator, typical)
+    lines += [f"  input  {pin};" for pin in ports if pin != output]
+    lines += [f"  output {output};",
+              "  reg    IQ;",
+              "  reg    notifier;", "",
+              f"  // {', '.join(delayed)} as the timing checks delay them for negative holds",
+              f"  wire   {', '.join(delayed.values())};", "",
+              f"  // Stores {data} on the rising edge of {clock}; a clock edge to X stores X",
+              f"  // unless {data} equals the stored value",
+              f"  always @(posedge {delayed[clock]})",
+              f"    if ({delayed[clock]} === 1'b1)",
+              f"      IQ <= {delayed[data]};",
+              f"    else if (IQ !== {delayed[data]})",
+              "      IQ <= 1'bx;", "",
+              "  // A timing violation stores X",
+              "  always @(notifier)",
+              "    IQ <= 1'bx;", "",
+              f"  assign {output} = IQ;", "", "  specify"]
+
+    delays, points = arc_delays(typical_cell, other_cells, output, clock, heavier=True)
+    slew, load = points["rise"]
+    lines.append(f"    // cell_rise and cell_fall of {typical.names[0]} at {slew:g} ns and {load:g} pF")
+    lines.append(f"    (posedge {clock} => ({output} +: {data})) = ({delays['rise']:.3f}, {delays['fall']:.3f});")
+    for quantity, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+        setup, data_slew, clock_slew = constraint_value(typical_cell, other_cells, data, "setup_rising", quantity)
+        hold, _, _ = constraint_value(typical_cell, other_cells, data, "hold_rising", quantity)
+        lines.append(f"    // {quantity} of {typical.names[0]} at {data_slew:g} ns data and {clock_slew:g} ns clock slew")
+        lines.append(f"    $setuphold(posedge {clock}, {edge} {data}, {setup:.3f}, {hold:.3f}, notifier, , , "
+                     f"{delayed[clock]}, {delayed[data]});")
+    for quantity, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+        width, slew = width_value(typical_cell, clock, quantity)
+        level = "high" if edge == "posedge" else "low"
+        lines.append(f"    // min_pulse_width {quantity} ({level} pulse) of {typical.names[0]} at {slew:g} ns")
+        lines.append(f"    $width({edge} {clock}, {width:.3f}, 0, notifier);")
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
