@@ -13,15 +13,16 @@ with its failing case, its severity, the fix that it caused in the plan and the
 test or run that covers it in the project. Section numbers in this document
 refer to the thoxgrid architecture.
 
-The library today holds thx_inv_1, thx_tap, thx_fill_1, thx_fill_2 and the
-SDT latch thx_sdtlat_1 from the C++17 generator, their Liberty and Verilog
-views from the characteriser, and thx_cfgreg16 with sixteen update latches
-and its OpenROAD flow. CI runs the unit tests and
+The library today holds thx_inv_1, thx_tap, thx_fill_1, thx_fill_2, the
+SDT latch thx_sdtlat_1 and the SDT flip-flop thx_sdtdff_1 from the C++17
+generator, their Liberty and Verilog views from the characteriser, and
+thx_cfgreg16 with a shift chain of sixteen flip-flops, sixteen update
+latches and its OpenROAD flow. CI runs the unit tests and
 ``signoff run signoff/thoxgrid.toml``. The status column names the part of
-the library that brings each test. T2, T3, T4, R5 and R9 are covered, T1,
-T5, R1, R2, R3, R8, D4 and the second review's case in part, and every
-other test is not built yet. Section 5 gives the repairs that a review of
-the landed library asked for, each with its test.
+the library that brings each test, or says that the test is in part or not
+built yet. Section 5 gives the repairs that a review of the landed library
+asked for, each with its test, and section 6 the review of the flip-flop
+plan.
 
 
 1. Trial findings

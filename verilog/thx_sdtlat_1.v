@@ -34,11 +34,11 @@ module thx_sdtlat_1 (D1, D2, G, Q);
     // cell_rise and cell_fall of thoxgrid_tt_3p30V_25C at 0.1 ns and 0.02 pF
     (posedge G => (Q +: D1)) = (0.791, 0.723);
     // rise_constraint of thoxgrid_tt_3p30V_25C at 0.3 ns data and 0.3 ns enable slew
-    $setuphold(negedge G, posedge D1, 0.210, -0.126, notifier, , , delayed_G, delayed_D1);
+    $setuphold(negedge G, posedge D1, 0.211, -0.126, notifier, , , delayed_G, delayed_D1);
     // fall_constraint of thoxgrid_tt_3p30V_25C at 0.3 ns data and 0.3 ns enable slew
     $setuphold(negedge G, negedge D1, 0.306, -0.212, notifier, , , delayed_G, delayed_D1);
     // rise_constraint of thoxgrid_tt_3p30V_25C at 0.3 ns data and 0.3 ns enable slew
-    $setuphold(negedge G, posedge D2, 0.210, -0.126, notifier, , , delayed_G, delayed_D2);
+    $setuphold(negedge G, posedge D2, 0.211, -0.126, notifier, , , delayed_G, delayed_D2);
     // fall_constraint of thoxgrid_tt_3p30V_25C at 0.3 ns data and 0.3 ns enable slew
     $setuphold(negedge G, negedge D2, 0.306, -0.212, notifier, , , delayed_G, delayed_D2);
     // min_pulse_width of thoxgrid_tt_3p30V_25C at 0.3 ns

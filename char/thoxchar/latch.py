@@ -724,7 +724,7 @@ def characterise_latch(bench, latch, drive, workers):
         vector.update({latch.enable: enable, latch.output: level})
         return when_text(vector)
 
-    leakage, held = characterise_states(bench, latch, workers)
+    leakage, held = characterise_states(bench, latch, workers, retry=True)
     capacitance = characterise_latch_capacitance(bench, latch, workers, held)
     quiet = characterise_quiet_energy(bench, latch, workers, held, leakage, when_of)
 
