@@ -182,7 +182,8 @@ delay grows by no more than 10%. Hold is the earliest data edge after it
 that moves Q by no more than 2% of VDD beyond what the closing edge alone
 does. The sign-off run re-simulates every table at one point and requires
 the cell to store at the Liberty setup and hold and to fail 30% short of
-them. The main figures at 0.1 ns input slew and 4 fF load are the following.
+them. The main figures at 0.1 ns input slew and 4 fF load, from the
+characterisation of commit c6dc0b3 on 2026-12-20, are the following.
 
 .. list-table::
    :header-rows: 1
@@ -518,6 +519,58 @@ at ss and 145 ps at ff, and the margin to -508, -637 and -453 ps, while the
 faulty flip-flop still stored 1, 0, 0, 1. The sign-off run requires
 spec:d2_margin to fail on that copy.
 
+
+6.5 Timing
+----------
+
+The Liberty views come from char/characterise.py on the netlist that
+``signoff extract`` writes, as for the latch. Clock to Q is taken on the
+rising CLK edge. Setup is the least lead of D before that edge at which
+the data is stored with at most 10% more delay, and hold the least time
+after it at which a change of D leaves Q alone; both are 3 by 3 tables over
+the D and CLK slews (0.02, 0.3 and 3 ns). The least pulse widths of CLK high
+and low are searched likewise. The arcs check of ``signoff run``
+re-simulates every table at one point and requires the cell to store at the
+setup, hold and pulse width of the tables and to fail 30% short of them.
+The main figures are below, from the characterisation of commit c6dc0b3 on
+2026-12-20; delays are at 0.1 ns CLK slew and 4 fF load, constraints at
+0.3 ns slews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt (3.3 V, 25 C)
+     - ss (3.0 V, 125 C)
+   * - CLK to Q, Q rise and fall
+     - 712 ps, 721 ps
+     - 1143 ps, 1157 ps
+   * - Setup, D rise and fall
+     - 2233 ps, 2202 ps
+     - 3665 ps, 3510 ps
+   * - Hold, D rise and fall
+     - -1925 ps, -1714 ps
+     - -3079 ps, -2720 ps
+   * - Least CLK pulse, high and low
+     - 396 ps, 1090 ps
+     - 630 ps, 1780 ps
+   * - Input capacitance CLK, D
+     - 30.0 fF, 3.5 fF
+     - 29.5 fF, 3.4 fF
+   * - Leakage, mean of the states
+     - 3.52 pW
+     - 460 pW
+
+The setup holds the D2 chain: D must reach the master's second node before
+the clock closes the master, so the setup is about the chain's delay plus
+the master's own setup, and the hold is negative by nearly as much. The
+flip-flop samples D within a window some 0.3 ns to 0.5 ns wide that lies
+about 2 ns before the edge at tt, which slow-control clocks of a few tens of
+MHz can afford. The Verilog model (verilog/thx_sdtdff_1.v) stores the
+delayed D on the delayed rising CLK, and carries the CLK to Q delay, a
+``$setuphold`` for each D edge and a ``$width`` on each CLK level, all
+naming one notifier, as the latch's model does.
 
 6.6 Simulation time
 -------------------
