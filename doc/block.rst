@@ -17,12 +17,16 @@ tool can infer an SDT latch, and it grows as cells are drawn.
 1. Function
 ===========
 
-In its second form every bit holds its update latch, a thx_sdtlat_1 that
-takes d while update is high, and two thx_inv_1 that drive cfg_n and cfg
-from it. Both data inputs of each latch take d until the shift flip-flops,
-with their D2 delay chains, feed them. The shift flip-flop and the readback
-multiplexer of each bit join the same slice when thx_sdtdff_1 and
-thx_mux2_1 exist. The ports are the following.
+In its third form thx_cfgreg16 is a 16-bit shift register with an update
+latch and two output drivers on every bit. Sixteen thx_sdtdff_1 form a
+chain from shift_in to shift_out that moves one bit on every rising edge of
+shift_clk. Each bit's thx_sdtlat_1 takes both data inputs from its own
+flip-flop and is transparent while update is high, and two thx_inv_1 drive
+cfg_n and cfg from the latch. A word is shifted in with its most significant
+bit first, so the first bit ends in the flip-flop of cfg[15], and update is
+then pulsed while shift_clk is idle. While the next word is shifted in, the
+latches hold cfg and cfg_n, and shift_out returns the word in the chain,
+most significant bit first. The ports are the following.
 
 .. list-table::
    :header-rows: 1
@@ -31,18 +35,53 @@ thx_mux2_1 exist. The ports are the following.
    * - Port
      - Direction
      - Function
-   * - d[15:0]
+   * - shift_clk
      - input
-     - configuration data
+     - shift clock, the chain moves on its rising edge
+   * - shift_in
+     - input
+     - serial data into the flip-flop of cfg[0]
+   * - shift_out
+     - output
+     - Q of the flip-flop of cfg[15]
    * - update
      - input
      - latches open while high
    * - cfg[15:0]
      - output
-     - the value of d when update last fell
+     - the chain's word when update last fell
    * - cfg_n[15:0]
      - output
      - the complement of cfg
+
+The constraints of block/thx_cfgreg16.sdc are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Port
+     - Constraint
+   * - shift_clk
+     - clock of 50 ns, rising at 0 ns
+   * - update
+     - clock of 50 ns, high from 25 ns to 50 ns
+   * - shift_in
+     - 10 ns of input delay against shift_clk
+   * - shift_out
+     - 10 ns of output delay against shift_clk
+   * - cfg, cfg_n
+     - 10 ns of output delay against update
+
+update falls with the rising edge of shift_clk, so the latches close on the
+edge that launches new data into the chain. This is stricter than the
+register's use, where update pulses only while shift_clk is idle.
+
+The library has no buffer yet, so shift_clk reaches the 16 flip-flops and
+update the 16 latches as single unbuffered nets. The readback multiplexer
+(thx_mux2_1), which loads the latches' outputs back into the chain, the
+clock and output buffers and the tie cells are not in the block yet and join
+it as those cells are drawn.
 
 2. Floorplan
 ============
@@ -54,6 +93,13 @@ one build of the library (build/lef, build/lib and build/gds), so a cell
 edit reaches every view that the flow reads. ``make block`` builds those
 views first where they are out of date.
 
+A flip-flop (59 sites) needs a whole gap between two tap columns in both
+rows of its pair, and leaves room beside it for no other cell but a filler.
+The core's 12 row pairs offer 48 such gaps for the 16 flip-flops and the
+16 latches (26 sites, two to a gap), and in the run of section 5 detailed
+placement legalised all 32 double-height cells. The floorplan is given
+below.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 70
@@ -61,9 +107,10 @@ views first where they are out of date.
    * - Item
      - Value
    * - Die
-     - 107.52 um by 68.04 um
+     - 128.64 um by 98.28 um
    * - Core
-     - 100.80 um by 60.48 um, 210 sites by 16 rows, the first row unflipped
+     - 121.92 um by 90.72 um, 254 sites by 24 rows, from (3.36 um, 3.78 um),
+       the first row unflipped
    * - Sites
      - thx_core, with thx_core_double rows over every row pair
    * - Tracks
@@ -72,7 +119,13 @@ views first where they are out of date.
    * - Taps
      - thx_tap in columns every 63 sites (30.24 um), aligned in every row,
        and at both ends of every row, placed by
-       platform/scripts/tap_columns.tcl
+       platform/scripts/tap_columns.tcl, which leaves four gaps of 61 sites
+       in every row
+   * - Utilisation
+     - 48%: the flip-flops, latches and inverters cover 5109 um2 of the
+       10625 um2 of core that the taps leave free
+   * - Placement density
+     - 0.60 (PLACE_DENSITY)
    * - Power
      - Metal1 followpins, Metal4 straps of 0.6 um over the tap columns
        (VDD and VSS in turn), Metal5 straps of 1.6 um every 15.12 um, supply
@@ -108,8 +161,9 @@ OpenROAD places double-height rows from the core's lower edge whatever the
 orientation of the first single row, and neither check_placement nor
 detailed_route reports a cell on swapped rails. This is why the first row
 stays unflipped and the parity check exists. In the run below the fit
-check found thx_sdtlat_1 (26 sites) the widest double-height cell, and the
-parity check passed all 16 latches.
+check found thx_sdtdff_1 (59 sites) the widest double-height cell, which
+fits the 61 free sites, and the parity check passed all 32 double-height
+instances (16 flip-flops and 16 latches).
 
 The Metal4 straps sit over the tap columns because a double-height cell can
 cross its inner VDD rail on Metal2 (under its OBS), and pdngen placed its
@@ -141,8 +195,8 @@ signoff/pending and return with the cells.
    * - Resizing
      - platform/skip_resize.tcl ends the stage before repair_design
    * - Clock tree synthesis
-     - platform/skip_cts.tcl ends the stage (the block has only a
-       virtual clock)
+     - platform/skip_cts.tcl ends the stage, so shift_clk and update stay
+       unbuffered
    * - Repair after global routing, antenna repair
      - SKIP_INCREMENTAL_REPAIR, SKIP_ANTENNA_REPAIR,
        SKIP_ANTENNA_REPAIR_POST_DRT
@@ -150,8 +204,9 @@ signoff/pending and return with the cells.
 5. Results
 ==========
 
-The figures below come from ``make block`` and ``signoff run`` on
-2026-12-19 on an 8-core machine, at the commit that adds the second form.
+The figures below come from ``make block`` with NUM_CORES=3, its layouts
+and Liberty already built, and from ``signoff run signoff/thoxgrid.toml
+--only routed``, on 2026-12-20 on an 8-core machine at commit bfe5260.
 
 .. list-table::
    :header-rows: 1
@@ -160,31 +215,68 @@ The figures below come from ``make block`` and ``signoff run`` on
    * - Item
      - Value
    * - Instances
-     - 1301: 16 thx_sdtlat_1, 32 thx_inv_1, 80 thx_tap, 1099 thx_fill_2,
-       74 thx_fill_1
+     - 1741: 16 thx_sdtdff_1, 16 thx_sdtlat_1, 32 thx_inv_1, 120 thx_tap,
+       1483 thx_fill_2, 74 thx_fill_1
    * - Detailed routing
-     - 0 violations, 1162 um of wire, 279 vias
-   * - Timing (update as a clock of 50 ns)
-     - met at tt and ss (worst negative slack 0)
+     - 0 violations, 1960 um of wire, 383 vias
+   * - Setup
+     - met at tt and ss, worst slack 11.27 ns at ss (bit3_shift through
+       bit3_hold to cfg[3])
+   * - Hold
+     - met at tt and ss, worst slack 1.34 ns at tt (bit15_shift to
+       bit15_hold); 2.81 ns between flip-flops of the chain
+   * - Clock skew of shift_clk
+     - 0.03 ns (unbuffered net to 16 flip-flops)
    * - Flow time
-     - 88.3 s wall, 140.9 s processor (the CI stage, with the layouts)
+     - 246.8 s wall, 448.1 s processor
    * - Sign-off routed check
-     - passed (DRC and LVS of 6_final.gds, every row cell used)
+     - passed (DRC and LVS of 6_final.gds with 1696 devices, every row cell
+       used)
+
+Pin access took most of the flow's time. It ran once before global routing
+and again in detailed routing, each time for about 70 s of wall and 169 s
+of processor time, 337 s of the 448 s in all. The flow is therefore 88 s
+over its budget of 6 core-minutes (360 s).
 
 6. Gate-level test
 ==================
 
 block/gate_level.py runs block/tb_thx_cfgreg16.v in Icarus Verilog on the
-routed netlist (build/block/6_final.v) with the cells' Verilog models. The
-testbench loads walking ones and zeros and 32 pseudo-random words through
-the open latches, checks cfg and cfg_n, closes the latches, changes d and
-checks that cfg and cfg_n hold (132 checks). Its test also applies
-tests/faults/inv_model_buffer.patch, a deliberate test bug that makes the
-thx_inv_1 model a buffer, to a copy of verilog/, and requires the testbench
-to fail. A buffer in place of both inverters of a bit leaves cfg right, so
-the cfg_n outputs are what catch it. The same patch is a [[fault]] of
-signoff/thoxgrid.toml, so the sign-off run plants it in a copy of the
-project and requires the gate-level test to fail there.
+routed netlist (build/block/6_final.v) with the cells' Verilog models from
+verilog/. Before it compiles, it stops with the name of every cell of the
+netlist that no model defines. The testbench shifts 21 words in at a 50 ns
+period, pulses update after each with shift_clk idle, and checks the words
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Words, in order
+     - Purpose
+   * - 0000, ffff
+     - all zeros and all ones
+   * - 0001 to 8000
+     - a walking one, which finds a bit on the wrong output
+   * - 5555, aaaa
+     - alternating bits, each unlike both neighbours in the chain
+   * - 0000
+     - shifts the last word out
+
+Three kinds of check make up its 361 checks. After every update pulse, cfg
+must equal the word and cfg_n its complement (21). Before every pulse but the
+first, after the next word has been shifted in, both must still hold the
+word before (20). Before every rising edge of shift_clk after the first
+word, shift_out must carry the bit of the word in the chain that sits in
+the same position as the bit then on shift_in (320).
+
+Its test also applies tests/faults/inv_model_buffer.patch, a deliberate
+test bug that makes the thx_inv_1 model a buffer, to a copy of verilog/,
+and requires the testbench to fail. A buffer in place of both inverters of
+a bit leaves cfg right, so the cfg_n outputs are what catch it (41 of the
+361 checks fail). The same patch is a [[fault]] of signoff/thoxgrid.toml,
+so the sign-off run plants it in a copy of the project and requires the
+gate-level test to fail there.
 
 7. Platform
 ===========

@@ -62,10 +62,10 @@ five cases in the table below.
      - Tests of the parity check, and the routed check.
      - In this landing. The flow keeps the first row unflipped, and the
        parity check (platform/scripts/check_rail_parity.tcl) runs after detailed
-       placement; it passed the 16 latches of thx_cfgreg16. Its tests in
-       platform/tests/test_platform_checks.py fail a double-height test cell on a
-       flipped row pair and pass it on the right one, and the routed check
-       passes the block.
+       placement; it passed the 16 flip-flops and 16 latches of
+       thx_cfgreg16. Its tests in platform/tests/test_platform_checks.py fail
+       a double-height test cell on a flipped row pair and pass it on the
+       right one, and the routed check passes the block.
    * - T3
      - Medium
      - The kit's KLayout deck passed a trial inverter with a gate 0.31 um from
@@ -126,11 +126,12 @@ The first round of the design review found the nine cases in the table below.
        (sections 3 and 9).
      - Block with thx_sdtdff_1 passing the routed check, and tests of the fit
        check.
-     - In part. platform/scripts/tap_columns.tcl places aligned columns every
-       63 sites and end caps, and the fit check stops the flow for a
-       double-height cell wider than 61 sites; its tests pass a 61-site cell
-       and fail a 62-site one, and in the block it passed thx_sdtlat_1 (26
-       sites). The block with thx_sdtdff_1 comes with that cell.
+     - In this landing. platform/scripts/tap_columns.tcl places aligned
+       columns every 63 sites and end caps, and the fit check stops the flow
+       for a double-height cell wider than 61 sites; its tests pass a 61-site
+       cell and fail a 62-site one. In the block it passed thx_sdtdff_1
+       (59 sites), and thx_cfgreg16 with its 16 flip-flops passes the routed
+       check (doc/block.rst, section 5).
    * - R2
      - High
      - At ss with Q = 0 stored, CLK = 1 and D = 1, a 100 ohm, 500 ps short
@@ -180,9 +181,9 @@ The first round of the design review found the nine cases in the table below.
        with central cells only before it grows into thx_cfgreg16
        (sections 1 and 9).
      - Routed check on the first block.
-     - In this landing. thx_fill_1 and thx_fill_2 exist, and thx_cfgreg16
-       passes the routed check with every row cell drawn so far
-       (doc/block.rst).
+     - In this landing. thx_fill_1 and thx_fill_2 exist, and thx_cfgreg16,
+       now with its shift chain of thx_sdtdff_1, passes the routed check with
+       every row cell drawn so far (doc/block.rst).
    * - R6
      - Medium
      - One inverter in place of the D2 chain makes D2 = !D1. The C-elements
