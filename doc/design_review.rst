@@ -579,8 +579,11 @@ thx_sdtdff_1 in this landing.
        0.6 to 1.0 s in the schematic-level trial (doc/sdt.rst, section 6.6),
        so the glitch bench's 270 runs a corner would take some 16
        core-minutes for both corners, not 7. The d2 bench took about 21 s a
-       corner, and the generator 20 s for the flip-flop. The glitch, short
-       and charge benches and the 2-core run come with thx_dff_1.
+       corner and the generator 21.4 s for the flip-flop, and in the
+       clean-clone CI run of commit 6c3e4f8 the faults group, with the
+       rebuild and d2 runs of d2_chain_short, took 129 s of wall time. The
+       glitch, short and charge benches and the 2-core run come with
+       thx_dff_1.
    * - E2
      - Medium
      - The master has the other clock polarity, its node A also drives the

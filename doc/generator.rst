@@ -201,3 +201,14 @@ above), so a new cell may need another seed. The flip-flop is 59 sites (28.32 um
 which fits the 61 free sites between the tap columns, and its area is
 214.1 um\ :sup:`2` (signoff lvs figure), 2.27 times that of thx_sdtlat_1
 (26 sites, 94.349 um\ :sup:`2`).
+
+Two probes of another grouping on 2026-12-20, with the first transfer
+inverter in the master's group and the second in the slave's, found layouts
+that the screen refused, so no views were written: seed 3 left two Metal1
+shapes 0.080 um apart (M1.b), and with seed 2 the chain cut to 0.45 um
+channels, as the planted fault d2_chain_short cuts it, left a contact
+0.070 um from a gate (Cnt.f). Seed 2 of that grouping routed the flip-flop
+itself in 58 sites with every keep-apart pair at least 3.22 um apart, but it
+was not taken, because the faulty copy could not be built. These faults of
+the wiring stand with the slave's D1 and D2 distance on signoff/pending.
+

@@ -185,6 +185,11 @@ the row end cap.
      - columns every 30.24 (63 sites) in every row, and at both row ends
      - LU.a (20) from any P+ active to a tie, with about 5 of margin
 
+The columns leave 61 free sites between two taps in both rows of a pair.
+The widest double-height cell, thx_sdtdff_1, is 59 sites wide, so the pitch
+stays at 63 sites, and the block flow's fit check passes it
+(doc/block.rst).
+
 5. Confirming run
 =================
 
