@@ -8,9 +8,9 @@ from dataclasses import dataclass
 from .errors import CharacteriserError
 from .latch import (CONSTRAINT_SLEWS_NS, HOLD_GLITCH, LATCH_OPTIONS, MIDPOINT_SHARE, PRINT_STEP_NS, SEARCH_STEPS,
                     SEARCH_TAIL_NS, SETTLED, WALK_GAP_NS, WALK_SLEW_NS, Constraint, InputPower, Width, average_capacitance,
-                    characterise_quiet_energy, characterise_states, charge_deck, crossing_lines, deck_start, greatest,
-                    pulse_search, reference_deck, reference_delay, search_deck, search_limit, seconds, simulate_enable,
-                    timely_condition, transient_line, wave, whole_steps)
+                    characterise_quiet_energy, characterise_states, charge_deck, constraint_tables, crossing_lines,
+                    deck_start, greatest, pulse_search, reference_deck, reference_delay, search_deck,
+                    search_limits, seconds, simulate_enable, timely_condition, transient_line, wave, whole_steps)
 from .logic import when_text
 from .measure import CAPACITANCE_SLEW_NS, RAMP_PER_SLEW, SETTLE_NS, ArcResult
 from .tables import LOADS_PF, SLEWS_NS, refine
@@ -258,22 +258,9 @@ def characterise_flipflop_constraints(bench, flipflop, workers, held, load):
         name = f"{tag}_{level}_{'r' if data_rising else 'f'}_{clock_slew:g}"
         decks.append((name.replace(".", "p"), text, keys))
 
-    limits = {}
-    for (kind, data_rising, data_slew, clock_slew, low, high), values in zip(searches, workers.run(decks)):
-        try:
-            limits[(kind, data_rising, data_slew, clock_slew)] = search_limit(values, low, high)
-        except CharacteriserError as error:
-            slews = f"clock slew {clock_slew:g} ns" + (f", data slew {data_slew:g} ns" if data_slew else "")
-            raise CharacteriserError(f"{where}: {kind} search, data {'rise' if data_rising else 'fall'}, {slews}: {error}")
-
-    constraints = []
-    for kind in ("setup", "hold"):
-        tables = {}
-        for data_rising in (True, False):
-            tables[f"{'rise' if data_rising else 'fall'}_constraint"] = [
-                [limits[(kind, data_rising, data, clock)] for clock in CONSTRAINT_SLEWS_NS]
-                for data in CONSTRAINT_SLEWS_NS]
-        constraints.append(Constraint(flipflop.data, flipflop.clock, f"{kind}_rising", tables))
+    limits = search_limits(searches, workers.run(decks), where, "clock")
+    constraints = [Constraint(flipflop.data, flipflop.clock, f"{kind}_rising", constraint_tables(limits, kind))
+                   for kind in ("setup", "hold")]
     widths = pulse_widths({(kind.split()[0], rising, clock): value
                            for (kind, rising, _, clock), value in limits.items() if kind.endswith("pulse")},
                           CONSTRAINT_SLEWS_NS)

@@ -654,6 +654,28 @@ def greatest(values):
     return max(values)
 
 
+def search_limits(searches, results, where, clock_word):
+    """Limit of each search, keyed by kind, data edge, data slew and clock slew."""
+    limits = {}
+    for (kind, data_rising, data_slew, clock_slew, low, high), values in zip(searches, results):
+        try:
+            limits[(kind, data_rising, data_slew, clock_slew)] = search_limit(values, low, high)
+        except CharacteriserError as error:
+            slews = f"{clock_word} slew {clock_slew:g} ns" + (f", data slew {data_slew:g} ns" if data_slew else "")
+            raise CharacteriserError(f"{where}: {kind} search, data {'rise' if data_rising else 'fall'}, {slews}: {error}")
+    return limits
+
+
+def constraint_tables(limits, kind):
+    """Rise and fall constraint tables of one kind, data slew by clock slew."""
+    tables = {}
+    for data_rising in (True, False):
+        tables[f"{'rise' if data_rising else 'fall'}_constraint"] = [
+            [limits[(kind, data_rising, data, clock)] for clock in CONSTRAINT_SLEWS_NS]
+            for data in CONSTRAINT_SLEWS_NS]
+    return tables
+
+
 def characterise_constraints(bench, latch, workers, held, load):
     """Setup and hold tables of the data pins and the enable's pulse width."""
     where = f"{bench.cell} at {bench.corner.name}"
@@ -687,21 +709,10 @@ def characterise_constraints(bench, latch, workers, held, load):
         searches.append(("pulse", data_rising, None, enable_slew, 0.0, high))
         decks.append((f"{tag}_pulse_{'r' if data_rising else 'f'}_{enable_slew:g}".replace(".", "p"), text, keys))
 
-    limits = {}
-    for (kind, data_rising, data_slew, enable_slew, low, high), values in zip(searches, workers.run(decks)):
-        try:
-            limits[(kind, data_rising, data_slew, enable_slew)] = search_limit(values, low, high)
-        except CharacteriserError as error:
-            slews = f"enable slew {enable_slew:g} ns" + (f", data slew {data_slew:g} ns" if data_slew else "")
-            raise CharacteriserError(f"{where}: {kind} search, data {'rise' if data_rising else 'fall'}, {slews}: {error}")
-
+    limits = search_limits(searches, workers.run(decks), where, "enable")
     constraints = []
     for kind in ("setup", "hold"):
-        tables = {}
-        for data_rising in (True, False):
-            tables[f"{'rise' if data_rising else 'fall'}_constraint"] = [
-                [limits[(kind, data_rising, data, enable)] for enable in CONSTRAINT_SLEWS_NS]
-                for data in CONSTRAINT_SLEWS_NS]
+        tables = constraint_tables(limits, kind)
         for pin in latch.data_pins:
             constraints.append(Constraint(pin, latch.enable, f"{kind}_falling", tables))
     width = Width(latch.enable, [greatest([limits[("pulse", rising, None, enable)] for rising in (True, False)])
