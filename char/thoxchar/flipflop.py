@@ -9,7 +9,7 @@ from .errors import CharacteriserError
 from .latch import (CONSTRAINT_SLEWS_NS, HOLD_GLITCH, LATCH_OPTIONS, MIDPOINT_SHARE, PRINT_STEP_NS, SEARCH_STEPS,
                     SEARCH_TAIL_NS, SETTLED, WALK_GAP_NS, WALK_SLEW_NS, Constraint, InputPower, Width, average_capacitance,
                     characterise_quiet_energy, characterise_states, charge_deck, constraint_tables, crossing_lines,
-                    deck_start, greatest, pulse_search, reference_deck, reference_delay, search_deck,
+                    deck_start, entry_table, greatest, pulse_search, reference_deck, reference_delay, search_deck,
                     search_limits, seconds, simulate_enable, timely_condition, transient_line, wave, whole_steps)
 from .logic import when_text
 from .measure import CAPACITANCE_SLEW_NS, RAMP_PER_SLEW, SETTLE_NS, ArcResult
@@ -62,16 +62,7 @@ class FlipFlop:
 
 def read_flipflop(where, name, entry, inputs, outputs):
     """The flip-flop of a cell table entry, checked against the pins of its LEF."""
-    flipflop = entry.get("flipflop")
-    if not isinstance(flipflop, dict):
-        raise CharacteriserError(f"{where}: flipflop of {name} must be a table with {', '.join(sorted(FLIPFLOP_KEYS))}")
-    problems = []
-    if FLIPFLOP_KEYS - set(flipflop):
-        problems.append(f"lacks {', '.join(sorted(FLIPFLOP_KEYS - set(flipflop)))}")
-    if set(flipflop) - FLIPFLOP_KEYS:
-        problems.append(f"has unknown {', '.join(sorted(set(flipflop) - FLIPFLOP_KEYS))}")
-    if problems:
-        raise CharacteriserError(f"{where}: flipflop of {name} {' and '.join(problems)}")
+    flipflop = entry_table(where, "flipflop", name, entry, FLIPFLOP_KEYS)
     if not all(isinstance(flipflop[key], str) for key in FLIPFLOP_KEYS):
         raise CharacteriserError(f"{where}: flipflop of {name} names its pins and edge as text")
     if flipflop["edge"] not in EDGES:

@@ -82,18 +82,24 @@ class InputPower:
 # Cell table entry
 # ---------------------------------------------------------------------------
 
+def entry_table(where, kind, name, entry, keys):
+    """The table of one kind in a cell table entry, holding exactly keys."""
+    table = entry.get(kind)
+    if not isinstance(table, dict):
+        raise CharacteriserError(f"{where}: {kind} of {name} must be a table with {', '.join(sorted(keys))}")
+    problems = []
+    if keys - set(table):
+        problems.append(f"lacks {', '.join(sorted(keys - set(table)))}")
+    if set(table) - keys:
+        problems.append(f"has unknown {', '.join(sorted(set(table) - keys))}")
+    if problems:
+        raise CharacteriserError(f"{where}: {kind} of {name} {' and '.join(problems)}")
+    return table
+
+
 def read_latch(where, name, entry, inputs, outputs):
     """The latch of a cell table entry, checked against the pins of its LEF."""
-    latch = entry.get("latch")
-    if not isinstance(latch, dict):
-        raise CharacteriserError(f"{where}: latch of {name} must be a table with {', '.join(sorted(LATCH_KEYS))}")
-    problems = []
-    if LATCH_KEYS - set(latch):
-        problems.append(f"lacks {', '.join(sorted(LATCH_KEYS - set(latch)))}")
-    if set(latch) - LATCH_KEYS:
-        problems.append(f"has unknown {', '.join(sorted(set(latch) - LATCH_KEYS))}")
-    if problems:
-        raise CharacteriserError(f"{where}: latch of {name} {' and '.join(problems)}")
+    latch = entry_table(where, "latch", name, entry, LATCH_KEYS)
     together = latch["together"]
     if not all(isinstance(latch[key], str) for key in ("enable", "data", "output")) \
             or not isinstance(together, list) or not all(isinstance(pin, str) for pin in together):
