@@ -170,7 +170,7 @@ The first round of the design review found the nine cases in the table below.
      - d2 bench at tt and ss (d2.margin_ps), and the recorded fast-corner run.
      - In this landing. The chain of two inverters with 1.50 um channels
        gives d2.margin_ps of 749 ps at tt and 1468 ps at ss in the sign-off
-       run, and 359 ps at mos_ff (3.6 V, -40 C) in the recorded run of the
+       run of the clean-clone CI of commit 60a00a8, and 359 ps at mos_ff (3.6 V, -40 C) in the recorded run of the
        same script on the same extracted netlist (doc/sdt.rst, section 6.4).
    * - R5
      - Medium
@@ -214,8 +214,9 @@ The first round of the design review found the nine cases in the table below.
        M_QN2 and the slave's six nets of thx_sdtdff_1 in the top cell, lvs,
        pex and lef pass with them, and the d2 bench probes M_A, M_B, M_D1 and
        M_D2 through those labels. The sign-off entry d2_chain_short requires
-       spec:d2_margin to fail on the copy whose chain has 0.45 um channels
-       (section 6 below gives the run).
+       spec:d2_margin to fail on the copy whose chain has 0.45 um channels,
+       and in the clean-clone CI of commit 60a00a8 that copy gave -508.1 ps
+       at tt and -637 ps at ss, so the fault was caught.
    * - R9
      - Low
      - Actives of two contacted columns 0.48 um apart are 0.18 um apart, and
@@ -331,7 +332,8 @@ state without naming its latch.
        refuse a separator of another latch. In this landing both apply the
        rule to both latches of thx_sdtdff_1 (latch=MM\_ and latch=MS\_ in
        its recipe and in benches/twins.toml, the states given per latch):
-       the sign-off run found all 16 pairs separated by a device of their
+       the sign-off run of the clean-clone CI of commit 60a00a8 found all
+       16 pairs separated by a device of their
        own latch (doc/sdt.rst, section 6.3), and benches/tests holds cases in
        which a separator of the other latch, or a device whose gate the state
        does not set, does not count.
@@ -595,7 +597,7 @@ thx_sdtdff_1 in this landing.
        same netlist (sections 6.3 and 8).
      - d2 bench, and a second opinion at one point.
      - In this landing. benches/d2.py does so at tt and ss in the sign-off
-       run (748.5 ps and 1468.3 ps). Its tests compare the ends of one glitch
+       run of the clean-clone CI of commit 60a00a8 (748.5 ps and 1468.3 ps). Its tests compare the ends of one glitch
        with a separate plain ngspice deck, which agrees within 1 ps at tt,
        and check the arithmetic of the margin with cases just past zero.
    * - E3
@@ -607,7 +609,8 @@ thx_sdtdff_1 in this landing.
        (sections 6.3 and 11).
      - Fault entry d2_wired_to_d1 on spec:d2_margin.
      - In part. The bench measures at M_A and M_B. A scratch netlist with the
-       master's half-2 gate fed from M_D1, run while the bench was written,
+       master's half-2 gate fed from M_D1, run on 2026-12-20 while the bench
+       was written and not kept,
        gave a margin of -839 ps at tt, -1141 ps at ss and -703 ps at ff. The
        fault entry comes with the glitch bench and stands on
        signoff/pending.

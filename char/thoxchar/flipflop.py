@@ -6,14 +6,14 @@ import itertools
 from dataclasses import dataclass
 
 from .errors import CharacteriserError
-from .latch import (CONSTRAINT_SLEWS_NS, HOLD_GLITCH, LATCH_OPTIONS, MIDPOINT_SHARE, PRINT_STEP_NS, SEARCH_STEPS,
+from .latch import (CONSTRAINT_SLEWS_NS, HOLD_GLITCH, LATCH_OPTIONS, PRINT_STEP_NS, SEARCH_STEPS,
                     SEARCH_TAIL_NS, SETTLED, WALK_GAP_NS, WALK_SLEW_NS, Constraint, InputPower, Width, average_capacitance,
                     characterise_quiet_energy, characterise_states, charge_deck, constraint_tables, crossing_lines,
                     deck_start, entry_table, greatest, pulse_search, reference_deck, reference_delay, search_deck,
-                    search_limits, seconds, simulate_enable, timely_condition, transient_line, wave, whole_steps)
+                    rising_enable_arc, search_limits, seconds, timely_condition, transient_line, wave, whole_steps)
 from .logic import when_text
-from .measure import CAPACITANCE_SLEW_NS, RAMP_PER_SLEW, SETTLE_NS, ArcResult
-from .tables import LOADS_PF, SLEWS_NS, refine
+from .measure import CAPACITANCE_SLEW_NS, RAMP_PER_SLEW, SETTLE_NS
+from .tables import LOADS_PF
 
 FLIPFLOP_KEYS = {"clock", "edge", "data", "output"}
 EDGES = ("rising",)
@@ -275,18 +275,7 @@ def characterise_flipflop(bench, flipflop, drive, workers):
     quiet = characterise_quiet_energy(bench, flipflop, workers, held, leakage, when_of, held_high=True,
                                       data_tail_ns=DATA_TAIL_NS)
 
-    # Rising clock edge with new data waiting
-    quantities = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
-    arc = ArcResult(flipflop.output, flipflop.clock, None, "rising_edge")
-
-    def simulate_clock(points):
-        return simulate_enable(bench, flipflop, held, points, workers, leakage, when_of, quiet[("enable", True)])
-
-    arc.slews, arc.loads, grid, arc.notes = refine(SLEWS_NS, loads, simulate_clock, quantities,
-                                                   error_share=MIDPOINT_SHARE)
-    for quantity in quantities + ["rise_power", "fall_power"]:
-        arc.tables[quantity] = [[grid[(s, c)][quantity] for c in arc.loads] for s in arc.slews]
-
+    arc = rising_enable_arc(bench, flipflop, flipflop.clock, held, workers, leakage, when_of, quiet, loads)
     constraints, width = characterise_flipflop_constraints(bench, flipflop, workers, held, loads[0])
     powers = [InputPower(flipflop.clock, None, quiet[("enable", True)], quiet[("enable", False)]),
               InputPower(flipflop.data, f"!{flipflop.clock}", quiet[("data", True)], quiet[("data", False)])]

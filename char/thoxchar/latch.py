@@ -730,6 +730,20 @@ def characterise_constraints(bench, latch, workers, held, load):
 # Whole cell
 # ---------------------------------------------------------------------------
 
+def rising_enable_arc(bench, cell, pin, held, workers, leakage, when_of, quiet, loads):
+    """Output arc of the rising edge of an enable or clock pin, with new data waiting."""
+    quantities = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    arc = ArcResult(cell.output, pin, None, "rising_edge")
+
+    def simulate(points):
+        return simulate_enable(bench, cell, held, points, workers, leakage, when_of, quiet[("enable", True)])
+
+    arc.slews, arc.loads, grid, arc.notes = refine(SLEWS_NS, loads, simulate, quantities, error_share=MIDPOINT_SHARE)
+    for quantity in quantities + ["rise_power", "fall_power"]:
+        arc.tables[quantity] = [[grid[(s, c)][quantity] for c in arc.loads] for s in arc.slews]
+    return arc
+
+
 def characterise_latch(bench, latch, drive, workers):
     """Everything that the Liberty cell of a latch holds, at one corner."""
     loads = [load * drive for load in LOADS_PF]
@@ -766,16 +780,7 @@ def characterise_latch(bench, latch, drive, workers):
         arcs.append(arc)
 
     # Opening edge of the enable
-    enable_arc = ArcResult(latch.output, latch.enable, None, "rising_edge")
-
-    def simulate_open(points):
-        return simulate_enable(bench, latch, held, points, workers, leakage, when_of, quiet[("enable", True)])
-
-    enable_arc.slews, enable_arc.loads, grid, enable_arc.notes = refine(SLEWS_NS, loads, simulate_open, quantities,
-                                                                        error_share=MIDPOINT_SHARE)
-    for quantity in quantities + ["rise_power", "fall_power"]:
-        enable_arc.tables[quantity] = [[grid[(s, c)][quantity] for c in enable_arc.loads] for s in enable_arc.slews]
-    arcs.append(enable_arc)
+    arcs.append(rising_enable_arc(bench, latch, latch.enable, held, workers, leakage, when_of, quiet, loads))
 
     constraints, width = characterise_constraints(bench, latch, workers, held, loads[0])
     powers = [InputPower(latch.enable, None, quiet[("enable", True)], quiet[("enable", False)])]
