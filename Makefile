@@ -2,7 +2,7 @@
 # Makefile
 # thoxgrid build, unit tests and sign-off
 # ---------------------------------------------------------------------------
-CELLS        := thx_inv_1 thx_tap thx_fill_1 thx_fill_2 thx_sdtlat_1 thx_sdtdff_1
+CELLS        := thx_inv_1 thx_tap thx_fill_1 thx_fill_2 thx_sdtlat_1 thx_sdtdff_1 thx_dff_1 thx_inv_4 thx_buf_2 thx_nand2_1 thx_nor2_1 thx_mux2_1 thx_tiehi thx_tielo
 CHAR_CELLS   := $(CELLS)
 BUILD        := build
 GENERATOR    := $(BUILD)/generator/thxgen

@@ -13,8 +13,9 @@ from thoxchar.latch import LARGEST_STEP_NS, LATCH_OPTIONS, NUMERICS, PRINT_STEP_
 from thoxchar.lefread import read_macro
 from thoxchar.libread import parse_liberty, read_table
 from thoxchar.logic import parse_function, sensitizing_states, timing_sense, when_text
+from thoxchar.errors import CharacteriserError, TimestepAbort
 from thoxchar.measure import (RAMP_PER_SLEW, ArcResult, Bench, Workers, characterise_capacitance,
-                              characterise_leakage, simulate_points, timing_deck, transient_step)
+                              characterise_leakage, run_timing, simulate_points, timing_deck, transient_step)
 from thoxchar.spice import read_ports
 from thoxchar.tables import SLEWS_NS
 
@@ -62,6 +63,44 @@ class DeckTest(unittest.TestCase):
         self.assertIn(LATCH_OPTIONS, lines[:lines.index(".control")])
         self.assertTrue(any(line.startswith(f"tran {PRINT_STEP_NS:g}n ") and line.endswith(f" 0 {LARGEST_STEP_NS:g}n")
                             for line in lines), text)
+
+
+class FailingWorkers:
+    """Stands in for the pool: the first run fails with the given error."""
+
+    def __init__(self, error):
+        self.error = error
+        self.decks = []
+
+    def one(self, name, text, keys):
+        self.decks.append((name, text))
+        if len(self.decks) == 1:
+            raise self.error
+        return {"d0": 1.0}
+
+
+class FallbackTest(unittest.TestCase):
+    def arguments(self):
+        bench = Bench("thx_inv_1", TYPICAL, "thx_inv_1.spice", ["A", "Y", "VDD", "VSS"], "VDD", "VSS")
+        return (bench, "A", True, {}, "Y", False, SLEW_NS, [LOAD_PF, 2 * LOAD_PF], (), None)
+
+    @staticmethod
+    def largest_steps(text):
+        return [float(line.split()[-1].rstrip("n")) for line in text.splitlines() if line.startswith("tran ")]
+
+    def test_timestep_abort_runs_again_with_finer_steps(self):
+        workers = FailingWorkers(TimestepAbort("timestep too small"))
+        self.assertEqual(run_timing(workers, "deck", self.arguments()), {"d0": 1.0})
+        first, second = (self.largest_steps(text) for _, text in workers.decks)
+        self.assertEqual([name for name, _ in workers.decks], ["deck", "deck_fine"])
+        for coarse, fine in zip(first, second):
+            self.assertAlmostEqual(fine, coarse / 4)
+
+    def test_other_failures_stop(self):
+        workers = FailingWorkers(CharacteriserError("ngspice failed"))
+        with self.assertRaisesRegex(CharacteriserError, "ngspice failed"):
+            run_timing(workers, "deck", self.arguments())
+        self.assertEqual(len(workers.decks), 1)
 
 
 # ---------------------------------------------------------------------------

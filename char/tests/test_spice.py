@@ -6,7 +6,7 @@ import os
 import tempfile
 import unittest
 
-from thoxchar.errors import CharacteriserError
+from thoxchar.errors import CharacteriserError, TimestepAbort
 from thoxchar.spice import parse_values, read_ports, run_deck
 
 CASES = os.path.join(os.path.dirname(__file__), "..", "..", "tests", "cases", "char")
@@ -48,6 +48,13 @@ class RunTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(CharacteriserError):
                 run_deck(folder, "broken", "* broken\nr1 a 0 nonsense\n.control\nop\nprint v(a)\n.endc\n.end\n", ["x"])
+
+    def test_timestep_abort(self):
+        deck = "* aborted\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho Timestep too small\nlet y = v(a)\nprint y\n" \
+               ".endc\n.end\n"
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(TimestepAbort):
+                run_deck(folder, "aborted", deck, ["y"])
 
     def test_deck_without_measurement(self):
         deck = "* no measurement\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nlet y = v(a)\nprint y\n.endc\n.end\n"

@@ -6,3 +6,7 @@
 
 class CharacteriserError(Exception):
     """A fault that stops the characterisation, named for the user."""
+
+
+class TimestepAbort(CharacteriserError):
+    """ngspice stopped a transient with 'timestep too small'."""

@@ -8,13 +8,14 @@ import threading
 from concurrent.futures import ThreadPoolExecutor, wait
 
 from .corners import model_lines
-from .errors import CharacteriserError
+from .errors import CharacteriserError, TimestepAbort
 from .logic import input_vectors, sensitizing_states, timing_sense, when_text
 from .spice import run_deck
 from .tables import SLEWS_NS, LOADS_PF, refine, worst
 
 SETTLE_NS = 1.0
 RAMP_PER_SLEW = 1 / 0.6        # a straight ramp whose 20% to 80% time is the slew
+FALLBACK_SCALE = 0.25           # largest step after a timestep abort
 CAPACITANCE_SLEW_NS = 0.1
 
 
@@ -110,10 +111,12 @@ def transient_step(ramp_ns):
     return round(min(max(ramp_ns / 10, 0.002), 0.02), 4)
 
 
-def timing_deck(bench, pin, rising, side, output, output_rises, slew_ns, loads_pf, together=(), numerics=None):
+def timing_deck(bench, pin, rising, side, output, output_rises, slew_ns, loads_pf, together=(), numerics=None,
+                largest_scale=1.0):
     """One input edge at one slew, looped over the loads.  Pins in together
     make the same edge as pin.  numerics (option line, print step, largest
-    step) replace the default fine steps."""
+    step) replace the default fine steps.  largest_scale shrinks the
+    largest step."""
     vdd = bench.corner.vdd
     ramp = slew_ns * RAMP_PER_SLEW
     drives = dict(side)
@@ -131,13 +134,26 @@ def timing_deck(bench, pin, rising, side, output, output_rises, slew_ns, loads_p
         # ngspice 45 aborts the second transient of a session with 'timestep
         # too small' at its stop time unless the largest step is held to half
         # the print step, and the stop time is a whole number of steps.
-        step, largest = numerics[1:] if numerics else (transient_step(ramp), transient_step(ramp) / 2)
+        step = numerics[1] if numerics else transient_step(ramp)
+        largest = (numerics[2] if numerics else step / 2) * largest_scale
         stop = math.ceil((SETTLE_NS + ramp + window_ns(ramp, load)) / step) * step
         lines += [f"alter cload {load:g}p", f"tran {step:.6g}n {stop:.6g}n 0 {largest:.6g}n"]
         lines += edge_measures(bench, f"v({bench.node(pin)})={vdd / 2:g} cross=1", out, index, stop, step)
         keys += [f"d{index}", f"s{index}", f"e{index}", f"w{index}", f"f{index}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), keys
+
+
+def run_timing(workers, name, arguments):
+    """A timing deck, run once more with a quarter of the largest step if
+    ngspice 45 stops it with 'timestep too small', as it can in the second
+    transient of a session."""
+    text, keys = timing_deck(*arguments)
+    try:
+        return workers.one(name, text, keys)
+    except TimestepAbort:
+        text, keys = timing_deck(*arguments, largest_scale=FALLBACK_SCALE)
+        return workers.one(name + "_fine", text, keys)
 
 
 def edge_measures(bench, input_crossing, out, index, stop, step):
@@ -243,13 +259,12 @@ def simulate_points(bench, inputs, arc, states, points, workers, leakage_by_stat
                 output_rises = rising == high
                 name = f"{bench.cell}_{bench.corner.name}_{arc.pin}_{arc.output}_s{state_index}_" \
                        f"{'r' if rising else 'f'}_{slew:g}".replace(".", "p")
-                text, keys = timing_deck(bench, arc.pin, rising, side, arc.output, output_rises, slew, loads, together,
-                                         numerics)
-                decks.append((name, text, keys))
+                arguments = (bench, arc.pin, rising, side, arc.output, output_rises, slew, loads, together, numerics)
+                decks.append((name, arguments))
                 final_state = {**side, arc.pin: rising}
                 plans.append((slew, loads, output_rises, final_state))
 
-    results = workers.run(decks)
+    results = workers.map(lambda deck: run_timing(workers, *deck), decks)
     collected = {}
     vdd = bench.corner.vdd
     for (slew, loads, output_rises, final_state), values in zip(plans, results):

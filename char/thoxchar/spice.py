@@ -8,7 +8,7 @@ import re
 import subprocess
 
 from .corners import spiceinit_text
-from .errors import CharacteriserError
+from .errors import CharacteriserError, TimestepAbort
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
@@ -86,6 +86,8 @@ def run_deck(folder, name, text, keys):
     with open(log, "w") as file:
         file.write(result.stdout)
 
+    if "Timestep too small" in result.stdout:
+        raise TimestepAbort(f"ngspice stopped a transient of {deck} with 'timestep too small' (log {log})")
     if result.returncode != 0:
         tail = "\n".join(result.stdout.splitlines()[-8:])
         raise CharacteriserError(f"ngspice failed on {deck} (exit {result.returncode}):\n{tail}")

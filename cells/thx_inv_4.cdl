@@ -1,0 +1,9 @@
+* ---------------------------------------------------------------------------
+* thx_inv_4.cdl
+* Inverter, drive 4
+* ---------------------------------------------------------------------------
+.SUBCKT thx_inv_4 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_hv_nmos w=2.56u l=0.45u
+MP0 Y A VDD VDD sg13_hv_pmos w=3.72u l=0.45u
+.ENDS
