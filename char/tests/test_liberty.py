@@ -60,6 +60,17 @@ class TextTest(unittest.TestCase):
         self.assertEqual((slews, loads, values[1][1]), ([0.1, 0.2], [0.001, 0.01], 0.05))
         self.assertEqual(library.one("cell", "thx_tap").attributes["dont_use"], "true")
 
+    def test_tie_cell(self):
+        tie = {"name": "thx_tiehi", "area": 5.4432, "inputs": [], "outputs": ["HI"], "functions": {"HI": "1"},
+               "leakage": {"": 0.0}, "capacitance": {}, "arcs": []}
+        library = parse_liberty(library_text(CORNER, [tie], "test"))
+        cell = library.one("cell", "thx_tiehi")
+        self.assertEqual(cell.attributes["cell_leakage_power"], "0")
+        self.assertEqual(cell.find("leakage_power"), [])
+        pin = cell.one("pin", "HI")
+        self.assertEqual(pin.attributes["function"], "1")
+        self.assertNotIn("max_capacitance", pin.attributes)
+
     def test_garbled_text(self):
         with self.assertRaises(CharacteriserError):
             parse_liberty("library (x) { cell (a) { area : 1; ")

@@ -79,6 +79,27 @@ class FailingWorkers:
         return {"d0": 1.0}
 
 
+class LeakageWorkers:
+    def __init__(self, power_pw):
+        self.power_pw = power_pw
+
+    def run(self, decks):
+        return [{"p0": self.power_pw}]
+
+
+class LeakageFloorTest(unittest.TestCase):
+    def bench(self):
+        return Bench("thx_tiehi", TYPICAL, "thx_tiehi.spice", ["HI", "VDD", "VSS"], "VDD", "VSS")
+
+    def test_numerical_zero_is_written_as_zero(self):
+        self.assertEqual(characterise_leakage(self.bench(), [], LeakageWorkers(-0.0009)), {"": 0.0})
+        self.assertEqual(characterise_leakage(self.bench(), [], LeakageWorkers(0.0009)), {"": 0.0009})
+
+    def test_negative_leakage_past_the_band_stops(self):
+        with self.assertRaisesRegex(CharacteriserError, "negative leakage"):
+            characterise_leakage(self.bench(), [], LeakageWorkers(-0.0011))
+
+
 class FallbackTest(unittest.TestCase):
     def arguments(self):
         bench = Bench("thx_inv_1", TYPICAL, "thx_inv_1.spice", ["A", "Y", "VDD", "VSS"], "VDD", "VSS")

@@ -130,7 +130,8 @@ def cell_text(cell, corner):
     leakage = cell["leakage"]
     text += f"    cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};\n"
     for state, value in leakage.items():
-        text += f'    leakage_power () {{\n      value : {number(value)};\n      when : "{state}";\n    }}\n'
+        if state:
+            text += f'    leakage_power () {{\n      value : {number(value)};\n      when : "{state}";\n    }}\n'
 
     for pin in cell["inputs"]:
         rise = cell["capacitance"][pin]["rise"]
@@ -143,10 +144,10 @@ def cell_text(cell, corner):
         arcs = [arc for arc in cell["arcs"] if arc.output == output]
         for arc in arcs:
             check_tables(cell["name"], arc, corner)
-        largest = max(arc.loads[-1] for arc in arcs)
         text += (f"    pin ({output}) {{\n      direction : output;\n"
-                 f'      function : "{cell["functions"][output]}";\n'
-                 f"      max_capacitance : {number(largest)};\n")
+                 f'      function : "{cell["functions"][output]}";\n')
+        if arcs:
+            text += f"      max_capacitance : {number(max(arc.loads[-1] for arc in arcs))};\n"
         for arc in arcs:
             text += arc_text(arc)
         text += "    }\n"
@@ -240,7 +241,8 @@ def sequential_cell_text(cell, corner):
     leakage = cell["leakage"]
     text = f"    cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};\n"
     for state, value in leakage.items():
-        text += f'    leakage_power () {{\n      value : {number(value)};\n      when : "{state}";\n    }}\n'
+        if state:
+            text += f'    leakage_power () {{\n      value : {number(value)};\n      when : "{state}";\n    }}\n'
     if "latch" in cell:
         text += (f"    latch (IQ, IQN) {{\n      enable : \"{latch.enable}\";\n"
                  f"      data_in : \"{latch.data}\";\n    }}\n")

@@ -16,6 +16,10 @@ from .tables import SLEWS_NS, LOADS_PF, refine, worst
 SETTLE_NS = 1.0
 RAMP_PER_SLEW = 1 / 0.6        # a straight ramp whose 20% to 80% time is the slew
 FALLBACK_SCALE = 0.25           # largest step after a timestep abort
+
+# A tie cell has no path between its supplies, and ngspice gives it a supply
+# power of a few aW of either sign.  Within this band a leakage is written as 0.
+LEAKAGE_ZERO_PW = 1e-3
 CAPACITANCE_SLEW_NS = 0.1
 
 
@@ -304,9 +308,9 @@ def characterise_leakage(bench, inputs, workers):
     leakage = {}
     for index, vector in enumerate(vectors):
         power = values[f"p{index}"]
-        if power < 0:
+        if power < -LEAKAGE_ZERO_PW:
             raise CharacteriserError(f"{bench.cell}: negative leakage {power:g} pW in state {when_text(vector)}")
-        leakage[when_text(vector)] = power
+        leakage[when_text(vector)] = max(power, 0.0)
     return leakage
 
 
