@@ -212,3 +212,17 @@ itself in 58 sites with every keep-apart pair at least 3.22 um apart, but it
 was not taken, because the faulty copy could not be built. These faults of
 the wiring stand with the slave's D1 and D2 distance on signoff/pending.
 
+5. LEF abstract
+===============
+
+Every signal pin of a cell's LEF carries, on Metal1, the drawn gate area of
+its net (GatPoly over Activ) as ANTENNAGATEAREA under ANTENNAMODEL OXIDE1 and
+the drawn area of the diffusion regions that its contacts land on (Activ
+outside GatPoly) as ANTENNADIFFAREA, each cut to 0.0001 um\ :sup:`2`. The
+kit's technology LEF defines OXIDE1 alone, and the antenna rules of the
+SG13G2 Layout Rules (section 7.1) apply to both types of oxide, so
+thick-oxide gates have no ratios of their own. Note that those rules are
+stricter than the technology LEF in two places for either oxide: Ant.c allows
+a Cont area of 20 times the gate area where the LEF allows 30, and Ant.d
+takes the via ratio of 20 over the cumulative area of all vias where the LEF
+takes it one via layer at a time.

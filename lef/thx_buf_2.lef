@@ -12,6 +12,8 @@ MACRO thx_buf_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.760 1.970 0.920 2.230 ;
@@ -23,6 +25,7 @@ MACRO thx_buf_2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6123 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.020 0.490 2.180 1.090 ;

@@ -12,6 +12,8 @@ MACRO thx_dff_1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.5400 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 6.640 2.160 6.800 2.420 ;
@@ -23,6 +25,8 @@ MACRO thx_dff_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.760 1.970 0.920 2.230 ;
@@ -34,6 +38,7 @@ MACRO thx_dff_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5416 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 11.260 0.490 11.420 1.090 ;

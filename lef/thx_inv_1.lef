@@ -12,6 +12,8 @@ MACRO thx_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.640 1.550 0.800 1.810 ;
@@ -23,6 +25,7 @@ MACRO thx_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5416 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.060 0.490 1.220 1.090 ;

@@ -12,6 +12,8 @@ MACRO thx_inv_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 2.8260 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.500 1.970 2.660 2.230 ;
@@ -24,6 +26,7 @@ MACRO thx_inv_4
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.6956 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.400 0.490 0.560 1.090 ;

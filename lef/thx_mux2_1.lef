@@ -12,6 +12,8 @@ MACRO thx_mux2_1
   PIN A0
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.380 2.160 2.540 2.420 ;
@@ -30,6 +32,8 @@ MACRO thx_mux2_1
   PIN A1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.380 1.200 2.540 1.460 ;
@@ -50,6 +54,8 @@ MACRO thx_mux2_1
   PIN S
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 1.4130 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.540 2.160 1.700 2.420 ;
@@ -82,6 +88,7 @@ MACRO thx_mux2_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5416 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.280 0.490 0.440 1.090 ;

@@ -12,6 +12,8 @@ MACRO thx_nand2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.540 1.970 1.700 2.230 ;
@@ -22,6 +24,8 @@ MACRO thx_nand2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.700 1.550 0.860 1.810 ;
@@ -32,6 +36,7 @@ MACRO thx_nand2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.8625 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.960 0.490 2.120 1.090 ;

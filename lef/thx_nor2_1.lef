@@ -12,6 +12,8 @@ MACRO thx_nor2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.700 1.970 0.860 2.230 ;
@@ -22,6 +24,8 @@ MACRO thx_nor2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.540 1.970 1.700 2.230 ;
@@ -33,6 +37,7 @@ MACRO thx_nor2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7624 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.280 0.490 0.440 1.090 ;

@@ -12,6 +12,8 @@ MACRO thx_sdtdff_1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 4.0500 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.320 1.550 2.480 1.810 ;
@@ -84,6 +86,8 @@ MACRO thx_sdtdff_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.640 1.970 0.800 2.230 ;
@@ -95,6 +99,7 @@ MACRO thx_sdtdff_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5416 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 26.260 0.490 26.420 1.090 ;

@@ -12,6 +12,7 @@ MACRO thx_sdtlat_1
   PIN D1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4140 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.280 0.730 0.440 0.990 ;
@@ -31,6 +32,7 @@ MACRO thx_sdtlat_1
   PIN D2
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4140 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 8.680 4.400 8.840 5.000 ;
@@ -49,6 +51,8 @@ MACRO thx_sdtlat_1
   PIN G
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 1.9800 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.700 1.970 0.860 2.230 ;
@@ -73,6 +77,7 @@ MACRO thx_sdtlat_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5416 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 12.040 0.490 12.200 1.090 ;

@@ -12,6 +12,7 @@ MACRO thx_tiehi
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3208 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.060 2.655 1.220 3.255 ;

@@ -12,6 +12,7 @@ MACRO thx_tielo
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.2208 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.060 0.490 1.220 1.090 ;

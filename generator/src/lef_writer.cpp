@@ -7,6 +7,8 @@
 #include "gds_writer.hpp"
 #include "rules.hpp"
 
+#include <boost/polygon/polygon.hpp>
+
 #include <cstdio>
 #include <fstream>
 #include <set>
@@ -88,7 +90,93 @@ void write_text_file(const std::string& text, const std::string& path, const cha
     }
 }
 
+// ---------------------------------------------------------------------------
+// Antenna areas
+// ---------------------------------------------------------------------------
+
+namespace gtl = boost::polygon;
+using PolygonSet = gtl::polygon_90_set_data<Coord>;
+
+gtl::rectangle_data<Coord> box_of(const Rect& r) {
+    return gtl::rectangle_data<Coord>(r.x0, r.y0, r.x1, r.y1);
+}
+
+bool overlaps(const Rect& first, const Rect& second) {
+    return first.x0 < second.x1 && second.x0 < first.x1 && first.y0 < second.y1 && second.y0 < first.y1;
+}
+
+void write_antenna(std::ostream& out, const NetAntenna& antenna) {
+    if (antenna.diffusion_area > 0)
+        out << "    ANTENNADIFFAREA " << lef_area(antenna.diffusion_area) << " LAYER Metal1 ;\n";
+    // Thick-oxide gates go under OXIDE1, the one model of the kit's technology LEF
+    if (antenna.gate_area > 0) {
+        out << "    ANTENNAMODEL OXIDE1 ;\n";
+        out << "      ANTENNAGATEAREA " << lef_area(antenna.gate_area) << " LAYER Metal1 ;\n";
+    }
+}
+
 }  // namespace
+
+std::map<std::string, NetAntenna> antenna_areas(const CellLayout& cell) {
+    const std::string where = "LEF cell " + cell.name;
+
+    // Active and poly
+    PolygonSet active, all_poly;
+    std::map<std::string, PolygonSet> poly_of;
+    std::vector<const Shape*> contacts;
+    for (const Shape& shape : cell.shapes) {
+        if (shape.layer != Layer::Activ && shape.layer != Layer::GatPoly && shape.layer != Layer::Cont) continue;
+        if (shape.rect.empty())
+            throw std::invalid_argument(where + ": empty " + layer_info(shape.layer).name + " shape " +
+                                        rect_text(shape.rect));
+        if (shape.layer == Layer::Activ) active.insert(box_of(shape.rect));
+        if (shape.layer == Layer::Cont) contacts.push_back(&shape);
+        if (shape.layer == Layer::GatPoly) {
+            all_poly.insert(box_of(shape.rect));
+            poly_of[shape.net].insert(box_of(shape.rect));
+        }
+    }
+
+    std::map<std::string, NetAntenna> areas;
+    using namespace gtl::operators;
+
+    // Gates
+    for (const auto& [net, poly] : poly_of) {
+        PolygonSet gate = poly & active;
+        Coord area = static_cast<Coord>(gtl::area(gate));
+        if (area == 0) continue;
+        if (net.empty()) throw std::invalid_argument(where + ": GatPoly with no net crosses Activ");
+        areas[net].gate_area = area;
+    }
+
+    // Diffusion regions, each named by the contacts on it
+    PolygonSet diffusion = active - all_poly;
+    std::vector<gtl::polygon_90_with_holes_data<Coord>> regions;
+    diffusion.get(regions);
+    for (const auto& region : regions) {
+        gtl::rectangle_data<Coord> box;
+        gtl::extents(box, region);
+        Rect bounds{gtl::xl(box), gtl::yl(box), gtl::xh(box), gtl::yh(box)};
+        PolygonSet region_set;
+        region_set.insert(region);
+
+        const Shape* named = nullptr;
+        for (const Shape* contact : contacts) {
+            if (!overlaps(bounds, contact->rect)) continue;
+            PolygonSet landing = region_set & box_of(contact->rect);
+            if (landing.empty()) continue;
+            if (contact->net.empty())
+                throw std::invalid_argument(where + ": contact " + rect_text(contact->rect) +
+                                            " on diffusion has no net");
+            if (named && named->net != contact->net)
+                throw std::invalid_argument(where + ": diffusion region " + rect_text(bounds) +
+                                            " has contacts of nets " + named->net + " and " + contact->net);
+            named = contact;
+        }
+        if (named) areas[named->net].diffusion_area += static_cast<Coord>(gtl::area(region));
+    }
+    return areas;
+}
 
 std::string lef_microns(Coord nm) {
     bool negative = nm < 0;
@@ -97,6 +185,16 @@ std::string lef_microns(Coord nm) {
     std::string frac = std::to_string(mag % 1000);
     frac.insert(0, 3 - frac.size(), '0');
     return (negative ? "-" : "") + std::to_string(mag / 1000) + "." + frac;
+}
+
+// Cut to 0.0001 um2, never rounded up, so that the flow's check errs on the
+// side of less gate and less diffusion than drawn.
+std::string lef_area(Coord nm2) {
+    if (nm2 < 0) throw std::invalid_argument("LEF: negative area " + std::to_string(nm2) + " nm2");
+    Coord units = nm2 / 100;
+    std::string frac = std::to_string(units % 10000);
+    frac.insert(0, 4 - frac.size(), '0');
+    return std::to_string(units / 10000) + "." + frac;
 }
 
 std::string lef_text(const CellLayout& cell) {
@@ -136,6 +234,8 @@ std::string lef_text(const CellLayout& cell) {
         }
     }
 
+    const auto antenna = antenna_areas(cell);
+
     std::ostringstream out;
     out << header_text() << "\n";
     out << "MACRO " << cell.name << "\n";
@@ -151,6 +251,8 @@ std::string lef_text(const CellLayout& cell) {
         out << "    USE " << use_text(pin.use) << " ;\n";
         if (pin.use == PinUse::Power || pin.use == PinUse::Ground)
             out << "    SHAPE ABUTMENT ;\n";
+        auto found = antenna.find(pin.name);
+        if (pin.use == PinUse::Signal && found != antenna.end()) write_antenna(out, found->second);
         out << "    PORT\n";
         out << "      LAYER Metal1 ;\n";
         for (const Rect& r : pin.rects)

@@ -1,15 +1,18 @@
 // ---------------------------------------------------------------------------
 // test_lef_writer.cpp
-// LEF writer: exact text of a small macro, micron printing, rejects, sites,
-// file output
+// LEF writer: macro text, antenna areas, rejects, sites, files
 // ---------------------------------------------------------------------------
+#include "builder.hpp"
 #include "check.hpp"
 #include "lef_writer.hpp"
+#include "netlist.hpp"
+#include "recipe.hpp"
 
 #include <algorithm>
 #include <filesystem>
 #include <fstream>
 #include <limits>
+#include <map>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -22,6 +25,8 @@ using namespace thx;
 using thx::test::throws;
 
 namespace {
+
+const std::string cells = std::string(THX_PROJECT_DIR) + "/cells/";
 
 std::vector<std::string> lines_of(const std::string& text) {
     std::vector<std::string> lines;
@@ -217,6 +222,176 @@ void test_rejects() {
     }
 }
 
+// ---------------------------------------------------------------------------
+// Antenna areas
+// ---------------------------------------------------------------------------
+
+// One NMOS row of 0.60 um, gate D at 0.50 to 0.95 um, gate G at 1.25 to 1.70 um
+CellLayout transfer_cell() {
+    CellLayout cell;
+    cell.name = "thx_hand_1";
+    cell.cell_class = CellClass::Core;
+    cell.site = "thx_core";
+    cell.outline = {0, 0, 2400, 3780};
+    cell.pins = {
+        {"D", PinDirection::Input, PinUse::Signal, {{1020, 1500, 1180, 1900}}},
+        {"G", PinDirection::Input, PinUse::Signal, {{1400, 1500, 1560, 1900}}},
+        {"Y", PinDirection::Output, PinUse::Signal, {{200, 1500, 360, 1900}}},
+        {"VDD", PinDirection::Inout, PinUse::Power, {{0, 3560, 2400, 4000}}},
+        {"VSS", PinDirection::Inout, PinUse::Ground, {{0, -220, 2400, 220}}},
+    };
+    cell.shapes = {
+        {Layer::Activ, {100, 400, 1200, 1000}, ""},
+        {Layer::Activ, {1200, 400, 2300, 1000}, ""},
+        {Layer::GatPoly, {500, 200, 950, 1200}, "D"},
+        {Layer::GatPoly, {600, 1200, 850, 1400}, "D"},    // overlaps nothing new
+        {Layer::GatPoly, {1250, 200, 1700, 1200}, "G"},
+        {Layer::Cont, {200, 600, 360, 760}, "Y"},
+        {Layer::Cont, {1020, 600, 1180, 760}, "D"},
+        {Layer::Cont, {1020, 800, 1180, 960}, "D"},
+        {Layer::Cont, {1900, 600, 2060, 760}, "VSS"},
+        {Layer::Metal1, {1020, 1500, 1180, 1900}, "D"},
+        {Layer::Metal1, {1400, 1500, 1560, 1900}, "G"},
+        {Layer::Metal1, {200, 1500, 360, 1900}, "Y"},
+    };
+    return cell;
+}
+
+std::string pin_block(const std::string& text, const std::string& pin) {
+    auto begin = text.find("  PIN " + pin + "\n");
+    auto end = text.find("  END " + pin + "\n", begin);
+    if (begin == std::string::npos || end == std::string::npos) return "";
+    return text.substr(begin, end - begin);
+}
+
+void test_areas() {
+    CHECK(lef_area(706500) == "0.7065");
+    CHECK(lef_area(706599) == "0.7065");
+    CHECK(lef_area(706600) == "0.7066");
+    CHECK(lef_area(0) == "0.0000");
+    CHECK(lef_area(99) == "0.0000");
+    CHECK(lef_area(100) == "0.0001");
+    CHECK(lef_area(12345678900) == "12345.6789");
+    std::string message;
+    CHECK(throws<std::invalid_argument>([] { lef_area(-1); }, &message));
+    CHECK(message.find("-1") != std::string::npos);
+}
+
+void test_antenna_by_hand() {
+    const CellLayout cell = transfer_cell();
+    auto areas = antenna_areas(cell);
+
+    // D: gate 0.45 x 0.60, diffusion between the gates 0.30 x 0.60
+    CHECK(areas["D"].gate_area == 270000);
+    CHECK(areas["D"].diffusion_area == 180000);
+    CHECK(areas["G"].gate_area == 270000);
+    CHECK(areas["G"].diffusion_area == 0);
+    CHECK(areas["Y"].gate_area == 0);
+    CHECK(areas["Y"].diffusion_area == 240000);
+    CHECK(areas["VSS"].diffusion_area == 360000);
+
+    const std::string text = lef_text(cell);
+    CHECK(compare_lines(pin_block(text, "D"),
+                        "  PIN D\n"
+                        "    DIRECTION INPUT ;\n"
+                        "    USE SIGNAL ;\n"
+                        "    ANTENNADIFFAREA 0.1800 LAYER Metal1 ;\n"
+                        "    ANTENNAMODEL OXIDE1 ;\n"
+                        "      ANTENNAGATEAREA 0.2700 LAYER Metal1 ;\n"
+                        "    PORT\n"
+                        "      LAYER Metal1 ;\n"
+                        "        RECT 1.020 1.500 1.180 1.900 ;\n"
+                        "    END\n"));
+    CHECK(pin_block(text, "G").find("    USE SIGNAL ;\n    ANTENNAMODEL OXIDE1 ;\n"
+                                    "      ANTENNAGATEAREA 0.2700 LAYER Metal1 ;\n    PORT\n") != std::string::npos);
+    CHECK(pin_block(text, "G").find("ANTENNADIFFAREA") == std::string::npos);
+
+    // An output on diffusion alone has neither gate area nor model
+    const std::string output = pin_block(text, "Y");
+    CHECK(output.find("    USE SIGNAL ;\n    ANTENNADIFFAREA 0.2400 LAYER Metal1 ;\n    PORT\n") != std::string::npos);
+    CHECK(output.find("ANTENNAGATEAREA") == std::string::npos);
+    CHECK(output.find("ANTENNAMODEL") == std::string::npos);
+
+    // Supplies carry no antenna data
+    CHECK(pin_block(text, "VSS").find("ANTENNA") == std::string::npos);
+    CHECK(pin_block(text, "VDD").find("ANTENNA") == std::string::npos);
+}
+
+void test_antenna_rejects() {
+    std::string message;
+    {
+        CellLayout c = transfer_cell();
+        c.shapes.push_back({Layer::Cont, {1020, 420, 1180, 580}, "Y"});   // second net between the gates
+        CHECK(throws<std::invalid_argument>([&] { lef_text(c); }, &message));
+        CHECK(message.find("nets D and Y") != std::string::npos);
+    }
+    {
+        CellLayout c = transfer_cell();
+        c.shapes[4].net.clear();   // gate G
+        CHECK(throws<std::invalid_argument>([&] { lef_text(c); }, &message));
+        CHECK(message.find("GatPoly with no net") != std::string::npos);
+    }
+    {
+        CellLayout c = transfer_cell();
+        c.shapes[5].net.clear();   // contact of Y
+        CHECK(throws<std::invalid_argument>([&] { lef_text(c); }, &message));
+        CHECK(message.find("contact (200, 600, 360, 760) on diffusion has no net") != std::string::npos);
+    }
+    {
+        CellLayout c = transfer_cell();
+        c.shapes[0].rect = {100, 400, 100, 1000};
+        CHECK(throws<std::invalid_argument>([&] { lef_text(c); }, &message));
+        CHECK(message.find("empty Activ shape") != std::string::npos);
+    }
+
+    // A contact without a net off the diffusion, or a gate net on no Activ, is no fault
+    CellLayout c = transfer_cell();
+    c.shapes.push_back({Layer::Cont, {1020, 1500, 1180, 1660}, ""});
+    c.shapes.push_back({Layer::GatPoly, {500, 2000, 950, 2400}, ""});
+    CHECK(lef_text(c) == lef_text(transfer_cell()));
+}
+
+CellLayout build_library_cell(const std::string& name, Netlist& netlist) {
+    auto recipe = read_recipe(cells + name + ".recipe");
+    netlist = read_cdl(cells + name + ".cdl", recipe.cell);
+    BuildReport report;
+    return build_cell(netlist, recipe, report);
+}
+
+void test_antenna_library() {
+    Netlist netlist;
+    const CellLayout inverter = build_library_cell("thx_inv_1", netlist);
+    auto areas = antenna_areas(inverter);
+
+    // A: 0.64 x 0.45 + 0.93 x 0.45 = 0.7065 um2
+    CHECK(areas["A"].gate_area == 706500);
+    CHECK(areas["A"].diffusion_area == 0);
+
+    // Y: Activ reaches 1.290 um, the gate ends at 0.945 um, over both rows:
+    // 0.345 x (0.64 + 0.93) = 0.54165 um2, cut to 0.5416
+    CHECK(areas["Y"].gate_area == 0);
+    CHECK(areas["Y"].diffusion_area == 541650);
+
+    const std::string text = lef_text(inverter);
+    CHECK(pin_block(text, "A").find("    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.7065 LAYER Metal1 ;\n") !=
+          std::string::npos);
+    CHECK(pin_block(text, "Y").find("    ANTENNADIFFAREA 0.5416 LAYER Metal1 ;\n") != std::string::npos);
+    CHECK(pin_block(text, "Y").find("ANTENNAGATEAREA") == std::string::npos);
+
+    // Drawn gate area of every net equals W x L of its devices
+    for (const std::string name : {"thx_inv_1", "thx_sdtlat_1"}) {
+        const CellLayout cell = build_library_cell(name, netlist);
+        std::map<std::string, Coord> want;
+        for (const Device& device : netlist.devices) want[device.gate] += device.width * device.length;
+        auto drawn = antenna_areas(cell);
+        for (const auto& [net, area] : want) {
+            CHECK(drawn[net].gate_area == area);
+            if (drawn[net].gate_area != area)
+                std::cerr << name << " net " << net << ": drawn " << drawn[net].gate_area << ", want " << area << "\n";
+        }
+    }
+}
+
 void test_sites() {
     const std::string text = site_lef_text();
     const std::string core =
@@ -278,6 +453,10 @@ int main() {
     test_classes_and_no_obs();
     test_microns();
     test_rejects();
+    test_areas();
+    test_antenna_by_hand();
+    test_antenna_rejects();
+    test_antenna_library();
     test_sites();
     test_files();
     return thx::test::finish("test_lef_writer");
