@@ -15,7 +15,7 @@ from thoxchar.corners import Corner
 from thoxchar.errors import CharacteriserError
 from thoxchar.flipflop import (SEARCH_OPTIONS, FlipFlop, constraint_brackets, flipflop_states, hold_search,
                                pulse_widths, read_flipflop, setup_search, walk_deck)
-from thoxchar.latch import (CONSTRAINT_SLEWS_NS, HOLD_GLITCH, PRINT_STEP_NS, PUSH_OUT, SEARCH_STEPS, SETTLED,
+from thoxchar.latch import (CONSTRAINT_SLEWS_NS, PRINT_STEP_NS, PUSH_OUT, SEARCH_STEPS, SETTLED,
                             Constraint, InputPower, Width, characterise_states, pulse_search, quiet_deck,
                             reference_deck, reference_delay, search_limit)
 from thoxchar.libread import parse_liberty, read_table
@@ -37,13 +37,13 @@ PORTS = ["CLK", "D", "Q", "VDD", "VSS"]
 # Levels of the ideal flip-flop of tests/cases/char/flipflop.  The slave
 # node s charges towards the comparator's output mb, and Q crosses half the
 # supply tau ln(mb / (mb - 1.65)) after the clock, which must stay within
-# PUSH_OUT of tau ln 2.  A hold probe passes while s, and so mb, stays
-# where Q moves by at most HOLD_GLITCH of VDD.
+# PUSH_OUT of tau ln 2.  In a hold probe s falls from 3.3 V towards mb and
+# crosses half the supply tau ln((3.3 - mb) / (1.65 - mb)) after the clock.
 GROWTH = 2 ** (1 + PUSH_OUT)
 TIMELY_MB = 1.65 * GROWTH / (GROWTH - 1)
 STORED_AT = 1.65 + math.atanh(TIMELY_MB / 1.65 - 1) / GAIN
-QUIET_S = 1.65 + math.atanh(2 * HOLD_GLITCH - 1) / GAIN
-QUIET_AT = 1.65 + math.atanh(QUIET_S / 1.65 - 1) / GAIN
+HOLD_MB = 1.65 * (GROWTH - 2) / (GROWTH - 1)
+HOLD_AT = 1.65 + math.atanh(HOLD_MB / 1.65 - 1) / GAIN
 
 
 def charging_time(level):
@@ -55,7 +55,7 @@ class IdealSearchTest(unittest.TestCase):
     def setUp(self):
         self.bench = Bench("thx_sdtdff_1", TYPICAL, os.path.join(CASES, "ideal.spice"), PORTS, "VDD", "VSS")
         self.held = {(False, False, False): [".ic v(xdut.s)=0"], (False, True, False): [".ic v(xdut.s)=0"],
-                     (True, True, False): [".ic v(xdut.m)=0"]}
+                     (True, True, False): [".ic v(xdut.m)=0"], (False, False, True): [".ic v(xdut.s)=3.3"]}
         self.folder = tempfile.TemporaryDirectory()
 
     def tearDown(self):
@@ -76,8 +76,8 @@ class IdealSearchTest(unittest.TestCase):
     def setup_deck(self, reference, low, high):
         return setup_search(self.bench, FLOP, self.held, True, 0.02, 0.02, reference, low, high, 0.001)
 
-    def hold_deck(self, low, high):
-        return hold_search(self.bench, FLOP, self.held, True, 0.02, 0.02, low, high, 0.001)
+    def hold_deck(self, reference, low, high):
+        return hold_search(self.bench, FLOP, self.held, True, 0.02, 0.02, reference, low, high, 0.001)
 
     def pulse_deck(self, reference, low, high, positive):
         return pulse_search(self.bench, FLOP, self.held, True, 0.02, reference, low, high, 0.001, positive=positive,
@@ -91,7 +91,8 @@ class IdealSearchTest(unittest.TestCase):
                           reaching(STORED_AT, 0.02))
 
     def test_hold(self):
-        self.assert_limit(self.run_search("hold", self.hold_deck(-0.3, 0.3)), -0.3, 0.3, -reaching(QUIET_AT, 0.02))
+        values = self.run_search("hold", self.hold_deck(self.reference(), -0.3, 0.3))
+        self.assert_limit(values, -0.3, 0.3, -reaching(HOLD_AT, 0.02))
 
     def test_high_pulse(self):
         stored_s = 1.65 + math.atanh(1 - 2 * SETTLED) / GAIN
@@ -113,13 +114,14 @@ class IdealSearchTest(unittest.TestCase):
             search_limit(self.run_search("below", self.setup_deck(reference, low, high)), low, high)
 
     def test_hold_bracket_just_past_the_limit(self):
-        expected = -reaching(QUIET_AT, 0.02)
+        reference = self.reference()
+        expected = -reaching(HOLD_AT, 0.02)
         low, high = expected + 0.003, 0.3
         with self.assertRaisesRegex(CharacteriserError, "every probe passed"):
-            search_limit(self.run_search("above", self.hold_deck(low, high)), low, high)
+            search_limit(self.run_search("above", self.hold_deck(reference, low, high)), low, high)
         low, high = -0.3, expected - 0.003
         with self.assertRaisesRegex(CharacteriserError, "no probe passed"):
-            search_limit(self.run_search("below", self.hold_deck(low, high)), low, high)
+            search_limit(self.run_search("below", self.hold_deck(reference, low, high)), low, high)
 
     def test_low_pulse_bracket_just_past_the_limit(self):
         reference = self.reference()
@@ -139,7 +141,7 @@ class DeckTest(unittest.TestCase):
 
     def test_searches_take_the_looser_options(self):
         for text, _ in (setup_search(self.bench, FLOP, self.held, False, 0.3, 0.3, 0.5, -1, 3, 0.0005),
-                        hold_search(self.bench, FLOP, self.held, False, 0.3, 0.3, -3, 1, 0.0005)):
+                        hold_search(self.bench, FLOP, self.held, False, 0.3, 0.3, 0.5, -3, 1, 0.0005)):
             lines = text.splitlines()
             self.assertIn(SEARCH_OPTIONS, lines[:lines.index(".control")])
 

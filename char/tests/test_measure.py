@@ -171,7 +171,7 @@ class InverterPointTest(PointTest):
             leakage = characterise_leakage(bench, ["A"], workers)
             cls.capacitance = characterise_capacitance(bench, ["A"], functions, workers)["A"]
             cls.point = simulate_points(bench, ["A"], arc, states, [(SLEW_NS, LOAD_PF)], workers,
-                                        leakage)[(SLEW_NS, LOAD_PF)]
+                                        leakage, numerics=NUMERICS)[(SLEW_NS, LOAD_PF)]
         cls.library = library_point("thx_inv_1", "A", SLEW_NS, LOAD_PF)
 
     def test_delay_and_transition(self):

@@ -40,9 +40,18 @@ class ModuleTest(unittest.TestCase):
         self.assertIn("at 0.1 ns and 0.008 pF", text)
         self.assertNotIn("notifier", text)
 
-    def test_delay_outside_a_corner_range(self):
+    def test_heavier_load_where_a_corner_is_slow(self):
+        # Six times slower: the slow table starts at the typical delay of the
+        # fourth load, base * (1 + 2 + 3)
         typical = library(Corner("tt", "tt", 3.3, 25), 1.0)
         slow = library(Corner("ss", "ss", 3.0, 125), 6.0)
+        text = module_text("thx_inv_1", ["A"], ["Y"], {"Y": "!A"}, [typical, slow], "test")
+        self.assertIn("(A => Y) = (0.300, 0.180);", text)
+        self.assertIn("at 0.1 ns and 0.02 pF", text)
+
+    def test_delay_outside_a_corner_range(self):
+        typical = library(Corner("tt", "tt", 3.3, 25), 1.0)
+        slow = library(Corner("ss", "ss", 3.0, 125), 6.1)
         with self.assertRaisesRegex(CharacteriserError, "outside its cell_rise table"):
             module_text("thx_inv_1", ["A"], ["Y"], {"Y": "!A"}, [typical, slow], "test")
 

@@ -6,8 +6,8 @@ import itertools
 from dataclasses import dataclass
 
 from .errors import CharacteriserError
-from .latch import (CONSTRAINT_SLEWS_NS, HOLD_GLITCH, LATCH_OPTIONS, PRINT_STEP_NS, SEARCH_STEPS,
-                    SEARCH_TAIL_NS, SETTLED, WALK_GAP_NS, WALK_SLEW_NS, Constraint, InputPower, Width, average_capacitance,
+from .latch import (CONSTRAINT_SLEWS_NS, LATCH_OPTIONS, PRINT_STEP_NS, SEARCH_STEPS,
+                    SEARCH_TAIL_NS, WALK_GAP_NS, WALK_SLEW_NS, Constraint, InputPower, Width, average_capacitance,
                     characterise_quiet_energy, characterise_states, charge_deck, constraint_tables, crossing_lines,
                     deck_start, entry_table, greatest, pulse_search, reference_deck, reference_delay, search_deck,
                     rising_enable_arc, search_limits, seconds, timely_condition, transient_line, wave, whole_steps)
@@ -166,13 +166,15 @@ def setup_search(bench, flipflop, held, data_rising, data_slew, clock_slew, refe
                        timely_condition(vdd, data_rising, reference_ns), steps)
 
 
-def hold_search(bench, flipflop, held, data_rising, data_slew, clock_slew, low, high, load, steps=SEARCH_STEPS):
-    """Rising clock edge that stores the old data, then the data edge value
-    ns later.  Passes while the output moves by at most HOLD_GLITCH of VDD
-    beyond its move with the data edge at high.  A data edge at high that
-    moves the output by more than SETTLED of VDD is itself too early, and
-    then no probe passes."""
+def hold_search(bench, flipflop, held, data_rising, data_slew, clock_slew, reference_ns, low, high, load,
+                steps=SEARCH_STEPS):
+    """Rising clock edge that stores the old data over the opposite output,
+    then the data edge value ns later.  Passes while the output takes the
+    old data with at most PUSH_OUT more delay than the reference, as a setup
+    probe does.  Starting from the stored old data would hide a late data
+    edge that the master passes on only partly."""
     vdd = bench.corner.vdd
+    stored_rising = not data_rising
     data_half, clock_half = data_slew * RAMP_PER_SLEW / 2, clock_slew * RAMP_PER_SLEW / 2
     clock_time = SETTLE_NS + max(clock_half, data_half - low)
     drives = {flipflop.data: wave(vdd, not data_rising, [(clock_time + high, data_slew)]),
@@ -181,14 +183,14 @@ def hold_search(bench, flipflop, held, data_rising, data_slew, clock_slew, low, 
     probe_lines = [f"let first = {seconds(clock_time - data_half)} + value",
                    f"let second = {seconds(clock_time + data_half)} + value",
                    f"alter @v{bench.node(flipflop.data)}[pwl] = [ 0 {old:g} $&first {old:g} $&second {new:g} ]"]
-    out = bench.node(flipflop.output)
-    measures = [f"meas tran top max v({out}) from=0n to=STOPn", f"meas tran bottom min v({out}) from=0n to=STOPn"]
-    moved = "top" if data_rising else f"{vdd:g} - bottom"
+    measures = (crossing_lines(bench, flipflop.clock, "tin", True, 1)
+                + crossing_lines(bench, flipflop.output, "tout", stored_rising, "last")
+                + [f"meas tran final find v({bench.node(flipflop.output)}) at=LASTn"])
     start = deck_start(bench, f"hold search, data {'rise' if data_rising else 'fall'}", drives,
-                       held[(False, not data_rising, not data_rising)], flipflop.output, load, SEARCH_OPTIONS)
+                       held[(False, not data_rising, data_rising)], flipflop.output, load, SEARCH_OPTIONS)
     stop = max(clock_time + clock_half, clock_time + high + data_half) + SEARCH_TAIL_NS
-    return search_deck(start, stop, low, high, probe_lines, measures, f"{moved} <= allowed", steps,
-                       (moved, HOLD_GLITCH * vdd, SETTLED * vdd))
+    return search_deck(start, stop, low, high, probe_lines, measures,
+                       timely_condition(vdd, stored_rising, reference_ns), steps)
 
 
 def constraint_brackets(data_slew, clock_slew, reference_ns):
@@ -229,14 +231,13 @@ def characterise_flipflop_constraints(bench, flipflop, workers, held, load):
 
     searches, decks = [], []
     for kind, data_rising in itertools.product(("setup", "hold"), (True, False)):
+        # The output takes the new data in a setup probe and the old in a hold probe
+        stored_rising = data_rising if kind == "setup" else not data_rising
         for data_slew, clock_slew in itertools.product(CONSTRAINT_SLEWS_NS, CONSTRAINT_SLEWS_NS):
-            reference = references[(data_rising, clock_slew)]
+            reference = references[(stored_rising, clock_slew)]
             low, high = constraint_brackets(data_slew, clock_slew, reference)[kind]
-            if kind == "setup":
-                text, keys = setup_search(bench, flipflop, held, data_rising, data_slew, clock_slew, reference,
-                                          low, high, load)
-            else:
-                text, keys = hold_search(bench, flipflop, held, data_rising, data_slew, clock_slew, low, high, load)
+            search = setup_search if kind == "setup" else hold_search
+            text, keys = search(bench, flipflop, held, data_rising, data_slew, clock_slew, reference, low, high, load)
             searches.append((kind, data_rising, data_slew, clock_slew, low, high))
             name = f"{tag}_{kind}_{'r' if data_rising else 'f'}_{data_slew:g}_{clock_slew:g}"
             decks.append((name.replace(".", "p"), text, keys))

@@ -225,8 +225,9 @@ class ArcResult:
         self.notes = []
 
 
-def characterise_combinational(bench, inputs, functions, drive, workers, leakage_by_state):
-    """Arcs of every output from every input that it depends on."""
+def characterise_combinational(bench, inputs, functions, drive, workers, leakage_by_state, numerics=None):
+    """Arcs of every output from every input that it depends on; numerics as
+    in timing_deck."""
     loads = [load * drive for load in LOADS_PF]
     arcs = []
     for output, expression in functions.items():
@@ -237,7 +238,8 @@ def characterise_combinational(bench, inputs, functions, drive, workers, leakage
             arc = ArcResult(output, pin, timing_sense(states))
 
             def simulate(points, arc=arc, states=states):
-                return simulate_points(bench, inputs, arc, states, points, workers, leakage_by_state)
+                return simulate_points(bench, inputs, arc, states, points, workers, leakage_by_state,
+                                       numerics=numerics)
 
             quantities = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
             arc.slews, arc.loads, grid, arc.notes = refine(SLEWS_NS, loads, simulate, quantities)

@@ -74,7 +74,7 @@ def module_text(name, inputs, outputs, functions, libraries, generator):
         for pin in inputs:
             if pin not in parse_function(functions[output]).pins():
                 continue
-            delays, points = arc_delays(typical_cell, other_cells, output, pin)
+            delays, points = arc_delays(typical_cell, other_cells, output, pin, heavier=True)
             slew, load = points["rise"]
             specify.append(f"    // cell_rise and cell_fall of {typical.names[0]} at {slew:g} ns and {load:g} pF")
             specify.append(f"    ({pin} => {output}) = ({delays['rise']:.3f}, {delays['fall']:.3f});")
