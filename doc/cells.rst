@@ -151,3 +151,125 @@ holds beyond its function.
        while CLK = 1, and an output inverter on the slave's inner node; transmission
        gates, keepers and inverters have the widths of those of thx_sdtdff_1, with no
        hardening
+
+4. Timing and power
+===================
+
+The Liberty views come from char/characterise.py on the netlists that
+``signoff extract`` writes, at tt (3.3 V, 25 C) and ss (3.0 V, 125 C). The
+table gives the main figures of the characterisation of commit ce0d932 on
+2026-12-20: delays at 0.1 ns input slew and 4 fF load, interpolated in the
+tables, the mean input capacitance of each pin, and the mean leakage over
+the input states. The load axis of each table is that of thx_inv_1 times
+the cell's drive (4 for thx_inv_4, 2 for thx_buf_2, 0.5 for thx_nor2_1,
+whose output would otherwise leave the slew axis at ss, and 1 for the
+others).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 20 20 14 14
+
+   * - Cell
+     - Arc
+     - Rise, fall at tt (ps)
+     - Rise, fall at ss (ps)
+     - Input (fF)
+     - Leakage at tt (pW)
+   * - thx_inv_1
+     - A to Y
+     - 88, 54
+     - 117, 76
+     - 3.3
+     - 0.32
+   * - thx_inv_4
+     - A to Y
+     - 57, 30
+     - 74, 46
+     - 13.6
+     - 1.27
+   * - thx_buf_2
+     - A to X
+     - 120, 143
+     - 167, 202
+     - 3.6
+     - 0.95
+   * - thx_nand2_1
+     - A, B to Y
+     - 94, 78 and 105, 77
+     - 128, 112 and 144, 115
+     - 3.4, 3.2
+     - 0.32
+   * - thx_nor2_1
+     - A, B to Y
+     - 144, 62 and 148, 69
+     - 212, 86 and 227, 93
+     - 3.5, 3.4
+     - 0.34
+   * - thx_mux2_1
+     - A0, A1 to X
+     - 172, 222 and 173, 224
+     - 255, 337 and 256, 339
+     - 4.3, 4.2
+     - 1.12
+   * - thx_mux2_1
+     - S to X
+     - 242, 260
+     - 356, 399
+     - 7.8
+     -
+   * - thx_dff_1
+     - CLK to Q
+     - 389, 458
+     - 584, 699
+     - CLK 3.1, D 3.5
+     - 2.24
+
+The combinational arcs are simulated with the same gear steps as the
+latch (doc/sdt.rst, section 4). On a multiplexer arc these were within
+2.2% of steps held under a tenth of the input ramp and five times faster.
+The Verilog models carry one specify delay for each arc, taken at 0.1 ns
+and the third load of the typical table, or at the next heavier load where
+the slow corner's table does not reach that delay.
+
+5. Ties
+=======
+
+thx_tiehi and thx_tielo have an output and no input. Their Liberty cells
+carry the constant function ("1" or "0"), the area and the leakage, and no
+arc. The sign-off's logic check simulates each tie and finds its output
+within 10% of the rail that the function names. Its arcs check has no arc
+to simulate on a tie and says so in a note. The supplies of a tie have no
+path between them, so ngspice gives a supply power of a few aW of either
+sign, and the characteriser writes a leakage within 1 fW of zero as zero.
+No check judges how many gates a tie can hold or how fast its output
+recovers from a coupled edge. The block flow uses the ties through its tie
+insertion (doc/block.rst).
+
+6. thx_dff_1
+============
+
+thx_dff_1 is the reference flip-flop of the hardness study. It stores D on
+the rising edge of CLK. The table gives its constraints from the same
+characterisation, at 0.3 ns slews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt (3.3 V, 25 C)
+     - ss (3.0 V, 125 C)
+   * - Setup, D rise and fall
+     - 137 ps, 103 ps
+     - 230 ps, 143 ps
+   * - Hold, D rise and fall
+     - -69 ps, 11 ps
+     - -96 ps, 9 ps
+   * - Least CLK pulse, high and low
+     - 327 ps, 409 ps
+     - 378 ps, 522 ps
+
+Setup and hold follow the definitions of thx_sdtdff_1 (doc/sdt.rst,
+section 6.5), and its Verilog model (verilog/thx_dff_1.v) has the same
+form, with the delayed D stored on the delayed rising CLK, a
+``$setuphold`` for each D edge and a ``$width`` on each CLK level.

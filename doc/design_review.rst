@@ -578,7 +578,7 @@ thx_sdtdff_1 in this landing.
      - The 2-core CI run with every bench.
      - In part. One transient of the extracted flip-flop (10 ns, 10 ps
        steps) took 1.7 s of processor time at tt and 1.9 s at ss, against
-       0.6 to 1.0 s in the schematic-level trial (doc/sdt.rst, section 6.6),
+       0.6 to 1.0 s in the schematic-level trial (doc/sdt.rst, section 6.7),
        so the glitch bench's 270 runs a corner would take some 16
        core-minutes for both corners, not 7. The d2 bench took about 21 s a
        corner and the generator 21.4 s for the flip-flop, and in the

@@ -526,15 +526,16 @@ spec:d2_margin to fail on that copy.
 The Liberty views come from char/characterise.py on the netlist that
 ``signoff extract`` writes, as for the latch. Clock to Q is taken on the
 rising CLK edge. Setup is the least lead of D before that edge at which
-the data is stored with at most 10% more delay, and hold the least time
-after it at which a change of D leaves Q alone; both are 3 by 3 tables over
-the D and CLK slews (0.02, 0.3 and 3 ns). The least pulse widths of CLK high
-and low are searched likewise. The arcs check of ``signoff run``
-re-simulates every table at one point and requires the cell to store at the
-setup, hold and pulse width of the tables and to fail 30% short of them.
-The main figures are below, from the characterisation of commit c6dc0b3 on
-2026-12-20; delays are at 0.1 ns CLK slew and 4 fF load, constraints at
-0.3 ns slews.
+the data is stored with at most 10% more delay. Hold is the least time
+after the edge at which a change of D still lets Q, starting from the
+opposite level, take the old data with at most 10% more delay. Both are 3
+by 3 tables over the D and CLK slews (0.02, 0.3 and 3 ns). The least pulse
+widths of CLK high and low are searched likewise. The arcs check of
+``signoff run`` re-simulates every table at one point and requires the cell
+to store at the setup, hold and pulse width of the tables and to fail 30%
+short of them. The main figures are below, from the characterisation of
+commit ce0d932 on 2026-12-20; delays are at 0.1 ns CLK slew and 4 fF load,
+interpolated in the tables, and constraints at 0.3 ns slews.
 
 .. list-table::
    :header-rows: 1
@@ -550,8 +551,8 @@ The main figures are below, from the characterisation of commit c6dc0b3 on
      - 2233 ps, 2202 ps
      - 3665 ps, 3510 ps
    * - Hold, D rise and fall
-     - -1925 ps, -1714 ps
-     - -3079 ps, -2720 ps
+     - -251 ps, -380 ps
+     - -283 ps, -537 ps
    * - Least CLK pulse, high and low
      - 396 ps, 1090 ps
      - 630 ps, 1780 ps
@@ -564,15 +565,66 @@ The main figures are below, from the characterisation of commit c6dc0b3 on
 
 The setup holds the D2 chain: D must reach the master's second node before
 the clock closes the master, so the setup is about the chain's delay plus
-the master's own setup, and the hold is negative by nearly as much. The
-flip-flop samples D within a window some 0.3 ns to 0.5 ns wide that lies
-about 2 ns before the edge at tt, which slow-control clocks of a few tens of
-MHz can afford. The Verilog model (verilog/thx_sdtdff_1.v) stores the
+the master's own setup. D must then stay until about 0.25 ns before the
+edge at tt. A change of D that comes later than the setup but earlier than
+the hold leaves the master's two copies unequal when it closes, and the
+slave then keeps its previous value, so the flip-flop needs D steady for
+about 2 ns before each rising edge. Slow-control clocks of a few tens of
+MHz can afford this. An earlier characterisation held the hold search to a
+Q that already showed the old data, which missed this case and gave holds
+near -1.9 ns. The Verilog model (verilog/thx_sdtdff_1.v) stores the
 delayed D on the delayed rising CLK, and carries the CLK to Q delay, a
 ``$setuphold`` for each D edge and a ``$width`` on each CLK level, all
 naming one notifier, as the latch's model does.
 
-6.6 Simulation time
+6.6 Cost against thx_dff_1
+--------------------------
+
+thx_dff_1 (doc/cells.rst) is the plain master-slave flip-flop of the same
+template, with the transmission gates, keepers and inverters of
+thx_sdtdff_1 at the same widths and no hardening. The table compares the
+two from the sign-off's area figures (lvs) and the Liberty views of commit
+ce0d932; delays are at 0.1 ns CLK slew and 4 fF load, constraints at
+0.3 ns slews, and each ratio takes the slower edge of each cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - thx_sdtdff_1
+     - thx_dff_1
+     - Ratio
+   * - Area (sdt_area_ratio goal)
+     - 214.1 um\ :sup:`2`
+     - 50.803 um\ :sup:`2`
+     - 4.21
+   * - CLK to Q at tt, rise and fall
+     - 712 ps, 721 ps
+     - 389 ps, 458 ps
+     - 1.57
+   * - CLK to Q at ss, rise and fall
+     - 1143 ps, 1157 ps
+     - 584 ps, 699 ps
+     - 1.66
+   * - Setup at tt, D rise and fall
+     - 2233 ps, 2202 ps
+     - 137 ps, 103 ps
+     - 16.3
+   * - CLK input capacitance at tt
+     - 30.0 fF
+     - 3.1 fF
+     - 9.8
+   * - Leakage at tt, mean of the states
+     - 3.52 pW
+     - 2.24 pW
+     - 1.57
+
+The SDT flip-flop holds 70 devices against 24, takes four times the area
+and about 1.6 times the clock to Q delay, and its setup is about the D2
+chain's delay.
+
+6.7 Simulation time
 -------------------
 
 The hardness benches simulate the extracted flip-flop many times, so the
