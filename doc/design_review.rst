@@ -13,11 +13,12 @@ with its failing case, its severity, the fix that it caused in the plan and the
 test or run that covers it in the project. Section numbers in this document
 refer to the thoxgrid architecture.
 
-The library today holds thx_inv_1, thx_tap, thx_fill_1, thx_fill_2, the
-SDT latch thx_sdtlat_1 and the SDT flip-flop thx_sdtdff_1 from the C++17
-generator, their Liberty and Verilog views from the characteriser, and
-thx_cfgreg16 with a shift chain of sixteen flip-flops, sixteen update
-latches and its OpenROAD flow. CI runs the unit tests and
+The library today holds the central cells (thx_inv_1, thx_tap,
+thx_fill_1, thx_fill_2, the SDT latch thx_sdtlat_1 and the SDT flip-flop
+thx_sdtdff_1) and the core cells (thx_dff_1, thx_inv_4, thx_buf_2,
+thx_nand2_1, thx_nor2_1, thx_mux2_1, thx_tiehi and thx_tielo) from the
+C++17 generator, their Liberty and Verilog views from the characteriser, and
+the configuration register thx_cfgreg16 with its OpenROAD flow. CI runs the unit tests and
 ``signoff run signoff/thoxgrid.toml``. The status column names the part of
 the library that brings each test, or says that the test is in part or not
 built yet. Section 5 gives the repairs that a review of the landed library

@@ -9,8 +9,8 @@ which reads a cell's CDL schematic and its recipe and writes GDS and LEF.
 
 ## 1. Cells
 
-The library holds the cells below today. The rest of the plan's cells, and
-everything else that is not built yet, stand in signoff/pending. The test
+The library holds the cells below today. The cells of the next release,
+and everything else that is not built yet, stand in signoff/pending. The test
 block thx_cfgreg16 and its place-and-route flow are described in
 doc/block.rst.
 
@@ -22,12 +22,23 @@ doc/block.rst.
 | thx_fill_2 | 2 | 0.96 | filler |
 | thx_sdtlat_1 | 26, double height | 12.48 | SDT latch, transparent while G = 1, holds while D1 != D2 (doc/sdt.rst) |
 | thx_sdtdff_1 | 59, double height | 28.32 | SDT flip-flop, Q = D at the rising CLK edge, with the D2 delay chain (doc/sdt.rst) |
+| thx_dff_1 | 28 | 13.44 | plain master-slave flip-flop, Q = D at the rising CLK edge, the reference of the hardness study |
+| thx_inv_4 | 9 | 4.32 | Y = !A, four times the drive of thx_inv_1 |
+| thx_buf_2 | 7 | 3.36 | X = A |
+| thx_nand2_1 | 5 | 2.40 | Y = !(A & B) |
+| thx_nor2_1 | 5 | 2.40 | Y = !(A \| B) |
+| thx_mux2_1 | 12 | 5.76 | X = S ? A1 : A0 |
+| thx_tiehi | 3 | 1.44 | HI = 1, through a PMOS |
+| thx_tielo | 3 | 1.44 | LO = 0, through an NMOS |
 
-thx_inv_1 is as wide as the kit's thin-oxide sg13g2_inv_1 (1.44 um).
-Its timing and power are in lib/thoxgrid_tt_3p30V_25C.lib and
+doc/cells.rst is the datasheet of the core cells, with each width beside
+the kit's thin-oxide counterpart and the rule that makes it wider.
+Timing and power are in lib/thoxgrid_tt_3p30V_25C.lib and
 lib/thoxgrid_ss_3p00V_125C.lib, written by char/characterise.py with
-ngspice on the extracted netlists, and its Verilog model with specify delays
-from those tables is verilog/thx_inv_1.v. The latch model carries timing
+ngspice on the extracted netlists, and the Verilog models with specify
+delays from those tables are in verilog/. The sign-off's arcs check has no
+arc to simulate on a tie cell, so benches/ties.py, run by the unit tests,
+checks the ties' level, leakage and recovery from a coupled edge. The latch model carries timing
 checks with a notifier and delayed nets, as the kit's models do. Icarus
 Verilog 13, which runs the gate-level test, runs no timing check, so a
 violation there leaves no X (doc/sdt.rst, section 4). The template, with
