@@ -10,7 +10,7 @@ ORFS      = $(MAKE) --no-print-directory -C $(ROOT_DIR) -f $(FLOW_HOME)/Makefile
 
 flow: check-flow-home
 	$(MAKE) --no-print-directory -C $(ROOT_DIR) layout characterise
-	$(ORFS)
+	@python3 $(ROOT_DIR)/tools/stage.py "block flow" $(ORFS)
 
 check-flow-home:
 	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || \

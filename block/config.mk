@@ -22,14 +22,16 @@ export SDC_FILE            = $(BLOCK_DIR)/thx_cfgreg16.sdc
 # ===========================================================================
 # Floorplan
 # ===========================================================================
-# The core is 254 sites by 24 rows. Tap columns every 63 sites leave four
-# gaps of 61 sites in every row, so each row pair can take four flip-flops
-# (59 sites) or eight latches (26 sites), and the cells fill about half of
-# the free sites. Its corner must lie on whole sites and rows from the die
+# The core is 254 sites by 15 rows. Tap columns every 63 sites leave four
+# gaps of 61 sites in every row, and a flip-flop (59 sites) takes a whole
+# gap of its row pair, so the 7 row pairs give the 16 flip-flops, the 16
+# latches (two to a gap) and the single-height cells 28 gaps, and the top
+# row takes single-height cells only. The cells and taps fill 86% of the
+# core. Its corner must lie on whole sites and rows from the die
 # origin, because initialize_floorplan snaps it there.
-export DIE_AREA      = 0.00 0.00 128.64 98.28
-export CORE_AREA     = 3.36 3.78 125.28 94.50
-export PLACE_DENSITY = 0.60
+export DIE_AREA      = 0.00 0.00 128.64 64.26
+export CORE_AREA     = 3.36 3.78 125.28 60.48
+export PLACE_DENSITY = 0.90
 
 # ===========================================================================
 # Run

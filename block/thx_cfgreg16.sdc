@@ -12,8 +12,8 @@ create_clock -name shift_clk -period 50.0 [get_ports shift_clk]
 # the register's use, where update pulses only while shift_clk is idle.
 create_clock -name update -period 50.0 -waveform {25.0 50.0} [get_ports update]
 
-# Serial port
-set_input_delay  10.0 -clock shift_clk [get_ports shift_in]
+# Serial port and controls
+set_input_delay  10.0 -clock shift_clk [get_ports {shift_in capture cs_n}]
 set_output_delay 10.0 -clock shift_clk [get_ports shift_out]
 
 # Configuration outputs

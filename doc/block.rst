@@ -7,26 +7,35 @@
 thx_cfgreg16 datasheet
 ======================
 
-thx_cfgreg16 is the library's test block: a 16-bit configuration register
-with readback, built from thoxgrid cells only and placed and routed with
+thx_cfgreg16 is the library's test block, a 16-bit configuration register
+with readback built from every thoxgrid cell and placed and routed with
 OpenROAD-flow-scripts. It proves that the cells route in a real block, and
 its routed GDS and database feed the sign-off command's routed check. The
 netlist (block/thx_cfgreg16.v) is structural Verilog, because no synthesis
-tool can infer an SDT latch, and it grows as cells are drawn.
+tool can infer an SDT latch.
 
 1. Function
 ===========
 
-In its third form thx_cfgreg16 is a 16-bit shift register with an update
-latch and two output drivers on every bit. Sixteen thx_sdtdff_1 form a
-chain from shift_in to shift_out that moves one bit on every rising edge of
-shift_clk. Each bit's thx_sdtlat_1 takes both data inputs from its own
-flip-flop and is transparent while update is high, and two thx_inv_1 drive
-cfg_n and cfg from the latch. A word is shifted in with its most significant
-bit first, so the first bit ends in the flip-flop of cfg[15], and update is
-then pulsed while shift_clk is idle. While the next word is shifted in, the
-latches hold cfg and cfg_n, and shift_out returns the word in the chain,
-most significant bit first. The ports are the following.
+Sixteen thx_sdtdff_1 form a shift chain from shift_in to shift_out that
+moves one bit on every rising edge of shift_clk. A word is shifted in with
+its most significant bit first, so the first bit ends in the flip-flop of
+cfg[15]. A pulse on update, given while shift_clk is idle, copies the chain
+into sixteen thx_sdtlat_1 update latches, which drive cfg and cfg_n and
+hold them while the next word is shifted in.
+
+A readback loads the held word into the chain. capture is sampled on a
+rising edge of shift_clk, and on the next rising edge every flip-flop takes
+the output of its own latch through its thx_mux2_1 instead of the bit
+before it. shift_out then carries the held word, most significant bit
+first, while the next word is shifted in behind it. Because capture is
+registered, the select of the sixteen multiplexers changes just after a
+clock edge and never while the chain samples it.
+
+cs_n selects the register. While it is high, update and capture are
+ignored, so a pulse meant for another register leaves cfg as it is. The
+chain shifts whatever the level of cs_n. id returns the constant
+identity code 1010 (binary). The ports are the following.
 
 .. list-table::
    :header-rows: 1
@@ -43,16 +52,56 @@ most significant bit first. The ports are the following.
      - serial data into the flip-flop of cfg[0]
    * - shift_out
      - output
-     - Q of the flip-flop of cfg[15]
+     - serial data from the flip-flop of cfg[15]
    * - update
      - input
-     - latches open while high
+     - latches open while high, with cs_n low
+   * - capture
+     - input
+     - readback request, sampled on a rising edge of shift_clk
+   * - cs_n
+     - input
+     - select, active low
    * - cfg[15:0]
      - output
-     - the chain's word when update last fell
+     - the chain's word when update last fell with cs_n low
    * - cfg_n[15:0]
      - output
      - the complement of cfg
+   * - id[3:0]
+     - output
+     - identity code 1010 (binary)
+
+The control inputs act on the register as given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 20 50
+
+   * - cs_n
+     - update
+     - capture at an edge
+     - Effect
+   * - 0
+     - pulse
+     - x
+     - cfg takes the word in the chain
+   * - 0
+     - 0
+     - 1
+     - the next rising edge of shift_clk loads the held word into the chain
+   * - 0
+     - 0
+     - 0
+     - the chain shifts
+   * - 1
+     - x
+     - x
+     - the chain shifts, cfg holds
+
+The readback select has no reset. After power-up it is defined by the first
+rising edge of shift_clk, so one edge with capture low must come before the
+first word, or that word's first bit is lost.
 
 The constraints of block/thx_cfgreg16.sdc are given below.
 
@@ -66,7 +115,7 @@ The constraints of block/thx_cfgreg16.sdc are given below.
      - clock of 50 ns, rising at 0 ns
    * - update
      - clock of 50 ns, high from 25 ns to 50 ns
-   * - shift_in
+   * - shift_in, capture, cs_n
      - 10 ns of input delay against shift_clk
    * - shift_out
      - 10 ns of output delay against shift_clk
@@ -75,30 +124,76 @@ The constraints of block/thx_cfgreg16.sdc are given below.
 
 update falls with the rising edge of shift_clk, so the latches close on the
 edge that launches new data into the chain. This is stricter than the
-register's use, where update pulses only while shift_clk is idle.
+register's use, where update pulses only while shift_clk is idle. cs_n
+gates update in thx_nor2_1, and timing analysis checks it there as a clock
+gate.
 
-The library has no buffer yet, so shift_clk reaches the 16 flip-flops and
-update the 16 latches as single unbuffered nets. The readback multiplexer
-(thx_mux2_1), which loads the latches' outputs back into the chain, the
-clock and output buffers and the tie cells are not in the block yet and join
-it as those cells are drawn.
+2. Netlist
+==========
 
-2. Floorplan
+Every cell of the library has a job in the block. The netlist holds the
+instances below, and the flow adds the taps, the fillers and the clock tree
+(section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Cell
+     - Instances
+     - Job
+   * - thx_sdtdff_1
+     - 16
+     - shift chain (bit0_shift to bit15_shift)
+   * - thx_sdtlat_1
+     - 16
+     - update latches, D1 and D2 from the bit's own flip-flop
+   * - thx_mux2_1
+     - 16
+     - readback, A0 the bit before, A1 the held bit, S the readback select
+   * - thx_inv_1
+     - 34
+     - cfg_n and cfg drivers (32), inversion of cs_n and of update
+   * - thx_inv_4
+     - 1
+     - readback select onto the sixteen multiplexers
+   * - thx_buf_2
+     - 2
+     - update enable onto the sixteen latches, shift_out driver
+   * - thx_nand2_1
+     - 1
+     - readback request, capture with cs_n low
+   * - thx_nor2_1
+     - 1
+     - update enable, update with cs_n low
+   * - thx_dff_1
+     - 1
+     - readback select register on shift_clk
+   * - thx_tiehi
+     - 2
+     - id[1] and id[3]
+   * - thx_tielo
+     - 2
+     - id[0] and id[2]
+
+3. Floorplan
 ============
 
 The flow runs from block/Makefile (``make -C block flow``) with the
-library's platform folder platform/ (section 7). It reads the kit's
+library's platform folder platform/ (section 8). It reads the kit's
 technology LEF where it lies, and the LEF, Liberty and GDS of the cells from
 one build of the library (build/lef, build/lib and build/gds), so a cell
 edit reaches every view that the flow reads. ``make block`` builds those
 views first where they are out of date.
 
 A flip-flop (59 sites) needs a whole gap between two tap columns in both
-rows of its pair, and leaves room beside it for no other cell but a filler.
-The core's 12 row pairs offer 48 such gaps for the 16 flip-flops and the
-16 latches (26 sites, two to a gap), and in the run of section 5 detailed
-placement legalised all 32 double-height cells. The floorplan is given
-below.
+rows of its pair. The core's 7 row pairs offer 28 such gaps, which take the
+16 flip-flops, the 16 latches (26 sites, two to a gap) and most of the
+single-height cells, and the fifteenth row takes single-height cells only.
+With 14 rows the flow also closed, at 92% utilisation, but detailed routing
+needed a stubborn-tiles iteration to remove its last violation and the flow
+took between 261 s and 336 s of processor time in four runs of this branch,
+too near its budget (section 6). The floorplan is given below.
 
 .. list-table::
    :header-rows: 1
@@ -107,12 +202,13 @@ below.
    * - Item
      - Value
    * - Die
-     - 128.64 um by 98.28 um
+     - 128.64 um by 64.26 um
    * - Core
-     - 121.92 um by 90.72 um, 254 sites by 24 rows, from (3.36 um, 3.78 um),
+     - 121.92 um by 56.70 um, 254 sites by 15 rows, from (3.36 um, 3.78 um),
        the first row unflipped
    * - Sites
-     - thx_core, with thx_core_double rows over every row pair
+     - thx_core, with thx_core_double rows over the row pairs from the
+       bottom
    * - Tracks
      - 0.48 um in x and 0.42 um in y on Metal1 to Metal5, from the first
        row's origin, so they meet the cells' pin access points
@@ -122,10 +218,10 @@ below.
        platform/scripts/tap_columns.tcl, which leaves four gaps of 61 sites
        in every row
    * - Utilisation
-     - 48%: the flip-flops, latches and inverters cover 5109 um2 of the
-       10625 um2 of core that the taps leave free
+     - 86%, the cells and taps cover 5958 um2 of the 6913 um2 of core
+       (final report of the run of section 6)
    * - Placement density
-     - 0.60 (PLACE_DENSITY)
+     - 0.90 (PLACE_DENSITY)
    * - Power
      - Metal1 followpins, Metal4 straps of 0.6 um over the tap columns
        (VDD and VSS in turn), Metal5 straps of 1.6 um every 15.12 um, supply
@@ -135,11 +231,69 @@ below.
    * - Routing
      - Metal2 to Metal5 (cell pins are on Metal1)
 
-3. Flow checks
+4. Flow
+=======
+
+The netlist is taken as the synthesis result (SYNTH_NETLIST_FILES), and
+every later step of OpenROAD-flow-scripts runs with the library's cells.
+thx_buf_2 is the only buffer, so every step that inserts a buffer uses it.
+The steps that add or change cells are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Step
+     - Setting
+     - In the run of section 6
+   * - Tie fanout repair
+     - TIEHI_CELL_AND_PORT thx_tiehi HI, TIELO_CELL_AND_PORT thx_tielo LO
+     - the four ties replaced by one tie per load, named after the block
+       (thx_cfgreg16, thx_cfgreg16_1 to thx_cfgreg16_3)
+   * - Floorplan timing repair
+     - repair_timing -setup
+     - no setup violation
+   * - Netlist buffers
+     - platform/keep_buffers.tcl before global placement
+     - 2 buffers set dont_touch, so remove_buffers removed none
+   * - Global placement
+     - timing-driven and routability-driven
+     - placed
+   * - Resizing
+     - repair_design
+     - no change (167 instances before and after)
+   * - Clock tree synthesis
+     - CTS_BUF_LIST thx_buf_2
+     - a root and two leaf buffers on shift_clk and on the update enable,
+       one thx_inv_1 as dummy load on shift_clk
+   * - Timing repair
+     - repair_timing after CTS and after global routing
+     - no setup or hold violation
+   * - Antenna repair
+     - repair_antennas after global and after detailed routing
+     - nothing inserted (GRT-0246, no diode cell)
+   * - Port buffers
+     - DONT_BUFFER_PORTS
+     - none, because the netlist drives its outputs with its own cells
+
+Timing-driven global placement first removes every buffer, as a
+synthesised netlist would carry buffers that the resizer can place better.
+The buffers of a structural netlist are wanted, so the platform sets them
+dont_touch just before global placement. It cannot do so earlier, because
+global_connect of the power grid leaves the supply pins of a dont_touch
+instance unconnected, which LVS of the routed block reported in a run of
+this branch as unmatched supply nets of update_driver and serial_driver.
+
+CTS treats the update enable as a clock net, because update is a clock in
+the constraints. The repair of clock inverters copies update_invert
+(renamed update_invert_4), which has a single load, so no cell is added.
+
+5. Flow checks
 ==============
 
-Two checks of the platform stop the flow. Each has tests on small databases
-in tests/cases/platform, run by platform/tests/test_platform_checks.py.
+Three checks of the platform stop the flow. Each has tests on small
+databases in tests/cases/platform, run by
+platform/tests/test_platform_checks.py.
 
 .. list-table::
    :header-rows: 1
@@ -156,57 +310,40 @@ in tests/cases/platform, run by platform/tests/test_platform_checks.py.
      - after detailed placement
      - a supply pin of a double-height instance lies on a Metal1 followpin
        of another net, or on none
+   * - Antennas (check_antennas.tcl)
+     - on the routed database, before fillers
+     - check_antennas finds a net over the kit's ratios, a connected input
+       carries neither a gate nor a diffusion area in its LEF, or a net of
+       two or more pins has no detailed route
 
 OpenROAD places double-height rows from the core's lower edge whatever the
 orientation of the first single row, and neither check_placement nor
 detailed_route reports a cell on swapped rails. This is why the first row
-stays unflipped and the parity check exists. In the run below the fit
-check found thx_sdtdff_1 (59 sites) the widest double-height cell, which
-fits the 61 free sites, and the parity check passed all 32 double-height
-instances (16 flip-flops and 16 latches).
+stays unflipped and the parity check exists.
+
+The library has no diode cell, so repair_antennas inserts nothing, and
+only the router's choice of layers keeps a net within the kit's ratios. A
+net that is still over them stops the flow with its name, because it
+cannot be repaired in the block and a report alone would let it pass. The
+data inputs of thx_sdtlat_1 carry only a diffusion area, because they drive
+source and drain, and the check accepts that. The LEF keeps no diffusion
+area in a form that OpenROAD's Tcl can read, so the check reads it from the
+LEF files.
 
 The Metal4 straps sit over the tap columns because a double-height cell can
 cross its inner VDD rail on Metal2 (under its OBS), and pdngen placed its
 Metal1 to Metal4 via stacks over that Metal2, which shorted QN1 of a latch
-to VDD in a run of this flow with straps every 20.16 um. Over a tap there is no
-Metal2, so the via stacks land clear of every cell.
+to VDD in a run of this flow with straps every 20.16 um. Over a tap there is
+no Metal2, so the via stacks land clear of every cell.
 
-4. Steps left out
-=================
-
-The library has no buffer, tie cell, clock buffer or diode yet, so the flow
-skips every step that would insert one. These steps are listed in
-signoff/pending and return with the cells.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 35 65
-
-   * - Step
-     - How it is left out
-   * - Synthesis
-     - the netlist is taken as the synthesis result (SYNTH_NETLIST_FILES)
-   * - Tie fanout repair
-     - SKIP_REPAIR_TIE_FANOUT
-   * - Floorplan timing repair and port buffers
-     - REMOVE_ABC_BUFFERS, DONT_BUFFER_PORTS
-   * - Timing-driven placement
-     - GPL_TIMING_DRIVEN = 0
-   * - Resizing
-     - platform/skip_resize.tcl ends the stage before repair_design
-   * - Clock tree synthesis
-     - platform/skip_cts.tcl ends the stage, so shift_clk and update stay
-       unbuffered
-   * - Repair after global routing, antenna repair
-     - SKIP_INCREMENTAL_REPAIR, SKIP_ANTENNA_REPAIR,
-       SKIP_ANTENNA_REPAIR_POST_DRT
-
-5. Results
+6. Results
 ==========
 
-The figures below come from ``make block`` with NUM_CORES=3, its layouts
-and Liberty already built, and from ``signoff run signoff/thoxgrid.toml
---only routed``, on 2026-12-20 on an 8-core machine at commit bfe5260.
+The figures below come from a flow run of branch block on 2026-12-20, with
+``make block`` at NUM_CORES=3 on an 8-core machine, its layouts and Liberty
+already built, and from ``signoff run signoff/thoxgrid.toml --only routed``
+and the gate-level test of section 7 on its result. Two of its views did
+not come from this branch's recipes and characteriser (section 6.1).
 
 .. list-table::
    :header-rows: 1
@@ -215,38 +352,67 @@ and Liberty already built, and from ``signoff run signoff/thoxgrid.toml
    * - Item
      - Value
    * - Instances
-     - 1741: 16 thx_sdtdff_1, 16 thx_sdtlat_1, 32 thx_inv_1, 120 thx_tap,
-       1483 thx_fill_2, 74 thx_fill_1
+     - 453: 16 thx_sdtdff_1, 16 thx_sdtlat_1, 16 thx_mux2_1, 35 thx_inv_1,
+       1 thx_inv_4, 8 thx_buf_2, 1 thx_nand2_1, 1 thx_nor2_1, 1 thx_dff_1,
+       2 thx_tiehi, 2 thx_tielo, 75 thx_tap, 247 thx_fill_2, 32 thx_fill_1
    * - Detailed routing
-     - 0 violations, 1960 um of wire, 383 vias
-   * - Setup
-     - met at tt and ss, worst slack 11.27 ns at ss (bit3_shift through
-       bit3_hold to cfg[3])
-   * - Hold
-     - met at tt and ss, worst slack 1.34 ns at tt (bit15_shift to
-       bit15_hold); 2.81 ns between flip-flops of the chain
+     - 0 violations after 5 iterations, 3444 um of wire (977 um on Metal2,
+       1758 um on Metal3, 707 um on Metal4, 1 um on Metal5), 647 vias
+   * - Antennas
+     - 0 net and 0 pin violations after global and after detailed
+       routing, on 92 routed nets with 113 inputs carrying a gate area
+   * - Clock tree
+     - 3 thx_buf_2 on each of shift_clk (17 flip-flops and a dummy load)
+       and the update enable (16 latches), 2 buffers on every path
    * - Clock skew of shift_clk
-     - 0.03 ns (unbuffered net to 16 flip-flops)
+     - 0.02 ns, latency 2.40 ns to 2.42 ns
+   * - Setup
+     - met at tt and ss, worst slack 8.49 ns at ss (bit7_shift through
+       bit7_hold to cfg[7])
+   * - Hold
+     - met at tt and ss, worst slack 1.86 ns at tt (bit15_shift to
+       bit15_hold), 3.10 ns between flip-flops
    * - Flow time
-     - 246.8 s wall, 448.1 s processor
+     - 110.2 s wall, 175.9 s processor
    * - Sign-off routed check
-     - passed (DRC and LVS of 6_final.gds with 1696 devices, every row cell
-       used)
+     - passed
+   * - Gate-level test
+     - 777 checks passed
 
-Pin access took most of the flow's time. It ran once before global routing
-and again in detailed routing, each time for about 70 s of wall and 169 s
-of processor time, 337 s of the 448 s in all. The flow is therefore 88 s
-over its budget of 6 core-minutes (360 s).
+The budget of the block flow is 6 core-minutes (360 s). Pin access took
+100 s of the processor time, because it ran once before global routing
+(52 s) and again in detailed routing (48 s).
 
-6. Gate-level test
+6.1 Views of the run
+--------------------
+
+With the recipe's placer seed (4), thx_dff_1 leaves its CLK pin between
+two Metal2 wires of its own that run 1.06 um apart (y from 1.36 um to
+2.42 um), with more of its Metal2 on both sides. Pin access then stops the
+flow before global routing with "[ERROR DRT-0073] No access point for
+readback_register/CLK (thx_dff_1)", in either orientation. With either of
+the two horizontal wires taken out of a copy of the LEF, pin access found a
+point. Of seeds 1 to 8 of the same recipe, all but 4 and 5 gave a cell whose
+pins all have an access point (seed 5 leaves D without one), and seed 8 is
+the narrowest of them, 14.40 um (30 sites) against 13.44 um. The run above
+used the seed 8 layout, written into build/ and extracted. Until the recipe
+or the generator changes, ``make block`` stops at this error.
+
+The characteriser of this branch stops on thx_nor2_1 with "characterise:
+thx_nor2_1 A to Y at ss: output slew 4.483 ns lies beyond the slew axis
+(3 ns); lower the load axis", so the run read the Liberty and Verilog views
+that the characteriser's working copy in the main checkout had written on
+the same day, with thx_dff_1 at seed 4.
+
+7. Gate-level test
 ==================
 
 block/gate_level.py runs block/tb_thx_cfgreg16.v in Icarus Verilog on the
 routed netlist (build/block/6_final.v) with the cells' Verilog models from
 verilog/. Before it compiles, it stops with the name of every cell of the
-netlist that no model defines. The testbench shifts 21 words in at a 50 ns
-period, pulses update after each with shift_clk idle, and checks the words
-below.
+netlist that no model defines. The testbench gives one clock edge to set the
+readback select, checks the identity code, and then writes the words below
+at a 50 ns period, each followed by an update pulse with shift_clk idle.
 
 .. list-table::
    :header-rows: 1
@@ -260,25 +426,31 @@ below.
      - a walking one, which finds a bit on the wrong output
    * - 5555, aaaa
      - alternating bits, each unlike both neighbours in the chain
-   * - 0000
-     - shifts the last word out
 
-Three kinds of check make up its 361 checks. After every update pulse, cfg
-must equal the word and cfg_n its complement (21). Before every pulse but the
-first, after the next word has been shifted in, both must still hold the
-word before (20). Before every rising edge of shift_clk after the first
-word, shift_out must carry the bit of the word in the chain that sits in
-the same position as the bit then on shift_in (320).
+Before each word after the first, the complement of the held word is
+shifted into the chain and the held word is then read back, so that a bit
+the readback fails to load shows on shift_out. The word is shifted in
+behind the readback. At the end the register is deselected with cs_n, and
+an update pulse and a readback request must leave cfg and the chain as they
+were.
 
-Its test also applies tests/faults/inv_model_buffer.patch, a deliberate
-test bug that makes the thx_inv_1 model a buffer, to a copy of verilog/,
-and requires the testbench to fail. A buffer in place of both inverters of
-a bit leaves cfg right, so the cfg_n outputs are what catch it (41 of the
-361 checks fail). The same patch is a [[fault]] of signoff/thoxgrid.toml,
-so the sign-off run plants it in a copy of the project and requires the
-gate-level test to fail there.
+The testbench makes 777 checks of four kinds. cfg must equal the word and
+cfg_n its complement after every update pulse, and must still hold the last
+word before each pulse and after the chain has been filled. Before every
+rising edge of shift_clk, shift_out must carry the bit of the chain in the
+same position as the bit then on shift_in, which after a readback is the
+held word. id must be 1010 (binary).
 
-7. Platform
+Its test applies two deliberate test bugs to a copy of verilog/ and requires
+the testbench to fail with each. tests/faults/inv_model_buffer.patch makes
+the thx_inv_1 model a buffer (320 of the 777 checks fail on the routed
+netlist of section 6), and it is also a [[fault]] of signoff/thoxgrid.toml,
+so the sign-off run plants it in a copy of the project.
+tests/cases/block/mux_inputs_exchanged.patch exchanges A0 and A1 in the
+thx_mux2_1 model, so the chain loads the held word on every edge and shifts
+only during a readback (776 of the 777 checks fail).
+
+8. Platform
 ===========
 
 The OpenROAD-flow-scripts platform of the library lies in platform/ at the
@@ -310,6 +482,22 @@ when the cells of lef/ and gds/ differ. The platform sets the variables below.
    * - PLACE_SITE, ADDITIONAL_SITES
      - thx_core, thx_core_double
      - single-height and double-height rows
+   * - TIEHI_CELL_AND_PORT, TIELO_CELL_AND_PORT
+     - thx_tiehi HI, thx_tielo LO
+     - tie fanout repair
+   * - CTS_BUF_LIST
+     - thx_buf_2
+     - clock tree buffers
+   * - DONT_BUFFER_PORTS
+     - 1
+     - no port buffers
+   * - OMP_WAIT_POLICY
+     - PASSIVE
+     - idle router threads sleep instead of spinning
+
+In one run of this branch each, the two pin access runs took 57 s and 59 s
+of processor time with spinning threads and 45 s each with OMP_WAIT_POLICY
+set to PASSIVE, on the same 14-row floorplan.
 
 A design of a library user points at the platform and at a build of the
 library in its config.mk, as below. The netlist is structural and is taken
@@ -329,10 +517,12 @@ as the synthesis result, as for thx_cfgreg16.
 
 The flow then runs with ``make -f $FLOW_HOME/Makefile
 DESIGN_CONFIG=config.mk``. The core area must start on whole sites and rows
-from the die origin, and the first row stays unflipped (section 3). The
+from the die origin, and the first row stays unflipped (section 5). The
 fit check and the tap columns read TAP_PITCH_SITES, so a wider
-double-height cell is met by changing that one value, within LU.a. In a run
-on 2026-12-20 at commit 1ecb883, from a folder outside the repository with a
-config.mk of this form and thx_cfgreg16's netlist, constraints and
-floorplan, the platform placed 80 taps in 16 rows and detailed routing ended
-with 0 violations.
+double-height cell is met by changing that one value, within LU.a. Buffers
+of the netlist stay where they are written, and the flow stops on an
+antenna violation, because no diode cell exists to repair it. In a run on
+2026-12-20 at commit 1ecb883, from a folder outside the repository with a
+config.mk of this form and the netlist, constraints and floorplan of the
+third form of thx_cfgreg16, the platform placed 80 taps in 16 rows and
+detailed routing ended with 0 violations.

@@ -16,8 +16,8 @@ refer to the thoxgrid architecture.
 The library today holds thx_inv_1, thx_tap, thx_fill_1, thx_fill_2, the
 SDT latch thx_sdtlat_1 and the SDT flip-flop thx_sdtdff_1 from the C++17
 generator, their Liberty and Verilog views from the characteriser, and
-thx_cfgreg16 with a shift chain of sixteen flip-flops, sixteen update
-latches and its OpenROAD flow. CI runs the unit tests and
+thx_cfgreg16, a configuration register with readback that uses every
+cell, and its OpenROAD flow. CI runs the unit tests and
 ``signoff run signoff/thoxgrid.toml``. The status column names the part of
 the library that brings each test, or says that the test is in part or not
 built yet. Section 5 gives the repairs that a review of the landed library
@@ -131,7 +131,7 @@ The first round of the design review found the nine cases in the table below.
        for a double-height cell wider than 61 sites; its tests pass a 61-site
        cell and fail a 62-site one. In the block it passed thx_sdtdff_1
        (59 sites), and thx_cfgreg16 with its 16 flip-flops passes the routed
-       check (doc/block.rst, section 5).
+       check (doc/block.rst, section 6).
    * - R2
      - High
      - At ss with Q = 0 stored, CLK = 1 and D = 1, a 100 ohm, 500 ps short
@@ -182,8 +182,8 @@ The first round of the design review found the nine cases in the table below.
        (sections 1 and 9).
      - Routed check on the first block.
      - In this landing. thx_fill_1 and thx_fill_2 exist, and thx_cfgreg16,
-       now with its shift chain of thx_sdtdff_1, passes the routed check with
-       every row cell drawn so far (doc/block.rst).
+       now with thx_mux2_1, the ties and every other cell, passes the routed
+       check (doc/block.rst, section 6).
    * - R6
      - Medium
      - One inverter in place of the D2 chain makes D2 = !D1. The C-elements
@@ -394,7 +394,7 @@ eased.
        to the repository root, so no other design could use it.
      - platform/ at the top, with TAP_CELL_NAME and TAP_PITCH_SITES of its
        own and every script found through PLATFORM_DIR. doc/block.rst,
-       section 7, shows a user's design configuration.
+       section 8, shows a user's design configuration.
      - The block flow, the gate-level test and the routed check of
        ``make test``, all from platform/, and the tap-column and fit tests
        in platform/tests with a garbled or missing pitch and tap cell.

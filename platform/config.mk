@@ -51,21 +51,16 @@ export DONT_USE_CELLS   = $(TAP_CELL_NAME) thx_fill_1 thx_fill_2
 export FILL_CELLS       = thx_fill_2 thx_fill_1
 
 # ===========================================================================
-# Steps that need cells the library lacks
+# Buffers, ties and clock tree
 # ===========================================================================
-# The library has no buffer, tie, clock or diode cell yet, so every step that
-# would insert one is switched off. REMOVE_ABC_BUFFERS puts remove_buffers in
-# place of the floorplan's repair_timing, which stops without a buffer.
-# Resizing and CTS have no switch and end early in their hooks.
-export SKIP_REPAIR_TIE_FANOUT       = 1
-export REMOVE_ABC_BUFFERS           = 1
-export DONT_BUFFER_PORTS            = 1
-export GPL_TIMING_DRIVEN            = 0
-export SKIP_INCREMENTAL_REPAIR      = 1
-export SKIP_ANTENNA_REPAIR          = 1
-export SKIP_ANTENNA_REPAIR_POST_DRT = 1
-export PRE_RESIZE_TCL               = $(PLATFORM_DIR)/skip_resize.tcl
-export PRE_CTS_TCL                  = $(PLATFORM_DIR)/skip_cts.tcl
+# thx_buf_2 is the one buffer, so CTS, repair_design and repair_timing all
+# insert it. Ports are not buffered, because a block drives its outputs
+# with cells of its own netlist and a port buffer would only add a stage.
+export TIEHI_CELL_AND_PORT  = thx_tiehi HI
+export TIELO_CELL_AND_PORT  = thx_tielo LO
+export CTS_BUF_LIST         = thx_buf_2
+export DONT_BUFFER_PORTS    = 1
+export PRE_GLOBAL_PLACE_TCL = $(PLATFORM_DIR)/keep_buffers.tcl
 
 # ===========================================================================
 # Floorplan
@@ -82,8 +77,13 @@ export IO_PLACER_V      = Metal2
 # Place and route
 # ===========================================================================
 export POST_DETAIL_PLACE_TCL = $(PLATFORM_DIR)/post_detail_place.tcl
+export PRE_FILLCELL_TCL      = $(PLATFORM_DIR)/pre_fillcell.tcl
 export MIN_ROUTING_LAYER     = Metal2
 export MAX_ROUTING_LAYER     = Metal5
+
+# Idle OpenMP threads of pin access and detailed routing sleep instead of
+# spinning, which takes about a fifth off their processor time.
+export OMP_WAIT_POLICY       = PASSIVE
 
 # ===========================================================================
 # Final GDS

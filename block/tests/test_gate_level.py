@@ -44,6 +44,11 @@ class GateLevelTest(unittest.TestCase):
         self.assertFalse(passed, log)
         self.assertIn("checks failed", log)
 
+    def test_exchanged_mux_inputs_fail(self):
+        passed, log = gate_level.run(ROUTED, os.path.join(CASES, "mux_inputs_exchanged.patch"))
+        self.assertFalse(passed, log)
+        self.assertIn("checks failed", log)
+
     def test_missing_netlist_fails(self):
         passed, log = gate_level.run(os.path.join(ROOT, "build", "block", "absent.v"))
         self.assertFalse(passed, log)

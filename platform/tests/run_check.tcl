@@ -2,13 +2,14 @@
 # run_check.tcl
 # One platform check on a test database
 # ---------------------------------------------------------------------------
-# THX_LEFS, THX_DEF, THX_CHECK, TAP_CELL_NAME and TAP_PITCH_SITES come from
-# the environment.
+# THX_LEFS, THX_DEF, THX_CHECK, THX_REPORT, TAP_CELL_NAME and TAP_PITCH_SITES
+# come from the environment.
 
 set scripts [file join [file dirname [info script]] .. scripts]
 source [file join $scripts tap_columns.tcl]
 source [file join $scripts check_tap_fit.tcl]
 source [file join $scripts check_rail_parity.tcl]
+source [file join $scripts check_antennas.tcl]
 
 foreach lef [split $::env(THX_LEFS) ":"] {
   read_lef $lef
@@ -18,8 +19,9 @@ if {[info exists ::env(THX_DEF)] && $::env(THX_DEF) != ""} {
 }
 
 switch $::env(THX_CHECK) {
-  parity { thx_check_rail_parity }
-  fit     { thx_check_tap_fit $::env(TAP_PITCH_SITES) $::env(TAP_CELL_NAME) }
+  parity   { thx_check_rail_parity }
+  fit      { thx_check_tap_fit $::env(TAP_PITCH_SITES) $::env(TAP_CELL_NAME) }
+  antennas { thx_check_antennas $::env(THX_REPORT) [split $::env(THX_LEFS) ":"] }
   columns {
     thx_place_tap_columns $::env(TAP_CELL_NAME) $::env(TAP_PITCH_SITES)
     foreach inst [[ord::get_db_block] getInsts] {

@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 import os
 import subprocess
+import tempfile
 import unittest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
@@ -15,11 +16,12 @@ TAP = os.path.join(ROOT, "lef", "thx_tap.lef")
 
 
 def run(check, lefs, definition="", pitch="63", tap="thx_tap"):
-    environment = dict(os.environ, THX_CHECK=check, THX_LEFS=":".join(lefs), THX_DEF=definition,
-                       TAP_PITCH_SITES=pitch, TAP_CELL_NAME=tap)
-    result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1",
-                             os.path.join(os.path.dirname(__file__), "run_check.tcl")],
-                            env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with tempfile.TemporaryDirectory() as folder:
+        environment = dict(os.environ, THX_CHECK=check, THX_LEFS=":".join(lefs), THX_DEF=definition,
+                           TAP_PITCH_SITES=pitch, TAP_CELL_NAME=tap, THX_REPORT=os.path.join(folder, "report"))
+        result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1",
+                                 os.path.join(os.path.dirname(__file__), "run_check.tcl")],
+                                env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     passed = result.returncode == 0 and "check passed" in result.stdout
     return passed, result.stdout
 
@@ -67,6 +69,39 @@ class RailParityTest(unittest.TestCase):
 
     def test_missing_database_fails(self):
         passed, log = run("parity", self.lefs, case("absent.def"))
+        self.assertFalse(passed, log)
+
+
+class AntennaTest(unittest.TestCase):
+    lefs = [TECH, SITES, case("antenna_cell.lef")]
+
+    def test_wire_just_under_the_ratio_passes(self):
+        passed, log = run("antennas", self.lefs, case("antenna_under.def"))
+        self.assertTrue(passed, log)
+        self.assertIn("antennas: no violation", log)
+
+    def test_wire_just_over_the_ratio_fails(self):
+        passed, log = run("antennas", self.lefs, case("antenna_over.def"))
+        self.assertFalse(passed, log)
+        self.assertIn("1 nets over the kit's ratios and no diode cell to repair them: wire0", log)
+
+    def test_input_without_gate_area_fails(self):
+        passed, log = run("antennas", [TECH, SITES, case("antenna_cell_bare.lef")], case("antenna_under.def"))
+        self.assertFalse(passed, log)
+        self.assertIn("no antenna area on thx_testgate/A", log)
+
+    def test_input_with_diffusion_only_passes(self):
+        passed, log = run("antennas", [TECH, SITES, case("antenna_cell_diffusion.lef")], case("antenna_under.def"))
+        self.assertTrue(passed, log)
+        self.assertIn("0 inputs with gate areas", log)
+
+    def test_unrouted_net_fails(self):
+        passed, log = run("antennas", self.lefs, case("antenna_unrouted.def"))
+        self.assertFalse(passed, log)
+        self.assertIn("1 nets without a detailed route", log)
+
+    def test_missing_database_fails(self):
+        passed, log = run("antennas", self.lefs, case("absent.def"))
         self.assertFalse(passed, log)
 
 

@@ -1,0 +1,21 @@
+# Single-height test cell with diffusion only on A, like the data inputs of the SDT latch, for the antenna check's tests, not a library cell
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO thx_testgate
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.440 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE thx_core ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4000 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 1.955 0.585 2.245 ;
+    END
+  END A
+END thx_testgate
+END LIBRARY

@@ -11,7 +11,8 @@ which reads a cell's CDL schematic and its recipe and writes GDS and LEF.
 
 The library holds the cells below today. The rest of the plan's cells, and
 everything else that is not built yet, stand in signoff/pending. The test
-block thx_cfgreg16 and its place-and-route flow are described in
+block thx_cfgreg16, a 16-bit configuration register with readback that
+uses every cell, and its place-and-route flow are described in
 doc/block.rst.
 
 | Cell | Sites | Width (um) | Function |
@@ -45,7 +46,7 @@ and `make block` and `make views` run one step of it.
 |---|---|
 | `make` | builds the generator (build/generator), every cell's GDS (build/gds) and LEF (build/lef), the extracted netlists (build/extracted, from `signoff extract`), and the Liberty and Verilog views (build/lib, build/verilog) |
 | `make test` | the above, the block flow, the unit tests (ctest, the unittest cases of the characteriser, the platform, the block, the benches and the set-up, the gate-level test), the whole `signoff run signoff/thoxgrid.toml`, and a print of signoff/pending |
-| `make block` | places and routes thx_cfgreg16 with OpenROAD-flow-scripts into build/block (6_final.odb, 6_final.gds, 6_final.v), reading the LEF, GDS and Liberty of build/, which it builds first where they are out of date |
+| `make block` | places and routes thx_cfgreg16 with OpenROAD-flow-scripts into build/block (6_final.odb, 6_final.gds, 6_final.v), reading the LEF, GDS and Liberty of build/, which it builds first where they are out of date, and prints the flow's wall and processor time |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, to be committed with the change that moved them |
 
 The machine must provide the items below. tools/setup.sh checks each of
@@ -87,7 +88,7 @@ compares.
 | char/ | characteriser and Verilog writer (Python), its cell table and tests |
 | lef/, lib/, verilog/ | committed views |
 | signoff/ | thoxgrid.toml, the locked thoxgrid.limits.toml, pending |
-| platform/ | the library's OpenROAD-flow-scripts platform (configuration, tracks, power grid, tap columns and their checks) and the checks' tests, usable by any block |
+| platform/ | the library's OpenROAD-flow-scripts platform (configuration, tracks, power grid, tap columns, and the tap fit, rail parity and antenna checks) and the checks' tests, usable by any block |
 | block/ | thx_cfgreg16 netlist, constraints, testbench, design configuration and gate-level test |
 | benches/ | own benches and their tests: twin separation and keep-apart distances on the GDS (twins.py), setup record of the SDT latch (sdt_setup.py), D2 chain margin of the SDT flip-flop (d2.py) |
 | doc/ | template.rst, generator.rst, sdt.rst, block.rst, design_review.rst |
