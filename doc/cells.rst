@@ -82,14 +82,15 @@ the thin-oxide sg13g2 cell of the same function and drive.
    * - thx_dff_1
      - Q = D at the rising CLK edge
      - 24
-     - 28
-     - 13.44
+     - 30
+     - 14.40
      - none; sg13g2_dfrbpq_1, which also has a reset, is 12.96
 
 2. Width
 ========
 
-Each cell is the narrowest that the generator found on the template. A
+Each cell is the narrowest that the generator found on the template with
+every pin open to the router. A
 template column is 0.42 um, and a gate with its contact column takes two,
 so the contacted gate pitch is 0.84 um where the kit's is 0.48 um. This
 pitch is set by the 0.45 um thick-oxide gate (Gat.a3) and the 0.11 um space
@@ -112,8 +113,14 @@ seed. The reason for each cell is the following.
   seeds, three (7, 21 and 24) found 13 columns. The recipe takes seed 7.
 * thx_dff_1 has twelve gates in each row, which would fit in 25 columns
   without a diffusion break. The best placements of 48 seeds (4 and 24)
-  have three breaks of two columns each, 31 columns and 28 sites. That is
-  one site more than sg13g2_dfrbpq_1, which has a reset and 0.13 um gates.
+  have three breaks of two columns each, 31 columns and 28 sites, but both
+  leave CLK between Metal2 wires of the cell where the detailed router
+  finds no access point, and the pin access check of the platform
+  (platform/scripts/check_pin_access.tcl) refuses them. No seed gave 29
+  sites. The recipe takes seed 8, the first of the 30-site placements, at
+  33 columns, and its pins are open. That is three sites more than
+  sg13g2_dfrbpq_1, which has a reset and 0.13 um gates.
+  The generator does not yet steer its wiring clear of the pins.
 
 The ties are narrower than the kit's, because each has one gate column,
 shared by its two devices.

@@ -10,6 +10,7 @@ source [file join $scripts tap_columns.tcl]
 source [file join $scripts check_tap_fit.tcl]
 source [file join $scripts check_rail_parity.tcl]
 source [file join $scripts check_antennas.tcl]
+source [file join $scripts check_pin_access.tcl]
 
 foreach lef [split $::env(THX_LEFS) ":"] {
   read_lef $lef
@@ -22,6 +23,7 @@ switch $::env(THX_CHECK) {
   parity   { thx_check_rail_parity }
   fit      { thx_check_tap_fit $::env(TAP_PITCH_SITES) $::env(TAP_CELL_NAME) }
   antennas { thx_check_antennas $::env(THX_REPORT) [split $::env(THX_LEFS) ":"] }
+  access   { thx_check_pin_access [file join [file dirname [info script]] .. make_tracks.tcl] }
   columns {
     thx_place_tap_columns $::env(TAP_CELL_NAME) $::env(TAP_PITCH_SITES)
     foreach inst [[ord::get_db_block] getInsts] {

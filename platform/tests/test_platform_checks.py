@@ -2,6 +2,7 @@
 # test_platform_checks.py
 # Tap columns, tap fit and rail parity on small databases
 # ---------------------------------------------------------------------------
+import glob
 import os
 import subprocess
 import tempfile
@@ -189,3 +190,28 @@ class TapColumnsTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class PinAccessTest(unittest.TestCase):
+    def test_blocked_clock_pin_fails(self):
+        passed, log = run("access", [TECH, SITES, case("blocked_clock_pin.lef")])
+        self.assertFalse(passed, log)
+        self.assertIn("No access point for thx_dff_1_R0/CLK", log)
+
+    def test_open_pins_pass(self):
+        passed, log = run("access", [TECH, SITES, os.path.join(ROOT, "lef", "thx_inv_1.lef")])
+        self.assertTrue(passed, log)
+        self.assertIn("pin access: 8 signal pins of 1 cells", log)
+
+    def test_no_cell_fails(self):
+        passed, log = run("access", [TECH, SITES])
+        self.assertFalse(passed, log)
+        self.assertIn("no cell with a signal pin", log)
+
+    def test_every_library_cell(self):
+        """The gate on the library: every built cell in four orientations."""
+        lefs = sorted(glob.glob(os.path.join(ROOT, "build", "lef", "thx_*.lef")))
+        if not lefs:
+            self.fail("build/lef holds no cell LEF: run make layout first")
+        passed, log = run("access", [TECH, os.path.join(ROOT, "build", "lef", "thoxgrid_sites.lef")] + lefs)
+        self.assertTrue(passed, log)

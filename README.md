@@ -23,7 +23,7 @@ doc/block.rst.
 | thx_fill_2 | 2 | 0.96 | filler |
 | thx_sdtlat_1 | 26, double height | 12.48 | SDT latch, transparent while G = 1, holds while D1 != D2 (doc/sdt.rst) |
 | thx_sdtdff_1 | 59, double height | 28.32 | SDT flip-flop, Q = D at the rising CLK edge, with the D2 delay chain (doc/sdt.rst) |
-| thx_dff_1 | 28 | 13.44 | plain master-slave flip-flop, Q = D at the rising CLK edge, the reference of the hardness study |
+| thx_dff_1 | 30 | 14.40 | plain master-slave flip-flop, Q = D at the rising CLK edge, the reference of the hardness study |
 | thx_inv_4 | 9 | 4.32 | Y = !A, four times the drive of thx_inv_1 |
 | thx_buf_2 | 7 | 3.36 | X = A |
 | thx_nand2_1 | 5 | 2.40 | Y = !(A & B) |
