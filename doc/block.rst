@@ -192,7 +192,7 @@ rows of its pair. The core's 7 row pairs offer 28 such gaps, which take the
 single-height cells, and the fifteenth row takes single-height cells only.
 With 14 rows the flow also closed, at 92% utilisation, but detailed routing
 needed a stubborn-tiles iteration to remove its last violation and the flow
-took between 261 s and 336 s of processor time in four runs of this branch,
+took between 261 s and 336 s of processor time in four runs on 2026-12-20,
 too near its budget (section 6). The floorplan is given below.
 
 .. list-table::
@@ -282,7 +282,7 @@ The buffers of a structural netlist are wanted, so the platform sets them
 dont_touch just before global placement. It cannot do so earlier, because
 global_connect of the power grid leaves the supply pins of a dont_touch
 instance unconnected, which LVS of the routed block reported in a run of
-this branch as unmatched supply nets of update_driver and serial_driver.
+the flow on 2026-12-20 as unmatched supply nets of update_driver and serial_driver.
 
 CTS treats the update enable as a clock net, because update is a clock in
 the constraints. The repair of clock inverters copies update_invert
@@ -339,11 +339,9 @@ no Metal2, so the via stacks land clear of every cell.
 6. Results
 ==========
 
-The figures below come from a flow run of branch block on 2026-12-20, with
-``make block`` at NUM_CORES=3 on an 8-core machine, its layouts and Liberty
-already built, and from ``signoff run signoff/thoxgrid.toml --only routed``
-and the gate-level test of section 7 on its result. Two of its views did
-not come from this branch's recipes and characteriser (section 6.1).
+The figures below come from ``make block`` on 8 cores in the main
+checkout at commit 9cf1bc8 on 2026-12-20, its layouts and Liberty already
+built, and from the gate-level test of section 7 on its result.
 
 .. list-table::
    :header-rows: 1
@@ -365,17 +363,16 @@ not come from this branch's recipes and characteriser (section 6.1).
      - 3 thx_buf_2 on each of shift_clk (17 flip-flops and a dummy load)
        and the update enable (16 latches), 2 buffers on every path
    * - Clock skew of shift_clk
-     - 0.02 ns, latency 2.40 ns to 2.42 ns
+     - 0.02 ns, latency 2.40 ns to 2.42 ns (finish report)
    * - Setup
      - met at tt and ss, worst slack 8.49 ns at ss (bit7_shift through
        bit7_hold to cfg[7])
    * - Hold
-     - met at tt and ss, worst slack 1.86 ns at tt (bit15_shift to
-       bit15_hold), 3.10 ns between flip-flops
+     - met at tt and ss, worst slack 1.57 ns at tt (readback_register to
+       bit15_shift), 1.86 ns into the update latches (bit15_shift to
+       bit15_hold)
    * - Flow time
-     - 110.2 s wall, 175.9 s processor
-   * - Sign-off routed check
-     - passed
+     - 125.4 s wall, 213.2 s processor (stage timer of ``make test``)
    * - Gate-level test
      - 777 checks passed
 
@@ -383,26 +380,16 @@ The budget of the block flow is 6 core-minutes (360 s). Pin access took
 100 s of the processor time, because it ran once before global routing
 (52 s) and again in detailed routing (48 s).
 
-6.1 Views of the run
---------------------
+6.1 Pin access of thx_dff_1
+---------------------------
 
-With the recipe's placer seed (4), thx_dff_1 leaves its CLK pin between
-two Metal2 wires of its own that run 1.06 um apart (y from 1.36 um to
-2.42 um), with more of its Metal2 on both sides. Pin access then stops the
-flow before global routing with "[ERROR DRT-0073] No access point for
-readback_register/CLK (thx_dff_1)", in either orientation. With either of
-the two horizontal wires taken out of a copy of the LEF, pin access found a
-point. Of seeds 1 to 8 of the same recipe, all but 4 and 5 gave a cell whose
-pins all have an access point (seed 5 leaves D without one), and seed 8 is
-the narrowest of them, 14.40 um (30 sites) against 13.44 um. The run above
-used the seed 8 layout, written into build/ and extracted. Until the recipe
-or the generator changes, ``make block`` stops at this error.
-
-The characteriser of this branch stops on thx_nor2_1 with "characterise:
-thx_nor2_1 A to Y at ss: output slew 4.483 ns lies beyond the slew axis
-(3 ns); lower the load axis", so the run read the Liberty and Verilog views
-that the characteriser's working copy in the main checkout had written on
-the same day, with thx_dff_1 at seed 4.
+A first form of the flow with thx_dff_1 at placer seed 4 (28 sites)
+stopped before global routing with "[ERROR DRT-0073] No access point for
+readback_register/CLK (thx_dff_1)" in either orientation: the seed left CLK
+between two Metal2 wires of the cell 1.06 um apart, with more of its Metal2
+on both sides. The recipe now takes seed 8 (30 sites), and the platform's
+pin access check (section 8) holds every cell of the library to an access
+point for every pin in four orientations.
 
 7. Gate-level test
 ==================
@@ -442,13 +429,15 @@ same position as the bit then on shift_in, which after a readback is the
 held word. id must be 1010 (binary).
 
 Its test applies two deliberate test bugs to a copy of verilog/ and requires
-the testbench to fail with each. tests/faults/inv_model_buffer.patch makes
-the thx_inv_1 model a buffer (320 of the 777 checks fail on the routed
-netlist of section 6), and it is also a [[fault]] of signoff/thoxgrid.toml,
-so the sign-off run plants it in a copy of the project.
-tests/cases/block/mux_inputs_exchanged.patch exchanges A0 and A1 in the
-thx_mux2_1 model, so the chain loads the held word on every edge and shifts
-only during a readback (776 of the 777 checks fail).
+the testbench to fail with each. Both are also [[fault]] entries of
+signoff/thoxgrid.toml, so the sign-off run plants them in a copy of the
+project. tests/faults/inv_model_buffer.patch makes the thx_inv_1 model a
+buffer (320 of the 777 checks fail on the routed netlist of section 6).
+tests/faults/mux_swapped_model.patch exchanges A0 and A1 in the thx_mux2_1
+model, so the chain loads the held word on every edge and shifts only
+during a readback (776 of the 777 checks fail). The same patch must also
+fail the sign-off's logic check, and tests/faults/mux_swapped_layout.patch,
+which draws the multiplexer with the two inputs exchanged, must fail lvs.
 
 8. Platform
 ===========
@@ -495,9 +484,16 @@ when the cells of lef/ and gds/ differ. The platform sets the variables below.
      - PASSIVE
      - idle router threads sleep instead of spinning
 
-In one run of this branch each, the two pin access runs took 57 s and 59 s
-of processor time with spinning threads and 45 s each with OMP_WAIT_POLICY
-set to PASSIVE, on the same 14-row floorplan.
+In two runs of the flow on a 14-row floorplan on 2026-12-20, one with each
+setting, the two pin access runs took 57 s and 59 s of processor time with
+spinning threads and 45 s each with OMP_WAIT_POLICY set to PASSIVE.
+
+platform/scripts/check_pin_access.tcl places every cell of a library that
+has a signal pin in R0, MY, MX and R180 on the platform's tracks, gives
+each signal pin a net, and stops when the detailed router's pin access
+finds no access point for a pin. The platform's unit tests run it on every
+LEF of build/lef, on a thx_dff_1 LEF whose CLK is blocked (which must fail)
+and on no cell (which must fail).
 
 A design of a library user points at the platform and at a build of the
 library in its config.mk, as below. The netlist is structural and is taken

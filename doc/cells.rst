@@ -165,7 +165,7 @@ holds beyond its function.
 The Liberty views come from char/characterise.py on the netlists that
 ``signoff extract`` writes, at tt (3.3 V, 25 C) and ss (3.0 V, 125 C). The
 table gives the main figures of the characterisation of commit ce0d932 on
-2026-12-20: delays at 0.1 ns input slew and 4 fF load, interpolated in the
+2026-12-20, and for thx_dff_1 at its seed 8 layout that of commit 9cf1bc8: delays at 0.1 ns input slew and 4 fF load, interpolated in the
 tables, the mean input capacitance of each pin, and the mean leakage over
 the input states. The load axis of each table is that of thx_inv_1 times
 the cell's drive (4 for thx_inv_4, 2 for thx_buf_2, 0.5 for thx_nor2_1,
@@ -226,10 +226,10 @@ others).
      -
    * - thx_dff_1
      - CLK to Q
-     - 389, 458
-     - 584, 699
-     - CLK 3.1, D 3.5
-     - 2.24
+     - 404, 469
+     - 612, 717
+     - CLK 2.7, D 3.4
+     - 2.25
 
 The combinational arcs are simulated with the same gear steps as the
 latch (doc/sdt.rst, section 4). On a multiplexer arc these were within
@@ -256,8 +256,8 @@ insertion (doc/block.rst).
 ============
 
 thx_dff_1 is the reference flip-flop of the hardness study. It stores D on
-the rising edge of CLK. The table gives its constraints from the same
-characterisation, at 0.3 ns slews.
+the rising edge of CLK. The table gives its constraints from the
+characterisation of commit 9cf1bc8, at 0.3 ns slews.
 
 .. list-table::
    :header-rows: 1
@@ -267,14 +267,14 @@ characterisation, at 0.3 ns slews.
      - tt (3.3 V, 25 C)
      - ss (3.0 V, 125 C)
    * - Setup, D rise and fall
-     - 137 ps, 103 ps
-     - 230 ps, 143 ps
+     - 150 ps, 143 ps
+     - 252 ps, 153 ps
    * - Hold, D rise and fall
-     - -69 ps, 11 ps
-     - -96 ps, 9 ps
+     - -75 ps, 2 ps
+     - -105 ps, -4 ps
    * - Least CLK pulse, high and low
-     - 327 ps, 409 ps
-     - 378 ps, 522 ps
+     - 321 ps, 396 ps
+     - 393 ps, 506 ps
 
 Setup and hold follow the definitions of thx_sdtdff_1 (doc/sdt.rst,
 section 6.5), and its Verilog model (verilog/thx_dff_1.v) has the same

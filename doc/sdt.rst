@@ -584,7 +584,7 @@ thx_dff_1 (doc/cells.rst) is the plain master-slave flip-flop of the same
 template, with the transmission gates, keepers and inverters of
 thx_sdtdff_1 at the same widths and no hardening. The table compares the
 two from the sign-off's area figures (lvs) and the Liberty views of commit
-ce0d932; delays are at 0.1 ns CLK slew and 4 fF load, constraints at
+9cf1bc8; delays are at 0.1 ns CLK slew and 4 fF load, constraints at
 0.3 ns slews, and each ratio takes the slower edge of each cell.
 
 .. list-table::
@@ -597,30 +597,30 @@ ce0d932; delays are at 0.1 ns CLK slew and 4 fF load, constraints at
      - Ratio
    * - Area (sdt_area_ratio goal)
      - 214.1 um\ :sup:`2`
-     - 50.803 um\ :sup:`2`
-     - 4.21
+     - 54.432 um\ :sup:`2`
+     - 3.93
    * - CLK to Q at tt, rise and fall
      - 712 ps, 721 ps
-     - 389 ps, 458 ps
-     - 1.57
+     - 404 ps, 469 ps
+     - 1.54
    * - CLK to Q at ss, rise and fall
      - 1143 ps, 1157 ps
-     - 584 ps, 699 ps
-     - 1.66
+     - 612 ps, 717 ps
+     - 1.61
    * - Setup at tt, D rise and fall
      - 2233 ps, 2202 ps
-     - 137 ps, 103 ps
-     - 16.3
+     - 150 ps, 143 ps
+     - 14.9
    * - CLK input capacitance at tt
      - 30.0 fF
-     - 3.1 fF
-     - 9.8
+     - 2.7 fF
+     - 11.0
    * - Leakage at tt, mean of the states
      - 3.52 pW
-     - 2.24 pW
+     - 2.25 pW
      - 1.57
 
-The SDT flip-flop holds 70 devices against 24, takes four times the area
+The SDT flip-flop holds 70 devices against 24, takes 3.9 times the area
 and about 1.6 times the clock to Q delay, and its setup is about the D2
 chain's delay.
 

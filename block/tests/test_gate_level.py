@@ -45,7 +45,7 @@ class GateLevelTest(unittest.TestCase):
         self.assertIn("checks failed", log)
 
     def test_exchanged_mux_inputs_fail(self):
-        passed, log = gate_level.run(ROUTED, os.path.join(CASES, "mux_inputs_exchanged.patch"))
+        passed, log = gate_level.run(ROUTED, os.path.join(FAULTS, "mux_swapped_model.patch"))
         self.assertFalse(passed, log)
         self.assertIn("checks failed", log)
 
