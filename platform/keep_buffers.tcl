@@ -3,8 +3,9 @@
 # Buffers of the structural netlist kept through the flow
 # ---------------------------------------------------------------------------
 # Timing-driven global placement starts with remove_buffers, which takes out
-# every buffer that synthesis would have added. A thoxgrid netlist is written
-# by hand, so its buffers are wanted and are set dont_touch here. This must
+# every buffer that synthesis would have added. A thoxgrid netlist is
+# structural and not synthesised, so its buffers are wanted and are set
+# dont_touch here. This must
 # not happen before the power grid, because global_connect leaves the
 # supply pins of a dont_touch instance unconnected.
 

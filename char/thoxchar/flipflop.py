@@ -144,6 +144,13 @@ def characterise_flipflop_capacitance(bench, flipflop, workers, held):
 # Constraint searches
 # ---------------------------------------------------------------------------
 
+def storage_measures(bench, flipflop, stored_rising):
+    """Clock edge, last output edge towards the stored level, and the final level."""
+    return (crossing_lines(bench, flipflop.clock, "tin", True, 1)
+            + crossing_lines(bench, flipflop.output, "tout", stored_rising, "last")
+            + [f"meas tran final find v({bench.node(flipflop.output)}) at=LASTn"])
+
+
 def setup_search(bench, flipflop, held, data_rising, data_slew, clock_slew, reference_ns, low, high, load,
                  steps=SEARCH_STEPS):
     """Data edge, then the rising clock edge value ns later, which must store
@@ -156,9 +163,7 @@ def setup_search(bench, flipflop, held, data_rising, data_slew, clock_slew, refe
     probe_lines = [f"let first = {seconds(data_time - clock_half)} + value",
                    f"let second = {seconds(data_time + clock_half)} + value",
                    f"alter @v{bench.node(flipflop.clock)}[pwl] = [ 0 0 $&first 0 $&second {vdd:g} ]"]
-    measures = (crossing_lines(bench, flipflop.clock, "tin", True, 1)
-                + crossing_lines(bench, flipflop.output, "tout", data_rising, "last")
-                + [f"meas tran final find v({bench.node(flipflop.output)}) at=LASTn"])
+    measures = storage_measures(bench, flipflop, data_rising)
     start = deck_start(bench, f"setup search, data {'rise' if data_rising else 'fall'}", drives,
                        held[(False, not data_rising, not data_rising)], flipflop.output, load, SEARCH_OPTIONS)
     stop = max(data_time + data_half, data_time + high + clock_half) + SEARCH_TAIL_NS
@@ -183,9 +188,7 @@ def hold_search(bench, flipflop, held, data_rising, data_slew, clock_slew, refer
     probe_lines = [f"let first = {seconds(clock_time - data_half)} + value",
                    f"let second = {seconds(clock_time + data_half)} + value",
                    f"alter @v{bench.node(flipflop.data)}[pwl] = [ 0 {old:g} $&first {old:g} $&second {new:g} ]"]
-    measures = (crossing_lines(bench, flipflop.clock, "tin", True, 1)
-                + crossing_lines(bench, flipflop.output, "tout", stored_rising, "last")
-                + [f"meas tran final find v({bench.node(flipflop.output)}) at=LASTn"])
+    measures = storage_measures(bench, flipflop, stored_rising)
     start = deck_start(bench, f"hold search, data {'rise' if data_rising else 'fall'}", drives,
                        held[(False, not data_rising, data_rising)], flipflop.output, load, SEARCH_OPTIONS)
     stop = max(clock_time + clock_half, clock_time + high + data_half) + SEARCH_TAIL_NS
