@@ -372,13 +372,13 @@ built, and from the gate-level test of section 7 on its result.
        bit15_shift), 1.86 ns into the update latches (bit15_shift to
        bit15_hold)
    * - Flow time
-     - 125.4 s wall, 213.2 s processor (stage timer of ``make test``)
+     - 125.4 s wall, 213.2 s processor (tools/stage.py around ``make block``)
    * - Gate-level test
      - 777 checks passed
 
-The budget of the block flow is 6 core-minutes (360 s). Pin access took
-100 s of the processor time, because it ran once before global routing
-(52 s) and again in detailed routing (48 s).
+The budget of the block flow is 6 core-minutes (360 s). In the same run
+pin access took 104 s of the processor time, because it ran once before
+global routing (55 s) and again in detailed routing (49 s).
 
 6.1 Pin access of thx_dff_1
 ---------------------------
