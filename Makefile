@@ -15,7 +15,7 @@ CORNER_LIBS  := thoxgrid_tt_3p30V_25C.lib thoxgrid_ss_3p00V_125C.lib
 BUILT_LIB    := $(CORNER_LIBS:%=$(BUILD)/lib/%)
 BUILT_V      := $(CHAR_CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all layout extract characterise block generator views unit signoff test clean
+.PHONY: all layout extract characterise block rtl generator views unit signoff test clean
 
 all: layout extract characterise
 
@@ -62,6 +62,10 @@ block: layout $(BUILT_LIB)
 	$(MAKE) --no-print-directory -C block clean
 	$(MAKE) --no-print-directory -C block flow
 
+# The event counter is synthesised from RTL twice, plain and hardened.
+rtl: layout $(BUILT_LIB)
+	$(MAKE) --no-print-directory -C block rtl
+
 # Committed views follow the built ones
 views: all
 	mkdir -p lef lib verilog
@@ -89,6 +93,7 @@ test:
 	@python3 tools/stage.py "extraction" $(MAKE) --no-print-directory extract
 	@python3 tools/stage.py "characterisation" $(MAKE) --no-print-directory characterise
 	@python3 tools/stage.py "block flow" $(MAKE) --no-print-directory block
+	@python3 tools/stage.py "RTL design" $(MAKE) --no-print-directory rtl
 	@python3 tools/stage.py "unit tests" $(MAKE) --no-print-directory unit
 	@python3 tools/stage.py "sign-off" signoff run signoff/thoxgrid.toml
 	@echo "signoff/pending:"

@@ -19,6 +19,9 @@ export VERILOG_FILES       = $(BLOCK_DIR)/thx_cfgreg16.v
 export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
 export SDC_FILE            = $(BLOCK_DIR)/thx_cfgreg16.sdc
 
+# Its buffers are part of the design, so placement must keep them.
+export THOXGRID_KEEP_BUFFERS = 1
+
 # ===========================================================================
 # Floorplan
 # ===========================================================================

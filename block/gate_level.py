@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
 # gate_level.py
-# Icarus run of thx_cfgreg16's testbench on a netlist
+# Icarus run of a block's testbench on a netlist
 # ---------------------------------------------------------------------------
 import argparse
 import glob
@@ -14,7 +14,9 @@ import tempfile
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 TESTBENCH = os.path.join(ROOT, "block", "tb_thx_cfgreg16.v")
-KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "reg", "assign", "supply0", "supply1"}
+KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "reg", "assign", "supply0", "supply1",
+            "always", "initial", "begin", "end", "if", "else", "case", "casez", "casex", "for", "while", "repeat",
+            "forever", "function", "task", "parameter", "localparam", "integer", "real", "logic", "genvar"}
 
 
 def modules(text):
@@ -37,10 +39,12 @@ def missing_models(netlist_text, model_texts):
     return sorted(instanced_cells(netlist_text) - defined)
 
 
-def run(netlist, patch=None):
+def run(netlist, patch=None, testbench=TESTBENCH):
     """Returns (passed, log); models come from verilog/, patched in a copy."""
     if not os.path.isfile(netlist):
         return False, f"gate-level: no netlist {netlist}"
+    if not os.path.isfile(testbench):
+        return False, f"gate-level: no testbench {testbench}"
     with tempfile.TemporaryDirectory() as folder:
         shutil.copytree(os.path.join(ROOT, "verilog"), os.path.join(folder, "verilog"))
         if patch:
@@ -64,7 +68,7 @@ def run(netlist, patch=None):
             return False, f"gate-level: no model in verilog/ for {', '.join(missing)}"
 
         program = os.path.join(folder, "bench.vvp")
-        compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", program, TESTBENCH, netlist] + models,
+        compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", program, testbench, netlist] + models,
                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         if compiled.returncode != 0:
             return False, f"gate-level: iverilog failed:\n{compiled.stdout}"
@@ -75,11 +79,12 @@ def run(netlist, patch=None):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Gate-level test of thx_cfgreg16.")
+    parser = argparse.ArgumentParser(description="Gate-level test of a block.")
     parser.add_argument("netlist")
     parser.add_argument("--patch", help="a deliberate test bug applied to a copy of verilog/")
+    parser.add_argument("--testbench", default=TESTBENCH, help="default: thx_cfgreg16's")
     arguments = parser.parse_args()
-    passed, log = run(arguments.netlist, arguments.patch)
+    passed, log = run(arguments.netlist, arguments.patch, arguments.testbench)
     print(log.strip())
     return 0 if passed else 1
 

@@ -449,7 +449,8 @@ the flow may run from any folder. The cells' LEF, Liberty and GDS are read
 from the lef/, lib/ and gds/ folders under THOXGRID_VIEW_DIR, which is the
 build folder beside platform/ unless the design's config.mk or the
 environment sets it. The platform stops the flow when a view is missing or
-when the cells of lef/ and gds/ differ. The platform sets the variables below.
+when the cells of lef/ and gds/ differ. The platform sets the variables
+below, and a design cannot change them.
 
 .. list-table::
    :header-rows: 1
@@ -473,10 +474,19 @@ when the cells of lef/ and gds/ differ. The platform sets the variables below.
      - single-height and double-height rows
    * - TIEHI_CELL_AND_PORT, TIELO_CELL_AND_PORT
      - thx_tiehi HI, thx_tielo LO
-     - tie fanout repair
-   * - CTS_BUF_LIST
+     - constants in synthesis and tie fanout repair
+   * - ABC_DRIVER_CELL
      - thx_buf_2
-     - clock tree buffers
+     - drive of every input in ABC's timing
+   * - ABC_LOAD_IN_FF
+     - 13 (fF, where the Liberty's unit is pF: 0.013 pF)
+     - load of every output in ABC's timing, about four thx_inv_1 inputs
+   * - MIN_BUF_CELL_AND_PORTS
+     - thx_buf_2 A X
+     - buffers that synthesis puts on feedthroughs
+   * - FILL_CELLS
+     - thx_fill_2 thx_fill_1
+     - fillers
    * - DONT_BUFFER_PORTS
      - 1
      - no port buffers
@@ -496,8 +506,9 @@ LEF of build/lef, on a thx_dff_1 LEF whose CLK is blocked (which must fail)
 and on no cell (which must fail).
 
 A design of a library user points at the platform and at a build of the
-library in its config.mk, as below. The netlist is structural and is taken
-as the synthesis result, as for thx_cfgreg16.
+library in its config.mk. A structural netlist is taken as the synthesis
+result, as for thx_cfgreg16, and keeps its buffers through placement with
+THOXGRID_KEEP_BUFFERS, as below. A design from RTL is described in section 9.
 
 .. code-block:: make
 
@@ -510,6 +521,7 @@ as the synthesis result, as for thx_cfgreg16.
    export VERILOG_FILES       = $(DESIGN_DIR)/ctrl_regs.v
    export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
    export SDC_FILE            = $(DESIGN_DIR)/ctrl_regs.sdc
+   export THOXGRID_KEEP_BUFFERS = 1
 
 The flow then runs with ``make -f $FLOW_HOME/Makefile
 DESIGN_CONFIG=config.mk``. The core area must start on whole sites and rows
@@ -518,7 +530,117 @@ fit check and the tap columns read TAP_PITCH_SITES, so a wider
 double-height cell is met by changing that one value, within LU.a. Buffers
 of the netlist stay where they are written, and the flow stops on an
 antenna violation, because no diode cell exists to repair it. In a run on
-2026-12-20 at commit 1ecb883, from a folder outside the repository with a
-config.mk of this form and the netlist, constraints and floorplan of the
+2026-12-20 at commit 1ecb883, before THOXGRID_KEEP_BUFFERS existed (the
+platform then kept every buffer), from a folder outside the repository
+with a config.mk of this form and the netlist, constraints and floorplan of the
 third form of thx_cfgreg16, the platform placed 80 taps in 16 rows and
 detailed routing ended with 0 violations.
+
+9. Using the library from RTL
+=============================
+
+A design from RTL is synthesised by the flow with Yosys and ABC against the
+library's Liberty, with the same platform. The config.mk below takes the
+flow's own gcd design (``$FLOW_HOME/designs/src/gcd/gcd.v``, copied beside
+it) from RTL to a routed design. The paths of the platform and of the
+library's build are those of the user's checkout.
+
+.. code-block:: make
+
+   DESIGN_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+   export DESIGN_NAME       = gcd
+   export PLATFORM          = thoxgrid
+   export PLATFORM_DIR      = /opt/thoxgrid/platform
+   export THOXGRID_VIEW_DIR = /opt/thoxgrid/build
+   export VERILOG_FILES     = $(DESIGN_DIR)/gcd.v
+   export SDC_FILE          = $(DESIGN_DIR)/gcd.sdc
+   export CORE_UTILIZATION  = 35
+
+The constraints file gcd.sdc beside it sets a 20 ns clock, because the
+flow's own gcd constraints ask for 2.8 ns, which a thin-oxide library meets
+and a thick-oxide one does not.
+
+.. code-block:: tcl
+
+   create_clock -name clk -period 20.0 [get_ports clk]
+   set_input_delay  4.0 -clock clk [all_inputs -no_clocks]
+   set_output_delay 4.0 -clock clk [all_outputs]
+
+The flow runs with ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=config.mk``
+in that folder. In a run on 2026-12-20 from /tmp with this config.mk and
+NUM_CORES=3 on the command line, at the working tree of this section,
+synthesis mapped gcd to 35 thx_dff_1, 223 thx_nand2_1, 194 thx_nor2_1,
+68 thx_mux2_1, 70 thx_inv_1, 1 thx_inv_4 and 18 thx_buf_2, detailed routing
+ended with 0 violations and 12904 um of wire, no net was over the antenna
+ratios, and the worst setup slack was 8.09 ns. The run took 112 s wall
+time.
+
+9.1 Hardened storage
+--------------------
+
+``export THOXGRID_HARDENED = 1`` in the design's config.mk makes thx_dff_1
+dont_use in synthesis and in every resizing step, so each flip-flop of the
+design becomes thx_sdtdff_1. The SDT flip-flop is 59 sites wide and double
+height, about four times the area of thx_dff_1, and its setup is some
+2.2 ns at tt and 3.7 ns at ss (doc/sdt.rst), which the clock period must
+allow.
+
+9.2 Choices left to the design
+------------------------------
+
+ORFS reads the design's config.mk before the platform's, so the platform
+gives the settings below only as defaults, and a design's own value wins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Variable
+     - Platform default
+     - Use
+   * - DONT_USE_CELLS
+     - thx_tap thx_fill_1 thx_fill_2
+     - cells that synthesis and resizing leave out; THOXGRID_HARDENED adds
+       thx_dff_1 to the design's list
+   * - CORNERS
+     - tt ss
+     - the corners of timing repair and reports
+   * - PLACE_DENSITY
+     - 0.60
+     - global placement
+   * - CTS_BUF_LIST
+     - thx_buf_2
+     - clock tree buffers
+   * - PRE_GLOBAL_PLACE_TCL
+     - platform/keep_buffers.tcl
+     - script before global placement
+   * - THOXGRID_KEEP_BUFFERS
+     - 0
+     - 1 sets every buffer of the netlist dont_touch before global
+       placement, for a hand-written netlist
+   * - THOXGRID_HARDENED
+     - 0
+     - 1 maps every flip-flop to thx_sdtdff_1
+
+9.3 Limits
+----------
+
+The library has no flip-flop with asynchronous set or reset yet, and Yosys
+stops on one ("dffs with async set or reset are not supported"). RTL must
+use a synchronous reset until the reset variant of the SDT flip-flop
+arrives. Yosys also stops on an inferred latch ("D latches are not
+supported"), because the only latch, thx_sdtlat_1, needs its two data
+inputs driven together and cannot be inferred. tools/map_design.py maps a
+design onto each Liberty file with ``synth``, ``dfflibmap -liberty``, ``abc
+-liberty`` and ``stat`` and stops on a Yosys or ABC error or on a cell
+outside the library. tools/tests/test_map_design.py runs it on
+tests/cases/synthesis at tt and ss, plain and with thx_dff_1 left out, and
+on the asynchronous reset and latch cases, which must fail.
+
+ABC stops with an assertion on a Liberty table whose index has more or
+fewer points than its template's, which OpenSTA and Yosys's own reader
+accept. The characteriser adds index points where a table's interpolation
+misses ngspice, so it declares one template for each table shape
+(delay_8x8, energy_8x8 and so on) and checks every table against its
+template before it writes a file.

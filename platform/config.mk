@@ -20,7 +20,7 @@ THOXGRID_CELL_LEFS      = $(filter-out $(SC_LEF),$(sort $(wildcard $(THOXGRID_VI
 export SC_LEF           = $(THOXGRID_VIEW_DIR)/lef/thoxgrid_sites.lef
 export ADDITIONAL_LEFS += $(THOXGRID_CELL_LEFS)
 
-export CORNERS          = tt ss
+export CORNERS         ?= tt ss
 export TT_LIB_FILES     = $(THOXGRID_VIEW_DIR)/lib/thoxgrid_tt_3p30V_25C.lib
 export SS_LIB_FILES     = $(THOXGRID_VIEW_DIR)/lib/thoxgrid_ss_3p00V_125C.lib
 export LIB_FILES        = $(TT_LIB_FILES)
@@ -47,8 +47,38 @@ endif
 # the fit check of the widest double-height cell read it.
 export TAP_CELL_NAME    = thx_tap
 export TAP_PITCH_SITES  = 63
-export DONT_USE_CELLS   = $(TAP_CELL_NAME) thx_fill_1 thx_fill_2
 export FILL_CELLS       = thx_fill_2 thx_fill_1
+
+# ===========================================================================
+# Choices left to the design
+# ===========================================================================
+# ORFS reads the design's config.mk before this file, so every choice below
+# is a default that the design's own setting replaces.
+export DONT_USE_CELLS  ?= $(TAP_CELL_NAME) thx_fill_1 thx_fill_2
+export PLACE_DENSITY   ?= 0.60
+export CTS_BUF_LIST    ?= thx_buf_2
+
+# Hardened storage: THOXGRID_HARDENED = 1 takes thx_dff_1 out of synthesis
+# and resizing, so every flip-flop becomes thx_sdtdff_1.
+export THOXGRID_HARDENED ?= 0
+ifeq ($(THOXGRID_HARDENED),1)
+  export DONT_USE_CELLS += thx_dff_1
+endif
+
+# Buffers of a hand-written netlist are kept through placement when the
+# design sets THOXGRID_KEEP_BUFFERS = 1. Synthesised designs leave it at 0,
+# so that placement may take out what synthesis added.
+export THOXGRID_KEEP_BUFFERS ?= 0
+export PRE_GLOBAL_PLACE_TCL  ?= $(PLATFORM_DIR)/keep_buffers.tcl
+
+# ===========================================================================
+# Synthesis
+# ===========================================================================
+# ABC_LOAD_IN_FF is in fF, where the Liberty's capacitive_load_unit is pF:
+# 13 fF (0.013 pF) is about four thx_inv_1 inputs (0.0033 pF each).
+export ABC_DRIVER_CELL        = thx_buf_2
+export ABC_LOAD_IN_FF         = 13
+export MIN_BUF_CELL_AND_PORTS = thx_buf_2 A X
 
 # ===========================================================================
 # Buffers, ties and clock tree
@@ -58,9 +88,7 @@ export FILL_CELLS       = thx_fill_2 thx_fill_1
 # with cells of its own netlist and a port buffer would only add a stage.
 export TIEHI_CELL_AND_PORT  = thx_tiehi HI
 export TIELO_CELL_AND_PORT  = thx_tielo LO
-export CTS_BUF_LIST         = thx_buf_2
 export DONT_BUFFER_PORTS    = 1
-export PRE_GLOBAL_PLACE_TCL = $(PLATFORM_DIR)/keep_buffers.tcl
 
 # ===========================================================================
 # Floorplan

@@ -88,6 +88,11 @@ class ModelCheckTest(unittest.TestCase):
                          ["thx_inv_1"])
         self.assertEqual(gate_level.missing_models(ROUTED_STYLE, []), ["thx_inv_1", "thx_sdtdff_1"])
 
+    def test_behavioural_code_is_no_instance(self):
+        rtl = "module counter (clk);\n always @(posedge clk) begin\n  if (reset) count <= 0;\n  else if (enable) count <= count + 1;\n end\nendmodule\n"
+        self.assertEqual(gate_level.instanced_cells(rtl), set())
+        self.assertEqual(gate_level.instanced_cells(rtl + "thx_inv_1 invert (.A(a), .Y(y));\n"), {"thx_inv_1"})
+
     def test_model_named_in_a_comment_does_not_count(self):
         models = ["// module thx_sdtdff_1 (CLK, D, Q);\nmodule thx_inv_1 (A, Y);\nendmodule\n"]
         self.assertEqual(gate_level.missing_models(ROUTED_STYLE, models), ["thx_sdtdff_1"])

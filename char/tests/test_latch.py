@@ -288,7 +288,7 @@ class LibertyTest(unittest.TestCase):
     def test_latch_read_back(self):
         library = libraries()[0]
         self.assertEqual([group.names[0] for group in library.find("lu_table_template")],
-                         ["delay_template", "constraint_template", "width_template"])
+                         ["delay_4x4", "constraint_template", "width_template"])
         cell = library.one("cell", "thx_sdtlat_1")
         latch = cell.one("latch")
         self.assertEqual(latch.names, ["IQ", "IQN"])

@@ -6,7 +6,7 @@ import unittest
 
 from thoxchar.corners import Corner
 from thoxchar.errors import CharacteriserError
-from thoxchar.libread import parse_liberty, read_table
+from thoxchar.libread import parse_liberty, read_table, template_mismatches
 from thoxchar.liberty import check_tables, library_text
 from thoxchar.measure import ArcResult
 from thoxchar.tables import SLEWS_NS
@@ -14,21 +14,43 @@ from thoxchar.tables import SLEWS_NS
 CORNER = Corner("tt", "tt", 3.3, 25)
 
 
-def arc(transition=0.1, rise_power=0.01, fall_power=0.005):
-    result = ArcResult("Y", "A", "negative_unate")
-    result.slews = [0.1, 0.2]
-    result.loads = [0.001, 0.01]
-    table = lambda value: [[value, value], [value, value]]
+def arc(transition=0.1, rise_power=0.01, fall_power=0.005, slews=(0.1, 0.2), loads=(0.001, 0.01), pin="A"):
+    result = ArcResult("Y", pin, "negative_unate")
+    result.slews = list(slews)
+    result.loads = list(loads)
+    table = lambda value: [[value] * len(loads) for _ in slews]
     result.tables = {"cell_rise": table(0.05), "cell_fall": table(0.04),
                      "rise_transition": table(transition), "fall_transition": table(0.08),
                      "rise_power": table(rise_power), "fall_power": table(fall_power)}
     return result
 
 
-def cell(arcs):
-    return {"name": "thx_inv_1", "area": 5.4432, "inputs": ["A"], "outputs": ["Y"], "functions": {"Y": "!A"},
+def cell(arcs, name="thx_inv_1"):
+    return {"name": name, "area": 5.4432, "inputs": ["A"], "outputs": ["Y"], "functions": {"Y": "!A"},
             "leakage": {"!A": 0.25, "A": 0.38}, "capacitance": {"A": {"rise": 0.0033, "fall": 0.0034}},
             "arcs": arcs}
+
+
+TEMPLATE_CASE = """library (case) {
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.2");
+    index_2 ("0.001, 0.01");
+  }
+  cell (c) {
+    pin (Y) {
+      timing () {
+        cell_rise (%s) {
+          index_1 ("%s");
+          index_2 ("0.001, 0.01");
+          values ("1, 1", "1, 1"%s);
+        }
+      }
+    }
+  }
+}
+"""
 
 
 class CheckTest(unittest.TestCase):
@@ -70,6 +92,35 @@ class TextTest(unittest.TestCase):
         pin = cell.one("pin", "HI")
         self.assertEqual(pin.attributes["function"], "1")
         self.assertNotIn("max_capacitance", pin.attributes)
+
+    def test_one_template_a_shape(self):
+        wide = arc(slews=(0.1, 0.15, 0.2), loads=(0.002, 0.02))
+        text = library_text(CORNER, [cell([arc()]), cell([wide], "thx_inv_4")], "test")
+        library = parse_liberty(text)
+        names = [template.names[0] for template in library.find("lu_table_template")]
+        self.assertEqual(names, ["delay_2x2", "delay_3x2"])
+        energies = [template.names[0] for template in library.find("power_lut_template")]
+        self.assertEqual(energies, ["energy_2x2", "energy_3x2"])
+        template = library.one("lu_table_template", "delay_3x2")
+        self.assertEqual(template.complex["index_1"][0][0], "0.1, 0.15, 0.2")
+        timing = library.one("cell", "thx_inv_4").one("pin", "Y").one("timing")
+        self.assertEqual(timing.one("cell_rise").names, ["delay_3x2"])
+        self.assertEqual(template_mismatches(library), [])
+
+    def test_template_counts(self):
+        self.assertEqual(template_mismatches(parse_liberty(TEMPLATE_CASE % ("delay_2x2", "0.1, 0.2", ""))), [])
+        more = template_mismatches(parse_liberty(TEMPLATE_CASE % ("delay_2x2", "0.1, 0.2, 0.3", ', "1, 1"')))
+        self.assertEqual(len(more), 1)
+        self.assertIn("index_1 has 3 points, template delay_2x2 has 2", more[0])
+        fewer = template_mismatches(parse_liberty(TEMPLATE_CASE % ("delay_2x2", "0.1", "")))
+        self.assertIn("index_1 has 1 points", fewer[0])
+        unknown = template_mismatches(parse_liberty(TEMPLATE_CASE % ("delay_7x7", "0.1, 0.2", "")))
+        self.assertIn("no template delay_7x7", unknown[0])
+
+    def test_template_without_index(self):
+        text = TEMPLATE_CASE.replace('    index_1 ("0.1, 0.2");\n    index_2', "    index_2", 1)
+        with self.assertRaisesRegex(CharacteriserError, "has no index_1"):
+            template_mismatches(parse_liberty(text % ("delay_2x2", "0.1, 0.2", "")))
 
     def test_garbled_text(self):
         with self.assertRaises(CharacteriserError):

@@ -3,6 +3,7 @@
 # Liberty text of one corner
 # ---------------------------------------------------------------------------
 from .errors import CharacteriserError
+from .libread import parse_liberty, template_mismatches
 from .latch import CONSTRAINT_SLEWS_NS, HOLD_GLITCH, PUSH_OUT, SEARCH_STEPS
 from .tables import LOADS_PF, SLEWS_NS
 
@@ -100,24 +101,53 @@ def library_text(corner, cells, generator):
         f"    voltage : {corner.vdd:g};",
         "  }",
         f"  default_operating_conditions : {name};",
-        "  lu_table_template (delay_template) {",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{index_text(SLEWS_NS)}");',
-        f'    index_2 ("{index_text(LOADS_PF)}");',
-        "  }",
-        "  power_lut_template (energy_template) {",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{index_text(SLEWS_NS)}");',
-        f'    index_2 ("{index_text(LOADS_PF)}");',
-        "  }",
+        *shape_templates(cells),
         *(latch_templates() if any("latch" in cell or "flipflop" in cell for cell in cells) else []),
     ]
     text = "\n".join(lines) + "\n"
     for cell in cells:
         text += cell_text(cell, corner)
-    return text + "}\n"
+    text += "}\n"
+
+    mismatches = template_mismatches(parse_liberty(text))
+    if mismatches:
+        raise CharacteriserError(f"{name}: tables off their templates: " + "; ".join(mismatches[:5]))
+    return text
+
+
+# ---------------------------------------------------------------------------
+# Table templates
+# ---------------------------------------------------------------------------
+# ABC asserts when a table's index count differs from its template's, and
+# the refined tables carry extra points, so every table shape gets a
+# template of its own. The template holds the axes of the first table of
+# that shape, and each table still writes its own.
+
+def shape(slews, loads):
+    return f"{len(slews)}x{len(loads)}"
+
+
+def table_shapes(cells):
+    shapes = {}
+    for cell in cells:
+        for arc in cell.get("arcs", []):
+            shapes.setdefault(shape(arc.slews, arc.loads), (arc.slews, arc.loads))
+    return shapes
+
+
+def shape_templates(cells):
+    lines = []
+    for name, (slews, loads) in sorted(table_shapes(cells).items(),
+                                       key=lambda item: tuple(int(size) for size in item[0].split("x"))):
+        for group, kind, slew_variable in (("lu_table_template", "delay", "input_net_transition"),
+                                           ("power_lut_template", "energy", "input_transition_time")):
+            lines += [f"  {group} ({kind}_{name}) {{",
+                      f"    variable_1 : {slew_variable};",
+                      "    variable_2 : total_output_net_capacitance;",
+                      f'    index_1 ("{index_text(slews)}");',
+                      f'    index_2 ("{index_text(loads)}");',
+                      "  }"]
+    return lines
 
 
 def cell_text(cell, corner):
@@ -160,11 +190,13 @@ def arc_text(arc):
         text += f"        timing_sense : {arc.sense};\n"
     text += f"        timing_type : {arc.kind};\n"
     for quantity in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        text += table_text(quantity, "delay_template", arc.slews, arc.loads, arc.tables[quantity], 8)
+        text += table_text(quantity, f"delay_{shape(arc.slews, arc.loads)}", arc.slews, arc.loads,
+                           arc.tables[quantity], 8)
     text += "      }\n"
     text += f"      internal_power () {{\n        related_pin : \"{arc.pin}\";\n"
     for quantity in ("rise_power", "fall_power"):
-        text += table_text(quantity, "energy_template", arc.slews, arc.loads, arc.tables[quantity], 8)
+        text += table_text(quantity, f"energy_{shape(arc.slews, arc.loads)}", arc.slews, arc.loads,
+                           arc.tables[quantity], 8)
     return text + "      }\n"
 
 

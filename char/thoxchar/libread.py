@@ -118,3 +118,48 @@ def read_table(group):
     if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
         raise CharacteriserError(f"Liberty: table {group.kind} does not match its indices")
     return slews, loads, values
+
+
+# ---------------------------------------------------------------------------
+# Template shapes
+# ---------------------------------------------------------------------------
+TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
+
+
+def index_count(group, index):
+    try:
+        return len(group.complex[index][0][0].split(","))
+    except (KeyError, IndexError) as error:
+        raise CharacteriserError(f"Liberty: {group.kind} {' '.join(group.names)} has no {index} ({error})")
+
+
+def template_mismatches(library):
+    """One line for each table whose index counts differ from its template's,
+    or whose template is not declared."""
+    templates = {}
+    for kind in TEMPLATE_GROUPS:
+        for template in library.find(kind):
+            templates[template.names[0]] = template
+    mismatches = []
+
+    def visit(group, path):
+        for child in group.groups:
+            where = f"{path}/{child.kind}" + (f" {child.names[0]}" if child.names else "")
+            has_index = "index_1" in child.complex and "values" in child.complex
+            if has_index and child.names:
+                template = templates.get(child.names[0])
+                if template is None:
+                    mismatches.append(f"{where}: no template {child.names[0]}")
+                else:
+                    for index in ("index_1", "index_2"):
+                        if index not in template.complex and index not in child.complex:
+                            continue
+                        own, declared = index_count(child, index), index_count(template, index)
+                        if own != declared:
+                            mismatches.append(f"{where}: {index} has {own} points, template {child.names[0]} has "
+                                              f"{declared}")
+            visit(child, where)
+
+    for cell in library.find("cell"):
+        visit(cell, f"cell {cell.names[0]}")
+    return mismatches

@@ -13,7 +13,10 @@ The library holds the cells below today. The cells of the next release,
 and everything else that is not built yet, stand in signoff/pending. The test
 block thx_cfgreg16, a 16-bit configuration register with readback that
 uses every cell, and its place-and-route flow are described in
-doc/block.rst.
+doc/block.rst. A design from RTL is synthesised with Yosys and ABC against
+the Liberty files through the same platform, plain or with every flip-flop
+an SDT flip-flop (doc/block.rst, section 9), as the event counter of
+block/event_counter is in every test run.
 
 | Cell | Sites | Width (um) | Function |
 |---|---|---|---|
@@ -49,15 +52,16 @@ doc/design_review.rst.
 
 ## 2. Commands
 
-Four make targets build and test the library. On a prepared machine (see
+Five make targets build and test the library. On a prepared machine (see
 below), `make` and `make test` take a clean clone to the sign-off verdict,
-and `make block` and `make views` run one step of it.
+and `make block`, `make rtl` and `make views` run one step of it.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the generator (build/generator), every cell's GDS (build/gds) and LEF (build/lef), the extracted netlists (build/extracted, from `signoff extract`), and the Liberty and Verilog views (build/lib, build/verilog) |
-| `make test` | the above, the block flow, the unit tests (ctest, the unittest cases of the characteriser, the platform, the block, the benches and the set-up, the gate-level test), the whole `signoff run signoff/thoxgrid.toml`, and a print of signoff/pending |
+| `make test` | the above, the block flow, the RTL design, the unit tests (ctest, the unittest cases of the characteriser, the platform, the block, the benches and the tools, the gate-level tests, the mapping of RTL at tt and ss), the whole `signoff run signoff/thoxgrid.toml`, and a print of signoff/pending |
 | `make block` | places and routes thx_cfgreg16 with OpenROAD-flow-scripts into build/block (6_final.odb, 6_final.gds, 6_final.v), reading the LEF, GDS and Liberty of build/, which it builds first where they are out of date, and prints the flow's wall and processor time |
+| `make rtl` | synthesises, places and routes the event counter from RTL twice, plain and hardened, into build/event_counter/plain and build/event_counter/hardened, and prints each run's wall and processor time |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, to be committed with the change that moved them |
 
 The machine must provide the items below. tools/setup.sh checks each of
@@ -100,8 +104,8 @@ compares.
 | lef/, lib/, verilog/ | committed views |
 | signoff/ | thoxgrid.toml, the locked thoxgrid.limits.toml, pending |
 | platform/ | the library's OpenROAD-flow-scripts platform (configuration, tracks, power grid, tap columns, and the tap fit, rail parity and antenna checks) and the checks' tests, usable by any block |
-| block/ | thx_cfgreg16 netlist, constraints, testbench, design configuration and gate-level test |
+| block/ | thx_cfgreg16 netlist, constraints, testbench, design configuration and gate-level test; event_counter/, the RTL design with its testbench |
 | benches/ | own benches and their tests: twin separation and keep-apart distances on the GDS (twins.py), setup record of the SDT latch (sdt_setup.py), D2 chain margin of the SDT flip-flop (d2.py) |
 | doc/ | template.rst, generator.rst, sdt.rst, block.rst, design_review.rst |
 | tests/ | cases/ (the project's own test inputs), faults/ (deliberate test bugs that the sign-off run applies to a copy) |
-| tools/ | set-up check and its tests, CI stage timer |
+| tools/ | set-up check, CI stage timer, the mapping check of RTL onto the Liberty files (map_design.py), and their tests |
