@@ -29,7 +29,7 @@ export THOXGRID_KEEP_BUFFERS = 1
 # gaps of 61 sites in every row, and a flip-flop (59 sites) takes a whole
 # gap of its row pair, so the 7 row pairs give the 16 flip-flops, the 16
 # latches (two to a gap) and the single-height cells 28 gaps, and the top
-# row takes single-height cells only. The cells and taps fill 86% of the
+# row takes single-height cells only. The cells and taps fill 87% of the
 # core. Its corner must lie on whole sites and rows from the die
 # origin, because initialize_floorplan snaps it there.
 export DIE_AREA      = 0.00 0.00 128.64 64.26

@@ -218,7 +218,7 @@ too near its budget (section 6). The floorplan is given below.
        platform/scripts/tap_columns.tcl, which leaves four gaps of 61 sites
        in every row
    * - Utilisation
-     - 86%, the cells and taps cover 5958 um2 of the 6913 um2 of core
+     - 87%, the cells and taps cover 6020 um2 of the 6913 um2 of core
        (final report of the run of section 6)
    * - Placement density
      - 0.90 (PLACE_DENSITY)
@@ -263,9 +263,9 @@ The steps that add or change cells are the following.
      - repair_design
      - no change (167 instances before and after)
    * - Clock tree synthesis
-     - CTS_BUF_LIST thx_buf_2
-     - a root and two leaf buffers on shift_clk and on the update enable,
-       one thx_inv_1 as dummy load on shift_clk
+     - CTS_BUF_LIST thx_buf_2, leaf fanout limit 6 (pre_cts.tcl)
+     - a root and four leaf buffers on shift_clk and on the update enable,
+       three thx_inv_1 as dummy loads on shift_clk
    * - Timing repair
      - repair_timing after CTS and after global routing
      - no setup or hold violation
@@ -339,9 +339,11 @@ no Metal2, so the via stacks land clear of every cell.
 6. Results
 ==========
 
-The figures below come from ``make block`` on 8 cores in the main
-checkout at commit 9cf1bc8 on 2026-12-20, its layouts and Liberty already
-built, and from the gate-level test of section 7 on its result.
+The figures below come from a run of the flow (ORFS's Makefile with
+block/config.mk, as ``make block`` runs it) on 8 cores in the main checkout
+on 2026-12-20, at the working tree committed after 200373e with the clock
+tree's fanout limit of section 9.2, its layouts and Liberty already built,
+and from the gate-level test of section 7 on its result.
 
 .. list-table::
    :header-rows: 1
@@ -350,35 +352,44 @@ built, and from the gate-level test of section 7 on its result.
    * - Item
      - Value
    * - Instances
-     - 453: 16 thx_sdtdff_1, 16 thx_sdtlat_1, 16 thx_mux2_1, 35 thx_inv_1,
-       1 thx_inv_4, 8 thx_buf_2, 1 thx_nand2_1, 1 thx_nor2_1, 1 thx_dff_1,
-       2 thx_tiehi, 2 thx_tielo, 75 thx_tap, 247 thx_fill_2, 32 thx_fill_1
+     - 442: 16 thx_sdtdff_1, 16 thx_sdtlat_1, 16 thx_mux2_1, 37 thx_inv_1,
+       1 thx_inv_4, 12 thx_buf_2, 1 thx_nand2_1, 1 thx_nor2_1, 1 thx_dff_1,
+       2 thx_tiehi, 2 thx_tielo, 75 thx_tap, 230 thx_fill_2, 32 thx_fill_1
    * - Detailed routing
-     - 0 violations after 5 iterations, 3444 um of wire (977 um on Metal2,
-       1758 um on Metal3, 707 um on Metal4, 1 um on Metal5), 647 vias
+     - 0 violations after 5 iterations, 3621 um of wire (990 um on Metal2,
+       1822 um on Metal3, 679 um on Metal4, 129 um on Metal5), 681 vias
    * - Antennas
      - 0 net and 0 pin violations after global and after detailed
-       routing, on 92 routed nets with 113 inputs carrying a gate area
+       routing, on 92 routed nets with 119 inputs carrying a gate area
    * - Clock tree
-     - 3 thx_buf_2 on each of shift_clk (17 flip-flops and a dummy load)
-       and the update enable (16 latches), 2 buffers on every path
+     - 5 thx_buf_2 on each of shift_clk (17 flip-flops and 3 dummy loads)
+       and the update enable (16 latches), leaves of 4 and 5 sinks, 2
+       buffers on every path
    * - Clock skew of shift_clk
-     - 0.02 ns, latency 2.40 ns to 2.42 ns (finish report)
+     - 0.05 ns, latency 1.60 ns to 1.65 ns (finish report)
+   * - Drive
+     - no max_capacitance, max_slew or max_fanout violation
    * - Setup
-     - met at tt and ss, worst slack 8.49 ns at ss (bit7_shift through
-       bit7_hold to cfg[7])
+     - met at tt and ss, worst slack 9.26 ns at ss (bit7_shift to cfg[7]),
+       11.42 ns at tt (block/final_figures.tcl)
    * - Hold
-     - met at tt and ss, worst slack 1.57 ns at tt (readback_register to
-       bit15_shift), 1.86 ns into the update latches (bit15_shift to
-       bit15_hold)
+     - met at tt and ss, worst slack 1.47 ns at tt (readback_register to
+       bit15_shift)
    * - Flow time
-     - 125.4 s wall, 213.2 s processor (tools/stage.py around ``make block``)
+     - 120.8 s wall, 197.7 s processor (tools/stage.py around the flow)
    * - Gate-level test
      - 777 checks passed
 
-The budget of the block flow is 6 core-minutes (360 s). In the same run
-pin access took 104 s of the processor time, because it ran once before
-global routing (55 s) and again in detailed routing (49 s).
+Before the fanout limit, the same flow built leaves of 8 and 9 flip-flops
+on shift_clk and of 8 latches on the update enable, and two leaf buffers
+drove 0.30 pF against the 0.24 pF limit of thx_buf_2 (the run of commit
+9cf1bc8, 3444 um of wire, worst setup slack 8.49 ns at ss). No step of the
+flow stopped on it. The smaller leaves also took 0.8 ns off the clock
+latency.
+
+The budget of the block flow is 6 core-minutes (360 s). In the run of
+commit 9cf1bc8 pin access took 104 s of the processor time, because it ran
+once before global routing (55 s) and again in detailed routing (49 s).
 
 6.1 Pin access of thx_dff_1
 ---------------------------
@@ -615,6 +626,13 @@ gives the settings below only as defaults, and a design's own value wins.
    * - PRE_GLOBAL_PLACE_TCL
      - platform/keep_buffers.tcl
      - script before global placement
+   * - PRE_CTS_TCL, POST_CTS_TCL
+     - platform/pre_cts.tcl, platform/post_cts.tcl
+     - the leaf fanout limit of the clock tree, set before CTS and taken
+       back after it
+   * - THOXGRID_CTS_FANOUT
+     - 6
+     - most flip-flops on one leaf buffer of the clock tree
    * - THOXGRID_KEEP_BUFFERS
      - 0
      - 1 sets every buffer of the netlist dont_touch before global
@@ -622,6 +640,17 @@ gives the settings below only as defaults, and a design's own value wins.
    * - THOXGRID_HARDENED
      - 0
      - 1 maps every flip-flop to thx_sdtdff_1
+
+TritonCTS gives each leaf buffer as many sinks as the design's fanout
+limit allows, 15 where there is none, and looks at no load. A thx_buf_2 may
+drive 0.24 pF, and the CLK pin of thx_sdtdff_1 takes 0.030 pF at ss, so
+leaves of eight or nine flip-flops with their wire drove 0.30 pF in
+thx_cfgreg16 and in the hardened event counter before the limit existed.
+pre_cts.tcl sets a fanout limit of THOXGRID_CTS_FANOUT on the design for
+the clock tree, unless the design's own limit is tighter, and post_cts.tcl
+sets the limit of before again. SDC has no command that removes a fanout
+limit, so where there was none the written constraints carry a limit of
+1e30, which is what the timer takes for none.
 
 9.3 Limits
 ----------
@@ -644,3 +673,145 @@ accept. The characteriser adds index points where a table's interpolation
 misses ngspice, so it declares one template for each table shape
 (delay_8x8, energy_8x8 and so on) and checks every table against its
 template before it writes a file.
+
+10. Event counter
+=================
+
+The event counter (block/event_counter) is the project's own design from
+RTL. It runs through the flow twice in every test run, plain and with
+THOXGRID_HARDENED = 1, while thx_cfgreg16 stays the block that uses every
+cell. Its ports are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - clock, 20 ns period in event_counter.sdc
+   * - reset
+     - input
+     - synchronous reset: count to 0, limit to ff
+   * - count_enable
+     - input
+     - count one event at the rising edge
+   * - write_limit, limit_in[7:0]
+     - input
+     - load the limit register
+   * - read_select
+     - input
+     - 1 reads the limit, 0 the count
+   * - read_data[7:0]
+     - output
+     - readback multiplexer
+   * - match
+     - output
+     - count equals limit; the next counted event clears the count
+
+The counter and the limit register are 16 flip-flops. The ``rtl`` target of
+block/Makefile runs both forms at once, each on half of the cores, into
+build/event_counter/plain and build/event_counter/hardened, with a core
+utilisation of 35%.
+
+10.1 Results
+------------
+
+The figures below come from a run of the ``rtl-plain`` and
+``rtl-hardened`` targets of block/Makefile on 8 cores (4 a form) in the
+main checkout on 2026-12-20, at the working tree committed after 200373e
+with the clock tree's fanout limit, the library already built. The cell
+counts are those of the final netlist, and the routed figures are the
+flow's own. block/final_figures.tcl read the counts, the slacks and the
+wire length again from 6_final.odb in a separate OpenROAD run, which
+block/tests/test_final_figures.py compares (section 10.2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Item
+     - Plain
+     - Hardened
+   * - Flip-flops
+     - 16 thx_dff_1
+     - 16 thx_sdtdff_1
+   * - Other cells
+     - 54 thx_nand2_1, 36 thx_nor2_1, 17 thx_mux2_1, 30 thx_inv_1,
+       5 thx_buf_2 of the clock tree
+     - the same
+   * - Taps and fillers
+     - 80 thx_tap, 67 thx_fill_1, 917 thx_fill_2
+     - 150 thx_tap, 83 thx_fill_1, 2120 thx_fill_2
+   * - Core area
+     - 6024 um2
+     - 13227 um2
+   * - Clock tree
+     - a root and four leaf buffers of 4 flip-flops each
+     - the same
+   * - Detailed routing
+     - 0 violations, 2948 um of wire
+     - 0 violations, 3753 um of wire
+   * - Antennas
+     - 0 nets and 0 pins over the ratios
+     - 0 nets and 0 pins over the ratios
+   * - Drive
+     - no max_capacitance, max_slew or max_fanout violation
+     - the same
+   * - Worst setup slack
+     - 11.53 ns (ss), 11.69 ns (tt)
+     - 10.42 ns (ss), 11.68 ns (tt)
+   * - Worst hold slack
+     - 0.95 ns
+     - 1.78 ns
+   * - Flow time
+     - 63.0 s wall, 76.6 s processor
+     - 101.6 s wall, 150.7 s processor
+   * - Gate-level test
+     - 598 checks passed
+     - 598 checks passed
+
+The two forms took 227 s of processor time together, within the plan's
+4 core-minutes for the RTL design, but with little to spare. Synthesis
+placed 3 thx_buf_2 on feedthroughs of its netlist, which timing-driven
+placement removed because the design leaves THOXGRID_KEEP_BUFFERS at 0.
+The hardened form has the same logic and twice the core, because each
+thx_sdtdff_1 is four times the area of thx_dff_1 and takes a double-height
+row pair between tap columns. The worst setup path at ss runs from
+read_select through one multiplexer to read_data[3] in the plain form, and
+from a counter bit (count[6]) to the match output in the hardened one. A run of both forms before the
+clock tree's fanout limit gave the hardened form leaves of 8 flip-flops,
+two of them at 0.30 pF against the 0.24 pF limit of thx_buf_2, 2.9 ns clock
+slews and a worst setup slack of 9.53 ns at ss.
+
+10.2 Tests
+----------
+
+block/tests/test_event_counter.py runs tb_event_counter.v, which drives 600
+cycles of random inputs from a fixed seed and compares read_data and match
+with a reference model before every rising edge, on the RTL and on both
+final netlists with the cells' Verilog models. The testbench must fail on
+four single changes of a copy of the RTL (the reset value of the limit, the
+count step, the readback select and the clear on a match) and on the final
+netlist with the thx_inv_1 model made a buffer. The same test requires
+16 thx_dff_1 and no thx_sdtdff_1 in the plain form and the reverse in the
+hardened one, no detailed routing or antenna violation, and no buffer kept
+by keep_buffers.tcl.
+
+block/final_figures.py runs block/final_figures.tcl on each form's
+6_final.odb with the two Liberty files and the platform's RC. The script
+estimates parasitics from global routing, as the flow's final report does
+on a platform without extraction rules, and sums the detailed-route centre
+lines of every signal net. The cell counts must equal those of 6_final.v
+(taps and fillers, which the netlist leaves out, those of 6_final.def), the
+wire length must be within 2% and the worst setup slack at ss within 2% or
+0.05 ns. The flow reports one setup slack, the worst over its corners, so
+the separate run must find ss the worse corner. In the run of section 10.1
+the counts were equal, the wire lengths 2948.9 um and 3753.8 um against the
+flow's 2948 um and 3753 um, and the ss slacks 11.5299 ns and 10.4172 ns as
+the flow's. On the plain form the worst path runs from
+read_select through one multiplexer to read_data, where tt and ss differ by
+only 0.16 ns, so a slack of the wrong corner passes the tolerance there and
+is caught only by the rule on the worse corner.

@@ -644,3 +644,95 @@ thx_sdtdff_1 in this landing.
        stretch row of 2.0 um and stands on signoff/pending. The qcrit bench
        comes with thx_dff_1.
 
+
+7. Review of the library from RTL
+=================================
+
+A review tried the library as a new user would, with the flow's gcd design
+and a counter of 64 flip-flops written in RTL, through the project's
+platform. Synthesis stopped at once, and the platform lacked what synthesis
+reads. The repairs are listed in the table below, each with its test. M7
+and M8 were found while the repairs were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+   * - M1
+     - Yosys's ABC stopped with an assertion on both Liberty files, because
+       66 of the 90 delay and energy tables carried 8 to 11 index points
+       under templates of 7. OpenSTA and Yosys's own reader accept such a
+       file, so the sign-off's liberty check passed it.
+     - The characteriser declares one template a table shape (delay_8x8,
+       energy_8x8 and so on), keeps the index points that refinement adds,
+       and refuses to write a table whose counts differ from its template's.
+       The values of every table are unchanged.
+     - char/tests/test_liberty.py (two shapes, a table with a point more
+       and one fewer than its template, an undeclared template, a template
+       without an index), and tools/tests/test_map_design.py, which maps
+       tests/cases/synthesis/readback.v with ``synth``, ``dfflibmap``,
+       ``abc`` and ``stat`` at tt and ss and fails on a copy of the tt file
+       whose first delay template is one point short. The sign-off's
+       liberty, arcs and rebuilt checks pass on the rebuilt files.
+   * - M2
+     - The platform set no ABC driver, ABC load or minimum buffer, which
+       the flow's synthesis reads.
+     - ABC_DRIVER_CELL thx_buf_2, ABC_LOAD_IN_FF 13 (fF, 0.013 pF in the
+       Liberty's unit), MIN_BUF_CELL_AND_PORTS thx_buf_2 A X.
+     - platform/tests/test_platform_choices.py, which also holds the ABC
+       load to three to five thx_inv_1 inputs read from the Liberty, and
+       the gcd run of doc/block.rst, section 9.
+   * - M3
+     - The platform set DONT_USE_CELLS, CORNERS, CTS_BUF_LIST and
+       PRE_GLOBAL_PLACE_TCL outright, and ORFS reads it after the design, so
+       a design's own choice was lost.
+     - Each is a default (``?=``), and PLACE_DENSITY gets one (0.60).
+     - platform/tests/test_platform_choices.py reads a design file and then
+       the platform as ORFS does, with and without the design's settings.
+   * - M4
+     - keep_buffers.tcl set every buffer dont_touch in every design, so a
+       synthesised design kept the buffers that placement should remove.
+     - THOXGRID_KEEP_BUFFERS, which block/config.mk sets to 1 for the
+       hand-written thx_cfgreg16 and a synthesised design leaves at 0.
+     - block/tests/test_event_counter.py finds the message of the skipped
+       step in both forms' placement logs, and the block flow's log keeps
+       its 2 buffers.
+   * - M5
+     - No design could choose hardened storage.
+     - THOXGRID_HARDENED = 1 adds thx_dff_1 to DONT_USE_CELLS.
+     - test_platform_choices.py (with and without a design list),
+       test_map_design.py (thx_dff_1 left out maps every flip-flop to
+       thx_sdtdff_1), and the hardened event counter.
+   * - M6
+     - No design from RTL ran in CI.
+     - The event counter (doc/block.rst, section 10) is synthesised, placed
+       and routed plain and hardened at every test run.
+     - block/tests/test_event_counter.py (gate-level tests of the RTL and of
+       both final netlists, four RTL changes and a model fault that must
+       fail, the flip-flops of each form, no routing or antenna violation),
+       and block/tests/test_final_figures.py, which reads the cell counts,
+       the ss slack and the wire length again from each final database.
+   * - M7
+     - The gate-level runner took ``else if (`` of an RTL file for an
+       instance of a cell named else and refused to run.
+     - Verilog's behavioural keywords are no instance.
+     - block/tests/test_gate_level.py, test_behavioural_code_is_no_instance.
+   * - M8
+     - Clock tree synthesis gave each leaf thx_buf_2 eight flip-flops, so in
+       thx_cfgreg16 and in the hardened event counter two leaf buffers drove
+       0.30 pF against their 0.24 pF limit, and no step of the flow
+       stopped on it.
+     - TritonCTS sizes its leaves by the design's fanout limit, so the
+       platform sets a limit of 6 (THOXGRID_CTS_FANOUT) while the clock tree
+       is built and takes it back after it. Sink clustering of 4 or 5 sinks
+       (CTS_CLUSTER_SIZE) left the leaves at 8 and 9 sinks in a trial of CTS
+       alone on thx_cfgreg16's placed database.
+     - platform/tests/test_cts_fanout.py (no limit of the design, a tighter
+       and a looser one, a limit just past the design's in both orders, a
+       garbled limit), and block/tests/test_event_counter.py, which holds
+       the finish report of every routed design to no max_capacitance and
+       no max_slew violation.

@@ -58,6 +58,14 @@ export DONT_USE_CELLS  ?= $(TAP_CELL_NAME) thx_fill_1 thx_fill_2
 export PLACE_DENSITY   ?= 0.60
 export CTS_BUF_LIST    ?= thx_buf_2
 
+# CTS sizes its leaves by fanout, not by load. A thx_buf_2 may drive
+# 0.24 pF and the CLK pin of thx_sdtdff_1 takes 0.030 pF at ss, so leaves of
+# eight flip-flops and their wire ran over the limit. The fanout limit holds
+# only while the clock tree is built.
+export THOXGRID_CTS_FANOUT ?= 6
+export PRE_CTS_TCL         ?= $(PLATFORM_DIR)/pre_cts.tcl
+export POST_CTS_TCL        ?= $(PLATFORM_DIR)/post_cts.tcl
+
 # Hardened storage: THOXGRID_HARDENED = 1 takes thx_dff_1 out of synthesis
 # and resizing, so every flip-flop becomes thx_sdtdff_1.
 export THOXGRID_HARDENED ?= 0

@@ -98,6 +98,15 @@ class RoutedTest(unittest.TestCase):
                 with open(os.path.join(BUILD, form, "logs", "3_3_place_gp.log")) as handle:
                     self.assertIn("keep buffers: THOXGRID_KEEP_BUFFERS is not 1, no buffer kept", handle.read())
 
+    def test_no_drive_violations(self):
+        folders = [os.path.join(BUILD, form) for form in FLIP_FLOPS] + [os.path.join(ROOT, "build", "block")]
+        for folder in folders:
+            with self.subTest(folder=folder):
+                with open(os.path.join(folder, "logs", "6_report.json")) as handle:
+                    report = json.load(handle)
+                self.assertEqual(report["finish__timing__drv__max_cap"], 0)
+                self.assertEqual(report["finish__timing__drv__max_slew"], 0)
+
     def test_routed_clean(self):
         for form in FLIP_FLOPS:
             with self.subTest(form=form):
