@@ -341,9 +341,9 @@ no Metal2, so the via stacks land clear of every cell.
 
 The figures below come from a run of the flow (ORFS's Makefile with
 block/config.mk, as ``make block`` runs it) on 8 cores in the main checkout
-on 2026-12-20, at the working tree committed after 200373e with the clock
-tree's fanout limit of section 9.2, its layouts and Liberty already built,
-and from the gate-level test of section 7 on its result.
+on 2026-12-20, with the platform that followed commit 5b7bd94 (the clock
+tree's fanout limit and CAP_MARGIN of section 9.2), its layouts and Liberty
+already built, and from the gate-level test of section 7 on its result.
 
 .. list-table::
    :header-rows: 1
@@ -376,7 +376,7 @@ and from the gate-level test of section 7 on its result.
      - met at tt and ss, worst slack 1.47 ns at tt (readback_register to
        bit15_shift)
    * - Flow time
-     - 120.8 s wall, 197.7 s processor (tools/stage.py around the flow)
+     - 129.1 s wall, 217.8 s processor (tools/stage.py around the flow)
    * - Gate-level test
      - 777 checks passed
 
@@ -579,13 +579,50 @@ and a thick-oxide one does not.
    set_output_delay 4.0 -clock clk [all_outputs]
 
 The flow runs with ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=config.mk``
-in that folder. In a run on 2026-12-20 from /tmp with this config.mk and
-NUM_CORES=3 on the command line, at the working tree of this section,
-synthesis mapped gcd to 35 thx_dff_1, 223 thx_nand2_1, 194 thx_nor2_1,
-68 thx_mux2_1, 70 thx_inv_1, 1 thx_inv_4 and 18 thx_buf_2, detailed routing
-ended with 0 violations and 12904 um of wire, no net was over the antenna
-ratios, and the worst setup slack was 8.09 ns. The run took 112 s wall
-time.
+in that folder. The table below gives a run of it on 2026-12-20 from a
+folder under /tmp, with this config.mk (its two paths naming the main
+checkout) and the platform that followed commit 5b7bd94, and a second run
+with ``export THOXGRID_HARDENED = 1`` added (section 9.1). Synthesis mapped
+the same logic in both, and placement and the clock tree changed only the
+inverters and buffers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Item
+     - gcd
+     - gcd, hardened
+   * - Flip-flops
+     - 35 thx_dff_1
+     - 35 thx_sdtdff_1
+   * - Other cells of synthesis
+     - 223 thx_nand2_1, 194 thx_nor2_1, 68 thx_mux2_1, 70 thx_inv_1,
+       1 thx_inv_4, 18 thx_buf_2
+     - the same
+   * - Final inverters and buffers
+     - 74 thx_inv_1, 2 thx_inv_4, 15 thx_buf_2
+     - 69 thx_inv_1, 7 thx_inv_4, 18 thx_buf_2
+   * - Core area
+     - 21305 um2
+     - 36832 um2
+   * - Detailed routing
+     - 0 violations, 13121 um of wire
+     - 0 violations, 16012 um of wire
+   * - Antennas and drive
+     - no net over the antenna ratios, no max_capacitance, max_slew or
+       max_fanout violation
+     - the same
+   * - Worst setup and hold slack
+     - 8.06 ns and 0.92 ns
+     - 5.15 ns and 1.79 ns
+   * - Flow time
+     - 112.0 s wall, 190.5 s processor
+     - 142.4 s wall, 262.0 s processor
+
+A first run of the hardened gcd without CAP_MARGIN left the Q net of one
+thx_sdtdff_1 1% over its max_capacitance of 0.06 pF after routing, because
+repair_design had met the limit with the wiring of placement.
 
 9.1 Hardened storage
 --------------------
@@ -633,6 +670,10 @@ gives the settings below only as defaults, and a design's own value wins.
    * - THOXGRID_CTS_FANOUT
      - 6
      - most flip-flops on one leaf buffer of the clock tree
+   * - CAP_MARGIN
+     - 10
+     - percent that repair_design keeps below each max_capacitance, because
+       it sees the wiring of placement and not of routing
    * - THOXGRID_KEEP_BUFFERS
      - 0
      - 1 sets every buffer of the netlist dont_touch before global
@@ -721,8 +762,8 @@ utilisation of 35%.
 
 The figures below come from a run of the ``rtl-plain`` and
 ``rtl-hardened`` targets of block/Makefile on 8 cores (4 a form) in the
-main checkout on 2026-12-20, at the working tree committed after 200373e
-with the clock tree's fanout limit, the library already built. The cell
+main checkout on 2026-12-20, with the platform that followed commit
+5b7bd94, the library already built. The cell
 counts are those of the final netlist, and the routed figures are the
 flow's own. block/final_figures.tcl read the counts, the slacks and the
 wire length again from 6_final.odb in a separate OpenROAD run, which
@@ -767,14 +808,15 @@ block/tests/test_final_figures.py compares (section 10.2).
      - 0.95 ns
      - 1.78 ns
    * - Flow time
-     - 63.0 s wall, 76.6 s processor
-     - 101.6 s wall, 150.7 s processor
+     - 55.2 s wall, 67.5 s processor
+     - 82.2 s wall, 117.5 s processor
    * - Gate-level test
      - 598 checks passed
      - 598 checks passed
 
-The two forms took 227 s of processor time together, within the plan's
-4 core-minutes for the RTL design, but with little to spare. Synthesis
+The two forms took 185 s of processor time together, within the plan's
+4 core-minutes for the RTL design. In the clean-clone CI of commit 5b7bd94
+the stage took 214 s. Synthesis
 placed 3 thx_buf_2 on feedthroughs of its netlist, which timing-driven
 placement removed because the design leaves THOXGRID_KEEP_BUFFERS at 0.
 The hardened form has the same logic and twice the core, because each

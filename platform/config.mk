@@ -88,6 +88,11 @@ export ABC_DRIVER_CELL        = thx_buf_2
 export ABC_LOAD_IN_FF         = 13
 export MIN_BUF_CELL_AND_PORTS = thx_buf_2 A X
 
+# Repair keeps 10% below each max_capacitance, because it sees placement
+# wiring, and the routed wire of a net at the limit ran 1% over it in the
+# hardened gcd.
+export CAP_MARGIN ?= 10
+
 # ===========================================================================
 # Buffers, ties and clock tree
 # ===========================================================================

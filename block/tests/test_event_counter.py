@@ -106,6 +106,7 @@ class RoutedTest(unittest.TestCase):
                     report = json.load(handle)
                 self.assertEqual(report["finish__timing__drv__max_cap"], 0)
                 self.assertEqual(report["finish__timing__drv__max_slew"], 0)
+                self.assertEqual(report["finish__timing__drv__max_fanout"], 0)
 
     def test_routed_clean(self):
         for form in FLIP_FLOPS:

@@ -11,7 +11,7 @@ import unittest
 from tests.test_platform_views import PLATFORM, ROOT, write_views
 
 CHOICES = ["DONT_USE_CELLS", "CORNERS", "PLACE_DENSITY", "CTS_BUF_LIST", "PRE_GLOBAL_PLACE_TCL", "PRE_CTS_TCL",
-           "POST_CTS_TCL", "THOXGRID_CTS_FANOUT", "THOXGRID_KEEP_BUFFERS", "THOXGRID_HARDENED"]
+           "POST_CTS_TCL", "THOXGRID_CTS_FANOUT", "THOXGRID_KEEP_BUFFERS", "THOXGRID_HARDENED", "CAP_MARGIN"]
 FIXED = ["ABC_DRIVER_CELL", "ABC_LOAD_IN_FF", "MIN_BUF_CELL_AND_PORTS", "TIEHI_CELL_AND_PORT", "TIELO_CELL_AND_PORT"]
 
 
@@ -46,11 +46,13 @@ class ChoiceTest(unittest.TestCase):
         self.assertEqual(values["PRE_CTS_TCL"], f"{PLATFORM}/pre_cts.tcl")
         self.assertEqual(values["POST_CTS_TCL"], f"{PLATFORM}/post_cts.tcl")
         self.assertEqual(values["THOXGRID_CTS_FANOUT"], "6")
+        self.assertEqual(values["CAP_MARGIN"], "10")
 
     def test_design_wins(self):
         design = ("export DONT_USE_CELLS = thx_mux2_1\nexport CORNERS = ss\nexport PLACE_DENSITY = 0.75\n"
                   "export CTS_BUF_LIST = thx_inv_4\nexport PRE_GLOBAL_PLACE_TCL = /nokit/own.tcl\n"
-                  "export THOXGRID_KEEP_BUFFERS = 1\nexport THOXGRID_CTS_FANOUT = 4\nexport PRE_CTS_TCL = /nokit/cts.tcl\n")
+                  "export THOXGRID_KEEP_BUFFERS = 1\nexport THOXGRID_CTS_FANOUT = 4\nexport PRE_CTS_TCL = /nokit/cts.tcl\n"
+                  "export CAP_MARGIN = 0\n")
         values = settings(design)
         self.assertEqual(values["DONT_USE_CELLS"], "thx_mux2_1")
         self.assertEqual(values["CORNERS"], "ss")
@@ -60,6 +62,7 @@ class ChoiceTest(unittest.TestCase):
         self.assertEqual(values["THOXGRID_KEEP_BUFFERS"], "1")
         self.assertEqual(values["THOXGRID_CTS_FANOUT"], "4")
         self.assertEqual(values["PRE_CTS_TCL"], "/nokit/cts.tcl")
+        self.assertEqual(values["CAP_MARGIN"], "0")
 
     def test_hardened_adds_the_plain_flip_flop(self):
         self.assertEqual(settings("export THOXGRID_HARDENED = 1\n")["DONT_USE_CELLS"],
