@@ -19,12 +19,14 @@ thx_sdtdff_1) and the core cells (thx_dff_1, thx_inv_4, thx_buf_2,
 thx_nand2_1, thx_nor2_1, thx_mux2_1, thx_tiehi and thx_tielo) from the
 C++17 generator, their Liberty and Verilog views from the characteriser, and
 thx_cfgreg16, a configuration register with readback that uses every cell,
-with its OpenROAD flow. CI runs the unit tests and
+with its OpenROAD flow, and the event counter, a design from RTL routed
+plain and hardened. CI runs the unit tests and
 ``signoff run signoff/thoxgrid.toml``. The status column names the part of
 the library that brings each test, or says that the test is in part or not
 built yet. Section 5 gives the repairs that a review of the landed library
-asked for, each with its test, and section 6 the review of the flip-flop
-plan.
+asked for, each with its test, section 6 the review of the flip-flop plan,
+section 7 the repairs for designs from RTL and section 8 those of a second
+review of the landed library.
 
 
 1. Trial findings
@@ -652,7 +654,7 @@ A review tried the library as a new user would, with the flow's gcd design
 and a counter of 64 flip-flops written in RTL, through the project's
 platform. Synthesis stopped at once, and the platform lacked what synthesis
 reads. The repairs are listed in the table below, each with its test. M7
-and M8 were found while the repairs were made.
+to M9 were found while the repairs were made.
 
 .. list-table::
    :header-rows: 1
@@ -736,3 +738,197 @@ and M8 were found while the repairs were made.
        garbled limit), and block/tests/test_event_counter.py, which holds
        the finish report of every routed design to no max_capacitance and
        no max_slew violation.
+   * - M9
+     - In the hardened gcd, the routed wire took the Q net of one
+       thx_sdtdff_1 1% past its max_capacitance of 0.06 pF, which
+       repair_design had met with the wiring of placement.
+     - CAP_MARGIN 10 in the platform.
+     - The hardened gcd of doc/block.rst, section 9.1, with no drive
+       violation, and the drive test of block/tests/test_event_counter.py
+       on every routed design of the test run.
+
+8. Second review of the landed library
+======================================
+
+A second review probed the landed work with a fresh set of bad generator
+inputs, a mutation draw with seed 20261221 over the benches, the
+characteriser and the platform checks, and a second opinion on
+thx_sdtdff_1. The cells held up. The rows below give what fell short, each
+with its test or run. N7 was found while the tests of the draw were
+written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+   * - N1
+     - A net that differs from a port or another net only in letter case
+       was drawn as a net of its own, so a drain on y was routed apart from
+       port Y and the cell only pulled up.
+     - The schematic reader refuses it with file, line, cell and both names.
+     - cli_case_net, and cases in test_netlist.cpp.
+   * - N2
+     - A transistor with drain and source on one signal net was built.
+     - Refused unless the net is a supply, as for a MOS capacitor of a
+       decoupling cell.
+     - cli_shorted_channel, cli_trial_decap (which must still build), and
+       cases in test_recipe.cpp and test_netlist.cpp.
+   * - N3
+     - A state line that gives one net two values was taken.
+     - The recipe reader refuses it, also where the cell line follows the
+       state line.
+     - cli_state_twice, and cases in test_recipe.cpp.
+   * - N4
+     - A folder given as the schematic was reported as "no subcircuit", and
+       an unreadable file as an empty one.
+     - Both files are read through stdio and refused as a folder or with
+       the system's reason.
+     - cli_folder_cdl, cli_folder_recipe, cli_unreadable_cdl,
+       cli_unreadable_recipe.
+   * - N5
+     - A name too long for a GDS record stopped the writer with "GDS record
+       too long (70008 bytes)", naming no pin or cell.
+     - Names are limited to 128 bytes (doc/generator.rst, section 6),
+       because the ABC of Yosys 0.69 fails on a Liberty pin name of 232
+       bytes, and the GDS writer refuses a label past 512 bytes.
+     - cli_limit_pin (128 bytes, must build), cli_long_pin and cli_long_net
+       (129 bytes), and cases in test_netlist.cpp, test_recipe.cpp and
+       test_gds_writer.cpp.
+   * - N6
+     - A gate length or width off the rules was reported as "below Gat.a3
+       or off the 5 nm grid", without the cell.
+     - The message names the cell and the one rule that failed, and a
+       finger narrower than 0.30 um, the kit's least W, is refused before
+       placement.
+     - cli_short_gate, cli_offgrid_gate, cli_narrow_finger,
+       cli_offgrid_width, cli_too_wide, and cases in test_netlist.cpp and
+       test_placer.cpp.
+   * - N7
+     - The pin access check built its die with ``odb::Rect``, which leaves
+       an empty box, so make_tracks.tcl made no track and the check never
+       ran on the flow's tracks.
+     - The die is built with ``odb::new_Rect``.
+     - platform/tests/test_platform_checks.py,
+       test_tracks_over_every_placement (Metal1 to Metal5 tracks), and
+       every library cell still has an access point for every pin.
+   * - N8
+     - doc/sdt.rst section 6.4 gave the D2 gap as if a 300 ps glitch
+       reached M_B, and named no limiting glitch sense.
+     - The section says that the gap is a step-response estimate, that a
+       300 ps glitch dies in the chain, and that the widest held glitch
+       waits for the glitch bench.
+     - In part. A plain ngspice deck on the extracted cell (one 300 ps
+       glitch in each sense, CLK = 0, tt and ss, not kept) gave a swing of
+       4.2% to 5.1% of VDD on M_B and 13.6% to 31.7% in the middle of the
+       chain. The limiting sense comes with the glitch bench.
+   * - N9
+     - Section 6.5 said that a D change between setup and hold leaves the
+       slave at its previous value.
+     - The section gives what a sweep of late D changes shows: Q takes the
+       old D, late, and never goes wrong.
+     - benches/late_change.py at tt and ss (doc/sdt.rst, section 6.5), and
+       benches/tests/test_late_change.py, whose plain ngspice point agrees
+       with the bench within 0.01 ps.
+   * - N10
+     - M_A carries 9.1 fF of wiring and M_B 10.6 fF, and the datasheet gave
+       no wiring of the storage nodes.
+     - doc/sdt.rst section 6.8 tables the wiring of the eight storage nodes
+       with their twin coupling, for a later placement to shorten.
+     - benches/wiring.py and benches/tests/test_wiring.py; the reader's
+       total over the cell, 73.000 fF, matches the sign-off's wiring figure
+       of 72.99988 fF. The placement is still to come.
+
+8.1 Mutation survivors of the second draw
+-----------------------------------------
+
+The draw left 25 of 70 mutants alive, 18 of which change behaviour. The
+table below gives each survivor with the test that now fails on it. Each
+mutant was applied to a scratch copy, the named test was run there and
+failed, and the copy was restored and compared with the product.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Mutant
+     - Test that fails on it
+     - Note
+   * - d2-05, d2-10
+     - benches/tests/test_d2.py,
+       test_setup_search_reads_q_after_the_check_time
+     - Q is read at 5.2 ns, two print steps before the run's end.
+   * - d2-12
+     - benches/tests/test_d2.py, test_decks_land_in_the_given_folder
+     -
+   * - ties-01
+     - benches/tests/test_ties.py, test_load_and_coupling
+     -
+   * - ties-03
+     - benches/tests/test_ties.py, test_tie_still_out_of_band_at_the_stop
+     - A tie that has not recovered when the run ends stops the bench as a
+       bench error (exit 2), not as a missed limit (exit 1).
+   * - ties-04
+     - benches/tests/test_ties.py,
+       test_recovery_half_a_picosecond_past_the_limit
+     -
+   * - ties-06, ties-07
+     - benches/tests/test_ties.py, test_command_exits_1_on_a_slow_tie
+     - A 50 kOhm tie misses the recovery limit at tt, and the command must
+       exit 1 with "ties: 1 limit missed".
+   * - twins-07
+     - benches/tests/test_twins.py, test_every_suffix
+     -
+   * - twins-08
+     - none
+     - Equivalent. Only a .SUBCKT line with no name tells the two apart.
+   * - flipflop-01, flipflop-02
+     - char/tests/test_flipflop.py, test_data_windows_hold_the_chain
+     - The data windows of the decks handed to the workers must be 5 ns
+       longer than the clock windows.
+   * - flipflop-06
+     - char/tests/test_flipflop.py,
+       test_capacitance_edges_start_where_the_charge_is_counted
+     -
+   * - flipflop-07
+     - char/tests/test_flipflop.py, test_setup_search_outlasts_a_slow_data_edge
+     -
+   * - flipflop-08
+     - none
+     - Equivalent. The hold search sets the data source with alter before
+       every transient.
+   * - measure-04
+     - char/tests/test_measure.py, test_one_job_runs_one_ngspice_at_a_time
+     - Four decks through one worker, which must leave worker_1 alone and
+       never run two ngspice at once.
+   * - access-01, access-02
+     - platform/tests/test_platform_checks.py, test_tap_alone_fails, and the
+       cell count of test_every_library_cell
+     -
+   * - access-03
+     - platform/tests/test_platform_checks.py,
+       test_placements_on_rows_and_apart
+     -
+   * - access-05, access-06
+     - none
+     - Equivalent. The rows serve only as the origin of the tracks, which
+       stay the same, also with the tracks of N7.
+   * - antennas-01
+     - none
+     - Equivalent. ANTENNADIFFAREA stands only inside a PIN.
+   * - antennas-05
+     - platform/tests/test_platform_checks.py,
+       test_lone_terminal_without_wire_passes
+     -
+   * - lef-01, lef-02
+     - none
+     - Equivalent. overlaps() only filters the contacts before the exact
+       Boolean AND.
+
+The placements of the access check's R0, MY, MX and R180 copies lie on
+rows and apart, but the MY and R180 copies of the last cell run past the
+end of the rows. The router reads the rows only for the track origin, so
+the test holds the y edges alone.

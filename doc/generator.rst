@@ -226,3 +226,57 @@ stricter than the technology LEF in two places for either oxide: Ant.c allows
 a Cont area of 20 times the gate area where the LEF allows 30, and Ant.d
 takes the via ratio of 20 over the cumulative area of all vias where the LEF
 takes it one via layer at a time.
+
+6. Input limits
+===============
+
+The generator refuses an input that breaks a limit, and neither view is
+written. The message names the cell, the file and line where there is one,
+and the offending name, with each byte outside printable ASCII written as
+``\xNN``. The table below gives each limit with its rule or reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Input
+     - Limit
+     - Rule or reason
+   * - gate length
+     - at least 0.45 um, on the 5 nm grid
+     - Gat.a3, applied to the PMOS as well because one poly line crosses
+       both actives (doc/template.rst), and the kit's grid
+   * - width of a finger
+     - at least 0.30 um, on the 5 nm grid
+     - a finger holds a contact inside its Activ (Cnt.a and twice Cnt.c),
+       which is also the kit's least W of sg13_hv_nmos and sg13_hv_pmos
+   * - width of a device
+     - at most 64 fingers of its row (0.77 um NMOS, 0.93 um PMOS)
+     - the most fingers the placer folds a device into, so ng above 64 is
+       refused as well
+   * - length or width as written
+     - at most 1 mm
+     - catches a missing unit suffix, as in w=0.5
+   * - cell width (recipe)
+     - 1 to 200 sites
+     - catches a mistyped value, as the widest cell, thx_sdtdff_1, takes 59
+   * - seed (recipe)
+     - 0 to 1,000,000
+     - catches a mistyped value
+   * - cell name
+     - 1 to 32 letters, digits or underscores
+     - structure name of GDSII Release 6.0, checked when the GDS is written
+   * - any other name
+     - at most 128 bytes
+     - a pin name reaches the Liberty file, and the ABC of Yosys 0.69 fails on
+       one of 232 bytes, while KLayout, OpenROAD, OpenSTA and netgen read 512
+   * - devices in a cell
+     - at most 256
+     - refuses a block's netlist given as a cell before the placer starts,
+       as the largest cell, thx_sdtdff_1, holds 70
+
+The readers also refuse a net that differs from a port or another net only in
+letter case, since SPICE takes them for one net. A transistor may have its
+drain and source on one net only when that net is a supply, as a MOS capacitor
+of a decoupling cell has. A state line may give each net one value, and the
+schematic and recipe paths must name readable files, not folders.

@@ -314,8 +314,8 @@ The ports are the following.
 -----------
 
 The schematic (cells/thx_sdtdff_1.cdl) holds 70 transistors. Every device
-name carries its stage: MI for the input inverter, MC for the chain, MM_ for
-the master, MX for the two inverters from the master to the slave, MS_ for
+name carries its stage: MI for the input inverter, MC for the chain, ``MM_`` for
+the master, MX for the two inverters from the master to the slave, ``MS_`` for
 the slave and MQ for the output C-element. Net names of the master start
 with M\_ and those of the slave with S\_.
 
@@ -519,6 +519,69 @@ at ss and 145 ps at ff, and the margin to -508, -637 and -453 ps, while the
 faulty flip-flop still stored 1, 0, 0, 1. The sign-off run requires
 spec:d2_margin to fail on that copy.
 
+The gap is a step-response estimate. Each of its ends comes from a cell
+that sees only one edge of D, so the gap is the time by which the chain
+delays a lasting change of D. The margin tells how much wider than 300 ps
+a glitch could grow, if it passed the chain as a step does, before its
+copy reached M_B within a setup time of its end on M_A. A real 300 ps
+glitch is filtered by the chain and never reaches M_B. A review's second
+opinion saw the chain swing by 14 to 32% of VDD and M_B by 4 to 5%. A
+plain ngspice deck on the extracted netlist in the working tree of
+200373e, run for this section and not kept, repeated the check: one
+300 ps glitch on D in each sense with 20 ps edges and CLK = 0, one 6 ns
+transient with 5 ps steps at tt and at ss. The table gives each node's
+swing from its highest to its lowest level after the glitch starts, as a
+share of VDD, which includes what the edges of D couple onto the node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Node
+     - tt, 0-1-0
+     - tt, 1-0-1
+     - ss, 0-1-0
+     - ss, 1-0-1
+   * - M_D1
+     - 97.3%
+     - 84.4%
+     - 93.6%
+     - 68.3%
+   * - DC, middle of the chain
+     - 22.1%
+     - 31.7%
+     - 16.5%
+     - 13.6%
+   * - M_D2
+     - 3.4%
+     - 4.1%
+     - 3.2%
+     - 3.6%
+   * - M_A
+     - 80.1%
+     - 59.3%
+     - 58.7%
+     - 42.2%
+   * - M_B
+     - 4.9%
+     - 5.1%
+     - 4.6%
+     - 4.2%
+
+The chain's middle node and M_B agree with the second opinion. At ss the
+glitch takes M_A down to 0.42 VDD in the 0-1-0 sense and up to only
+0.41 VDD in the 1-0-1 sense, so there the master's heavy A node (section
+6.8) already filters much of it.
+
+The gap picks the 0-1-0 glitch, whose gap is the shorter at every corner,
+but which glitch sense limits the flip-flop is still open. In the review's
+second opinion, a widened glitch on D broke the flip-flop first in the
+1-0-1 sense at tt, from 1.8 ns, while a 0-1-0 glitch of 1.8 ns still
+held. By that reading the margin is conservative by 0.6 to 0.9 ns. These
+are the review's observations and were not run here. The widest-glitch
+figure of the glitch bench will settle the sense, and until then this
+section gives no glitch width of its own.
+
 
 6.5 Timing
 ----------
@@ -566,13 +629,92 @@ interpolated in the tables, and constraints at 0.3 ns slews.
 The setup holds the D2 chain: D must reach the master's second node before
 the clock closes the master, so the setup is about the chain's delay plus
 the master's own setup. D must then stay until about 0.25 ns before the
-edge at tt. A change of D that comes later than the setup but earlier than
-the hold leaves the master's two copies unequal when it closes, and the
-slave then keeps its previous value, so the flip-flop needs D steady for
-about 2 ns before each rising edge. Slow-control clocks of a few tens of
-MHz can afford this. An earlier characterisation held the hold search to a
-Q that already showed the old data, which missed this case and gave holds
-near -1.9 ns. The Verilog model (verilog/thx_sdtdff_1.v) stores the
+edge at tt, so the flip-flop needs D steady for about 2 ns before each
+rising edge. Slow-control clocks of a few tens of MHz can afford this.
+
+A change of D that comes later than the setup but earlier than the hold
+leaves the master's two copies unequal when it closes: M_A has taken the
+new D through M_D1, and M_B still holds the old D behind the chain. The
+flip-flop then stores the old D, late. M_QN1 and M_QN2 still agree, so
+the master's keepers pull M_A back to the old level, and the slave passes
+it on once M_A has returned. Q does not keep its previous value where that
+differs from the old D.
+
+benches/late_change.py sweeps this window on the extracted cell. It sets
+Q to the old or to the new D through an earlier clock edge, holds D at
+the old level, and changes it to the new level at 121 times, in steps of
+50 ps from 5 ns before to 1 ns after the rising CLK edge (both at VDD/2),
+with 300 ps edges on D and CLK and 4 fF on Q. For each change it reports
+whether Q ends at the new D or the old one, glitches by more than 10% of
+VDD, or is still undecided 6 ns after the later of the two edges, and the
+CLK to Q delay where Q moved. The figures below come from ``python3 benches/late_change.py
+--corner tt --jobs 2`` and the same with ``--corner ss``, run on the
+working tree of 200373e with build/extracted/thx_sdtdff_1.spice. The
+boundary rows take the worse of the two starting levels of Q, which move
+it by at most 100 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure, change of D from the CLK edge
+     - tt, D rise
+     - tt, D fall
+     - ss, D rise
+     - ss, D fall
+   * - Latest change that Q takes as the new D
+     - -1950 ps
+     - -1750 ps
+     - -3150 ps
+     - -2750 ps
+   * - Earliest change from which Q takes the old D
+     - -1900 ps
+     - -1650 ps
+     - -3000 ps
+     - -2650 ps
+   * - CLK to Q of the new D, change at -5 ns
+     - 747 ps
+     - 750 ps
+     - 1188 ps
+     - 1208 ps
+   * - CLK to Q of the new D at the latest change
+     - 1890 ps
+     - 1709 ps
+     - 3527 ps
+     - 3248 ps
+   * - CLK to Q of the old D at the earliest change
+     - 1952 ps
+     - 1357 ps
+     - 3070 ps
+     - 3099 ps
+   * - CLK to Q of the old D, change at -1 ns
+     - 1592 ps
+     - 1065 ps
+     - 2610 ps
+     - 1586 ps
+   * - CLK to Q of the old D, change at +1 ns
+     - 750 ps
+     - 747 ps
+     - 1199 ps
+     - 1185 ps
+   * - Setup and hold at 10% more delay, read from the sweep
+     - 2250, -250 ps
+     - 2200, -400 ps
+     - 3600, -300 ps
+     - 3450, -550 ps
+
+No change made Q glitch or left it undecided, so at these steps Q is never
+wrong: it takes the new D or the old one. Near the boundary CLK to Q
+climbs steeply, at tt from 827 ps for a D rise at -2200 ps to 1890 ps at
+-1950 ps, as it does near a metastable point, so a change that falls
+between two steps can push it out further than the table shows. A
+review's sweep of late changes over the opposite Q saw the old D taken in
+the same way, with CLK to Q pushed out to 1706 ps at tt and 3017 ps at ss
+at its boundary. The setup and hold that the sweep gives at 10% more
+delay lie within 70 ps of the Liberty tables above. An earlier
+characterisation held the hold search to a Q that already showed the old
+data, which missed this case and gave holds near -1.9 ns, where the sweep
+from the old D's level moves no Q at all. The Verilog model (verilog/thx_sdtdff_1.v) stores the
 delayed D on the delayed rising CLK, and carries the CLK to Q delay, a
 ``$setuphold`` for each D edge and a ``$width`` on each CLK level, all
 naming one notifier, as the latch's model does.
@@ -633,3 +775,92 @@ of at most 10 ps, with a glitch on D and one rising clock edge, took 1.5 s
 of analysis and 1.7 s of processor time at tt, and 1.7 s and 1.9 s at ss,
 with one ngspice thread, on the extracted netlist of commit b6fb902 on
 2026-12-20. The schematic-level trial of the plan had taken 0.6 to 1.0 s.
+
+6.8 Wiring of the storage nodes
+-------------------------------
+
+A storage node's wiring slows its latch and, in the transparent master,
+filters a glitch before it can set the node. The master's A node is
+heavy: the extraction gives M_A 9.1 fF of wiring and M_B 10.6 fF, and a
+review found that at ss a 300 ps glitch on D reaches only 0.46 to 0.50 VDD
+on M_A. In the run of section 6.4, M_A swings by 58.7% and 42.2% of VDD
+at ss.
+
+benches/wiring.py sums the capacitors of the extracted netlist on each
+named node, as ground (to VDD and VSS) and as coupling to each other net.
+The table below comes from ``python3 benches/wiring.py`` on
+build/extracted/thx_sdtdff_1.spice in the working tree of 200373e, the
+netlist that the sign-off run of build/signoff/thoxgrid/report.json also
+read. The twin of A is B and that of QN1 is QN2, in the same latch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 14 30
+
+   * - Node
+     - Total (fF)
+     - Ground (fF)
+     - Coupling (fF)
+     - To its twin (fF)
+     - Largest coupling (fF)
+   * - M_A
+     - 9.119
+     - 1.743
+     - 7.375
+     - 1.058
+     - M_QN2, 1.230
+   * - M_B
+     - 10.613
+     - 1.982
+     - 8.631
+     - 1.058
+     - CLK, 2.577
+   * - M_QN1
+     - 5.265
+     - 0.984
+     - 4.281
+     - 0.044
+     - M_B, 1.280
+   * - M_QN2
+     - 4.003
+     - 1.015
+     - 2.989
+     - 0.044
+     - M_A, 1.230
+   * - S_A
+     - 5.235
+     - 1.350
+     - 3.885
+     - 0.226
+     - S_QN1, 1.106
+   * - S_B
+     - 8.715
+     - 1.914
+     - 6.801
+     - 0.226
+     - S_QN1, 2.222
+   * - S_QN1
+     - 7.842
+     - 1.631
+     - 6.211
+     - 0.316
+     - S_B, 2.222
+   * - S_QN2
+     - 5.473
+     - 1.724
+     - 3.749
+     - 0.316
+     - S_B, 0.772
+
+Ground makes up only a fifth to a third of each node's wiring, and the
+rest couples to the cell's other nets. The master's A and B carry the
+most. M_B couples 2.58 fF
+to CLK and 1.36 fF to M_D2, and M_A couples 1.23 fF to M_QN2 and 0.93 fF
+and 0.68 fF to the C-element and keeper nodes M_CP1 and M_KP1. A placement
+that shortens the master's span or keeps CLK off M_B would lighten them
+first. ``python3 benches/wiring.py`` lists every partner of each node.
+
+The reader's sum over all 385 capacitors of the cell, 73.000 fF, agrees
+with the sign-off's figure thx_sdtdff_1.wiring_fF (72.99988 fF) in the same
+report.json, and its total of M_A with a sum of the 27 capacitor lines on
+m_a taken separately with awk (9.1187 fF).

@@ -11,6 +11,7 @@ import subprocess
 import sys
 import tempfile
 import unittest
+import unittest.mock
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -218,6 +219,17 @@ class DeckTest(unittest.TestCase):
         self.assertIn("if final <= 0.33", fall)
         self.assertIn(f"while probe < {d2.SEARCH_STEPS}", rise)
 
+    def test_setup_search_reads_q_after_the_check_time(self):
+        # The latest clock ramp ends at 3 ns.  With the 2 ns check and two
+        # print steps the run stops at 6 ns, and Q is read 0.8 ns before it.
+        for rising in (True, False):
+            with self.subTest(rising=rising):
+                text, _ = d2.setup_deck(self.deck, rising)
+                lines = [line.strip() for line in text.splitlines()]
+                self.assertEqual([line for line in lines if line.startswith("meas tran final")],
+                                 ["meas tran final find v(q) at=5.2n"])
+                self.assertEqual([line for line in lines if line.startswith("tran ")], ["tran 0.4n 6n 0 0.2n"])
+
 
 # ---------------------------------------------------------------------------
 # Bad input
@@ -280,6 +292,24 @@ class BadInputTest(unittest.TestCase):
     def test_fast_corner_is_known(self):
         self.assertEqual((d2.FAST.process, d2.FAST.vdd, d2.FAST.temp), ("ff", 3.6, -40))
         self.assertIn("ff", d2.known_corners())
+
+
+class RunFolderTest(unittest.TestCase):
+    def test_decks_land_in_the_given_folder(self):
+        # An ngspice that fails at once is enough: every deck is written before its run.
+        with tempfile.TemporaryDirectory() as folder:
+            fake = os.path.join(folder, "bin", "ngspice")
+            os.makedirs(os.path.dirname(fake))
+            with open(fake, "w") as file:
+                file.write("#!/bin/sh\nexit 1\n")
+            os.chmod(fake, 0o755)
+            run_folder = os.path.join(folder, "run")
+            with unittest.mock.patch.dict(os.environ, PATH=os.path.dirname(fake) + os.pathsep + os.environ["PATH"]):
+                status, _, errors = run(["--corner", "tt", "--schematic", "--run-dir", run_folder])
+            self.assertEqual(status, 1, errors)
+            for name in ("thx_sdtdff_1.schematic.spice", "worker_1/open_010.sp", "worker_1/open_101.sp",
+                         "worker_1/setup_rise.sp", "worker_1/setup_fall.sp"):
+                self.assertTrue(os.path.isfile(os.path.join(run_folder, name)), f"no {name} in the run folder")
 
 
 class FailedRunTest(unittest.TestCase):

@@ -6,6 +6,7 @@ import contextlib
 import io
 import math
 import os
+import shutil
 import sys
 import tempfile
 import unittest
@@ -33,6 +34,13 @@ def hand_figures():
     return dip, recovery_ps
 
 
+class DeckTest(unittest.TestCase):
+    def test_load_and_coupling(self):
+        text, _ = ties.tie_deck(TT, "cells.spice", "thx_tiehi", ["HI", "VDD", "VSS"], "HI", True)
+        self.assertIn("cload out 0 20f", text.splitlines())
+        self.assertIn("ccouple wire out 10f", text.splitlines())
+
+
 class HandTest(unittest.TestCase):
     def check(self, cell, netlist):
         dip, recovery_ps = hand_figures()
@@ -46,6 +54,13 @@ class HandTest(unittest.TestCase):
 
     def test_low_tie(self):
         self.check("thx_tielo", "resistor_lo.spice")
+
+    def test_tie_still_out_of_band_at_the_stop(self):
+        # 150 kOhm into 30 fF comes back within 10% of VDD some 5.4 ns after
+        # the edge, past the end of the run, so the bench finds no recovery.
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(ties.TieError, "no measurement recovery_ps"):
+                ties.measure(TT, os.path.join(CASES, "unrecovered_hi.spice"), "thx_tiehi", folder)
 
 
 class LimitTest(unittest.TestCase):
@@ -68,6 +83,11 @@ class LimitTest(unittest.TestCase):
     def test_recovery_just_past_the_limit(self):
         self.assertEqual(ties.failures(TT, "thx_tiehi", self.values(3.3, recovery=ties.RECOVERY_PS - 0.1)), [])
         self.assertEqual(len(ties.failures(TT, "thx_tiehi", self.values(3.3, recovery=ties.RECOVERY_PS + 0.1))), 1)
+
+    def test_recovery_half_a_picosecond_past_the_limit(self):
+        found = ties.failures(TT, "thx_tiehi", self.values(3.3, recovery=1000.5))
+        self.assertEqual(len(found), 1, found)
+        self.assertTrue(found[0].startswith("recovery"), found)
 
     def test_wrong_rail(self):
         self.assertEqual(len(ties.failures(TT, "thx_tiehi", self.values(0.0))), 1)
@@ -93,6 +113,21 @@ class BadInputTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with contextlib.redirect_stderr(io.StringIO()), contextlib.redirect_stdout(io.StringIO()):
                 self.assertEqual(ties.main(["--extracted", folder]), 2)
+
+
+class MissedLimitTest(unittest.TestCase):
+    def test_command_exits_1_on_a_slow_tie(self):
+        # 50 kOhm into 30 fF recovers in some 1.8 ns.  The limits file holds
+        # tt alone, so that the slow tie misses its limit once.
+        output = io.StringIO()
+        with tempfile.TemporaryDirectory() as folder:
+            shutil.copy(os.path.join(CASES, "slow_hi.spice"), os.path.join(folder, "thx_tiehi.spice"))
+            shutil.copy(os.path.join(CASES, "resistor_lo.spice"), os.path.join(folder, "thx_tielo.spice"))
+            with contextlib.redirect_stdout(output):
+                code = ties.main(["--extracted", folder, "--limits", os.path.join(CASES, "typical.limits.toml")])
+        self.assertEqual(code, 1, output.getvalue())
+        self.assertIn("ties: thx_tiehi at tt: recovery", output.getvalue())
+        self.assertIn("ties: 1 limit missed", output.getvalue())
 
 
 class DrawnTiesTest(unittest.TestCase):

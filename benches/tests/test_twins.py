@@ -478,6 +478,13 @@ class SchematicTest(unittest.TestCase):
         with self.assertRaises(twins.TwinsError):
             twins.spice_number("wide")
 
+    def test_every_suffix(self):
+        scaled = {"1t": 1e12, "1g": 1e9,  "1meg": 1e6,   "1k": 1e3,   "1":  1.0, "1m":   1e-3,
+                  "1u": 1e-6, "1n": 1e-9, "1p":   1e-12, "1f": 1e-15, "1G": 1e9, "1MEG": 1e6}
+        for text, value in scaled.items():
+            with self.subTest(text=text):
+                self.assertEqual(twins.spice_number(text), value)
+
     def test_continuation_lines_join_their_device(self):
         _, body = twins.read_subcircuit(case("continued.cdl"), "trial_nand2")
         self.assertEqual(body[1], "MN1 n1 B VSS VSS sg13_hv_nmos w=0.77u l=0.45u")

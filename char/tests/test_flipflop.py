@@ -13,9 +13,9 @@ import unittest
 
 from thoxchar.corners import Corner
 from thoxchar.errors import CharacteriserError
-from thoxchar.flipflop import (SEARCH_OPTIONS, FlipFlop, constraint_brackets, flipflop_states, hold_search,
-                               pulse_widths, read_flipflop, setup_search, walk_deck)
-from thoxchar.latch import (CONSTRAINT_SLEWS_NS, PRINT_STEP_NS, PUSH_OUT, SEARCH_STEPS, SETTLED,
+from thoxchar.flipflop import (SEARCH_OPTIONS, FlipFlop, characterise_flipflop, constraint_brackets, flipflop_states,
+                               hold_search, pulse_widths, read_flipflop, setup_search, walk_deck)
+from thoxchar.latch import (CONSTRAINT_SLEWS_NS, PRINT_STEP_NS, PUSH_OUT, SEARCH_STEPS, SEARCH_TAIL_NS, SETTLED,
                             Constraint, InputPower, Width, characterise_states, pulse_search, quiet_deck,
                             reference_deck, reference_delay, search_limit)
 from thoxchar.libread import parse_liberty, read_table
@@ -173,6 +173,13 @@ class DeckTest(unittest.TestCase):
             self.assertLessEqual(abs(difference - 5.0), PRINT_STEP_NS)
         self.assertEqual(stops("enable", 5.0), stops("enable", 0.0))
 
+    def test_setup_search_outlasts_a_slow_data_edge(self):
+        text, _ = setup_search(self.bench, FLOP, self.held, True, 3.0, 0.02, 0.5, -0.3, 0.3, 0.0005)
+        data = re.search(r"^vd d 0 pwl\((.*)\)$", text, re.M).group(1).split()
+        ramp_end = float(data[-2].rstrip("n"))
+        stop = float(re.search(r"^\s*tran \S+ (\S+)n ", text, re.M).group(1))
+        self.assertGreaterEqual(stop, ramp_end + SEARCH_TAIL_NS - 1e-6)
+
     def test_every_state(self):
         states = flipflop_states(FLOP)
         self.assertEqual(len(states), 8)
@@ -254,6 +261,69 @@ class StateTest(unittest.TestCase):
     def test_lost_from_every_start(self):
         with self.assertRaisesRegex(CharacteriserError, "operating point lost state !CLK&!D&!Q"):
             self.characterise(set())
+
+
+class Handed(Exception):
+    pass
+
+
+class HandingWorkers(FakeWorkers):
+    """Walks and operating points as FakeWorkers, 2 fF from every charge
+    deck, and a stop at the first batch of quiet energy decks."""
+
+    def __init__(self, folder):
+        super().__init__(folder, {"walk"})
+        self.decks = {}
+
+    def run(self, decks):
+        self.decks.update({name: text for name, text, _ in decks})
+        if any(name.endswith("_quiet") for name, _, _ in decks):
+            raise Handed()
+        return [{key: 0.002 for key in keys} for _, _, keys in decks]
+
+
+def pwl_points(text, pin):
+    points = re.search(rf"^v{pin} {pin} 0 pwl\((.*)\)$", text, re.M).group(1).split()
+    return [(float(time.rstrip("n")), float(volts)) for time, volts in zip(points[::2], points[1::2])]
+
+
+class HandedDeckTest(unittest.TestCase):
+    def setUp(self):
+        bench = Bench("thx_sdtdff_1", SLOW, os.path.join(CASES, "ideal.spice"), PORTS, "VDD", "VSS")
+        with tempfile.TemporaryDirectory() as folder:
+            workers = HandingWorkers(folder)
+            with self.assertRaises(Handed):
+                characterise_flipflop(bench, FLOP, 1.0, workers)
+        self.decks = workers.decks
+
+    def quiet_stops(self, pin_kind):
+        return {name: [float(stop) for stop in re.findall(r"^tran \S+ (\S+)n ", text, re.M)]
+                for name, text in self.decks.items() if name.endswith("_quiet") and f"_{pin_kind}_" in name}
+
+    def test_data_windows_hold_the_chain(self):
+        # Data windows run 5 ns past the clock's, since the D2 chain takes up
+        # to 4 ns at ss.
+        enable = self.quiet_stops("enable")
+        data = self.quiet_stops("data")
+        self.assertEqual((len(enable), len(data)), (4, 4))
+        clock_stops = list(enable.values())[0]
+        for name, stops in data.items():
+            self.assertEqual(len(stops), len(SLEWS_NS))
+            for late, early in zip(stops, clock_stops):
+                self.assertLessEqual(abs(late - early - 5.0), PRINT_STEP_NS, name)
+
+    def test_capacitance_edges_start_where_the_charge_is_counted(self):
+        charged = {name: text for name, text in self.decks.items() if name.endswith("_cap")}
+        self.assertEqual(len(charged), 6)
+        for name, text in charged.items():
+            pin = "d" if "_data_" in name else "clk"
+            start = float(re.search(r"integ i\(v" + pin + r"\) from=(\S+)n", text).group(1))
+            stop = float(re.search(r"^tran \S+ (\S+)n ", text, re.M).group(1))
+            points = pwl_points(text, pin)
+            steady = [time for time, volts in points if abs(volts - points[0][1]) < 1e-6]
+            moving = [time for time, volts in points if abs(volts - points[0][1]) >= 1e-6]
+            self.assertAlmostEqual(max(steady), start, places=6, msg=name)
+            self.assertLess(max(moving), stop, name)
 
 
 # ---------------------------------------------------------------------------

@@ -7,6 +7,7 @@ import tempfile
 import threading
 import tomllib
 import unittest
+from unittest import mock
 
 from thoxchar.corners import read_corners
 from thoxchar.latch import LARGEST_STEP_NS, LATCH_OPTIONS, NUMERICS, PRINT_STEP_NS, characterise_states, read_latch
@@ -16,7 +17,7 @@ from thoxchar.logic import parse_function, sensitizing_states, timing_sense, whe
 from thoxchar.errors import CharacteriserError, TimestepAbort
 from thoxchar.measure import (RAMP_PER_SLEW, ArcResult, Bench, Workers, characterise_capacitance,
                               characterise_leakage, run_timing, simulate_points, timing_deck, transient_step)
-from thoxchar.spice import read_ports
+from thoxchar.spice import read_ports, run_deck
 from thoxchar.tables import SLEWS_NS
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
@@ -53,6 +54,28 @@ class WorkersTest(unittest.TestCase):
             thread.start()
             thread.join()
         self.assertEqual(sorted(folders), [os.path.join("work", "worker_1"), os.path.join("work", "worker_2")])
+
+    def test_one_job_runs_one_ngspice_at_a_time(self):
+        lock = threading.Lock()
+        running, most = [0], [0]
+
+        def counted(*arguments):
+            with lock:
+                running[0] += 1
+                most[0] = max(most[0], running[0])
+            try:
+                return run_deck(*arguments)
+            finally:
+                with lock:
+                    running[0] -= 1
+
+        deck = ("* divider\nvin a 0 1\nrtop a b 1k\nrbottom b 0 1k\n"
+                ".control\nop\nlet half = v(b)\nprint half\n.endc\n.end\n")
+        with tempfile.TemporaryDirectory() as folder, mock.patch("thoxchar.measure.run_deck", counted):
+            values = Workers(folder, 1).run([(f"divider_{index}", deck, ["half"]) for index in range(4)])
+            self.assertEqual(os.listdir(folder), ["worker_1"])
+        self.assertEqual(most[0], 1)
+        self.assertEqual([found["half"] for found in values], [0.5] * 4)
 
 
 class DeckTest(unittest.TestCase):

@@ -35,6 +35,7 @@ enum : std::uint16_t {
 };
 
 constexpr std::size_t max_record = 65534;   // even, fits the 16-bit length
+constexpr std::size_t max_string = 512;     // STRING of GDSII Release 6.0
 
 class Stream {
 public:
@@ -194,6 +195,10 @@ std::vector<std::uint8_t> gds_bytes(const CellLayout& cell) {
             if (u < 0x21 || u > 0x7E)
                 throw std::invalid_argument(what + " \"" + label.text + "\": text has a blank or non-printable character");
         }
+        if (label.text.size() > max_string)
+            throw std::invalid_argument(what + " \"" + label.text.substr(0, 40) + "...\": text of " +
+                                        std::to_string(label.text.size()) + " bytes, past the " +
+                                        std::to_string(max_string) + " of a GDSII 6.0 string");
         std::int32_t x = coord32(label.x, what), y = coord32(label.y, what);
         s.empty(rec_text);
         s.int2(rec_layer, {static_cast<std::int16_t>(info.gds_layer)});

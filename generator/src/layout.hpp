@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstddef>
 #include <cstdint>
 #include <string>
 #include <vector>
@@ -14,6 +15,10 @@ namespace thx {
 
 // Coordinates are integer nanometres (the GDS database unit is 1 nm).
 using Coord = std::int64_t;
+
+// Longest name of a port, net or device, in bytes.  A pin name reaches the
+// Liberty file, and the ABC of Yosys 0.69 fails on one of 232 bytes.
+constexpr std::size_t name_limit = 128;
 
 struct Rect {
     Coord x0 = 0, y0 = 0, x1 = 0, y1 = 0;

@@ -5,13 +5,17 @@
 #include "netlist.hpp"
 
 #include "error.hpp"
+#include "rules.hpp"
 
 #include <algorithm>
 #include <cctype>
+#include <cerrno>
 #include <cmath>
 #include <cstdio>
-#include <fstream>
+#include <cstring>
+#include <filesystem>
 #include <map>
+#include <memory>
 #include <sstream>
 
 namespace thx {
@@ -114,15 +118,58 @@ void check_printable(const std::string& line, const std::string& where) {
     auto start = line.find_last_of(" \t", position);
     start = start == std::string::npos ? 0 : start + 1;
     auto end = line.find_first_of(" \t", position);
-    std::string word;
-    for (unsigned char c : line.substr(start, end == std::string::npos ? std::string::npos : end - start)) {
-        char hex[8];
-        std::snprintf(hex, sizeof hex, "\\x%02x", c);
-        word += control(c) ? std::string(hex) : std::string(1, static_cast<char>(c));
-    }
+    auto word = line.substr(start, end == std::string::npos ? std::string::npos : end - start);
     char code[8];
     std::snprintf(code, sizeof code, "0x%02x", static_cast<unsigned char>(*bad));
-    throw GeneratorError(where + "name '" + word + "' holds control byte " + code);
+    throw GeneratorError(where + "name '" + escaped(word) + "' holds control byte " + code);
+}
+
+std::string escaped(const std::string& text) {
+    std::string result;
+    for (unsigned char c : text) {
+        if (c >= 0x20 && c < 0x7f) {
+            result += static_cast<char>(c);
+            continue;
+        }
+        char hex[8];
+        std::snprintf(hex, sizeof hex, "\\x%02x", c);
+        result += hex;
+    }
+    return result;
+}
+
+std::string shown_name(const std::string& name) {
+    constexpr std::size_t shown = 40;
+    if (name.size() <= shown) return escaped(name);
+    return escaped(name.substr(0, shown)) + "...";
+}
+
+void check_name_length(const std::string& name, const std::string& where) {
+    if (name.size() <= name_limit) return;
+    throw GeneratorError(where + "name '" + shown_name(name) + "' is " + std::to_string(name.size()) +
+                         " bytes long, past the limit of " + std::to_string(name_limit));
+}
+
+// ---------------------------------------------------------------------------
+// Input files
+// ---------------------------------------------------------------------------
+
+// Read through stdio, because a stream reads a folder or a failing file as
+// an empty one.
+std::string read_input(const std::string& path, const std::string& what) {
+    std::error_code unused;
+    if (std::filesystem::is_directory(path, unused))
+        throw GeneratorError(escaped(path) + ": " + what + " is a folder, not a file");
+
+    std::unique_ptr<std::FILE, int (*)(std::FILE*)> file(std::fopen(path.c_str(), "rb"), &std::fclose);
+    if (!file) throw GeneratorError(escaped(path) + ": cannot open " + what + " (" + std::strerror(errno) + ")");
+    std::string text;
+    char buffer[65536];
+    std::size_t count = 0;
+    while ((count = std::fread(buffer, 1, sizeof buffer, file.get())) > 0) text.append(buffer, count);
+    if (std::ferror(file.get()))
+        throw GeneratorError(escaped(path) + ": cannot read " + what + " (" + std::strerror(errno) + ")");
+    return text;
 }
 
 // ---------------------------------------------------------------------------
@@ -149,11 +196,11 @@ const Device* Netlist::find_device(const std::string& device) const {
 
 Netlist parse_cdl(const std::string& text, const std::string& cell, const std::string& source) {
     Netlist netlist;
+    netlist.source = source;
     bool inside = false;
     bool found = false;
     std::map<std::string, std::string> port_names;                  // lower case to as written
     std::map<std::string, std::pair<std::string, int>> device_names; // lower case to name and line
-    std::vector<int> device_lines;
 
     // SPICE names are case-insensitive, so MN0 and mn0 are one name
     auto clash = [](const std::string& name, const std::string& earlier) {
@@ -162,6 +209,7 @@ Netlist parse_cdl(const std::string& text, const std::string& cell, const std::s
 
     for (const auto& [number, line] : logical_lines(text, source)) {
         auto where = source + ":" + std::to_string(number) + ": ";
+        auto in_cell = where + shown_name(cell) + ": ";
         auto words = split(line);
         auto keyword = lower(words[0]);
 
@@ -174,6 +222,7 @@ Netlist parse_cdl(const std::string& text, const std::string& cell, const std::s
             netlist.name = cell;
             for (std::size_t i = 2; i < words.size(); ++i) {
                 if (words[i].find('=') != std::string::npos) break;
+                check_name_length(words[i], in_cell);
                 auto [earlier, fresh] = port_names.emplace(lower(words[i]), words[i]);
                 if (!fresh)
                     throw GeneratorError(where + "port " + words[i] + " is listed twice on the .SUBCKT line" +
@@ -222,12 +271,14 @@ Netlist parse_cdl(const std::string& text, const std::string& cell, const std::s
                                  ", an M element needs four terminals (drain, gate, source, body) and a model");
         }
 
+        for (std::size_t i = 0; i < 5; ++i) check_name_length(words[i], in_cell);
         Device device;
         device.name = words[0];
         device.drain = words[1];
         device.gate = words[2];
         device.source = words[3];
         device.body = words[4];
+        device.line = number;
         auto model = words[5];
         if (model == "sg13_hv_nmos") device.type = DeviceType::Nmos;
         else if (model == "sg13_hv_pmos") device.type = DeviceType::Pmos;
@@ -260,34 +311,67 @@ Netlist parse_cdl(const std::string& text, const std::string& cell, const std::s
         if (device.width <= 0) throw GeneratorError(where + device.name + " has no w");
         if (device.length <= 0) throw GeneratorError(where + device.name + " has no l");
         if (device.fingers < 1) throw GeneratorError(where + device.name + " has ng below 1");
+        if (device.fingers > finger_limit)
+            throw GeneratorError(where + shown_name(cell) + ": " + shown_name(device.name) + ": ng=" +
+                                 std::to_string(device.fingers) + " is past the limit of " +
+                                 std::to_string(finger_limit) + " fingers");
         if (multiplier != 1) throw GeneratorError(where + device.name + ": m other than 1 is not supported, use ng");
+
+        // Gate length and finger width
+        auto in_device = in_cell + shown_name(device.name) + ": ";
+        auto nm = [](Coord value) { return std::to_string(value) + " nm"; };
+        if (device.length < rule::gate_length_hv)
+            throw GeneratorError(in_device + "gate length " + nm(device.length) + " is below Gat.a3, " +
+                                 nm(rule::gate_length_hv));
+        if (device.length % rule::grid != 0)
+            throw GeneratorError(in_device + "gate length " + nm(device.length) + " is off the 5 nm grid");
+        if (device.width % rule::grid != 0)
+            throw GeneratorError(in_device + "width " + nm(device.width) + " is off the 5 nm grid");
+        if (device.width < tmpl::least_finger_width * device.fingers)
+            throw GeneratorError(in_device + "width " + nm(device.width) +
+                                 (device.fingers > 1 ? " in " + std::to_string(device.fingers) + " fingers" : "") +
+                                 " is below " + nm(tmpl::least_finger_width) +
+                                 " a finger, the least width of a thick-oxide device");
+
+        if (netlist.devices.size() == device_limit)
+            throw GeneratorError(in_cell + "device " + shown_name(device.name) + " is past the limit of " +
+                                 std::to_string(device_limit) + " devices in a cell");
         netlist.devices.push_back(device);
-        device_lines.push_back(number);
     }
 
     if (!found) throw GeneratorError(source + ": no subcircuit " + cell);
     if (inside) throw GeneratorError(source + ": subcircuit " + cell + " has no .ENDS");
     if (netlist.ports.empty()) throw GeneratorError(source + ": subcircuit " + cell + " has no ports");
 
+    // Nets that SPICE takes for one, as they differ only in letter case
+    std::map<std::string, std::pair<std::string, std::string>> spellings;   // lower case to name and first use
+    for (const auto& port : netlist.ports)
+        spellings.emplace(lower(port), std::make_pair(port, "port " + shown_name(port)));
+    for (const auto& device : netlist.devices)
+        for (const auto* net : {&device.drain, &device.gate, &device.source, &device.body}) {
+            auto use = "net " + shown_name(*net) + " of " + shown_name(device.name);
+            auto first_use = std::make_pair(*net, use + " on line " + std::to_string(device.line));
+            auto [earlier, fresh] = spellings.emplace(lower(*net), first_use);
+            if (!fresh && earlier->second.first != *net)
+                throw GeneratorError(source + ":" + std::to_string(device.line) + ": " + shown_name(cell) + ": " +
+                                     use + " differs from " + earlier->second.second +
+                                     " only in letter case, and SPICE takes them for one net");
+        }
+
     // Floating gates
-    for (std::size_t index = 0; index < netlist.devices.size(); ++index) {
-        const auto& gate = netlist.devices[index].gate;
+    for (const auto& device : netlist.devices) {
+        const auto& gate = device.gate;
         bool driven = std::find(netlist.ports.begin(), netlist.ports.end(), gate) != netlist.ports.end();
-        for (const auto& device : netlist.devices) driven |= device.drain == gate || device.source == gate;
+        for (const auto& other : netlist.devices) driven |= other.drain == gate || other.source == gate;
         if (!driven)
-            throw GeneratorError(source + ":" + std::to_string(device_lines[index]) + ": gate net " + gate +
-                                 " of " + netlist.devices[index].name +
-                                 " is floating, it reaches no port and no drain or source");
+            throw GeneratorError(source + ":" + std::to_string(device.line) + ": gate net " + gate + " of " +
+                                 device.name + " is floating, it reaches no port and no drain or source");
     }
     return netlist;
 }
 
 Netlist read_cdl(const std::string& path, const std::string& cell) {
-    std::ifstream file(path);
-    if (!file) throw GeneratorError(path + ": cannot open the schematic");
-    std::stringstream text;
-    text << file.rdbuf();
-    return parse_cdl(text.str(), cell, path);
+    return parse_cdl(read_input(path, "the schematic of " + shown_name(cell)), cell, path);
 }
 
 }  // namespace thx

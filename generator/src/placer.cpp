@@ -45,9 +45,8 @@ std::vector<Finger> make_fingers(const Netlist& netlist, const Frame& frame, con
     std::vector<Finger> fingers;
     for (int index = 0; index < static_cast<int>(netlist.devices.size()); ++index) {
         const auto& device = netlist.devices[index];
-        if (device.length < tmpl::gate_length || device.length % rule::grid != 0)
-            throw GeneratorError(device.name + ": gate length " + std::to_string(device.length) +
-                                 " nm is below Gat.a3 or off the 5 nm grid");
+        auto width_text = netlist.source + ":" + std::to_string(device.line) + ": " + shown_name(netlist.name) + ": " +
+                          shown_name(device.name) + ": width " + std::to_string(device.width) + " nm ";
 
         // Row of the device's type in its band
         int band = std::count(recipe.upper.begin(), recipe.upper.end(), device.name) ? 1 : 0;
@@ -63,15 +62,19 @@ std::vector<Finger> make_fingers(const Netlist& netlist, const Frame& frame, con
 
         // Fewest fingers that fit the row and stay on the grid
         int count = device.fingers;
-        while (count <= 64 && (device.width / count > room || device.width % (count * rule::grid) != 0)) ++count;
-        if (count > 64 || device.width % count != 0)
-            throw GeneratorError(device.name + ": width " + std::to_string(device.width) +
-                                 " nm does not split into equal fingers on the 5 nm grid");
+        while (count <= finger_limit && (device.width / count > room || device.width % (count * rule::grid) != 0))
+            ++count;
+        if (count > finger_limit && device.width > finger_limit * room)
+            throw GeneratorError(width_text + "needs more than " + std::to_string(finger_limit) + " fingers of " +
+                                 std::to_string(room) + " nm, the height of its row");
+        if (count > finger_limit)
+            throw GeneratorError(width_text + "has no split into at most " + std::to_string(finger_limit) +
+                                 " equal fingers of " + std::to_string(room) + " nm or less on the 5 nm grid");
         Coord finger_width = device.width / count;
-        if (finger_width < rule::act_width)
-            throw GeneratorError(device.name + ": finger width " + std::to_string(finger_width) + " nm is below Act.a");
-        if (finger_width % rule::grid != 0)
-            throw GeneratorError(device.name + ": finger width " + std::to_string(finger_width) + " nm is off the 5 nm grid");
+        if (finger_width < tmpl::least_finger_width)
+            throw GeneratorError(width_text + "folds into " + std::to_string(count) + " fingers of " +
+                                 std::to_string(finger_width) + " nm, below the " +
+                                 std::to_string(tmpl::least_finger_width) + " nm least width of a finger");
         int group = 0;
         for (int rank = 0; rank < static_cast<int>(recipe.groups.size()); ++rank) {
             const auto& members = recipe.groups[static_cast<std::size_t>(rank)].second;

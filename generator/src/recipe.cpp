@@ -7,7 +7,6 @@
 #include "error.hpp"
 
 #include <algorithm>
-#include <fstream>
 #include <map>
 #include <set>
 #include <sstream>
@@ -39,6 +38,18 @@ Recipe parse_recipe(const std::string& text, const std::string& source) {
     std::string line;
     int number = 0;
 
+    // Names and states are checked once the cell is known
+    std::vector<std::pair<int, std::string>> names;
+    std::vector<int> state_lines;
+    auto name = [&](const std::string& text) {
+        names.emplace_back(number, text);
+        return text;
+    };
+    auto all_names = [&](const std::vector<std::string>& texts) {
+        for (const auto& text : texts) name(text);
+        return texts;
+    };
+
     while (std::getline(stream, line)) {
         ++number;
         auto hash = line.find('#');
@@ -67,7 +78,7 @@ Recipe parse_recipe(const std::string& text, const std::string& source) {
             return std::make_pair(values[0], values[1]);
         };
 
-        if (key == "cell") recipe.cell = one();
+        if (key == "cell") recipe.cell = name(one());
         else if (key == "kind") {
             const auto& kind = one();
             if (kind == "logic") recipe.kind = CellKind::Logic;
@@ -81,28 +92,39 @@ Recipe parse_recipe(const std::string& text, const std::string& source) {
             else if (height == "double") recipe.height_rows = 2;
             else throw GeneratorError(where + "height '" + height + "' is not single or double");
         }
-        else if (key == "inputs") recipe.inputs = values;
-        else if (key == "outputs") recipe.outputs = values;
-        else if (key == "power") recipe.power = one();
-        else if (key == "ground") recipe.ground = one();
+        else if (key == "inputs") recipe.inputs = all_names(values);
+        else if (key == "outputs") recipe.outputs = all_names(values);
+        else if (key == "power") recipe.power = name(one());
+        else if (key == "ground") recipe.ground = name(one());
         else if (key == "width") recipe.width_sites = parse_count(one(), where, 1, 200);
         else if (key == "seed") recipe.seed = static_cast<unsigned>(parse_count(one(), where, 0, 1000000));
         else if (key == "twin") {
             // A separator must belong to the twins' latch, named by a device prefix
             std::string latch;
             if (values.size() == 3 && values[2].rfind("latch=", 0) == 0) {
-                latch = values[2].substr(6);
+                latch = name(values[2].substr(6));
                 values.pop_back();
                 if (latch.empty()) throw GeneratorError(where + "'latch=' needs a device prefix");
             }
+            all_names(values);
             recipe.twins.push_back(pair());
             recipe.twin_latches.push_back(latch);
         }
-        else if (key == "keepapart") recipe.keep_apart.push_back(pair());
-        else if (key == "upper") recipe.upper.insert(recipe.upper.end(), values.begin(), values.end());
-        else if (key == "label") recipe.labels.insert(recipe.labels.end(), values.begin(), values.end());
+        else if (key == "keepapart") {
+            all_names(values);
+            recipe.keep_apart.push_back(pair());
+        }
+        else if (key == "upper") {
+            all_names(values);
+            recipe.upper.insert(recipe.upper.end(), values.begin(), values.end());
+        }
+        else if (key == "label") {
+            all_names(values);
+            recipe.labels.insert(recipe.labels.end(), values.begin(), values.end());
+        }
         else if (key == "group") {
             if (values.size() < 2) throw GeneratorError(where + "'group' takes a name and its devices");
+            all_names(values);
             auto found = std::find_if(recipe.groups.begin(), recipe.groups.end(),
                                       [&](const auto& group) { return group.first == values[0]; });
             if (found == recipe.groups.end()) found = recipe.groups.insert(recipe.groups.end(), {values[0], {}});
@@ -115,24 +137,34 @@ Recipe parse_recipe(const std::string& text, const std::string& source) {
                 if (equals == std::string::npos || equals == 0 || value.substr(equals + 1).size() != 1 ||
                     (value.back() != '0' && value.back() != '1'))
                     throw GeneratorError(where + "state value '" + value + "' is not NET=0 or NET=1");
-                state.emplace_back(value.substr(0, equals), value.back() - '0');
+                state.emplace_back(name(value.substr(0, equals)), value.back() - '0');
             }
             if (state.empty()) throw GeneratorError(where + "'state' takes NET=0 or NET=1 values");
             recipe.states.push_back(state);
+            state_lines.push_back(number);
         }
         else throw GeneratorError(where + "unknown key '" + key + "'");
     }
 
     if (recipe.cell.empty()) throw GeneratorError(source + ": no 'cell' line");
+    auto in_cell = [&](int line) { return source + ":" + std::to_string(line) + ": " + shown_name(recipe.cell) + ": "; };
+    for (const auto& [line, text] : names) check_name_length(text, in_cell(line));
+
+    // One value a net in each state
+    for (std::size_t index = 0; index < recipe.states.size(); ++index) {
+        std::map<std::string, int> given;
+        for (const auto& [net, value] : recipe.states[index]) {
+            auto [earlier, fresh] = given.emplace(net, value);
+            if (!fresh)
+                throw GeneratorError(in_cell(state_lines[index]) + "state gives net " + shown_name(net) + " twice, as " +
+                                     std::to_string(earlier->second) + " and as " + std::to_string(value));
+        }
+    }
     return recipe;
 }
 
 Recipe read_recipe(const std::string& path) {
-    std::ifstream file(path);
-    if (!file) throw GeneratorError(path + ": cannot open the recipe");
-    std::stringstream text;
-    text << file.rdbuf();
-    return parse_recipe(text.str(), path);
+    return parse_recipe(read_input(path, "the recipe"), path);
 }
 
 void check_recipe(const Recipe& recipe, const Netlist& netlist) {
@@ -183,13 +215,19 @@ void check_recipe(const Recipe& recipe, const Netlist& netlist) {
             if (!listed) fail("port " + port + " has no PININFO entry");
         }
 
-    // Channels between the supplies
+    // Channels between the supplies, and from a signal net to itself
     for (const auto& device : netlist.devices) {
         bool across = (device.drain == recipe.power && device.source == recipe.ground) ||
                       (device.drain == recipe.ground && device.source == recipe.power);
         if (across)
             fail("device " + device.name + " joins the supplies " + recipe.power + " and " + recipe.ground +
                  " through its channel");
+        bool supply = device.drain == recipe.power || device.drain == recipe.ground;
+        if (device.drain == device.source && !supply)
+            throw GeneratorError(netlist.source + ":" + std::to_string(device.line) + ": " + shown_name(recipe.cell) +
+                                 ": device " + shown_name(device.name) + " has its drain and source both on signal net " +
+                                 shown_name(device.drain) + ", which only a MOS capacitor on " + recipe.power + " or " +
+                                 recipe.ground + " may have");
     }
 
     // Twins and keep-apart nets

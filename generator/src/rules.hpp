@@ -111,6 +111,10 @@ constexpr Coord metal_side_margin = rule::m1_space / 2;                       //
 
 constexpr Coord gate_length     = 450;
 constexpr Coord column_pitch    = 420;   // contact to gate, Cnt.f
+
+// A finger holds a contact inside Cnt.c on both sides.  This equals the
+// kit's least W of sg13_hv_nmos and sg13_hv_pmos.
+constexpr Coord least_finger_width = rule::cont_size + 2 * rule::activ_over_cont;   // 300
 }  // namespace tmpl
 
 }  // namespace thx

@@ -76,6 +76,42 @@ generator_test(five_terminals ${cases}/five_terminals.cdl ${inverter} fail
 generator_test(metre_width ${cases}/metre_width.cdl ${inverter} fail
   "'0.5' is 0.5 m, above the 1 mm limit.*unit suffix, such as u, is missing")
 
+# Letter case, shorted channels and states
+generator_test(case_net ${cases}/case_net.cdl ${inverter} fail
+  "case_net.cdl:3: thx_inv_1: net y of MN0 differs from port Y only in letter case")
+generator_test(shorted_channel ${cases}/shorted_channel.cdl ${inverter} fail
+  "shorted_channel.cdl:5: thx_inv_1: device MN1 has its drain and source both on signal net Y")
+generator_test(trial_decap ${cases}/trial_decap.cdl ${cases}/trial_decap.recipe pass "trial_decap: 3 sites")
+generator_test(state_twice ${cells}/thx_inv_1.cdl ${cases}/state_twice.recipe fail
+  "state_twice.recipe:6: thx_inv_1: state gives net A twice, as 0 and as 1")
+
+# Input paths that are no readable file
+generator_test(folder_cdl ${cases} ${inverter} fail "generator: the schematic of thx_inv_1 is a folder, not a file")
+generator_test(folder_recipe ${cells}/thx_inv_1.cdl ${cases} fail "generator: the recipe is a folder, not a file")
+generator_test(unreadable_cdl /proc/self/mem ${inverter} fail
+  "/proc/self/mem: cannot read the schematic of thx_inv_1 \\(Input/output error\\)")
+generator_test(unreadable_recipe ${cells}/thx_inv_1.cdl /proc/self/mem fail
+  "/proc/self/mem: cannot read the recipe \\(Input/output error\\)")
+
+# Names at and past the 128-byte limit
+generator_test(limit_pin ${cases}/limit_pin.cdl ${cases}/limit_pin.recipe pass "limit_pin: 3 sites")
+generator_test(long_pin ${cases}/long_pin.cdl ${cases}/long_pin.recipe fail
+  "long_pin.recipe:4: long_pin: name 'AAAAAAAAAAAAAAAAAAAAAAAAAAAAAAAAAAAAAAAA...' is 129 bytes long, past the limit of 128")
+generator_test(long_net ${cases}/long_net.cdl ${cells}/thx_buf_2.recipe fail
+  "long_net.cdl:3: thx_buf_2: name 'nnnnnnnnnnnnnnnnnnnnnnnnnnnnnnnnnnnnnnnn...' is 129 bytes long, past the limit of 128")
+
+# Gate lengths and widths just off the rules
+generator_test(short_gate ${cases}/short_gate.cdl ${inverter} fail
+  "short_gate.cdl:3: thx_inv_1: MN0: gate length 445 nm is below Gat.a3, 450 nm")
+generator_test(offgrid_gate ${cases}/offgrid_gate.cdl ${inverter} fail
+  "offgrid_gate.cdl:3: thx_inv_1: MN0: gate length 452 nm is off the 5 nm grid")
+generator_test(narrow_finger ${cases}/narrow_finger.cdl ${inverter} fail
+  "narrow_finger.cdl:3: thx_inv_1: MN0: width 295 nm is below 300 nm a finger")
+generator_test(offgrid_width ${cases}/offgrid_width.cdl ${inverter} fail
+  "offgrid_width.cdl:3: thx_inv_1: MN0: width 642 nm is off the 5 nm grid")
+generator_test(too_wide ${cases}/too_wide.cdl ${inverter} fail
+  "too_wide.cdl:3: thx_inv_1: MN0: width 49285 nm needs more than 64 fingers of 770 nm")
+
 # Failures at the LEF, which must leave no GDS either
 generator_test(semicolon_pin ${cases}/semicolon_pin.cdl ${cases}/semicolon_pin.recipe fail "invalid pin name")
 generator_test(unwritable_lef ${cells}/thx_inv_1.cdl ${inverter} fail "cannot open .*absent/unwritable.lef.part"

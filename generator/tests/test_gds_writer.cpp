@@ -257,6 +257,14 @@ void test_rejects() {
         c.shapes[0].rect.x1 = Coord(1) << 33;
         CHECK(throws<std::invalid_argument>([&] { gds_bytes(c); }));
     }
+    {
+        CellLayout c = sample_cell();
+        c.labels[1].text = std::string(512, 'A');
+        CHECK(!throws<std::invalid_argument>([&] { gds_bytes(c); }));
+        c.labels[1].text += 'A';
+        CHECK(throws<std::invalid_argument>([&] { gds_bytes(c); }, &message));
+        CHECK(message.find("text of 513 bytes, past the 512 of a GDSII 6.0 string") != std::string::npos);
+    }
 }
 
 void test_files(const fs::path& dir) {

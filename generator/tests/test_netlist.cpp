@@ -149,14 +149,80 @@ int main() {
     CHECK(fails_with(pininfo("A:I A:I"), "c", "PININFO gives A twice"));
     CHECK(parse_cdl(".SUBCKT other A\n*.PININFO Q:X\n.ENDS\n" + pininfo("A:I"), "c", "case.cdl").pin_info.size() == 1);
 
-    // Missing file
-    bool missing = false;
-    try {
-        read_cdl("/nonexistent/thx_inv_1.cdl", "thx_inv_1");
-    } catch (const GeneratorError& error) {
-        missing = std::string(error.what()).find("cannot open the schematic") != std::string::npos;
-    }
-    CHECK(missing);
+    // Bytes outside printable ASCII in messages
+    CHECK(escaped("Y\xc3\xa9 \x01") == "Y\\xc3\\xa9 \\x01");
+    CHECK(shown_name(std::string(41, 'n')) == std::string(40, 'n') + "...");
+    CHECK(fails_with(".SUBCKT c A VDD VSS\nMN0 A A VSS\x02\xc3\xa9 VSS sg13_hv_nmos w=1u l=0.45u\n.ENDS\n", "c",
+                     "name 'VSS\\x02\\xc3\\xa9' holds control byte 0x02"));
+
+    // Nets that differ from a port or another net only in letter case
+    CHECK(fails_with(".SUBCKT c A Y VDD VSS\nMN0 y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n"
+                     "MP0 Y A VDD VDD sg13_hv_pmos w=1u l=0.45u\n.ENDS\n", "c",
+                     "case.cdl:2: c: net y of MN0 differs from port Y only in letter case"));
+    CHECK(fails_with(".SUBCKT c A Y VDD VSS\nMN0 n1 A VSS VSS sg13_hv_nmos w=1u l=0.45u\n"
+                     "MN1 Y N1 VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ENDS\n", "c",
+                     "case.cdl:3: c: net N1 of MN1 differs from net n1 of MN0 on line 2 only in letter case"));
+    CHECK(fails_with(".SUBCKT c A Y VDD VSS\nMN0 Y A vss VSS sg13_hv_nmos w=1u l=0.45u\n.ENDS\n", "c",
+                     "net vss of MN0 differs from port VSS only in letter case"));
+    CHECK(fails_with(".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n"
+                     "MP0 Y\xc3\xa9 A VDD VDD sg13_hv_pmos w=1u l=0.45u\nMP1 y\xc3\xa9 A VDD VDD sg13_hv_pmos w=1u l=0.45u\n"
+                     ".ENDS\n", "c", "net y\\xc3\\xa9 of MP1 differs from net Y\\xc3\\xa9 of MP0 on line 3"));
+
+    // A MOS capacitor between the supplies, drain and source on one rail
+    auto capacitor = parse_cdl(".SUBCKT c VDD VSS\nMN0 VSS VDD VSS VSS sg13_hv_nmos w=0.64u l=0.45u\n"
+                               "MP0 VDD VSS VDD VDD sg13_hv_pmos w=0.93u l=0.45u\n.ENDS\n", "c", "case.cdl");
+    CHECK(capacitor.devices.size() == 2 && capacitor.devices[0].drain == capacitor.devices[0].source);
+    CHECK(capacitor.devices[1].line == 3 && capacitor.source == "case.cdl");
+
+    // Gate lengths and widths on the rules, and just off them
+    auto device = [](const std::string& parameters) {
+        return ".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos " + parameters + "\n.ENDS\n";
+    };
+    CHECK(fails_with(device("w=1u l=0.445u"), "c", "case.cdl:2: c: MN0: gate length 445 nm is below Gat.a3, 450 nm"));
+    CHECK(fails_with(device("w=1u l=0.4u"), "c", "gate length 400 nm is below Gat.a3"));
+    CHECK(fails_with(device("w=1u l=0.452u"), "c", "case.cdl:2: c: MN0: gate length 452 nm is off the 5 nm grid"));
+    CHECK(fails_with(device("w=0.642u l=0.45u"), "c", "case.cdl:2: c: MN0: width 642 nm is off the 5 nm grid"));
+    CHECK(fails_with(device("w=0.295u l=0.45u"), "c", "case.cdl:2: c: MN0: width 295 nm is below 300 nm a finger"));
+    CHECK(fails_with(device("w=0.595u l=0.45u ng=2"), "c", "MN0: width 595 nm in 2 fingers is below 300 nm a finger"));
+    CHECK(parse_cdl(device("w=0.3u l=0.455u"), "c", "case.cdl").devices[0].width == 300);
+    CHECK(parse_cdl(device("w=0.6u l=0.45u ng=2"), "c", "case.cdl").devices[0].fingers == 2);
+    CHECK(parse_cdl(device("w=19.2u l=0.45u ng=64"), "c", "case.cdl").devices[0].fingers == 64);
+    CHECK(fails_with(device("w=19.5u l=0.45u ng=65"), "c", "case.cdl:2: c: MN0: ng=65 is past the limit of 64 fingers"));
+
+    // Names at and past the length limit
+    auto named = [](const std::string& net) {
+        return ".SUBCKT c A Y VDD VSS\nMN0 " + net + " A VSS VSS sg13_hv_nmos w=1u l=0.45u\n"
+               "MN1 Y " + net + " VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ENDS\n";
+    };
+    CHECK(parse_cdl(named(std::string(name_limit, 'n')), "c", "case.cdl").devices[1].gate.size() == 128);
+    CHECK(fails_with(named(std::string(name_limit + 1, 'n')), "c",
+                     "case.cdl:2: c: name '" + std::string(40, 'n') + "...' is 129 bytes long, past the limit of 128"));
+    CHECK(fails_with(".SUBCKT c " + std::string(129, 'A') + " VDD VSS\n.ENDS\n", "c", "case.cdl:1: c: name 'AAAA"));
+    std::string huge;
+    CHECK(thx::test::throws<GeneratorError>(
+        [] { parse_cdl(".SUBCKT c A " + std::string(70004, 'Y') + " VDD VSS\n.ENDS\n", "c", "case.cdl"); }, &huge));
+    CHECK(huge.find("is 70004 bytes long") != std::string::npos && huge.size() < 200);
+
+    // Device count at and past the limit
+    auto devices = [](std::size_t count) {
+        std::string text = ".SUBCKT c A Y VDD VSS\n";
+        for (std::size_t i = 0; i < count; ++i)
+            text += "MN" + std::to_string(i) + " Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n";
+        return text + ".ENDS\n";
+    };
+    CHECK(parse_cdl(devices(device_limit), "c", "case.cdl").devices.size() == 256);
+    CHECK(fails_with(devices(device_limit + 1), "c", "case.cdl:258: c: device MN256 is past the limit of 256 devices"));
+
+    // Missing file, a folder and a file that fails to read
+    std::string missing;
+    CHECK(thx::test::throws<GeneratorError>([] { read_cdl("/nonexistent/thx_inv_1.cdl", "thx_inv_1"); }, &missing));
+    CHECK(missing.find("thx_inv_1.cdl: cannot open the schematic of thx_inv_1 (No such file") != std::string::npos);
+    std::string folder;
+    CHECK(thx::test::throws<GeneratorError>([] { read_cdl(THX_SOURCE_DIR, "thx_inv_1"); }, &folder));
+    CHECK(folder.find(": the schematic of thx_inv_1 is a folder, not a file") != std::string::npos);
+    std::string unreadable;
+    CHECK(thx::test::throws<GeneratorError>([] { read_cdl("/proc/self/mem", "thx_inv_1"); }, &unreadable));
+    CHECK(unreadable.find("/proc/self/mem: cannot read the schematic of thx_inv_1") != std::string::npos);
 
     return thx::test::finish("test_netlist");
 }

@@ -69,22 +69,20 @@ int main() {
     auto wide = parse_cdl(".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=1.6u l=0.45u\n.ENDS\n", "c", "case.cdl");
     auto fingers = make_fingers(wide, single);
     CHECK(fingers.size() == 4 && fingers[0].width == 400);
-    bool odd = false;
-    try {
-        make_fingers(parse_cdl(".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=1.001u l=0.45u\n.ENDS\n",
-                               "c", "case.cdl"), single);
-    } catch (const GeneratorError&) {
-        odd = true;
-    }
-    CHECK(odd);
-    bool short_gate = false;
-    try {
-        make_fingers(parse_cdl(".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=0.5u l=0.4u\n.ENDS\n",
-                               "c", "case.cdl"), single);
-    } catch (const GeneratorError&) {
-        short_gate = true;
-    }
-    CHECK(short_gate);
+
+    // Widths that fold into no legal fingers
+    auto folding_fails = [&](const std::string& width, const std::string& message) {
+        auto netlist = parse_cdl(".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=" + width +
+                                 " l=0.45u\n.ENDS\n", "c", "case.cdl");
+        std::string error;
+        return thx::test::throws<GeneratorError>([&] { make_fingers(netlist, single); }, &error) &&
+               error.find(message) != std::string::npos;
+    };
+    CHECK(folding_fails("0.805u", "case.cdl:2: c: MN0: width 805 nm folds into 7 fingers of 115 nm, below the 300 nm"));
+    CHECK(folding_fails("0.785u", "case.cdl:2: c: MN0: width 785 nm has no split into at most 64 equal fingers"));
+    CHECK(folding_fails("49.285u", "case.cdl:2: c: MN0: width 49285 nm needs more than 64 fingers of 770 nm"));
+    CHECK(make_fingers(parse_cdl(".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=49.28u l=0.45u\n.ENDS\n",
+                                 "c", "case.cdl"), single).size() == 64);
 
     // Shared diffusion packs one column pitch of two; a break costs two more
     Recipe recipe;

@@ -115,6 +115,34 @@ int main() {
                       ".SUBCKT thx_inv_1 A Y VDD VSS\nMP9 VSS A VDD VDD sg13_hv_pmos w=0.64u l=0.45u\n"
                       "MN0 Y A VSS VSS sg13_hv_nmos w=0.64u l=0.45u\n.ENDS\n"));
 
+    // Drain and source on one net, legal only for a MOS capacitor on a supply
+    CHECK(check_fails(good, "case.cdl:3: thx_inv_1: device MN9 has its drain and source both on signal net Y",
+                      ".SUBCKT thx_inv_1 A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=0.64u l=0.45u\n"
+                      "MN9 Y A Y VSS sg13_hv_nmos w=0.64u l=0.45u\n.ENDS\n"));
+    check_recipe(parse_recipe(good, "case.recipe"),
+                 parse_cdl(".SUBCKT thx_inv_1 A Y VDD VSS\nMN0 Y A VSS VSS sg13_hv_nmos w=0.64u l=0.45u\n"
+                           "MN1 VSS A VSS VSS sg13_hv_nmos w=0.64u l=0.45u\nMP1 VDD A VDD VDD sg13_hv_pmos w=0.93u l=0.45u\n"
+                           ".ENDS\n", "thx_inv_1", "case.cdl"));
+
+    // A state gives each net one value
+    CHECK(parse_fails(good + "state A=0 Y=1 A=1\n", "case.recipe:5: thx_inv_1: state gives net A twice, as 0 and as 1"));
+    CHECK(parse_fails(good + "state Y=1 Y=1\n", "state gives net Y twice, as 1 and as 1"));
+    CHECK(parse_fails("state A=1 A=0\ncell thx_inv_1\n", "case.recipe:1: thx_inv_1: state gives net A twice"));
+    CHECK(parse_recipe(good + "state A=0 Y=1\nstate A=1 Y=0\n", "case.recipe").states.size() == 2);
+
+    // Seed, width and names at and past their limits
+    CHECK(parse_recipe(good + "seed 1000000\n", "case.recipe").seed == 1000000);
+    CHECK(parse_fails(good + "seed 1000001\n", "'1000001' is not a whole number from 0 to 1000000"));
+    CHECK(parse_recipe(good + "width 200\n", "case.recipe").width_sites == 200);
+    CHECK(parse_fails(good + "width 201\n", "'201' is not a whole number from 1 to 200"));
+    CHECK(parse_recipe(good + "label " + std::string(name_limit, 'n') + "\n", "case.recipe").labels[0].size() == 128);
+    CHECK(parse_fails(good + "label " + std::string(name_limit + 1, 'n') + "\n",
+                      "case.recipe:5: thx_inv_1: name '" + std::string(40, 'n') + "...' is 129 bytes long"));
+    CHECK(parse_fails(good + "state " + std::string(name_limit + 1, 'n') + "=1\n", "is 129 bytes long"));
+    CHECK(parse_fails(good + "twin MN0 MN1 latch=" + std::string(name_limit + 1, 'M') + "\n", "is 129 bytes long"));
+    CHECK(parse_fails("cell " + std::string(name_limit + 1, 'c') + "\n",
+                      "case.recipe:1: " + std::string(40, 'c') + "...: name '"));
+
     // PININFO against the recipe
     auto with_pininfo = [](const std::string& entries) {
         return ".SUBCKT thx_inv_1 A Y VDD VSS\n*.PININFO " + entries + "\n"
@@ -127,14 +155,13 @@ int main() {
     CHECK(check_fails(good, "PININFO gives A direction B but the recipe makes it an input", with_pininfo("A:B")));
     CHECK(check_fails(good, "port VSS has no PININFO entry", with_pininfo("A:I Y:O VDD:B")));
 
-    // Missing file
-    bool missing = false;
-    try {
-        read_recipe("/nonexistent/thx_inv_1.recipe");
-    } catch (const GeneratorError& error) {
-        missing = std::string(error.what()).find("cannot open the recipe") != std::string::npos;
-    }
-    CHECK(missing);
+    // Missing file and a folder
+    std::string missing;
+    CHECK(thx::test::throws<GeneratorError>([] { read_recipe("/nonexistent/thx_inv_1.recipe"); }, &missing));
+    CHECK(missing.find("thx_inv_1.recipe: cannot open the recipe (No such file") != std::string::npos);
+    std::string folder;
+    CHECK(thx::test::throws<GeneratorError>([] { read_recipe(THX_SOURCE_DIR); }, &folder));
+    CHECK(folder.find(": the recipe is a folder, not a file") != std::string::npos);
 
     return thx::test::finish("test_recipe");
 }

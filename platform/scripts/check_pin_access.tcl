@@ -45,7 +45,10 @@ proc thx_check_pin_access {make_tracks {site thx_core} {double_site thx_core_dou
   set chip [odb::dbChip_create $db [$db getTech]]
   set block [odb::dbBlock_create $chip thx_pin_access]
   $block setDefUnits $dbu
-  $block setDieArea [odb::Rect [list 0 0 $width [expr {9 * $row}]]]
+  # Build the die with odb::new_Rect. The class command odb::Rect reads its
+  # first word as an object name and leaves an empty box, on which
+  # make_tracks skips every layer.
+  $block setDieArea [odb::new_Rect 0 0 $width [expr {9 * $row}]]
   set count 0
   set x $slot
   foreach master $masters {

@@ -23,7 +23,23 @@ switch $::env(THX_CHECK) {
   parity   { thx_check_rail_parity }
   fit      { thx_check_tap_fit $::env(TAP_PITCH_SITES) $::env(TAP_CELL_NAME) }
   antennas { thx_check_antennas $::env(THX_REPORT) [split $::env(THX_LEFS) ":"] }
-  access   { thx_check_pin_access [file join [file dirname [info script]] .. make_tracks.tcl] }
+  access {
+    thx_check_pin_access [file join [file dirname [info script]] .. make_tracks.tcl]
+    set block [ord::get_db_block]
+    set die [$block getDieArea]
+    puts "die [$die xMin] [$die yMin] [$die xMax] [$die yMax]"
+    foreach grid [$block getTrackGrids] {
+      puts "tracks [[$grid getTechLayer] getName]"
+    }
+    foreach inst [$block getInsts] {
+      set box [$inst getBBox]
+      puts "placed [$inst getName] [$box xMin] [$box yMin] [$box xMax] [$box yMax] [$inst getOrient]"
+    }
+    foreach row [$block getRows] {
+      set box [$row getBBox]
+      puts "row [$row getName] [$box xMin] [$box yMin] [$box xMax] [$box yMax] [$row getOrient]"
+    }
+  }
   columns {
     thx_place_tap_columns $::env(TAP_CELL_NAME) $::env(TAP_PITCH_SITES)
     foreach inst [[ord::get_db_block] getInsts] {

@@ -3,6 +3,7 @@
 # Tap columns, tap fit and rail parity on small databases
 # ---------------------------------------------------------------------------
 import glob
+import itertools
 import os
 import subprocess
 import tempfile
@@ -95,6 +96,11 @@ class AntennaTest(unittest.TestCase):
         passed, log = run("antennas", [TECH, SITES, case("antenna_cell_diffusion.lef")], case("antenna_under.def"))
         self.assertTrue(passed, log)
         self.assertIn("0 inputs with gate areas", log)
+
+    def test_lone_terminal_without_wire_passes(self):
+        passed, log = run("antennas", self.lefs, case("antenna_lone_terminal.def"))
+        self.assertTrue(passed, log)
+        self.assertIn("no violation on 1 routed nets, 2 inputs with gate areas", log)
 
     def test_unrouted_net_fails(self):
         passed, log = run("antennas", self.lefs, case("antenna_unrouted.def"))
@@ -208,6 +214,44 @@ class PinAccessTest(unittest.TestCase):
         self.assertFalse(passed, log)
         self.assertIn("no cell with a signal pin", log)
 
+    def test_tap_alone_fails(self):
+        passed, log = run("access", [TECH, SITES, TAP])
+        self.assertFalse(passed, log)
+        self.assertIn("no cell with a signal pin", log)
+
+    def layout(self):
+        """Die, track layers, placements and rows of the check on an inverter and a double-height cell."""
+        passed, log = run("access", [TECH, SITES, os.path.join(ROOT, "lef", "thx_inv_1.lef"), case("double_cell.lef")])
+        self.assertTrue(passed, log)
+        records = {}
+        for line in log.splitlines():
+            words = line.split()
+            if words and words[0] in ("die", "tracks", "placed", "row"):
+                records.setdefault(words[0], []).append(words[1:])
+        boxes = [(name, *(int(value) for value in box)) for name, *box, _ in records["placed"]]
+        return records, boxes
+
+    def test_placements_on_rows_and_apart(self):
+        records, boxes = self.layout()
+        self.assertEqual(sorted(words[-1] for words in records["placed"]), sorted(["R0", "MY", "MX", "R180"] * 2))
+        bottoms = {int(words[2]) for words in records["row"]}
+        tops = {int(words[4]) for words in records["row"]}
+        for name, _, bottom, _, top in boxes:
+            self.assertIn(bottom, bottoms, name)
+            self.assertIn(top, tops, name)
+        for (first, *one), (second, *other) in itertools.combinations(boxes, 2):
+            apart = one[2] <= other[0] or other[2] <= one[0] or one[3] <= other[1] or other[3] <= one[1]
+            self.assertTrue(apart, f"{first} overlaps {second}")
+
+    def test_tracks_over_every_placement(self):
+        records, boxes = self.layout()
+        self.assertEqual(sorted(words[0] for words in records.get("tracks", [])),
+                         ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"])
+        left, bottom, right, top = (int(value) for value in records["die"][0])
+        for name, *box in boxes:
+            self.assertTrue(left <= box[0] and box[2] <= right and bottom <= box[1] and box[3] <= top,
+                            f"{name} {box} lies outside the die {records['die'][0]}")
+
     def test_every_library_cell(self):
         """The gate on the library: every built cell in four orientations."""
         lefs = sorted(glob.glob(os.path.join(ROOT, "build", "lef", "thx_*.lef")))
@@ -215,3 +259,6 @@ class PinAccessTest(unittest.TestCase):
             self.fail("build/lef holds no cell LEF: run make layout first")
         passed, log = run("access", [TECH, os.path.join(ROOT, "build", "lef", "thoxgrid_sites.lef")] + lefs)
         self.assertTrue(passed, log)
+
+        # Taps and fillers carry no signal pin and stay out
+        self.assertIn(" signal pins of 11 cells ", log)

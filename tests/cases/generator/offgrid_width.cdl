@@ -1,0 +1,5 @@
+* inverter whose NMOS width of 0.642 um is off the 5 nm grid
+.SUBCKT thx_inv_1 A Y VDD VSS
+MN0 Y A VSS VSS sg13_hv_nmos w=0.642u l=0.45u
+MP0 Y A VDD VDD sg13_hv_pmos w=0.93u l=0.45u
+.ENDS
