@@ -14,10 +14,15 @@ EXTRACTED    := $(CELLS:%=$(BUILD)/extracted/%.spice)
 CORNER_LIBS  := thoxgrid_tt_3p30V_25C.lib thoxgrid_ss_3p00V_125C.lib
 BUILT_LIB    := $(CORNER_LIBS:%=$(BUILD)/lib/%)
 BUILT_V      := $(CHAR_CELLS:%=$(BUILD)/verilog/%.v)
+PAGES        := $(CELLS:%=$(BUILD)/doc/cells/%.rst)
+PICTURES     := $(CELLS:%=$(BUILD)/datasheets/%.png)
+LIBRARY_CDL  := $(BUILD)/cdl/thoxgrid.cdl
+COMPARISON   := $(BUILD)/doc/comparison.rst
+KIT_TYP_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all layout extract characterise block rtl generator views unit signoff test clean
+.PHONY: all layout extract characterise pages cdl comparison datasheets block rtl generator views unit signoff test clean
 
-all: layout extract characterise
+all: layout extract characterise pages cdl comparison
 
 layout: $(GDS) $(BUILT_LEF)
 extract: $(EXTRACTED)
@@ -49,8 +54,32 @@ $(BUILD)/lef/thoxgrid_sites.lef: $(GENERATOR)
 $(EXTRACTED) &: $(GDS) $(BUILT_LEF) $(CELLS:%=cells/%.cdl) signoff/thoxgrid.toml
 	signoff extract signoff/thoxgrid.toml $(CELLS)
 
-$(BUILT_LIB) $(BUILT_V) &: $(EXTRACTED) $(CHAR_CELLS:%=$(BUILD)/lef/%.lef) $(wildcard char/*.py char/thoxchar/*.py) char/cells.toml signoff/thoxgrid.limits.toml
+$(BUILT_LIB) $(BUILT_V) &: $(EXTRACTED) $(CHAR_CELLS:%=$(BUILD)/lef/%.lef) $(wildcard char/*.py char/thoxchar/*.py) char/cells.toml char/edge.toml signoff/thoxgrid.limits.toml
 	python3 char/characterise.py $(CHAR_CELLS) --jobs $(JOBS)
+
+# ---------------------------------------------------------------------------
+# Datasheets and library CDL
+# ---------------------------------------------------------------------------
+pages: $(PAGES)
+cdl: $(LIBRARY_CDL)
+datasheets: $(PAGES) $(PICTURES)
+
+# One run writes every page, and only after all of them were read without a
+# fault, so a bad view leaves the previous pages in place.
+$(PAGES) &: $(BUILT_LIB) $(BUILT_LEF) $(CELLS:%=cells/%.cdl) $(CELLS:%=cells/%.recipe) signoff/thoxgrid.toml tools/datasheets.py tools/library_cdl.py $(wildcard char/thoxchar/*.py)
+	python3 tools/datasheets.py --out $(BUILD)/doc/cells --lib-dir $(BUILD)/lib --lef-dir $(BUILD)/lef $(CELLS)
+
+$(BUILD)/datasheets/%.png: $(BUILD)/gds/%.gds tools/layout_picture.py
+	python3 tools/layout_picture.py $< $@
+
+# The cell order is that of CELLS, so the Makefile is a source too.
+$(LIBRARY_CDL): $(CELLS:%=cells/%.cdl) tools/library_cdl.py Makefile
+	python3 tools/library_cdl.py --out $@ $(CELLS)
+
+comparison: $(COMPARISON)
+
+$(COMPARISON): $(BUILD)/lib/thoxgrid_tt_3p30V_25C.lib $(KIT_TYP_LIB) tools/comparison.py char/thoxchar/libread.py char/thoxchar/tables.py
+	python3 tools/comparison.py $@ --thoxgrid $(BUILD)/lib/thoxgrid_tt_3p30V_25C.lib --kit $(KIT_TYP_LIB)
 
 # ---------------------------------------------------------------------------
 # Block
@@ -68,10 +97,13 @@ rtl: layout $(BUILT_LIB)
 
 # Committed views follow the built ones
 views: all
-	mkdir -p lef lib verilog
+	mkdir -p lef lib verilog doc/cells cdl
 	cp $(BUILT_LEF) lef/
 	cp $(BUILT_LIB) lib/
 	cp $(BUILT_V) verilog/
+	cp $(PAGES) doc/cells/
+	cp $(LIBRARY_CDL) cdl/
+	cp $(COMPARISON) doc/
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -164,10 +164,13 @@ holds beyond its function.
 
 The Liberty views come from char/characterise.py on the netlists that
 ``signoff extract`` writes, at tt (3.3 V, 25 C) and ss (3.0 V, 125 C). The
-table gives the main figures of the characterisation of commit ce0d932 on
-2026-12-20, and for thx_dff_1 at its seed 8 layout that of commit 9cf1bc8: delays at 0.1 ns input slew and 4 fF load, interpolated in the
-tables, the mean input capacitance of each pin, and the mean leakage over
-the input states. The load axis of each table is that of thx_inv_1 times
+table gives the main figures of the characterisation with the driver edge of
+section 4.1, made by ``make characterise`` on 2026-12-20 in the main
+checkout at the working tree that followed commit ec4944d: delays at 0.1 ns
+input slew and 4 fF load, interpolated in the tables by
+tools/table_shift.py, the mean input capacitance of each pin, and the mean
+leakage over the input states. The page of each cell in doc/cells/ gives
+more points. The load axis of each table is that of thx_inv_1 times
 the cell's drive (4 for thx_inv_4, 2 for thx_buf_2, 0.5 for thx_nor2_1,
 whose output would otherwise leave the slew axis at ss, and 1 for the
 others).
@@ -184,50 +187,50 @@ others).
      - Leakage at tt (pW)
    * - thx_inv_1
      - A to Y
-     - 88, 54
-     - 117, 76
+     - 94, 57
+     - 125, 81
      - 3.3
      - 0.32
    * - thx_inv_4
      - A to Y
-     - 57, 30
-     - 74, 46
+     - 60, 31
+     - 77, 48
      - 13.6
      - 1.27
    * - thx_buf_2
      - A to X
-     - 120, 143
-     - 167, 202
+     - 126, 152
+     - 176, 213
      - 3.6
      - 0.95
    * - thx_nand2_1
      - A, B to Y
-     - 94, 78 and 105, 77
-     - 128, 112 and 144, 115
+     - 100, 82 and 113, 80
+     - 137, 119 and 154, 120
      - 3.4, 3.2
      - 0.32
    * - thx_nor2_1
      - A, B to Y
-     - 144, 62 and 148, 69
-     - 212, 86 and 227, 93
+     - 152, 65 and 153, 73
+     - 222, 91 and 232, 100
      - 3.5, 3.4
      - 0.34
    * - thx_mux2_1
      - A0, A1 to X
-     - 172, 222 and 173, 224
-     - 255, 337 and 256, 339
+     - 178, 232 and 179, 233
+     - 264, 347 and 265, 349
      - 4.3, 4.2
      - 1.12
    * - thx_mux2_1
      - S to X
-     - 242, 260
-     - 356, 399
+     - 248, 262
+     - 364, 404
      - 7.8
      -
    * - thx_dff_1
      - CLK to Q
-     - 404, 469
-     - 612, 717
+     - 412, 476
+     - 621, 726
      - CLK 2.7, D 3.4
      - 2.25
 
@@ -237,6 +240,92 @@ latch (doc/sdt.rst, section 4). On a multiplexer arc these were within
 The Verilog models carry one specify delay for each arc, taken at 0.1 ns
 and the third load of the typical table, or at the next heavier load where
 the slow corner's table does not reach that delay.
+
+4.1 Input edge
+--------------
+
+Every deck of the characteriser drives its inputs with the edge of a
+library cell rather than a straight ramp, as a cell's input is driven in a
+block. char/take_edge.py took the edge once from the extracted thx_inv_1 at
+tt, driving four thx_inv_1 inputs from a 0.1 ns ramp, averaged its falling
+and rising output, and wrote it to char/edge.toml in units of the 20% to
+80% time from the 50% point. Each input of a deck is that edge scaled to the
+table's slew. The edge starts 0.87 slews before its 50% point and ends 2.00
+slews after it, where a straight ramp spans 0.83 slews on either side. Both
+Liberty files carry the edge as normalized_driver_waveform, and the [models]
+waveform of signoff/thoxgrid.toml gives the same points, so that the arcs
+check simulates with it. The least pulse searches still shape their pulses
+as trapezoids of straight ramps, because a pulse shorter than its edges is
+built from the search's own variable there.
+
+The driver edge made the tables slower. The table below gives the move at
+0.1 ns input slew and 4 fF load at tt, one arc of each kind of cell, as
+``python3 tools/table_shift.py`` printed it for the Liberty of commit ec4944d
+(straight ramp) against that of section 4. A comparison of a straight-ramp
+characteriser with the kit's own tables had found it 3% fast at the median
+and up to 13% fast where input and output slews are alike, and the move
+here is of that size.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Arc
+     - Rise delay
+     - Fall delay
+     - Rise transition
+     - Fall transition
+   * - thx_inv_1, A to Y
+     - +6.7%
+     - +5.0%
+     - +8.6%
+     - +3.7%
+   * - thx_inv_4, A to Y
+     - +3.7%
+     - +5.3%
+     - +3.6%
+     - -0.3%
+   * - thx_buf_2, A to X
+     - +4.1%
+     - +6.1%
+     - +2.3%
+     - +3.1%
+   * - thx_nand2_1, A to Y
+     - +6.9%
+     - +4.9%
+     - +8.2%
+     - +4.9%
+   * - thx_nor2_1, A to Y
+     - +6.0%
+     - +4.7%
+     - +3.6%
+     - +4.6%
+   * - thx_mux2_1, S to X
+     - +2.2%
+     - +1.0%
+     - -0.1%
+     - +0.1%
+   * - thx_dff_1, CLK to Q
+     - +1.8%
+     - +1.5%
+     - -0.1%
+     - 0.0%
+   * - thx_sdtlat_1, G to Q
+     - +1.5%
+     - +1.0%
+     - 0.0%
+     - +0.1%
+   * - thx_sdtdff_1, CLK to Q
+     - +0.9%
+     - +0.9%
+     - +0.1%
+     - -0.1%
+
+A cell whose output follows its input within about one input slew moves
+most, because the edge's slow approach to the rail reaches the output's
+50% point. The sequential cells move by 1% to 2%, because their clock to
+output delay is many input slews long. Input capacitance and leakage did not
+move at their printed precision.
 
 5. Ties
 =======

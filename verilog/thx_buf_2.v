@@ -12,7 +12,7 @@ module thx_buf_2 (A, X);
 
   specify
     // cell_rise and cell_fall of thoxgrid_tt_3p30V_25C at 0.1 ns and 0.016 pF
-    (A => X) = (0.174, 0.185);
+    (A => X) = (0.179, 0.194);
   endspecify
 endmodule
 `endcelldefine

@@ -30,15 +30,15 @@ module thx_dff_1 (CLK, D, Q);
 
   specify
     // cell_rise and cell_fall of thoxgrid_tt_3p30V_25C at 0.1 ns and 0.04 pF
-    (posedge CLK => (Q +: D)) = (0.715, 0.666);
+    (posedge CLK => (Q +: D)) = (0.723, 0.673);
     // rise_constraint of thoxgrid_tt_3p30V_25C at 0.3 ns data and 0.3 ns clock slew
-    $setuphold(posedge CLK, posedge D, 0.150, -0.075, notifier, , , delayed_CLK, delayed_D);
+    $setuphold(posedge CLK, posedge D, 0.129, -0.047, notifier, , , delayed_CLK, delayed_D);
     // fall_constraint of thoxgrid_tt_3p30V_25C at 0.3 ns data and 0.3 ns clock slew
-    $setuphold(posedge CLK, negedge D, 0.143, 0.002, notifier, , , delayed_CLK, delayed_D);
+    $setuphold(posedge CLK, negedge D, 0.151, -0.005, notifier, , , delayed_CLK, delayed_D);
     // min_pulse_width rise_constraint (high pulse) of thoxgrid_tt_3p30V_25C at 0.3 ns
-    $width(posedge CLK, 0.321, 0, notifier);
+    $width(posedge CLK, 0.308, 0, notifier);
     // min_pulse_width fall_constraint (low pulse) of thoxgrid_tt_3p30V_25C at 0.3 ns
-    $width(negedge CLK, 0.396, 0, notifier);
+    $width(negedge CLK, 0.403, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -11,8 +11,8 @@ module thx_inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    // cell_rise and cell_fall of thoxgrid_tt_3p30V_25C at 0.1 ns and 0.003 pF
-    (A => Y) = (0.079, 0.048);
+    // cell_rise and cell_fall of thoxgrid_tt_3p30V_25C at 0.1 ns and 0.0025 pF
+    (A => Y) = (0.078, 0.045);
   endspecify
 endmodule
 `endcelldefine

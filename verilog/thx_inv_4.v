@@ -12,7 +12,7 @@ module thx_inv_4 (A, Y);
 
   specify
     // cell_rise and cell_fall of thoxgrid_tt_3p30V_25C at 0.1 ns and 0.012 pF
-    (A => Y) = (0.079, 0.047);
+    (A => Y) = (0.083, 0.049);
   endspecify
 endmodule
 `endcelldefine

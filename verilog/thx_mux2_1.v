@@ -14,11 +14,11 @@ module thx_mux2_1 (A0, A1, S, X);
 
   specify
     // cell_rise and cell_fall of thoxgrid_tt_3p30V_25C at 0.1 ns and 0.02 pF
-    (A0 => X) = (0.314, 0.326);
+    (A0 => X) = (0.320, 0.335);
     // cell_rise and cell_fall of thoxgrid_tt_3p30V_25C at 0.1 ns and 0.02 pF
-    (A1 => X) = (0.314, 0.328);
+    (A1 => X) = (0.321, 0.337);
     // cell_rise and cell_fall of thoxgrid_tt_3p30V_25C at 0.1 ns and 0.02 pF
-    (S => X) = (0.384, 0.364);
+    (S => X) = (0.390, 0.366);
   endspecify
 endmodule
 `endcelldefine

@@ -13,9 +13,9 @@ module thx_nand2_1 (A, B, Y);
 
   specify
     // cell_rise and cell_fall of thoxgrid_tt_3p30V_25C at 0.1 ns and 0.003 pF
-    (A => Y) = (0.085, 0.070);
-    // cell_rise and cell_fall of thoxgrid_tt_3p30V_25C at 0.1 ns and 0.0025 pF
-    (B => Y) = (0.092, 0.064);
+    (A => Y) = (0.090, 0.073);
+    // cell_rise and cell_fall of thoxgrid_tt_3p30V_25C at 0.1 ns and 0.003 pF
+    (B => Y) = (0.104, 0.071);
   endspecify
 endmodule
 `endcelldefine

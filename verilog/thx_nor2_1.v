@@ -13,9 +13,9 @@ module thx_nor2_1 (A, B, Y);
 
   specify
     // cell_rise and cell_fall of thoxgrid_tt_3p30V_25C at 0.1 ns and 0.00275 pF
-    (A => Y) = (0.123, 0.053);
+    (A => Y) = (0.131, 0.055);
     // cell_rise and cell_fall of thoxgrid_tt_3p30V_25C at 0.1 ns and 0.00275 pF
-    (B => Y) = (0.127, 0.061);
+    (B => Y) = (0.132, 0.064);
   endspecify
 endmodule
 `endcelldefine

@@ -30,15 +30,15 @@ module thx_sdtdff_1 (CLK, D, Q);
 
   specify
     // cell_rise and cell_fall of thoxgrid_tt_3p30V_25C at 0.1 ns and 0.035 pF
-    (posedge CLK => (Q +: D)) = (1.254, 1.066);
+    (posedge CLK => (Q +: D)) = (1.260, 1.072);
     // rise_constraint of thoxgrid_tt_3p30V_25C at 0.3 ns data and 0.3 ns clock slew
-    $setuphold(posedge CLK, posedge D, 2.233, -0.251, notifier, , , delayed_CLK, delayed_D);
+    $setuphold(posedge CLK, posedge D, 2.243, -0.262, notifier, , , delayed_CLK, delayed_D);
     // fall_constraint of thoxgrid_tt_3p30V_25C at 0.3 ns data and 0.3 ns clock slew
-    $setuphold(posedge CLK, negedge D, 2.202, -0.380, notifier, , , delayed_CLK, delayed_D);
+    $setuphold(posedge CLK, negedge D, 2.204, -0.396, notifier, , , delayed_CLK, delayed_D);
     // min_pulse_width rise_constraint (high pulse) of thoxgrid_tt_3p30V_25C at 0.3 ns
-    $width(posedge CLK, 0.396, 0, notifier);
+    $width(posedge CLK, 0.404, 0, notifier);
     // min_pulse_width fall_constraint (low pulse) of thoxgrid_tt_3p30V_25C at 0.3 ns
-    $width(negedge CLK, 1.090, 0, notifier);
+    $width(negedge CLK, 1.060, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -134,6 +134,16 @@ class IdealSearchTest(unittest.TestCase):
             search_limit(self.run_search("below", self.pulse_deck(reference, low, high, False)), low, high)
 
 
+def plateaus(pwl):
+    """Rail levels that a PWL source text visits, in order."""
+    levels = []
+    for volts in pwl[1::2]:
+        value = round(float(volts), 6)
+        if value in (0.0, 3.3) and (not levels or levels[-1] != value):
+            levels.append(value)
+    return levels
+
+
 class DeckTest(unittest.TestCase):
     def setUp(self):
         self.bench = Bench("thx_sdtdff_1", TYPICAL, "thx_sdtdff_1.spice", PORTS, "VDD", "VSS")
@@ -147,7 +157,8 @@ class DeckTest(unittest.TestCase):
 
     def test_setup_probe_raises_the_clock(self):
         text, _ = setup_search(self.bench, FLOP, self.held, False, 0.3, 0.3, 0.5, -1, 3, 0.0005)
-        self.assertRegex(text, r"alter @vclk\[pwl\] = \[ 0 0 \$&first 0 \$&second 3\.3 \]")
+        self.assertRegex(text, r"alter @vclk\[pwl\] = \[ 0 0 \$&edge0 0 \$&edge1 0\.033 .* \$&edge16 3\.3 \]")
+        self.assertRegex(text, r"let edge8 = [0-9.e-]+ \+ value \+ 0\n")
         self.assertIn("meas tran tout when v(q)=1.65 fall=last", text)
 
     def test_walk_stores_then_changes_the_data(self):
@@ -155,11 +166,11 @@ class DeckTest(unittest.TestCase):
         self.assertEqual(nodes, "state_010.nodes")
         clock = re.search(r"^vclk clk 0 pwl\((.*)\)$", text, re.M).group(1).split()
         data = re.search(r"^vd d 0 pwl\((.*)\)$", text, re.M).group(1).split()
-        self.assertEqual([round(float(volts), 6) for volts in clock[1::2]], [0, 0, 3.3, 3.3, 0])
-        self.assertEqual([round(float(volts), 6) for volts in data[1::2]], [0, 0, 3.3])
+        self.assertEqual(plateaus(clock), [0, 3.3, 0])
+        self.assertEqual(plateaus(data), [0, 3.3])
         text, _, _ = walk_deck(self.bench, FLOP, True, True, True)
         clock = re.search(r"^vclk clk 0 pwl\((.*)\)$", text, re.M).group(1).split()
-        self.assertEqual([round(float(volts), 6) for volts in clock[1::2]], [0, 0, 3.3])
+        self.assertEqual(plateaus(clock), [0, 3.3])
         self.assertRegex(text, r"(?m)^vd d 0 pwl\(0\.000000n 3\.3\)$")
 
     def test_data_energy_waits_for_the_chain(self):

@@ -11,9 +11,10 @@ import subprocess
 import tempfile
 import unittest
 
+from thoxchar import edge
 from thoxchar.corners import Corner
 from thoxchar.errors import CharacteriserError
-from thoxchar.latch import (CONSTRAINT_SLEWS_NS, HOLD_GLITCH, SEARCH_STEPS, SETTLED, Constraint, InputPower, Latch, Width,
+from thoxchar.latch import (wave_points, CONSTRAINT_SLEWS_NS, HOLD_GLITCH, SEARCH_STEPS, SETTLED, Constraint, InputPower, Latch, Width,
                             characterise_states, greatest, hold_search, pulse_search, read_latch, reference_deck,
                             reference_delay, search_limit, setup_search, stored, wave)
 from thoxchar.libread import parse_liberty, read_table
@@ -37,23 +38,30 @@ TAU_NS = 0.1
 GAIN = 40.0
 
 
-def charged(time_ns, ramp_ns, vdd=3.3):
-    """Node a after a data ramp of ramp_ns that starts at time 0."""
-    if time_ns <= 0:
-        return 0.0
-    if time_ns <= ramp_ns:
-        return vdd / ramp_ns * (time_ns - TAU_NS * (1 - math.exp(-time_ns / TAU_NS)))
-    return vdd - vdd * TAU_NS / ramp_ns * (math.exp(ramp_ns / TAU_NS) - 1) * math.exp(-time_ns / TAU_NS)
+def charged(time_ns, slew_ns, vdd=3.3):
+    """Node a after a driver edge of D centred at time 0: each bend of the
+    piecewise-linear edge starts a ramp whose RC response is exact."""
+    points = edge.edge_points(0.0, slew_ns, 0.0, vdd)
+    level, slope = 0.0, 0.0
+    for (start, low), (end, high) in zip(points, points[1:]):
+        change = (high - low) / (end - start) - slope
+        slope += change
+        elapsed = time_ns - start
+        if elapsed > 0:
+            level += change * (elapsed - TAU_NS * (1 - math.exp(-elapsed / TAU_NS)))
+    elapsed = time_ns - points[-1][0]
+    if elapsed > 0:
+        level -= slope * (elapsed - TAU_NS * (1 - math.exp(-elapsed / TAU_NS)))
+    return level
 
 
 def reaching(level, slew_ns):
     """Time from the data edge's 50% point until node a reaches level."""
-    ramp = slew_ns / 0.6
-    low, high = 0.0, 2.0
+    low, high = -edge.lead(slew_ns), 2.0
     for _ in range(60):
         middle = (low + high) / 2
-        low, high = (middle, high) if charged(middle, ramp) < level else (low, middle)
-    return high - ramp / 2
+        low, high = (middle, high) if charged(middle, slew_ns) < level else (low, middle)
+    return high
 
 
 # Node a at which Q is stored (within SETTLED of the rail) or moves by HOLD_GLITCH
@@ -158,10 +166,25 @@ class PickTest(unittest.TestCase):
 
 class WaveTest(unittest.TestCase):
     def test_pulse_shorter_than_its_edges(self):
-        # Ramps of 1 ns centred 0.5 ns apart reach half the supply and stay there.
+        # Edges of 0.6 ns slew centred 0.5 ns apart: the falling edge starts
+        # before the rising one has reached the rail, so the peak stays lower.
         text = wave(3.3, False, [(2.0, 0.6), (2.5, 0.6)])
-        points = [(float(time), float(volts)) for time, volts in re.findall(r"([\d.]+)n ([\d.]+)", text)]
-        self.assertEqual(points, [(0.0, 0.0), (1.5, 0.0), (2.0, 1.65), (2.5, 1.65), (3.0, 0.0)])
+        points = [(float(time), float(volts)) for time, volts in re.findall(r"([\d.]+)n ([\d.e-]+)", text)]
+        peak = max(volts for _, volts in points)
+        top = 3.3 * (edge.share_at(2.5 - edge.lead(0.6), 2.0, 0.6))
+        self.assertLess(peak, 3.3 * 0.95)
+        self.assertGreaterEqual(peak, top - 1e-6)
+        self.assertEqual(points[0], (0.0, 0.0))
+        self.assertEqual(points[-1][1], 0.0)
+        self.assertAlmostEqual(points[1][0], 2.0 - edge.lead(0.6), places=5)
+
+    def test_single_edge_crosses_half_at_its_middle(self):
+        points = wave_points(3.3, False, [(2.0, 0.3)])
+        middle = [time for time, volts in points if abs(volts - 1.65) < 1e-9]
+        self.assertEqual(middle, [2.0])
+        low = [time for time, volts in points if abs(volts - 0.2 * 3.3) < 1e-9]
+        high = [time for time, volts in points if abs(volts - 0.8 * 3.3) < 1e-9]
+        self.assertAlmostEqual(high[0] - low[0], 0.3, places=5)
 
     def test_edge_before_time_zero(self):
         with self.assertRaisesRegex(CharacteriserError, "before time zero"):
@@ -288,7 +311,7 @@ class LibertyTest(unittest.TestCase):
     def test_latch_read_back(self):
         library = libraries()[0]
         self.assertEqual([group.names[0] for group in library.find("lu_table_template")],
-                         ["delay_4x4", "constraint_template", "width_template"])
+                         ["delay_4x4", "driver_waveform_template", "constraint_template", "width_template"])
         cell = library.one("cell", "thx_sdtlat_1")
         latch = cell.one("latch")
         self.assertEqual(latch.names, ["IQ", "IQN"])

@@ -98,7 +98,7 @@ class TextTest(unittest.TestCase):
         text = library_text(CORNER, [cell([arc()]), cell([wide], "thx_inv_4")], "test")
         library = parse_liberty(text)
         names = [template.names[0] for template in library.find("lu_table_template")]
-        self.assertEqual(names, ["delay_2x2", "delay_3x2"])
+        self.assertEqual(names, ["delay_2x2", "delay_3x2", "driver_waveform_template"])
         energies = [template.names[0] for template in library.find("power_lut_template")]
         self.assertEqual(energies, ["energy_2x2", "energy_3x2"])
         template = library.one("lu_table_template", "delay_3x2")
@@ -106,6 +106,20 @@ class TextTest(unittest.TestCase):
         timing = library.one("cell", "thx_inv_4").one("pin", "Y").one("timing")
         self.assertEqual(timing.one("cell_rise").names, ["delay_3x2"])
         self.assertEqual(template_mismatches(library), [])
+
+    def test_driver_waveform(self):
+        library = parse_liberty(library_text(CORNER, [cell([arc()])], "test"))
+        waveform = library.one("normalized_driver_waveform")
+        slews = [float(value) for value in waveform.complex["index_1"][0][0].split(",")]
+        shares = [float(value) for value in waveform.complex["index_2"][0][0].split(",")]
+        self.assertEqual(slews, SLEWS_NS)
+        self.assertEqual((shares[0], shares[-1]), (0.0, 1.0))
+        rows = [[float(value) for value in row.split(",")] for row in waveform.complex["values"][0]]
+        for slew, row in zip(slews, rows):
+            middle = row[shares.index(0.5)]
+            self.assertEqual(row[0], 0.0)
+            self.assertAlmostEqual(row[shares.index(0.8)] - row[shares.index(0.2)], slew, delta=slew * 1e-3)
+            self.assertGreater(middle, 0.0)
 
     def test_template_counts(self):
         self.assertEqual(template_mismatches(parse_liberty(TEMPLATE_CASE % ("delay_2x2", "0.1, 0.2", ""))), [])

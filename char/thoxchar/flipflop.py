@@ -12,6 +12,7 @@ from .latch import (CONSTRAINT_SLEWS_NS, LATCH_OPTIONS, PRINT_STEP_NS, SEARCH_ST
                     deck_start, entry_table, greatest, pulse_search, reference_deck, reference_delay, search_deck,
                     rising_enable_arc, search_limits, seconds, timely_condition, transient_line, wave, whole_steps)
 from .logic import when_text
+from . import edge as driver
 from .measure import CAPACITANCE_SLEW_NS, RAMP_PER_SLEW, SETTLE_NS
 from .tables import LOADS_PF
 
@@ -99,7 +100,7 @@ def walk_deck(bench, flipflop, clock, data, level):
     """Stores level on a rising clock edge, takes the clock and the data to
     the state, and writes its node voltages."""
     vdd = bench.corner.vdd
-    capture = SETTLE_NS + WALK_SLEW_NS * RAMP_PER_SLEW / 2
+    capture = SETTLE_NS + driver.lead(WALK_SLEW_NS)
     change = capture + 2 * WALK_GAP_NS
     clock_edges = [(capture, WALK_SLEW_NS)] + ([] if clock else [(capture + WALK_GAP_NS, WALK_SLEW_NS)])
     drives = {flipflop.clock: wave(vdd, False, clock_edges),
@@ -122,7 +123,7 @@ def characterise_flipflop_capacitance(bench, flipflop, workers, held):
     """Data while the clock is low; the clock with data equal to the stored
     level, averaged over both levels."""
     vdd = bench.corner.vdd
-    edge = [(SETTLE_NS + CAPACITANCE_SLEW_NS * RAMP_PER_SLEW / 2, CAPACITANCE_SLEW_NS)]
+    edge = [(SETTLE_NS + driver.lead(CAPACITANCE_SLEW_NS), CAPACITANCE_SLEW_NS)]
     tag = f"{bench.cell}_{bench.corner.name}"
     decks, plans = [], []
     for rising in (True, False):
@@ -156,17 +157,15 @@ def setup_search(bench, flipflop, held, data_rising, data_slew, clock_slew, refe
     """Data edge, then the rising clock edge value ns later, which must store
     the new data with at most PUSH_OUT more delay than the reference."""
     vdd = bench.corner.vdd
-    data_half, clock_half = data_slew * RAMP_PER_SLEW / 2, clock_slew * RAMP_PER_SLEW / 2
-    data_time = SETTLE_NS + max(data_half, clock_half - low)
+    data_time = SETTLE_NS + max(driver.lead(data_slew), driver.lead(clock_slew) - low)
     drives = {flipflop.data: wave(vdd, not data_rising, [(data_time, data_slew)]),
               flipflop.clock: wave(vdd, False, [(data_time + high, clock_slew)])}
-    probe_lines = [f"let first = {seconds(data_time - clock_half)} + value",
-                   f"let second = {seconds(data_time + clock_half)} + value",
-                   f"alter @v{bench.node(flipflop.clock)}[pwl] = [ 0 0 $&first 0 $&second {vdd:g} ]"]
+    probe_lines = driver.alter_lines(f"v{bench.node(flipflop.clock)}", f"{seconds(data_time)} + value", clock_slew,
+                                     0.0, vdd)
     measures = storage_measures(bench, flipflop, data_rising)
     start = deck_start(bench, f"setup search, data {'rise' if data_rising else 'fall'}", drives,
                        held[(False, not data_rising, not data_rising)], flipflop.output, load, SEARCH_OPTIONS)
-    stop = max(data_time + data_half, data_time + high + clock_half) + SEARCH_TAIL_NS
+    stop = max(data_time + driver.tail(data_slew), data_time + high + driver.tail(clock_slew)) + SEARCH_TAIL_NS
     return search_deck(start, stop, low, high, probe_lines, measures,
                        timely_condition(vdd, data_rising, reference_ns), steps)
 
@@ -180,18 +179,16 @@ def hold_search(bench, flipflop, held, data_rising, data_slew, clock_slew, refer
     edge that the master passes on only partly."""
     vdd = bench.corner.vdd
     stored_rising = not data_rising
-    data_half, clock_half = data_slew * RAMP_PER_SLEW / 2, clock_slew * RAMP_PER_SLEW / 2
-    clock_time = SETTLE_NS + max(clock_half, data_half - low)
+    clock_time = SETTLE_NS + max(driver.lead(clock_slew), driver.lead(data_slew) - low)
     drives = {flipflop.data: wave(vdd, not data_rising, [(clock_time + high, data_slew)]),
               flipflop.clock: wave(vdd, False, [(clock_time, clock_slew)])}
     old, new = (0.0, vdd) if data_rising else (vdd, 0.0)
-    probe_lines = [f"let first = {seconds(clock_time - data_half)} + value",
-                   f"let second = {seconds(clock_time + data_half)} + value",
-                   f"alter @v{bench.node(flipflop.data)}[pwl] = [ 0 {old:g} $&first {old:g} $&second {new:g} ]"]
+    probe_lines = driver.alter_lines(f"v{bench.node(flipflop.data)}", f"{seconds(clock_time)} + value", data_slew,
+                                     old, new)
     measures = storage_measures(bench, flipflop, stored_rising)
     start = deck_start(bench, f"hold search, data {'rise' if data_rising else 'fall'}", drives,
                        held[(False, not data_rising, data_rising)], flipflop.output, load, SEARCH_OPTIONS)
-    stop = max(clock_time + clock_half, clock_time + high + data_half) + SEARCH_TAIL_NS
+    stop = max(clock_time + driver.tail(clock_slew), clock_time + high + driver.tail(data_slew)) + SEARCH_TAIL_NS
     return search_deck(start, stop, low, high, probe_lines, measures,
                        timely_condition(vdd, stored_rising, reference_ns), steps)
 

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 
 from .errors import CharacteriserError
 from .logic import when_text
+from . import edge as driver
 from .measure import (CAPACITANCE_SLEW_NS, RAMP_PER_SLEW, SETTLE_NS, ArcResult, edge_measures, simulate_points,
                       window_ns)
 from .tables import LOADS_PF, SLEWS_NS, refine
@@ -123,21 +124,20 @@ def read_latch(where, name, entry, inputs, outputs):
 
 def wave_points(vdd, high, edges):
     """(time in ns, volts) of a pin that starts at a rail and toggles at each
-    (50% time, slew) in ns.  Ramps that overlap add up, as in a pulse shorter
-    than its edges."""
-    ramps = []
+    (50% time, slew) in ns, with driver edges.  Edges that overlap add up, as
+    in a pulse shorter than its edges."""
+    toggles = []
     sign = -1 if high else 1
     for middle, slew in edges:
-        half = slew * RAMP_PER_SLEW / 2
-        ramps.append((middle - half, middle + half, sign))
+        toggles.append((middle, slew, sign))
         sign = -sign
-    times = sorted({0.0} | {round(time, 6) for start, end, _ in ramps for time in (start, end)})
+    times = sorted({0.0} | {round(time, 6) for middle, slew, _ in toggles for time in driver.edge_times(middle, slew)})
     if times[0] < 0:
         raise CharacteriserError(f"an input edge starts before time zero ({times[0]:g} ns)")
     points = []
     for time in times:
-        share = float(high) + sum(sign * min(max((time - start) / (end - start), 0.0), 1.0) for start, end, sign in ramps)
-        points.append((time, vdd * min(max(share, 0.0), 1.0)))
+        share = float(high) + sum(sign * driver.share_at(time, middle, slew) for middle, slew, sign in toggles)
+        points.append((time, round(vdd * min(max(share, 0.0), 1.0), 9)))
     return points
 
 
@@ -207,7 +207,7 @@ def latch_states(latch):
 def state_deck(bench, latch, enable, data, level):
     """Walks into a state and writes its node voltages."""
     vdd = bench.corner.vdd
-    close = SETTLE_NS + WALK_SLEW_NS * RAMP_PER_SLEW / 2
+    close = SETTLE_NS + driver.lead(WALK_SLEW_NS)
     change = close + WALK_GAP_NS
     drives = {pin: wave(vdd, level, [] if data == level else [(change, WALK_SLEW_NS)]) for pin in latch.data_pins}
     drives[latch.enable] = wave(vdd, True, [] if enable else [(close, WALK_SLEW_NS)])
@@ -312,8 +312,7 @@ def characterise_states(bench, latch, workers, states=None, walk_deck=state_deck
 
 def charge_deck(bench, title, drives, held, pins, rising):
     """Charge through each of pins over one edge that starts at SETTLE_NS."""
-    ramp = CAPACITANCE_SLEW_NS * RAMP_PER_SLEW
-    stop = whole_steps(SETTLE_NS + ramp + 3.0)
+    stop = whole_steps(SETTLE_NS + driver.span(CAPACITANCE_SLEW_NS) + 3.0)
     sign = -1 if rising else 1
     lines = bench.header(title, drives) + list(held) + [LATCH_OPTIONS, ".control", transient_line(stop)]
     keys = []
@@ -328,7 +327,7 @@ def characterise_latch_capacitance(bench, latch, workers, held):
     """Data pins while the latch is open; the enable with data equal to the
     stored level, averaged over both levels."""
     vdd = bench.corner.vdd
-    edge = [(SETTLE_NS + CAPACITANCE_SLEW_NS * RAMP_PER_SLEW / 2, CAPACITANCE_SLEW_NS)]
+    edge = [(SETTLE_NS + driver.lead(CAPACITANCE_SLEW_NS), CAPACITANCE_SLEW_NS)]
     decks, plans = [], []
     for rising in (True, False):
         drives = {pin: wave(vdd, not rising, edge) for pin in latch.data_pins}
@@ -384,7 +383,7 @@ def quiet_deck(bench, latch, held, pin_kind, rising, level, held_high=False, dat
         drives = {latch.enable: False}
         start_state = (False, not rising, level)
         final = (False, rising, level)
-    first = [(SETTLE_NS + SLEWS_NS[0] * RAMP_PER_SLEW / 2, SLEWS_NS[0])]
+    first = [(SETTLE_NS + driver.lead(SLEWS_NS[0]), SLEWS_NS[0])]
     drives.update({pin: wave(vdd, not rising, first) for pin in moving})
     title = f"{pin_kind} {'rise' if rising else 'fall'}, stored {int(level)}"
     lines = deck_start(bench, title, drives, held[start_state] if start_state else [], latch.output, load)
@@ -392,9 +391,9 @@ def quiet_deck(bench, latch, held, pin_kind, rising, level, held_high=False, dat
     keys = []
     tail = data_tail_ns if pin_kind == "data" else 0.0
     for index, slew in enumerate(SLEWS_NS):
-        ramp = slew * RAMP_PER_SLEW
+        ramp = driver.span(slew)
         stop = whole_steps(SETTLE_NS + ramp + window_ns(ramp, load) + tail)
-        lines += [alter_line(bench, pin, vdd, not rising, [(SETTLE_NS + ramp / 2, slew)]) for pin in moving]
+        lines += [alter_line(bench, pin, vdd, not rising, [(SETTLE_NS + driver.lead(slew), slew)]) for pin in moving]
         lines += [transient_line(stop),
                   f"meas tran charge integ i(vvdd) from={SETTLE_NS:g}n to={stop:.6g}n",
                   f"meas tran final find v({bench.node(latch.output)}) at={stop - 2 * PRINT_STEP_NS:.6g}n",
@@ -440,9 +439,9 @@ def interpolate(axis, values, point):
 def enable_deck(bench, latch, held, data_rising, slew_ns, loads_pf):
     """Opening edge of the enable with new data waiting, looped over the loads."""
     vdd = bench.corner.vdd
-    ramp = slew_ns * RAMP_PER_SLEW
+    ramp = driver.span(slew_ns)
     drives = {pin: data_rising for pin in latch.data_pins}
-    drives[latch.enable] = wave(vdd, False, [(SETTLE_NS + ramp / 2, slew_ns)])
+    drives[latch.enable] = wave(vdd, False, [(SETTLE_NS + driver.lead(slew_ns), slew_ns)])
     out = bench.node(latch.output)
     title = f"{latch.enable} rise to {latch.output} {'rise' if data_rising else 'fall'}, slew {slew_ns:g} ns"
     lines = deck_start(bench, title, drives, held[(False, data_rising, not data_rising)], latch.output, loads_pf[0])
@@ -499,7 +498,7 @@ def simulate_enable(bench, latch, held, points, workers, leakage, when_of, quiet
 def reference_deck(bench, latch, held, kind, data_rising, slew, load, options=LATCH_OPTIONS):
     """Delay with the enable held open (a data edge) or opened for good."""
     vdd = bench.corner.vdd
-    edge = [(SETTLE_NS + slew * RAMP_PER_SLEW / 2, slew)]
+    edge = [(SETTLE_NS + driver.lead(slew), slew)]
     if kind == "data":
         drives = {pin: wave(vdd, not data_rising, edge) for pin in latch.data_pins}
         drives[latch.enable] = True
@@ -510,7 +509,7 @@ def reference_deck(bench, latch, held, kind, data_rising, slew, load, options=LA
         state, pin = held[(False, data_rising, not data_rising)], latch.enable
     measures = (crossing_lines(bench, pin, "tin", data_rising or kind != "data", 1)
                 + crossing_lines(bench, latch.output, "tout", data_rising, "last"))
-    stop = SETTLE_NS + slew * RAMP_PER_SLEW + SEARCH_TAIL_NS
+    stop = SETTLE_NS + driver.span(slew) + SEARCH_TAIL_NS
     return single_deck(bench, f"{kind} reference, data {'rise' if data_rising else 'fall'}, slew {slew:g} ns", drives,
                        state, latch.output, load, stop, measures, ["tin", "tout"], options)
 
@@ -571,18 +570,16 @@ def timely_condition(vdd, high, reference_ns):
 def setup_search(bench, latch, data_rising, data_slew, enable_slew, reference_ns, low, high, load, steps=SEARCH_STEPS):
     """Data edge, then the closing edge of the enable value ns later."""
     vdd = bench.corner.vdd
-    data_half, enable_half = data_slew * RAMP_PER_SLEW / 2, enable_slew * RAMP_PER_SLEW / 2
-    data_time = SETTLE_NS + max(data_half, enable_half - low)
+    data_time = SETTLE_NS + max(driver.lead(data_slew), driver.lead(enable_slew) - low)
     drives = {pin: wave(vdd, not data_rising, [(data_time, data_slew)]) for pin in latch.data_pins}
     drives[latch.enable] = wave(vdd, True, [(data_time + high, enable_slew)])
-    probe_lines = [f"let first = {seconds(data_time - enable_half)} + value",
-                   f"let second = {seconds(data_time + enable_half)} + value",
-                   f"alter @v{bench.node(latch.enable)}[pwl] = [ 0 {vdd:g} $&first {vdd:g} $&second 0 ]"]
+    probe_lines = driver.alter_lines(f"v{bench.node(latch.enable)}", f"{seconds(data_time)} + value", enable_slew,
+                                     vdd, 0.0)
     measures = (crossing_lines(bench, latch.data, "tin", data_rising, 1)
                 + crossing_lines(bench, latch.output, "tout", data_rising, "last")
                 + [f"meas tran final find v({bench.node(latch.output)}) at=LASTn"])
     start = deck_start(bench, f"setup search, data {'rise' if data_rising else 'fall'}", drives, [], latch.output, load)
-    stop = max(data_time + data_half, data_time + high + enable_half) + SEARCH_TAIL_NS
+    stop = max(data_time + driver.tail(data_slew), data_time + high + driver.tail(enable_slew)) + SEARCH_TAIL_NS
     return search_deck(start, stop, low, high, probe_lines, measures,
                        timely_condition(vdd, data_rising, reference_ns), steps)
 
@@ -592,20 +589,19 @@ def hold_search(bench, latch, data_rising, data_slew, enable_slew, low, high, lo
     while the output moves by at most HOLD_GLITCH of VDD beyond its move with
     the data edge at high, where only coupling moves it."""
     vdd = bench.corner.vdd
-    data_half, enable_half = data_slew * RAMP_PER_SLEW / 2, enable_slew * RAMP_PER_SLEW / 2
-    enable_time = SETTLE_NS + max(enable_half, data_half - low)
+    enable_time = SETTLE_NS + max(driver.lead(enable_slew), driver.lead(data_slew) - low)
     drives = {pin: wave(vdd, not data_rising, [(enable_time + high, data_slew)]) for pin in latch.data_pins}
     drives[latch.enable] = wave(vdd, True, [(enable_time, enable_slew)])
     old, new = (0.0, vdd) if data_rising else (vdd, 0.0)
-    probe_lines = [f"let first = {seconds(enable_time - data_half)} + value",
-                   f"let second = {seconds(enable_time + data_half)} + value"]
-    probe_lines += [f"alter @v{bench.node(pin)}[pwl] = [ 0 {old:g} $&first {old:g} $&second {new:g} ]"
-                    for pin in latch.data_pins]
+    probe_lines = []
+    for index, pin in enumerate(latch.data_pins):
+        probe_lines += driver.alter_lines(f"v{bench.node(pin)}", f"{seconds(enable_time)} + value", data_slew, old, new,
+                                          f"data{index}_")
     out = bench.node(latch.output)
     measures = [f"meas tran top max v({out}) from=0n to=STOPn", f"meas tran bottom min v({out}) from=0n to=STOPn"]
     moved = "top" if data_rising else f"{vdd:g} - bottom"
     start = deck_start(bench, f"hold search, data {'rise' if data_rising else 'fall'}", drives, [], latch.output, load)
-    stop = max(enable_time + enable_half, enable_time + high + data_half) + SEARCH_TAIL_NS
+    stop = max(enable_time + driver.tail(enable_slew), enable_time + high + driver.tail(data_slew)) + SEARCH_TAIL_NS
     return search_deck(start, stop, low, high, probe_lines, measures, f"{moved} <= allowed", steps,
                        (moved, HOLD_GLITCH * vdd))
 

@@ -7,6 +7,7 @@ import os
 import threading
 from concurrent.futures import ThreadPoolExecutor, wait
 
+from . import edge as driver
 from .corners import model_lines
 from .errors import CharacteriserError, TimestepAbort
 from .logic import input_vectors, sensitizing_states, timing_sense, when_text
@@ -14,7 +15,7 @@ from .spice import run_deck
 from .tables import SLEWS_NS, LOADS_PF, refine, worst
 
 SETTLE_NS = 1.0
-RAMP_PER_SLEW = 1 / 0.6        # a straight ramp whose 20% to 80% time is the slew
+RAMP_PER_SLEW = 1 / 0.6        # a straight ramp whose 20% to 80% time is the slew, for time steps
 FALLBACK_SCALE = 0.25           # largest step after a timestep abort
 
 # A tie cell has no path between its supplies, and ngspice gives it a supply
@@ -104,11 +105,12 @@ class Bench:
                 lines.append(f"v{self.node(pin)} {self.node(pin)} 0 {vdd if level else 0:g}")
         return lines
 
-    def ramp(self, rising, ramp_ns):
+    def edge(self, rising, slew_ns):
+        """Driver edge that starts at SETTLE_NS."""
         vdd = self.corner.vdd
         first, last = (0, vdd) if rising else (vdd, 0)
-        start = SETTLE_NS
-        return f"pwl(0 {first:g} {start:g}n {first:g} {start + ramp_ns:.6g}n {last:g})"
+        points = driver.edge_points(SETTLE_NS + driver.lead(slew_ns), slew_ns, first, last)
+        return f"pwl(0 {first:g} " + " ".join(f"{time:.6f}n {volts:.6g}" for time, volts in points) + ")"
 
 
 def transient_step(ramp_ns):
@@ -122,10 +124,10 @@ def timing_deck(bench, pin, rising, side, output, output_rises, slew_ns, loads_p
     step) replace the default fine steps.  largest_scale shrinks the
     largest step."""
     vdd = bench.corner.vdd
-    ramp = slew_ns * RAMP_PER_SLEW
+    ramp = driver.span(slew_ns)
     drives = dict(side)
     for name in (pin, *together):
-        drives[name] = bench.ramp(rising, ramp)
+        drives[name] = bench.edge(rising, slew_ns)
     out = bench.node(output)
     edge = "rise" if output_rises else "fall"
     lines = bench.header(f"{pin} {'rise' if rising else 'fall'} to {output} {edge}, slew {slew_ns:g} ns", drives)
@@ -138,7 +140,7 @@ def timing_deck(bench, pin, rising, side, output, output_rises, slew_ns, loads_p
         # ngspice 45 aborts the second transient of a session with 'timestep
         # too small' at its stop time unless the largest step is held to half
         # the print step, and the stop time is a whole number of steps.
-        step = numerics[1] if numerics else transient_step(ramp)
+        step = numerics[1] if numerics else transient_step(slew_ns * RAMP_PER_SLEW)
         largest = (numerics[2] if numerics else step / 2) * largest_scale
         stop = math.ceil((SETTLE_NS + ramp + window_ns(ramp, load)) / step) * step
         lines += [f"alter cload {load:g}p", f"tran {step:.6g}n {stop:.6g}n 0 {largest:.6g}n"]
@@ -194,10 +196,10 @@ def leakage_deck(bench, inputs):
 
 def capacitance_deck(bench, pin, rising, side):
     """Charge drawn through the input over one edge."""
-    ramp = CAPACITANCE_SLEW_NS * RAMP_PER_SLEW
+    ramp = driver.span(CAPACITANCE_SLEW_NS)
     drives = dict(side)
-    drives[pin] = bench.ramp(rising, ramp)
-    step = round(ramp / 40, 4)
+    drives[pin] = bench.edge(rising, CAPACITANCE_SLEW_NS)
+    step = round(CAPACITANCE_SLEW_NS * RAMP_PER_SLEW / 40, 4)
     stop = math.ceil((SETTLE_NS + ramp + 3.0) / step) * step
     sign = -1 if rising else 1
     lines = bench.header(f"{pin} {'rise' if rising else 'fall'} capacitance", drives)

@@ -1,0 +1,304 @@
+/*
+ * ---------------------------------------------------------------------------
+ * nokit_typ.lib
+ * Gates whose slowest arc comes first or last
+ * ---------------------------------------------------------------------------
+ */
+library (nokit_typ) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  leakage_power_unit : "1pW";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  slew_derate_from_library : 1;
+  default_cell_leakage_power : 0;
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.05, 0.2, 0.5");
+    index_2 ("0.002, 0.02, 0.05");
+  }
+  power_lut_template (energy_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.05, 0.2, 0.5");
+    index_2 ("0.002, 0.02, 0.05");
+  }
+  lu_table_template (load_first_3x3) {
+    variable_1 : total_output_net_capacitance;
+    variable_2 : input_net_transition;
+    index_1 ("0.002, 0.02, 0.05");
+    index_2 ("0.05, 0.2, 0.5");
+  }
+  cell (nokit_nand2_a) {
+    area : 7.2576;
+    cell_leakage_power : 80.5;
+    pin (A) {
+      direction : input;
+      capacitance : 0.003;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0025;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A & B)";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.5");
+          index_2 ("0.002, 0.02, 0.05");
+          values ( \
+            "0.053, 0.125, 0.245", \
+            "0.128, 0.2, 0.32", \
+            "0.278, 0.35, 0.47" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.5");
+          index_2 ("0.002, 0.02, 0.05");
+          values ( \
+            "0.031, 0.085, 0.175", \
+            "0.076, 0.13, 0.22", \
+            "0.166, 0.22, 0.31" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.5");
+          index_2 ("0.002, 0.02, 0.05");
+          values ( \
+            "0.043, 0.115, 0.235", \
+            "0.118, 0.19, 0.31", \
+            "0.268, 0.34, 0.46" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.5");
+          index_2 ("0.002, 0.02, 0.05");
+          values ( \
+            "0.041, 0.095, 0.185", \
+            "0.086, 0.14, 0.23", \
+            "0.176, 0.23, 0.32" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.5");
+          index_2 ("0.002, 0.02, 0.05");
+          values ( \
+            "0.0047, 0.0065, 0.0095", \
+            "0.0062, 0.008, 0.011", \
+            "0.0092, 0.011, 0.014" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.5");
+          index_2 ("0.002, 0.02, 0.05");
+          values ( \
+            "0.0027, 0.0045, 0.0075", \
+            "0.0042, 0.006, 0.009", \
+            "0.0072, 0.009, 0.012" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.5");
+          index_2 ("0.002, 0.02, 0.05");
+          values ( \
+            "0.0037, 0.0055, 0.0085", \
+            "0.0052, 0.007, 0.01", \
+            "0.0082, 0.01, 0.013" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.5");
+          index_2 ("0.002, 0.02, 0.05");
+          values ( \
+            "0.0057, 0.0075, 0.0105", \
+            "0.0072, 0.009, 0.012", \
+            "0.0102, 0.012, 0.015" \
+          );
+        }
+      }
+    }
+  }
+  cell (nokit_nand2_b) {
+    area : 7.2576;
+    cell_leakage_power : 80.5;
+    pin (A) {
+      direction : input;
+      capacitance : 0.003;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0025;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A & B)";
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.5");
+          index_2 ("0.002, 0.02, 0.05");
+          values ( \
+            "0.043, 0.115, 0.235", \
+            "0.118, 0.19, 0.31", \
+            "0.268, 0.34, 0.46" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.5");
+          index_2 ("0.002, 0.02, 0.05");
+          values ( \
+            "0.041, 0.095, 0.185", \
+            "0.086, 0.14, 0.23", \
+            "0.176, 0.23, 0.32" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.5");
+          index_2 ("0.002, 0.02, 0.05");
+          values ( \
+            "0.053, 0.125, 0.245", \
+            "0.128, 0.2, 0.32", \
+            "0.278, 0.35, 0.47" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.5");
+          index_2 ("0.002, 0.02, 0.05");
+          values ( \
+            "0.031, 0.085, 0.175", \
+            "0.076, 0.13, 0.22", \
+            "0.166, 0.22, 0.31" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.5");
+          index_2 ("0.002, 0.02, 0.05");
+          values ( \
+            "0.0037, 0.0055, 0.0085", \
+            "0.0052, 0.007, 0.01", \
+            "0.0082, 0.01, 0.013" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.5");
+          index_2 ("0.002, 0.02, 0.05");
+          values ( \
+            "0.0057, 0.0075, 0.0105", \
+            "0.0072, 0.009, 0.012", \
+            "0.0102, 0.012, 0.015" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.5");
+          index_2 ("0.002, 0.02, 0.05");
+          values ( \
+            "0.0047, 0.0065, 0.0095", \
+            "0.0062, 0.008, 0.011", \
+            "0.0092, 0.011, 0.014" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.5");
+          index_2 ("0.002, 0.02, 0.05");
+          values ( \
+            "0.0027, 0.0045, 0.0075", \
+            "0.0042, 0.006, 0.009", \
+            "0.0072, 0.009, 0.012" \
+          );
+        }
+      }
+    }
+  }
+  cell (nokit_inv_1) {
+    area : 5.4432;
+    cell_leakage_power : 0.25;
+    pin (A) {
+      direction : input;
+      capacitance : 0.003;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (load_first_3x3) {
+          index_1 ("0.002, 0.02, 0.05");
+          index_2 ("0.05, 0.2, 0.5");
+          values ( \
+            "0.053, 0.128, 0.278", \
+            "0.125, 0.2, 0.35", \
+            "0.245, 0.32, 0.47" \
+          );
+        }
+        cell_fall (load_first_3x3) {
+          index_1 ("0.002, 0.02, 0.05");
+          index_2 ("0.05, 0.2, 0.5");
+          values ( \
+            "0.031, 0.076, 0.166", \
+            "0.085, 0.13, 0.22", \
+            "0.175, 0.22, 0.31" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.5");
+          index_2 ("0.002, 0.02, 0.05");
+          values ( \
+            "0.0047, 0.0065, 0.0095", \
+            "0.0062, 0.008, 0.011", \
+            "0.0092, 0.011, 0.014" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.5");
+          index_2 ("0.002, 0.02, 0.05");
+          values ( \
+            "0.0027, 0.0045, 0.0075", \
+            "0.0042, 0.006, 0.009", \
+            "0.0072, 0.009, 0.012" \
+          );
+        }
+      }
+    }
+  }
+}

@@ -1,0 +1,10 @@
+* ---------------------------------------------------------------------------
+* thx_inv_1.cdl
+* Inverter with a resistor among its devices
+* ---------------------------------------------------------------------------
+.SUBCKT thx_inv_1 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_hv_nmos w=0.64u l=0.45u
+MP0 Y A VDD VDD sg13_hv_pmos w=0.93u l=0.45u
+R0 Y VSS 1k
+.ENDS

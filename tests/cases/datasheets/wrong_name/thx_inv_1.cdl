@@ -1,0 +1,9 @@
+* ---------------------------------------------------------------------------
+* thx_inv_1.cdl
+* Inverter whose .SUBCKT carries another cell's name
+* ---------------------------------------------------------------------------
+.SUBCKT thx_inv_2 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_hv_nmos w=0.64u l=0.45u
+MP0 Y A VDD VDD sg13_hv_pmos w=0.93u l=0.45u
+.ENDS

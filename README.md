@@ -36,11 +36,15 @@ block/event_counter is in every test run.
 | thx_tielo | 3 | 1.44 | LO = 0, through an NMOS |
 
 doc/cells.rst is the datasheet of the core cells, with each width beside
-the kit's thin-oxide counterpart and the rule that makes it wider.
+the kit's thin-oxide counterpart and the rule that makes it wider, and
+doc/cells/ holds a generated page for every cell. doc/comparison.rst puts
+each cell beside its kit counterpart at one slew and load.
 Timing and power are in lib/thoxgrid_tt_3p30V_25C.lib and
 lib/thoxgrid_ss_3p00V_125C.lib, written by char/characterise.py with
-ngspice on the extracted netlists, and the Verilog models with specify
-delays from those tables are in verilog/. The sign-off's arcs check has no
+ngspice on the extracted netlists, each input driven with the edge of
+thx_inv_1 (doc/cells.rst, section 4.1), and the Verilog models with specify
+delays from those tables are in verilog/. cdl/thoxgrid.cdl holds every
+cell's schematic. The sign-off's arcs check has no
 arc to simulate on a tie cell, so benches/ties.py, run by the unit tests,
 checks the ties' level, leakage and recovery from a coupled edge. The latch model carries timing
 checks with a notifier and delayed nets, as the kit's models do. Icarus
@@ -52,17 +56,19 @@ doc/design_review.rst.
 
 ## 2. Commands
 
-Five make targets build and test the library. On a prepared machine (see
+Six make targets build and test the library. On a prepared machine (see
 below), `make` and `make test` take a clean clone to the sign-off verdict,
-and `make block`, `make rtl` and `make views` run one step of it.
+and `make block`, `make rtl`, `make datasheets` and `make views` run one
+step of it.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the generator (build/generator), every cell's GDS (build/gds) and LEF (build/lef), the extracted netlists (build/extracted, from `signoff extract`), and the Liberty and Verilog views (build/lib, build/verilog) |
+| `make` | builds the generator (build/generator), every cell's GDS (build/gds) and LEF (build/lef), the extracted netlists (build/extracted, from `signoff extract`), the Liberty and Verilog views (build/lib, build/verilog), the datasheet pages (build/doc/cells), the library CDL (build/cdl) and the comparison with the kit (build/doc/comparison.rst) |
 | `make test` | the above, the block flow, the RTL design, the unit tests (ctest, the unittest cases of the characteriser, the platform, the block, the benches and the tools, the gate-level tests, the mapping of RTL at tt and ss), the whole `signoff run signoff/thoxgrid.toml`, and a print of signoff/pending |
 | `make block` | places and routes thx_cfgreg16 with OpenROAD-flow-scripts into build/block (6_final.odb, 6_final.gds, 6_final.v), reading the LEF, GDS and Liberty of build/, which it builds first where they are out of date, and prints the flow's wall and processor time |
 | `make rtl` | synthesises, places and routes the event counter from RTL twice, plain and hardened, into build/event_counter/plain and build/event_counter/hardened, and prints each run's wall and processor time |
-| `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, to be committed with the change that moved them |
+| `make datasheets` | draws each cell's layout from build/gds into build/datasheets/NAME.png with KLayout, for the pictures of the datasheet pages |
+| `make views` | copies the built LEF, Liberty, Verilog, datasheet pages, library CDL and comparison into lef/, lib/, verilog/, doc/cells/, cdl/ and doc/, to be committed with the change that moved them |
 
 The machine must provide the items below. tools/setup.sh checks each of
 them and stops with a message naming the one that is missing, except the
@@ -100,12 +106,12 @@ compares.
 |---|---|
 | generator/ | C++17 generator (CMake, Boost.Polygon) and its unit tests |
 | cells/ | CDL schematic and recipe of each cell |
-| char/ | characteriser and Verilog writer (Python), its cell table and tests |
-| lef/, lib/, verilog/ | committed views |
+| char/ | characteriser and Verilog writer (Python), its cell table, the driver edge of every deck (edge.toml, taken by take_edge.py) and tests |
+| lef/, lib/, verilog/, cdl/ | committed views; cdl/thoxgrid.cdl holds every cell's schematic, as the kit ships its CDL |
 | signoff/ | thoxgrid.toml, the locked thoxgrid.limits.toml, pending |
 | platform/ | the library's OpenROAD-flow-scripts platform (configuration, tracks, power grid, tap columns, and the tap fit, rail parity and antenna checks) and the checks' tests, usable by any block |
 | block/ | thx_cfgreg16 netlist, constraints, testbench, design configuration and gate-level test; event_counter/, the RTL design with its testbench |
 | benches/ | own benches and their tests: twin separation and keep-apart distances on the GDS (twins.py), setup record of the SDT latch (sdt_setup.py), D2 chain margin of the SDT flip-flop (d2.py), its response to late D changes (late_change.py) and the wiring of its storage nodes from the extraction (wiring.py) |
-| doc/ | template.rst, generator.rst, sdt.rst, block.rst, design_review.rst |
+| doc/ | template.rst, generator.rst, cells.rst, sdt.rst, block.rst, design_review.rst, comparison.rst (each cell beside its kit counterpart), cells/ (one generated page a cell) |
 | tests/ | cases/ (the project's own test inputs), faults/ (deliberate test bugs that the sign-off run applies to a copy) |
-| tools/ | set-up check, CI stage timer, the mapping check of RTL onto the Liberty files (map_design.py), and their tests |
+| tools/ | set-up check, CI stage timer, the mapping check of RTL onto the Liberty files (map_design.py), the writers of the datasheet pages, the layout pictures, the library CDL and the comparison with the kit, a reader of one table point of two Liberty files (table_shift.py), and their tests |
