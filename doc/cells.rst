@@ -258,6 +258,11 @@ check simulates with it. The least pulse searches still shape their pulses
 as trapezoids of straight ramps, because a pulse shorter than its edges is
 built from the search's own variable there.
 
+The d2 bench and the late-change bench of doc/sdt.rst build their inputs
+with the same functions, so they drive the driver edge as well. The figures
+of doc/sdt.rst sections 6.4 and 6.5 come from the runs that they name, made
+with straight ramps before this change.
+
 The driver edge made the tables slower. The table below gives the move at
 0.1 ns input slew and 4 fF load at tt, one arc of each kind of cell, as
 ``python3 tools/table_shift.py`` printed it for the Liberty of commit ec4944d

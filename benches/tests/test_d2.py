@@ -73,6 +73,25 @@ def filled(name, netlist):
 # Arithmetic
 # ---------------------------------------------------------------------------
 
+
+def pwl_points(text, source):
+    """(time in ns, volts) of one PWL source of a deck."""
+    body = re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", text, re.M).group(1).split()
+    return [(float(time.rstrip("n")), float(volts)) for time, volts in zip(body[::2], body[1::2])]
+
+
+def source_levels(text, source, level=1.65):
+    """First and last level of a source, and the times at which it stands at level."""
+    points = pwl_points(text, source)
+    return (points[0][1], points[-1][1]), [round(time, 6) for time, volts in points if abs(volts - level) < 1e-9]
+
+
+def twenty_to_eighty(text, source):
+    points = pwl_points(text, source)
+    swing = max(volts for _, volts in points)
+    low = [time for time, volts in points if abs(volts - 0.2 * swing) < 1e-9 or abs(volts - 0.8 * swing) < 1e-9]
+    return low[1] - low[0]
+
 class OpenFiguresTest(unittest.TestCase):
     def test_gap_and_chain(self):
         figures = d2.open_figures(crossings(), "010")
@@ -201,12 +220,14 @@ class DeckTest(unittest.TestCase):
     def test_glitch_senses(self):
         high, _ = d2.open_deck(self.deck, "010")
         low, _ = d2.open_deck(self.deck, "101")
-        self.assertIn("vdlead dlead 0 pwl(0.000000n 0 0.483333n 0 0.516667n 3.3)", high)
-        self.assertIn("vdtrail dtrail 0 pwl(0.000000n 3.3 0.783333n 3.3 0.816667n 0)", high)
+        # Driver edges of 20 ps, 50% points 300 ps apart
+        self.assertEqual(source_levels(high, "vdlead"), ((0.0, 3.3), [0.5]))
+        self.assertEqual(source_levels(high, "vdtrail"), ((3.3, 0.0), [0.8]))
+        self.assertEqual(source_levels(low, "vdlead"), ((3.3, 0.0), [0.5]))
+        self.assertEqual(source_levels(low, "vdtrail"), ((0.0, 3.3), [0.8]))
+        self.assertAlmostEqual(twenty_to_eighty(high, "vdlead"), d2.EDGE_SLEW_NS, places=5)
         self.assertIn("meas tran a_end when v(xtrail.m_a)=1.65 rise=1", high)
         self.assertIn("meas tran b_start when v(xlead.m_b)=1.65 fall=1", high)
-        self.assertIn("vdlead dlead 0 pwl(0.000000n 3.3 0.483333n 3.3 0.516667n 0)", low)
-        self.assertIn("vdtrail dtrail 0 pwl(0.000000n 0 0.783333n 0 0.816667n 3.3)", low)
         self.assertIn("meas tran a_end when v(xtrail.m_a)=1.65 fall=1", low)
         self.assertIn("meas tran b_start when v(xlead.m_b)=1.65 rise=1", low)
 

@@ -5,6 +5,7 @@
 import contextlib
 import io
 import os
+import re
 import sys
 import tempfile
 import unittest
@@ -58,6 +59,13 @@ def run(argv):
 # ---------------------------------------------------------------------------
 # Decisions
 # ---------------------------------------------------------------------------
+
+
+def middles(text, source, level=1.65):
+    """Times at which a PWL source of a deck stands at half the supply."""
+    body = re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", text, re.M).group(1).split()
+    return [round(float(time.rstrip("n")), 6) for time, volts in zip(body[::2], body[1::2])
+            if abs(float(volts) - level) < 1e-9]
 
 class OutcomeTest(unittest.TestCase):
     def test_q_takes_the_new_d(self):
@@ -198,10 +206,10 @@ class DeckTest(unittest.TestCase):
     def test_data_waves(self):
         old, _ = late_change.point_deck(self.deck, "rise", "old", -40, 10.5)
         new, keys = late_change.point_deck(self.deck, "fall", "new", 4, 10.5)
-        self.assertIn("vd d 0 pwl(0.000000n 0 8.250000n 0 8.750000n 3.3)", old)
-        self.assertIn("vd d 0 pwl(0.000000n 0 1.250000n 0 1.750000n 3.3 10.450000n 3.3 10.950000n 0)", new)
-        self.assertIn("vclk clk 0 pwl(0.000000n 0 0.750000n 0 1.250000n 3.3 2.750000n 3.3 3.250000n 0 "
-                      "10.250000n 0 10.750000n 3.3)", old)
+        # Driver edges, listed by their 50% points
+        self.assertEqual(middles(old, "vd"), [8.5])
+        self.assertEqual(middles(new, "vd"), [1.5, 10.7])
+        self.assertEqual(middles(old, "vclk"), [1.0, 3.0, 10.5])
         self.assertIn("meas tran q_second when v(q)=1.65 cross=2 td=10.25n", old)
         self.assertIn("tran 0.02n 16.75n 0 0.01n", old)
         self.assertIn("tran 0.02n 16.95n 0 0.01n", new)
