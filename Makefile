@@ -124,6 +124,7 @@ test:
 	@python3 tools/stage.py "generator, all cells" $(MAKE) --no-print-directory layout
 	@python3 tools/stage.py "extraction" $(MAKE) --no-print-directory extract
 	@python3 tools/stage.py "characterisation" $(MAKE) --no-print-directory characterise
+	@python3 tools/stage.py "datasheets and views" $(MAKE) --no-print-directory pages cdl comparison
 	@python3 tools/stage.py "block flow" $(MAKE) --no-print-directory block
 	@python3 tools/stage.py "RTL design" $(MAKE) --no-print-directory rtl
 	@python3 tools/stage.py "unit tests" $(MAKE) --no-print-directory unit

@@ -196,7 +196,11 @@ The first round of the design review found the nine cases in the table below.
        still work as a flip-flop (section 11).
      - Fault d2_chain_bypassed, or a listed miss if the glitch test does not
        catch it.
-     - Not built yet. It comes with thx_sdtdff_1 and the glitch bench.
+     - Listed miss. The copy with two minimum inverters still works as a
+       flip-flop (logic and lvs pass) and holds every 300 ps glitch on the
+       extracted cell, so spec:glitch_sdt passes on it; its widest held
+       glitch falls to 390.0 ps at tt, and its entry on spec:d2_margin is
+       caught (-560.2 ps at tt, -719.5 ps at ss). doc/sdt.rst, section 6.9.
    * - R7
      - Medium
      - With D2 wired to D1 the master stores a 300 ps glitch only within about
@@ -205,7 +209,11 @@ The first round of the design review found the nine cases in the table below.
      - Glitch phases are 20 ps apart (section 8.2). Their range was widened
        later under D1.
      - Fault d2_wired_to_d1.
-     - Not built yet. It comes with thx_sdtdff_1 and the glitch bench.
+     - Listed miss. The phases are 20 ps apart, but on the extracted cell
+       the master's setup with D2 on D1 is 605.5 ps at tt, longer than the
+       glitch, so the copy stores no 300 ps glitch at any phase and
+       spec:glitch_sdt passes; its entry on spec:d2_margin is caught
+       (-1041.7 ps at tt, -1478.5 ps at ss). doc/sdt.rst, section 6.9.
    * - R8
      - Medium
      - Under a layout fault the sign-off command probes only nets labelled in
@@ -261,7 +269,11 @@ reviewer of those sections found the four cases in the table below.
        before the edge to 100 ps after it. Both faults also get an entry on
        spec:d2_margin (sections 8.2 and 11).
      - Faults d2_wired_to_d1 and d2_chain_bypassed.
-     - Not built yet. It comes with thx_sdtdff_1 and the glitch bench.
+     - In part. The phases start 1000 ps before the edge at tt and 1300 ps
+       at ss (the measured setup, inverter and glitch gave 896 ps and
+       1207 ps), and both faults fail spec:d2_margin. Neither fails
+       spec:glitch_sdt on the extracted cell, because the faulty master's
+       setup exceeds the glitch, so both glitch entries are listed misses.
    * - D2
      - High
      - At tt with an 1125 ps chain no width up to about one clock period is
@@ -271,7 +283,10 @@ reviewer of those sections found the four cases in the table below.
        straddles the edge, capped at the chain delay plus 300 ps, and the
        search is budgeted (sections 8.2 and 12).
      - Run time of the glitch bench in CI.
-     - Not built yet. It comes with the glitch bench.
+     - In this landing. Six bisection probes at each of six phases before
+       the straddling one; the bench took 245 s to 305 s of processor time
+       at tt and 290 s to 321 s at ss, of which the width search took
+       110 s to 114 s (doc/sdt.rst, section 6.9).
    * - D3
      - Medium
      - Contacts four columns apart leave 1.92 - 0.16 - 2 x 0.11 = 1.54 um for
@@ -588,8 +603,10 @@ thx_sdtdff_1 in this landing.
        corner and the generator 21.4 s for the flip-flop, and in the
        clean-clone CI run of commit 6c3e4f8 the faults group, with the
        rebuild and d2 runs of d2_chain_short, took 129 s of wall time. The
-       glitch, short and charge benches and the 2-core run come with
-       thx_dff_1.
+       glitch bench now takes 9 to 10 processor-minutes for both corners,
+       and in the sign-off run of its landing the faults group, with its two
+       glitch entries, took 860 s of wall time on 8 cores. The short and
+       charge benches and the 2-core run are still to come.
    * - E2
      - Medium
      - The master has the other clock polarity, its node A also drives the

@@ -578,9 +578,9 @@ but which glitch sense limits the flip-flop is still open. In the review's
 second opinion, a widened glitch on D broke the flip-flop first in the
 1-0-1 sense at tt, from 1.8 ns, while a 0-1-0 glitch of 1.8 ns still
 held. By that reading the margin is conservative by 0.6 to 0.9 ns. These
-are the review's observations and were not run here. The widest-glitch
-figure of the glitch bench will settle the sense, and until then this
-section gives no glitch width of its own.
+are the review's observations and were not run here. The glitch bench of
+section 6.9 settles the sense: 1-0-1 limits the flip-flop at both corners,
+and the widest held glitch is given there.
 
 
 6.5 Timing
@@ -864,3 +864,92 @@ The reader's sum over all 385 capacitors of the cell, 73.000 fF, agrees
 with the sign-off's figure thx_sdtdff_1.wiring_fF (72.99988 fF) in the same
 report.json, and its total of M_A with a sum of the 27 capacitor lines on
 m_a taken separately with awk (9.1187 fF).
+
+6.9 Glitch test
+---------------
+
+The glitch test is the first acceptance test of the flip-flop: a 300 ps
+square glitch on D that thx_dff_1 stores must leave thx_sdtdff_1 holding.
+benches/glitch.py drives both extracted flip-flops in one ngspice session a
+corner, from the same D and CLK, each with 4 fF on Q. An earlier rising
+edge of CLK stores the steady level of D, and a 300 ps glitch (at VDD/2,
+with 20 ps edges) is placed at phases 20 ps apart around the next rising
+edge (300 ps CLK edges). The phase is the time from the CLK edge to the
+glitch's leading edge. An upset is a Q that is wrong, or between the rails,
+one clock period (20 ns) after the edge. The phases start at the master's
+slower setup (the d2 bench's search on the same netlist) plus the input
+inverter's delay plus 300 ps before the edge, and no later than 1.0 ns at
+tt and 1.3 ns at ss, and end 100 ps after it. Only after the SDT flip-flop
+held at every phase does the bench bisect the width of the glitch in six
+probes at six phases before the one where the D2 copy straddles the edge,
+up to the chain delay plus 300 ps.
+
+The table gives the run of ``python3 benches/glitch.py --corner tt`` and
+``--corner ss`` on build/extracted in the working tree that followed
+commit edee4c5, with the driver edges of doc/cells.rst section 4.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt
+     - ss
+   * - Phases of each sense
+     - 56, from -1000 ps to +100 ps
+     - 71, from -1300 ps to +100 ps
+   * - Upsets of thx_sdtdff_1
+     - 0
+     - 0
+   * - Upsets of thx_dff_1, 0-1-0
+     - 10, from -240 ps to -60 ps
+     - 7, from -220 ps to -100 ps
+   * - Upsets of thx_dff_1, 1-0-1
+     - 17, from -320 ps to 0 ps
+     - 11, from -260 ps to -60 ps
+   * - Widest glitch held, 0-1-0
+     - 1782 ps (1806 ps stored)
+     - 2740 ps (none stored up to the cap of 2778 ps)
+   * - Widest glitch held, 1-0-1
+     - 1552 ps (1578 ps stored)
+     - 2571 ps (2610 ps stored)
+   * - Processor time of the ngspice runs
+     - 245 s to 305 s
+     - 290 s to 321 s
+
+The window in which thx_dff_1 stores the glitch agrees with its Liberty:
+a glitch is stored where it covers the setup and hold of the rising edge,
+from the hold of its trailing edge less 300 ps to the setup of its leading
+edge before the clock. At tt with 20 ps data and 0.3 ns clock slews that
+is -211 ps to -102 ps for 0-1-0 and -317 ps to -17 ps for 1-0-1, against
+the simulated -240 ps to -60 ps and -320 ps to 0 ps. The 1-0-1 glitch limits
+the SDT flip-flop at both corners, as the review's second opinion saw, and
+the widest held glitch (glitch.sdt_width_ps, a stretch row of 400 ps) is
+1552 ps at tt and 2571 ps at ss. A wide glitch is stored from phases well
+before the one where the D2 copy straddles the edge, with a nearly constant
+narrowest width, so the width is searched at several phases and not at the
+straddling one alone.
+
+benches/tests/test_glitch.py runs one phase at which thx_dff_1 upsets and
+one at which thx_sdtdff_1 holds in a plain ngspice deck of its own
+(tests/cases/glitch/second_opinion.sp), and holds the window of thx_dff_1
+to the Liberty's within 50 ps at each end, which a swapped D edge or a
+doubled setup or hold misses by 77 ps or more.
+
+The bench takes 9 to 10 processor-minutes for both corners, above the
+plan's first figure of 7 and below the 16 that the design review's row E1
+estimated.
+
+The two planted faults of the D2 chain are not caught by the glitch rows.
+tests/faults/d2_wired_to_d1.patch feeds the master's second pass gate from
+M_D1, and tests/faults/d2_chain_bypassed.patch cuts the chain to two
+minimum inverters. At schematic level at tt such copies stored the 0-1-0
+glitch at 11 and 12 phases (-480 ps to -280 ps and -580 ps to -360 ps). On
+the extracted copies of the sign-off run, though, the master's own setup
+(605.5 ps at tt for the wired copy) is longer than the 300 ps glitch, so
+both copies held every 300 ps glitch at tt and ss, and spec:glitch_sdt
+passed on them. The faults show in the widest held glitch, which fell to
+374.6 ps (wired) and 390.0 ps (bypassed) at tt against 1552.1 ps on the good
+cell, and in spec:d2_margin, which both fail in their second sign-off entry
+(-1041.7 ps and -560.2 ps at tt). The two glitch entries stay in the
+sign-off as listed misses on signoff/pending.

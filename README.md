@@ -111,7 +111,7 @@ compares.
 | signoff/ | thoxgrid.toml, the locked thoxgrid.limits.toml, pending |
 | platform/ | the library's OpenROAD-flow-scripts platform (configuration, tracks, power grid, tap columns, and the tap fit, rail parity and antenna checks) and the checks' tests, usable by any block |
 | block/ | thx_cfgreg16 netlist, constraints, testbench, design configuration and gate-level test; event_counter/, the RTL design with its testbench |
-| benches/ | own benches and their tests: twin separation and keep-apart distances on the GDS (twins.py), setup record of the SDT latch (sdt_setup.py), D2 chain margin of the SDT flip-flop (d2.py), its response to late D changes (late_change.py) and the wiring of its storage nodes from the extraction (wiring.py) |
+| benches/ | own benches and their tests: twin separation and keep-apart distances on the GDS (twins.py), setup record of the SDT latch (sdt_setup.py), D2 chain margin of the SDT flip-flop (d2.py), its response to late D changes (late_change.py), the wiring of its storage nodes from the extraction (wiring.py), and the 300 ps glitch scan of thx_sdtdff_1 against thx_dff_1 (glitch.py) |
 | doc/ | template.rst, generator.rst, cells.rst, sdt.rst, block.rst, design_review.rst, comparison.rst (each cell beside its kit counterpart), cells/ (one generated page a cell) |
 | tests/ | cases/ (the project's own test inputs), faults/ (deliberate test bugs that the sign-off run applies to a copy) |
 | tools/ | set-up check, CI stage timer, the mapping check of RTL onto the Liberty files (map_design.py), the writers of the datasheet pages, the layout pictures, the library CDL and the comparison with the kit, a reader of one table point of two Liberty files (table_shift.py), and their tests |
