@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "char"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import d2  # noqa: E402
+from late_change import level  # noqa: E402
 from d2 import CELL, CLOCK_SLEW_NS, EDGE_SLEW_NS, GLITCH_NS, SENSES, D2Error  # noqa: E402
 from thoxchar.corners import model_lines  # noqa: E402
 from thoxchar.errors import CharacteriserError  # noqa: E402
@@ -39,7 +40,6 @@ OPEN_NS   = 3.0       # falling CLK, the master opens
 QUIET_NS  = 1.0       # from the falling CLK to the earliest glitch
 PERIOD_NS = 20.0      # from the CLK edge under test to the check of Q
 LOAD_FF   = 4.0       # on each Q
-SETTLED   = 0.10      # share of VDD from the rail that counts as a level
 
 # Width search, in phase steps and counts of probes
 STRADDLE_STEPS = 64       # each side of the estimated straddle phase
@@ -166,15 +166,6 @@ def glitch_deck(bench, runs, cells, title):
 # ---------------------------------------------------------------------------
 # Upsets
 # ---------------------------------------------------------------------------
-
-def level(volts, vdd):
-    """True or False for a rail within SETTLED of VDD, None in between."""
-    if volts >= (1 - SETTLED) * vdd:
-        return True
-    if volts <= SETTLED * vdd:
-        return False
-    return None
-
 
 def upsets(values, vdd, runs, cell):
     """Whether Q of the cell is wrong PERIOD_NS after the edge, for each run.

@@ -48,7 +48,7 @@ class SpiceNumberTest(unittest.TestCase):
 
 
 class HandSumTest(unittest.TestCase):
-    """Sums written by hand in the head of tests/cases/wiring/twin_nodes.spice."""
+    """Sums given in the head of tests/cases/wiring/twin_nodes.spice."""
 
     @classmethod
     def setUpClass(cls):

@@ -1,4 +1,4 @@
-* Two twin nodes A and B with hand-summed wiring
+* Two twin nodes A and B, their wiring summed in the lines below
 * A: ground 1.0 + 0.5 = 1.5 fF, B 2.0 + 0.25 = 2.25 fF, IN 0.1 fF, total 3.85 fF
 * B: ground 3.0 fF, A 2.25 fF, total 5.25 fF
 .subckt twin_nodes IN OUT VDD VSS
