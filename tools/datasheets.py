@@ -176,14 +176,10 @@ def read_corner(name, path):
         raise DatasheetError(f"{path}: no Liberty file for corner {name}")
     except (OSError, UnicodeDecodeError) as error:
         raise DatasheetError(f"{path}: cannot read the Liberty file ({error})")
-    # libread indexes past the end of a file cut inside parentheses, so an
-    # IndexError stands for the same fault as its own end-of-text error.
     try:
         library = parse_liberty(text)
     except CharacteriserError as error:
         raise DatasheetError(f"{path}: {error}")
-    except IndexError:
-        raise DatasheetError(f"{path}: Liberty: text ends inside a group")
 
     for key, unit in UNITS.items():
         if library.attributes.get(key) != unit:

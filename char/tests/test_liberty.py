@@ -137,6 +137,10 @@ class TextTest(unittest.TestCase):
             template_mismatches(parse_liberty(text % ("delay_2x2", "0.1, 0.2", "")))
 
     def test_garbled_text(self):
+        with self.assertRaisesRegex(CharacteriserError, "ends inside a group"):
+            parse_liberty("library (x) { cell (a) { pin (A")
+        with self.assertRaisesRegex(CharacteriserError, "ends inside a group"):
+            parse_liberty("library (x")
         with self.assertRaises(CharacteriserError):
             parse_liberty("library (x) { cell (a) { area : 1; ")
         with self.assertRaises(CharacteriserError):

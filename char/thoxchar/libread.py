@@ -93,17 +93,22 @@ def parse_liberty(text):
             else:
                 raise CharacteriserError(f"Liberty: unexpected '{value}' after {name}")
 
-    kind, value = take()
-    if value != "library":
-        raise CharacteriserError("Liberty: the text does not start with a library group")
-    take("(")
-    names = []
-    while stream[position][1] != ")":
-        names.append(take()[1])
-    take(")")
-    take("{")
-    library = Group("library", names)
-    group_body(library)
+    # The loops look one token ahead, which runs past the end of a text cut
+    # inside parentheses.
+    try:
+        kind, value = take()
+        if value != "library":
+            raise CharacteriserError("Liberty: the text does not start with a library group")
+        take("(")
+        names = []
+        while stream[position][1] != ")":
+            names.append(take()[1])
+        take(")")
+        take("{")
+        library = Group("library", names)
+        group_body(library)
+    except IndexError:
+        raise CharacteriserError("Liberty: text ends inside a group")
     return library
 
 
