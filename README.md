@@ -2,7 +2,7 @@
 
 thoxgrid is a 3.3 V standard-cell library on the thick-oxide devices of
 IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos) for the slow-control registers of a
-detector read-out chip. Its flip-flops will be the separate dual-transistor
+detector read-out chip. Its flip-flops are the separate dual-transistor
 (SDT) latch and flip-flop of "Separate Dual-Transistor Registers" (Zhao and
 Dey, section 3). Every layout comes from the project's own C++17 generator,
 which reads a cell's CDL schematic and its recipe and writes GDS and LEF.
