@@ -2,6 +2,8 @@
 # test_map_design.py
 # Mapping of RTL onto the committed Liberty files
 # ---------------------------------------------------------------------------
+import contextlib
+import io
 import os
 import re
 import sys
@@ -94,10 +96,13 @@ class MapTest(unittest.TestCase):
             bad = os.path.join(folder, "extra_point.lib")
             with open(bad, "w") as handle:
                 handle.write(text)
-            self.assertEqual(map_design.main([READBACK, "readback", "--liberty", LIBERTY["tt_3p30V_25C"],
-                                              "--liberty", bad]), 1)
-            self.assertEqual(map_design.main([READBACK, "readback", "--liberty", bad,
-                                              "--liberty", LIBERTY["tt_3p30V_25C"]]), 1)
+            for order in ([LIBERTY["tt_3p30V_25C"], bad], [bad, LIBERTY["tt_3p30V_25C"]]):
+                output = io.StringIO()
+                with contextlib.redirect_stdout(output):
+                    status = map_design.main([READBACK, "readback", "--liberty", order[0], "--liberty", order[1]])
+                self.assertEqual(status, 1)
+                self.assertIn(": PASS ", output.getvalue())
+                self.assertIn("extra_point.lib: FAIL yosys exited", output.getvalue())
 
 
 if __name__ == "__main__":
