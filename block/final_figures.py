@@ -18,6 +18,10 @@ TT_LIB = os.path.join(ROOT, "build", "lib", "thoxgrid_tt_3p30V_25C.lib")
 SS_LIB = os.path.join(ROOT, "build", "lib", "thoxgrid_ss_3p00V_125C.lib")
 SET_RC = os.path.join(ROOT, "platform", "setRC.tcl")
 
+sys.path.insert(0, os.path.join(ROOT, "block"))
+
+import gate_level  # noqa: E402
+
 CORNERS      = ("ss", "tt")
 SLOW_CORNER  = "ss"
 SETUP_KEY    = "finish__timing__setup__ws"
@@ -28,8 +32,6 @@ SLACK_FLOOR  = 0.05
 THREADS      = 2
 TIME_LIMIT_S = 600
 
-KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "reg", "assign", "supply0", "supply1"}
-INSTANCE = re.compile(r"^\s*([A-Za-z_]\w*)\s+(?:\\\S+|[A-Za-z_][\w$]*)\s*\(", re.M)
 NUMBER   = re.compile(r"-?\d+(?:\.\d+)?")
 
 
@@ -66,8 +68,7 @@ def metric(report, key, path):
 
 def netlist_counts(text):
     """Instances per cell name of a structural netlist."""
-    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
-    return collections.Counter(name for name in INSTANCE.findall(text) if name not in KEYWORDS)
+    return gate_level.instance_counts(text)
 
 
 def def_counts(text):

@@ -4,6 +4,7 @@
 # Icarus run of a block's testbench on a netlist
 # ---------------------------------------------------------------------------
 import argparse
+import collections
 import glob
 import os
 import re
@@ -24,11 +25,16 @@ def modules(text):
     return set(re.findall(r"^\s*(?:module|primitive)\s+([A-Za-z_]\w*)", text, re.M))
 
 
-def instanced_cells(text):
-    """Names of the modules that a structural netlist instantiates."""
+def instance_counts(text):
+    """Instances of each module that a structural netlist instantiates."""
     text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
     found = re.findall(r"^\s*([A-Za-z_]\w*)\s+(?:\\\S+|[A-Za-z_][\w$]*)\s*\(", text, re.M)
-    return {name for name in found if name not in KEYWORDS}
+    return collections.Counter(name for name in found if name not in KEYWORDS)
+
+
+def instanced_cells(text):
+    """Names of the modules that a structural netlist instantiates."""
+    return set(instance_counts(text))
 
 
 def missing_models(netlist_text, model_texts):

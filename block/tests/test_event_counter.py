@@ -2,10 +2,8 @@
 # test_event_counter.py
 # Event counter from RTL, plain and hardened
 # ---------------------------------------------------------------------------
-import collections
 import json
 import os
-import re
 import shutil
 import sys
 import tempfile
@@ -26,7 +24,7 @@ FLIP_FLOPS = {"plain": "thx_dff_1", "hardened": "thx_sdtdff_1"}
 
 def cell_counts(netlist):
     with open(netlist) as handle:
-        return collections.Counter(re.findall(r"^\s*(thx_\w+)\s+\S+\s*\(", handle.read(), re.M))
+        return gate_level.instance_counts(handle.read())
 
 
 def route_metrics(form):
