@@ -188,7 +188,7 @@ views first where they are out of date.
 
 A flip-flop (59 sites) needs a whole gap between two tap columns in both
 rows of its pair. The core's 7 row pairs offer 28 such gaps, which take the
-16 flip-flops, the 16 latches (26 sites, two to a gap) and most of the
+16 flip-flops, the 16 latches (30 sites, two to a gap) and most of the
 single-height cells, and the fifteenth row takes single-height cells only.
 With 14 rows the flow also closed, at 92% utilisation, but detailed routing
 needed a stubborn-tiles iteration to remove its last violation and the flow
@@ -321,14 +321,14 @@ orientation of the first single row, and neither check_placement nor
 detailed_route reports a cell on swapped rails. This is why the first row
 stays unflipped and the parity check exists.
 
-The library has no diode cell, so repair_antennas inserts nothing, and
-only the router's choice of layers keeps a net within the kit's ratios. A
-net that is still over them stops the flow with its name, because it
-cannot be repaired in the block and a report alone would let it pass. The
-data inputs of thx_sdtlat_1 carry only a diffusion area, because they drive
-source and drain, and the check accepts that. The LEF keeps no diffusion
-area in a form that OpenROAD's Tcl can read, so the check reads it from the
-LEF files.
+The library has no diode cell, so repair_antennas inserts nothing, and only
+the router's choice of layers keeps a net within the kit's ratios. A net
+that is still over them stops the flow with its name, because it cannot be
+repaired in the block and a report alone would let it pass. An input that
+drives only source and drain, as a pass-gate input would, carries only a
+diffusion area, and the check accepts it. The LEF keeps no diffusion area in
+a form that OpenROAD's Tcl can read, so the check reads it from the LEF
+files.
 
 The Metal4 straps sit over the tap columns because a double-height cell can
 cross its inner VDD rail on Metal2 (under its OBS), and pdngen placed its
@@ -341,9 +341,10 @@ no Metal2, so the via stacks land clear of every cell.
 
 The figures below come from a run of the flow (ORFS's Makefile with
 block/config.mk, as ``make block`` runs it) on 8 cores in the main checkout
-on 2026-12-20, with the platform that followed commit 5b7bd94 (the clock
-tree's fanout limit and CAP_MARGIN of section 9.2), its layouts and Liberty
-already built, and from the gate-level test of section 7 on its result.
+on 2026-12-20, at the commit that gives thx_sdtlat_1 its input inverters,
+with its layouts and Liberty already built and six setup searches of
+benches/sdt_setup.py sharing the machine, and from the gate-level test of
+section 7 on its result.
 
 .. list-table::
    :header-rows: 1
@@ -352,31 +353,33 @@ already built, and from the gate-level test of section 7 on its result.
    * - Item
      - Value
    * - Instances
-     - 442: 16 thx_sdtdff_1, 16 thx_sdtlat_1, 16 thx_mux2_1, 37 thx_inv_1,
-       1 thx_inv_4, 12 thx_buf_2, 1 thx_nand2_1, 1 thx_nor2_1, 1 thx_dff_1,
-       2 thx_tiehi, 2 thx_tielo, 75 thx_tap, 230 thx_fill_2, 32 thx_fill_1
+     - 367: 16 thx_sdtdff_1, 16 thx_sdtlat_1, 16 thx_mux2_1, 34 thx_inv_1,
+       4 thx_inv_4, 12 thx_buf_2, 1 thx_nand2_1, 1 thx_nor2_1, 1 thx_dff_1,
+       2 thx_tiehi, 2 thx_tielo, 75 thx_tap, 159 thx_fill_2, 28 thx_fill_1
    * - Detailed routing
-     - 0 violations after 5 iterations, 3621 um of wire (990 um on Metal2,
-       1822 um on Metal3, 679 um on Metal4, 129 um on Metal5), 681 vias
+     - 0 violations after 4 iterations, the last on guide tiles, 4133 um of
+       wire (958 um on Metal2, 2276 um on Metal3, 804 um on Metal4, 95 um
+       on Metal5), 678 vias
    * - Antennas
      - 0 net and 0 pin violations after global and after detailed
-       routing, on 92 routed nets with 119 inputs carrying a gate area
+       routing, on 92 routed nets with 151 inputs carrying a gate area
    * - Clock tree
-     - 5 thx_buf_2 on each of shift_clk (17 flip-flops and 3 dummy loads)
-       and the update enable (16 latches), leaves of 4 and 5 sinks, 2
-       buffers on every path
+     - 5 thx_buf_2 on each of shift_clk (17 flip-flops) and the update
+       enable (16 latches), leaves of 4 and 5 sinks, 2 buffers on every
+       path
    * - Clock skew of shift_clk
-     - 0.05 ns, latency 1.60 ns to 1.65 ns (finish report)
+     - 0.37 ns on the worst setup path, latency 1.49 ns to 1.86 ns (finish
+       report)
    * - Drive
      - no max_capacitance, max_slew or max_fanout violation
    * - Setup
-     - met at tt and ss, worst slack 9.26 ns at ss (bit7_shift to cfg[7]),
-       11.42 ns at tt (block/final_figures.tcl)
+     - met at tt and ss, worst slack 9.21 ns at ss (bit11_shift to
+       cfg[11]), 11.39 ns at tt (block/final_figures.tcl)
    * - Hold
-     - met at tt and ss, worst slack 1.47 ns at tt (readback_register to
-       bit15_shift)
+     - met at tt and ss, worst slack 1.39 ns at tt (bit6_shift to
+       bit6_hold)
    * - Flow time
-     - 129.1 s wall, 217.8 s processor (tools/stage.py around the flow)
+     - 207.5 s wall, 308.3 s processor (tools/stage.py around the flow)
    * - Gate-level test
      - 777 checks passed
 

@@ -165,9 +165,9 @@ default.
      - 510.52
    * - thx_sdtlat_1
      - sg13g2_dlhq_1
-     - 94.35
+     - 108.86
      - 30.84
-     - 1.26
+     - 2.57
      - 368.54
    * - thx_fill_1
      - sg13g2_fill_1
@@ -275,17 +275,17 @@ the same role.
      - 1.42
    * - thx_sdtlat_1
      - D1
-     - 12.27
+     - 2.82
      - D
      - 2.28
    * - thx_sdtlat_1
      - D2
-     - 13.17
+     - 2.83
      - D
      - 2.28
    * - thx_sdtlat_1
      - G
-     - 12.66
+     - 12.30
      - GATE
      - 2.28
 
@@ -358,9 +358,9 @@ at the rising edge of the clock or enable.
      - 215
    * - thx_sdtlat_1
      - G to Q, kit's GATE to Q
-     - 626
+     - 749
      - 212
-     - 626
+     - 732
      - 219
 
 A thick-oxide cell at 3.3 V is slower than a thin-oxide cell at 1.2 V. Its
@@ -442,9 +442,9 @@ its Liberty file explains.
      - 25.83
    * - thx_sdtlat_1
      - G to Q, kit's GATE to Q
-     - 63.67
+     - 344.00
      - 12.38
-     - 263.16
+     - 299.72
      - 13.69
 
 7. Arcs behind the figures

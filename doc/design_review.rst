@@ -25,8 +25,8 @@ plain and hardened. CI runs the unit tests and
 the library that brings each test, or says that the test is in part or not
 built yet. Section 5 gives the repairs that a review of the landed library
 asked for, each with its test, section 6 the review of the flip-flop plan,
-section 7 the repairs for designs from RTL and section 8 those of a second
-review of the landed library.
+section 7 the repairs for designs from RTL, section 8 those of a second
+review of the landed library and section 9 a finding from use.
 
 
 1. Trial findings
@@ -949,3 +949,24 @@ The placements of the access check's R0, MY, MX and R180 copies lie on
 rows and apart, but the MY and R180 copies of the last cell run past the
 end of the rows. The router reads the rows only for the track origin, so
 the test holds the y edges alone.
+
+9. Finding from use of the library
+==================================
+
+One finding came from driving the latch with library cells. The row below
+gives it with its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+   * - P1
+     - Cells driving D1 and D2 recharged A and B through the transmission
+       gates, so G to Q ran 59% over the table and the least G pulse
+       stored nothing.
+     - Two inverters feed each gate.
+     - benches/driven_data.py at tt and ss.

@@ -199,8 +199,8 @@ wall time, six runs sharing the machine. The recipe takes seed 2.
 The router still fails to converge for some placements (seeds 1 and 4
 above), so a new cell may need another seed. The flip-flop is 59 sites (28.32 um) wide,
 which fits the 61 free sites between the tap columns, and its area is
-214.1 um\ :sup:`2` (signoff lvs figure), 2.27 times that of thx_sdtlat_1
-(26 sites, 94.349 um\ :sup:`2`).
+214.1 um\ :sup:`2` (signoff lvs figure), 1.97 times that of thx_sdtlat_1
+(30 sites, 108.86 um\ :sup:`2`).
 
 Two probes of another grouping on 2026-12-20, with the first transfer
 inverter in the master's group and the second in the slave's, found layouts

@@ -47,13 +47,19 @@ The ports are the following.
 ==========
 
 The schematic (cells/thx_sdtlat_1.cdl) has two halves. Half h (h = 1, 2)
-takes Dh through a transmission gate to its node (A for half 1, B for half
-2), makes its own inverted clock GNh from G, restores its node with a
-clocked keeper while G = 0, and drives QNh from an inverting C-element on A
-and B. Each keeper pulls its node only while QN1 and QN2 agree, through
-series twins gated by QN1 and QN2. Q comes from an inverting C-element on
-QN1 and QN2, so the load never sits on a storage node and a strike on one
-of QN1 and QN2 leaves Q unchanged. No node drives both halves.
+buffers Dh with two inverters (MIN_h and MIP_h, then MDN_h and MDP_h),
+passes the buffered data through a transmission gate to its node (A for
+half 1, B for half 2), makes its own inverted clock GNh from G, restores its
+node with a clocked keeper while G = 0, and drives QNh from an inverting
+C-element on A and B. Each keeper pulls its node only while QN1 and QN2
+agree, through series twins gated by QN1 and QN2. Q comes from an inverting
+C-element on QN1 and QN2, so the load never sits on a storage node and a
+strike on one of QN1 and QN2 leaves Q unchanged. No node drives both halves.
+
+The inverters keep the charge of A, B and the C-element gates off the D1
+and D2 nets. A cell that drives D1 and D2 sees only the gates of the input
+inverters, so the timing tables, which are characterised with ideal data
+sources, hold for any driver.
 
 The device names keep the twin pairs of the paper. The table gives each
 pair once; the suffix _1 or _2 names the copy.
@@ -99,11 +105,13 @@ The nets A, B, QN1 and QN2 carry Metal1 text labels in the top cell, so
 that benches can probe them in a layout fault. The kit's LVS through
 ``signoff run`` accepts the labels (lvs passed with them).
 
-The figures below come from ``make test`` on 2026-12-19 at the commit that
-adds this file, the distances from the twins bench on the GDS, through the
-kit's LVS cross reference. The bench now lies in benches/twins.py, and the
-CI run of 2026-12-20 at commit 1ecb883 gave the same twin and keep-apart
-distances (2.07 um and 3.522 um at least).
+The figures below come from the sign-off run on 2026-12-20 at the commit
+that adds the input inverters, the distances from the twins bench
+(benches/twins.py) on the GDS, through the kit's LVS cross reference. The
+recipe takes placer seed 17. In a sweep of seeds 1 to 24 on the same day
+(not kept), four seeds gave 30 sites with every keep-apart pair 2.0 um
+apart or more, and seed 17 gave the shortest G to Q of them in an extracted
+run at tt (637 ps for Q rising, against 649 ps to 730 ps).
 
 .. list-table::
    :header-rows: 1
@@ -112,15 +120,15 @@ distances (2.07 um and 3.522 um at least).
    * - Figure
      - Value
    * - Width, area
-     - 12.48 um (26 sites), 94.35 um2
+     - 14.40 um (30 sites), 108.86 um2
    * - Twin pairs with no separator (twins.unseparated)
      - 0
    * - Closest channel edges of a twin pair (twins.min_distance_um)
-     - 2.070 um (M7_1/M8_1)
+     - 2.070 um (M3_1/M4_1, M7_1/M8_1 and M7_2/M8_2)
    * - Closest drain diffusions of A and B, of QN1 and QN2
-     - 4.898 um and 3.522 um (twins.keepapart_min_um 3.522)
+     - 2.516 um and 3.278 um (twins.keepapart_min_um 2.516)
    * - Least metal spacing of A and B, of QN1 and QN2 (generator report)
-     - 2.235 um and 0.220 um
+     - 0.220 um and 0.405 um
 
 The separating transistors that the bench found are listed below.
 
@@ -134,15 +142,15 @@ The separating transistors that the bench found are listed below.
      - Distance (um)
    * - M1_1, M2_1
      - A = B = 0
-     - M5_1
+     - M6_1
      - 2.910
    * - M3_1, M4_1
      - A = B = 1
-     - M7_1
-     - 2.910
+     - M8_1
+     - 2.070
    * - M5_1, M6_1
      - A = B = 1
-     - M1_1
+     - M2_1
      - 2.910
    * - M7_1, M8_1
      - A = B = 0
@@ -150,25 +158,26 @@ The separating transistors that the bench found are listed below.
      - 2.070
    * - M1_2, M2_2
      - A = B = 0
-     - M6_2
+     - M5_2
      - 2.910
    * - M3_2, M4_2
      - A = B = 1
-     - M8_2
+     - M7_2
      - 2.910
    * - M5_2, M6_2
      - A = B = 1
-     - M2_2
+     - M1_2
      - 2.910
    * - M7_2, M8_2
      - A = B = 0
      - M4_2
-     - 2.910
+     - 2.070
 
 The planted fault tests/faults/twins_adjacent.patch removes the twin pair
-M1_1/M2_1 from the recipe. The placer then puts the two keeper transistors
-side by side on their shared diffusion, and the sign-off run requires
-spec:twins_separated to fail on that copy.
+M1_1/M2_1 from the recipe and takes placer seed 1, because at seed 17 the
+router does not converge without the pair. The placer then puts the two
+keeper transistors side by side on their shared diffusion, and the sign-off
+run requires spec:twins_separated to fail on that copy.
 
 4. Timing
 =========
@@ -183,7 +192,8 @@ that moves Q by no more than 2% of VDD beyond what the closing edge alone
 does. The sign-off run re-simulates every table at one point and requires
 the cell to store at the Liberty setup and hold and to fail 30% short of
 them. The main figures at 0.1 ns input slew and 4 fF load, from the
-characterisation of commit c6dc0b3 on 2026-12-20, are the following.
+characterisation on 2026-12-20 at the commit that adds the input inverters,
+are the following.
 
 .. list-table::
    :header-rows: 1
@@ -193,17 +203,31 @@ characterisation of commit c6dc0b3 on 2026-12-20, are the following.
      - tt (3.3 V, 25 C)
      - ss (3.0 V, 125 C)
    * - D to Q, Q rise and fall
-     - 457 ps, 520 ps
-     - 716 ps, 831 ps
+     - 713 ps, 747 ps
+     - 1129 ps, 1177 ps
    * - G to Q, Q rise and fall
-     - 505 ps, 541 ps
-     - 783 ps, 859 ps
+     - 637 ps, 650 ps
+     - 1007 ps, 1033 ps
+   * - Least high G pulse at 0.02, 0.3 and 3 ns G slew
+     - 322, 347, 2512 ps
+     - 510, 534, 2522 ps
    * - Input capacitance D1, D2, G
-     - 12.2, 13.1, 12.6 fF
-     - 12.0, 12.9, 12.3 fF
+     - 2.8, 2.8, 12.3 fF
+     - 2.7, 2.7, 12.0 fF
    * - Leakage, mean of the states
-     - 1.26 pW
-     - 168 pW
+     - 2.57 pW
+     - 317 pW
+
+The characteriser drives D1 and D2 from ideal sources.
+benches/driven_data.py holds the tables to a latch whose D1 and D2 are tied
+and driven by thx_inv_1, or by Q of thx_sdtdff_1 that also drives A0 of a
+thx_mux2_1 (as in thx_cfgreg16), with the data settled more than 5 ns before
+G opens. Each G to Q at 0.1 ns and 4 fF must lie within 5% (at least 2 ps)
+of the table, and the latch must store both levels at the least G pulse of
+each G slew. In the run of that commit every case was met at tt and ss. G to
+Q stayed within 0.3% of the table, and the D net moved by at most 0.6% of
+VDD when G opened. The unit tests run the bench at both corners
+(benches/tests/test_driven_data.py).
 
 The Verilog model (verilog/thx_sdtlat_1.v) takes its delays and timing
 checks from the typical Liberty view. It holds a ``$setuphold`` for each
@@ -224,14 +248,12 @@ undriven, so the model needs version 13.
 5. Setup record
 ===============
 
-The D2 delay chain of thx_sdtdff_1 must exceed the latch's setup time plus
-the 300 ps glitch at every corner, including the fast corner (mos_ff,
+The setup of the latch is recorded at tt, ss and the fast corner (mos_ff,
 3.6 V, -40 C), which the specification does not characterise. The setup
 times below were found by benches/sdt_setup.py with the characteriser's
-own search, on the extracted netlist and on the schematic, each at tt, ss
-and ff, on 2026-12-19 at commit fd307f7, which added this section. The
-table gives the extracted netlist first. The slower edge (D falling) sets
-the chain.
+own search, on the extracted netlist and on the schematic, on 2026-12-20 at
+the commit that adds the input inverters. The table gives the extracted
+netlist first.
 
 .. list-table::
    :header-rows: 1
@@ -242,37 +264,36 @@ the chain.
      - D rise, D fall at 0.3 ns data and G slew
      - Slower edge at 0.3 ns
    * - tt, extracted
-     - 146 ps, 245 ps
-     - 210 ps, 306 ps
-     - 306 ps
+     - 375 ps, 374 ps
+     - 367 ps, 466 ps
+     - 466 ps
    * - ss, extracted
-     - 245 ps, 366 ps
-     - 277 ps, 446 ps
-     - 446 ps
+     - 621 ps, 593 ps
+     - 604 ps, 692 ps
+     - 692 ps
    * - ff, extracted
-     - 115 ps, 197 ps
-     - 193 ps, 255 ps
-     - 255 ps
+     - 268 ps, 283 ps
+     - 288 ps, 377 ps
+     - 377 ps
    * - tt, schematic
-     - 115 ps, 182 ps
-     - 205 ps, 270 ps
-     - 270 ps
+     - 261 ps, 317 ps
+     - 276 ps, 392 ps
+     - 392 ps
    * - ss, schematic
-     - 175 ps, 283 ps
-     - 237 ps, 350 ps
-     - 350 ps
+     - 423 ps, 492 ps
+     - 440 ps, 559 ps
+     - 559 ps
    * - ff, schematic
-     - 86 ps, 151 ps
-     - 204 ps, 233 ps
-     - 233 ps
+     - 202 ps, 244 ps
+     - 206 ps, 328 ps
+     - 328 ps
 
-Extraction adds some 10% to 30% to the setup. The fast-corner run on the
-extracted latch uses the same netlist as tt and ss, simulated with mos_ff
-at 3.6 V and -40 C; the specification's limits hold no ff corner, so no
-Liberty view is written for it. With a 300 ps glitch, the D2 chain of
-thx_sdtdff_1 must therefore exceed about 555 ps at ff (255 ps + 300 ps),
-746 ps at ss and 606 ps at tt at these slews, and is checked again on the
-flip-flop's own extracted cell.
+Extraction adds some 15% to 45% to the setup. The fast-corner run on the
+extracted latch uses the same netlist as tt and ss, simulated with mos_ff at
+3.6 V and -40 C, and no Liberty view is written for it. These figures
+include the two input inverters, which the latches inside thx_sdtdff_1 do
+not have, so the D2 chain of the flip-flop is sized and checked on the
+master of its own extracted cell (section 6.4).
 
 
 6. Flip-flop thx_sdtdff_1

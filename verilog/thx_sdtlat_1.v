@@ -28,21 +28,21 @@ module thx_sdtlat_1 (D1, D2, G, Q);
 
   specify
     // cell_rise and cell_fall of thoxgrid_tt_3p30V_25C at 0.1 ns and 0.035 pF
-    (D1 => Q) = (1.004, 0.844);
+    (D1 => Q) = (1.250, 1.072);
     // cell_rise and cell_fall of thoxgrid_tt_3p30V_25C at 0.1 ns and 0.035 pF
-    (D2 => Q) = (1.004, 0.844);
+    (D2 => Q) = (1.250, 1.072);
     // cell_rise and cell_fall of thoxgrid_tt_3p30V_25C at 0.1 ns and 0.035 pF
-    (posedge G => (Q +: D1)) = (1.050, 0.861);
+    (posedge G => (Q +: D1)) = (1.174, 0.975);
     // rise_constraint of thoxgrid_tt_3p30V_25C at 0.3 ns data and 0.3 ns enable slew
-    $setuphold(negedge G, posedge D1, 0.218, -0.131, notifier, , , delayed_G, delayed_D1);
+    $setuphold(negedge G, posedge D1, 0.367, -0.311, notifier, , , delayed_G, delayed_D1);
     // fall_constraint of thoxgrid_tt_3p30V_25C at 0.3 ns data and 0.3 ns enable slew
-    $setuphold(negedge G, negedge D1, 0.344, -0.246, notifier, , , delayed_G, delayed_D1);
+    $setuphold(negedge G, negedge D1, 0.466, -0.403, notifier, , , delayed_G, delayed_D1);
     // rise_constraint of thoxgrid_tt_3p30V_25C at 0.3 ns data and 0.3 ns enable slew
-    $setuphold(negedge G, posedge D2, 0.218, -0.131, notifier, , , delayed_G, delayed_D2);
+    $setuphold(negedge G, posedge D2, 0.367, -0.311, notifier, , , delayed_G, delayed_D2);
     // fall_constraint of thoxgrid_tt_3p30V_25C at 0.3 ns data and 0.3 ns enable slew
-    $setuphold(negedge G, negedge D2, 0.344, -0.246, notifier, , , delayed_G, delayed_D2);
+    $setuphold(negedge G, negedge D2, 0.466, -0.403, notifier, , , delayed_G, delayed_D2);
     // min_pulse_width of thoxgrid_tt_3p30V_25C at 0.3 ns
-    $width(posedge G, 0.314, 0, notifier);
+    $width(posedge G, 0.347, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

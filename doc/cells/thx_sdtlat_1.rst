@@ -8,7 +8,7 @@ thx_sdtlat_1 datasheet
 ======================
 
 thx_sdtlat_1 (SDT latch, transparent while G = 1) is a double-height cell of
-26 sites, 12.48 um wide, with 32 transistors.
+30 sites, 14.40 um wide, with 40 transistors.
 
 1. Function
 ===========
@@ -70,20 +70,20 @@ the Liberty views.
      - Load limit at ss (fF)
    * - D1
      - input
-     - 12.3
-     - 12.0
+     - 2.8
+     - 2.7
      - -
      - -
    * - D2
      - input
-     - 13.2
-     - 12.9
+     - 2.8
+     - 2.7
      - -
      - -
    * - G
      - input, clock
-     - 12.7
-     - 12.4
+     - 12.3
+     - 12.0
      - -
      - -
    * - Q
@@ -132,58 +132,58 @@ Q.
      - Transition at ss (ps)
    * - 0.1
      - 4
-     - 469, 530
-     - 729, 841
-     - 153, 118
-     - 246, 188
+     - 713, 747
+     - 1129, 1177
+     - 157, 121
+     - 251, 193
    * - 0.1
      - 20
-     - 753, 711
-     - 1182, 1127
-     - 510, 283
-     - 818, 449
+     - 998, 936
+     - 1584, 1474
+     - 510, 290
+     - 819, 458
    * - 0.1
      - 40
-     - 1086, 884
-     - 1716, 1397
-     - 966, 482
-     - 1550, 759
+     - 1333, 1113
+     - 2119, 1750
+     - 966, 488
+     - 1550, 768
    * - 0.5
      - 4
-     - 567, 677
-     - 860, 987
-     - 161, 124
-     - 249, 190
+     - 738, 866
+     - 1184, 1300
+     - 156, 121
+     - 252, 193
    * - 0.5
      - 20
-     - 849, 861
-     - 1312, 1272
-     - 512, 287
-     - 820, 449
+     - 1023, 1055
+     - 1640, 1597
+     - 511, 290
+     - 822, 458
    * - 0.5
      - 40
-     - 1183, 1035
-     - 1846, 1543
-     - 968, 484
-     - 1550, 759
+     - 1358, 1231
+     - 2175, 1873
+     - 968, 487
+     - 1550, 767
    * - 1.2
      - 4
-     - 640, 902
-     - 1017, 1233
-     - 176, 144
-     - 267, 207
+     - 725, 1030
+     - 1208, 1461
+     - 157, 121
+     - 251, 193
    * - 1.2
      - 20
-     - 926, 1098
-     - 1471, 1528
-     - 520, 307
-     - 822, 464
+     - 1010, 1219
+     - 1662, 1757
+     - 509, 290
+     - 817, 457
    * - 1.2
      - 40
-     - 1260, 1277
-     - 2003, 1802
-     - 969, 498
-     - 1549, 769
+     - 1345, 1395
+     - 2196, 2032
+     - 964, 486
+     - 1545, 766
 
 3.2 D2 to Q
 -----------
@@ -203,58 +203,58 @@ Q.
      - Transition at ss (ps)
    * - 0.1
      - 4
-     - 469, 530
-     - 729, 841
-     - 153, 118
-     - 246, 188
+     - 713, 747
+     - 1129, 1177
+     - 157, 121
+     - 251, 193
    * - 0.1
      - 20
-     - 753, 711
-     - 1182, 1127
-     - 510, 283
-     - 818, 449
+     - 998, 936
+     - 1584, 1474
+     - 510, 290
+     - 819, 458
    * - 0.1
      - 40
-     - 1086, 884
-     - 1716, 1397
-     - 966, 482
-     - 1550, 759
+     - 1333, 1113
+     - 2119, 1750
+     - 966, 488
+     - 1550, 768
    * - 0.5
      - 4
-     - 567, 677
-     - 860, 987
-     - 161, 124
-     - 249, 190
+     - 738, 866
+     - 1184, 1300
+     - 156, 121
+     - 252, 193
    * - 0.5
      - 20
-     - 849, 861
-     - 1312, 1272
-     - 512, 287
-     - 820, 449
+     - 1023, 1055
+     - 1640, 1597
+     - 511, 290
+     - 822, 458
    * - 0.5
      - 40
-     - 1183, 1035
-     - 1846, 1543
-     - 968, 484
-     - 1550, 759
+     - 1358, 1231
+     - 2175, 1873
+     - 968, 487
+     - 1550, 767
    * - 1.2
      - 4
-     - 640, 902
-     - 1017, 1233
-     - 176, 144
-     - 267, 207
+     - 725, 1030
+     - 1208, 1461
+     - 157, 121
+     - 251, 193
    * - 1.2
      - 20
-     - 926, 1098
-     - 1471, 1528
-     - 520, 307
-     - 822, 464
+     - 1010, 1219
+     - 1662, 1757
+     - 509, 290
+     - 817, 457
    * - 1.2
      - 40
-     - 1260, 1277
-     - 2003, 1802
-     - 969, 498
-     - 1549, 769
+     - 1345, 1395
+     - 2196, 2032
+     - 964, 486
+     - 1545, 766
 
 3.3 G rising to Q
 -----------------
@@ -274,58 +274,58 @@ Q.
      - Transition at ss (ps)
    * - 0.1
      - 4
-     - 513, 547
-     - 794, 866
-     - 154, 119
-     - 247, 190
+     - 637, 650
+     - 1007, 1033
+     - 158, 122
+     - 252, 194
    * - 0.1
      - 20
-     - 799, 729
-     - 1249, 1153
-     - 511, 284
-     - 818, 448
+     - 923, 839
+     - 1462, 1330
+     - 512, 290
+     - 816, 459
    * - 0.1
      - 40
-     - 1133, 902
-     - 1782, 1423
-     - 969, 482
-     - 1547, 759
+     - 1257, 1016
+     - 1997, 1606
+     - 970, 487
+     - 1550, 769
    * - 0.5
      - 4
-     - 559, 572
-     - 880, 928
-     - 155, 118
-     - 246, 189
+     - 705, 699
+     - 1112, 1118
+     - 156, 122
+     - 252, 193
    * - 0.5
      - 20
-     - 844, 754
-     - 1335, 1214
-     - 508, 283
-     - 818, 447
+     - 990, 887
+     - 1569, 1415
+     - 511, 290
+     - 822, 459
    * - 0.5
      - 40
-     - 1177, 926
-     - 1868, 1484
-     - 967, 480
-     - 1549, 758
+     - 1324, 1064
+     - 2104, 1691
+     - 966, 488
+     - 1550, 767
    * - 1.2
      - 4
-     - 546, 539
-     - 913, 950
-     - 155, 119
-     - 246, 189
+     - 709, 703
+     - 1170, 1176
+     - 157, 123
+     - 250, 195
    * - 1.2
      - 20
-     - 831, 721
-     - 1367, 1235
-     - 509, 284
-     - 813, 446
+     - 993, 893
+     - 1624, 1473
+     - 508, 291
+     - 818, 458
    * - 1.2
      - 40
-     - 1165, 893
-     - 1900, 1503
-     - 963, 481
-     - 1543, 756
+     - 1327, 1070
+     - 2158, 1748
+     - 964, 488
+     - 1546, 768
 
 3.4 Timing checks
 -----------------
@@ -344,64 +344,64 @@ that the view does not hold.
      - ss (ps)
    * - Setup of D1 before G falls, D1 rise and fall
      - 0.02
-     - 146, 246
-     - 246, 367
+     - 375, 374
+     - 621, 593
    * - Setup of D1 before G falls, D1 rise and fall
      - 0.3
-     - 218, 344
-     - 287, 462
+     - 367, 466
+     - 604, 692
    * - Setup of D1 before G falls, D1 rise and fall
      - 3
-     - 1926, 1896
-     - 1997, 2173
+     - 571, 1433
+     - 666, 1704
    * - Setup of D2 before G falls, D2 rise and fall
      - 0.02
-     - 146, 246
-     - 246, 367
+     - 375, 374
+     - 621, 593
    * - Setup of D2 before G falls, D2 rise and fall
      - 0.3
-     - 218, 344
-     - 287, 462
+     - 367, 466
+     - 604, 692
    * - Setup of D2 before G falls, D2 rise and fall
      - 3
-     - 1926, 1896
-     - 1997, 2173
+     - 571, 1433
+     - 666, 1704
    * - Hold of D1 after G falls, D1 rise and fall
      - 0.02
-     - -98, -130
-     - -151, -183
+     - -296, -291
+     - -497, -461
    * - Hold of D1 after G falls, D1 rise and fall
      - 0.3
-     - -131, -246
-     - -201, -297
+     - -311, -403
+     - -483, -563
    * - Hold of D1 after G falls, D1 rise and fall
      - 3
-     - -289, -1540
-     - -555, -1662
+     - 190, -716
+     - -222, -1048
    * - Hold of D2 after G falls, D2 rise and fall
      - 0.02
-     - -98, -130
-     - -151, -183
+     - -296, -291
+     - -497, -461
    * - Hold of D2 after G falls, D2 rise and fall
      - 0.3
-     - -131, -246
-     - -201, -297
+     - -311, -403
+     - -483, -563
    * - Hold of D2 after G falls, D2 rise and fall
      - 3
-     - -289, -1540
-     - -555, -1662
+     - 190, -716
+     - -222, -1048
    * - Least pulse of G, high and low
      - 0.02
-     - 264, -
-     - 418, -
+     - 322, -
+     - 510, -
    * - Least pulse of G, high and low
      - 0.3
-     - 314, -
-     - 463, -
+     - 347, -
+     - 534, -
    * - Least pulse of G, high and low
      - 3
-     - 2544, -
-     - 2554, -
+     - 2512, -
+     - 2522, -
 
 4. Power
 ========
@@ -420,29 +420,29 @@ following.
      - tt (3.3 V, 25 C)
      - ss (3.0 V, 125 C)
    * - Leakage, mean of the states (pW)
-     - 1.26
-     - 168
+     - 2.57
+     - 317
    * - Leakage, least and greatest state (pW)
-     - 0.915, 1.95
-     - 94.9, 214
+     - 2.08, 3.12
+     - 219, 380
    * - D1 to Q, Q rise and fall (fJ)
-     - 22.4, 132.6
-     - 17.8, 108.1
+     - 206.1, 203.3
+     - 165.9, 163.9
    * - D2 to Q, Q rise and fall (fJ)
-     - 22.4, 132.6
-     - 17.8, 108.1
+     - 206.1, 203.3
+     - 165.9, 163.9
    * - G to Q, Q rise and fall (fJ)
-     - 62.2, 262.1
-     - 50.1, 212.4
+     - 343.1, 298.6
+     - 274.8, 243.5
    * - D1 input while !G, rise and fall (fJ)
-     - -6.8, 6.9
-     - -5.8, 6.0
+     - 31.9, 59.6
+     - 25.3, 46.9
    * - D2 input while !G, rise and fall (fJ)
-     - -6.8, 6.9
-     - -5.8, 6.0
+     - 31.9, 59.6
+     - 25.3, 46.9
    * - G input, rise and fall (fJ)
-     - -25.7, 110.8
-     - -21.8, 88.1
+     - -15.4, 113.2
+     - -13.5, 90.6
 
 5. Layout
 =========
@@ -459,19 +459,19 @@ doc/template.rst. The LEF gives the size below.
    * - Site
      - thx_core_double, 0.48 um by 7.56 um
    * - Width
-     - 12.48 um, 26 sites
+     - 14.40 um, 30 sites
    * - Height
      - 7.56 um, double height
    * - Area
-     - 94.35 um2
+     - 108.86 um2
    * - LEF class
      - CORE
    * - Recipe kind
      - logic
    * - Placer seed of the recipe
-     - 1
+     - 17
    * - Transistors
-     - 32
+     - 40
 
 The schematic cells/thx_sdtlat_1.cdl holds the devices below.
 
@@ -484,11 +484,11 @@ The schematic cells/thx_sdtlat_1.cdl holds the devices below.
      - Widths (um)
      - Lengths (um)
    * - sg13_hv_nmos
-     - 16
+     - 20
      - 0.40 to 0.64
      - 0.45
    * - sg13_hv_pmos
-     - 16
+     - 20
      - 0.50 to 0.93
      - 0.45
 

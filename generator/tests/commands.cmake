@@ -46,7 +46,7 @@ generator_test(unknown_pin ${cells}/thx_inv_1.cdl ${cases}/unknown_pin.recipe fa
 generator_test(unknown_key ${cells}/thx_inv_1.cdl ${cases}/unknown_key.recipe fail "unknown key 'colour'")
 generator_test(long_gates ${cases}/long_gate_pair.cdl ${cases}/long_gate_pair.recipe pass "long_gate_pair: 12 sites")
 generator_test(twins_unmet ${cases}/twins_unmet.cdl ${cases}/twins_unmet.recipe fail "twin pair MP1/MP2 has no ON transistor")
-generator_test(sdtlat_1 ${cells}/thx_sdtlat_1.cdl ${cells}/thx_sdtlat_1.recipe pass "thx_sdtlat_1: 26 sites")
+generator_test(sdtlat_1 ${cells}/thx_sdtlat_1.cdl ${cells}/thx_sdtlat_1.recipe pass "thx_sdtlat_1: 30 sites")
 generator_test(too_narrow ${cells}/thx_inv_1.cdl ${cases}/too_narrow.recipe fail "width of 2 sites cannot be met, the placement needs 3")
 
 # Schematic and recipe that disagree or cannot be a cell

@@ -35,8 +35,8 @@ proc thx_check_antennas {report lefs} {
     error "antennas: no design loaded"
   }
 
-  # Connected inputs: a gate area, or diffusion only (the SDT latch's data
-  # inputs), or neither, which the checker would pass unseen
+  # Connected inputs: a gate area, or diffusion only (an input that drives
+  # source and drain alone), or neither, which the checker would pass unseen
   set diffusion [thx_diffusion_pins $lefs]
   set gates 0
   set bare {}

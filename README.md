@@ -24,7 +24,7 @@ block/event_counter is in every test run.
 | thx_tap | 2 | 0.96 | NWell tie to VDD and substrate tie to VSS, also the row end cap |
 | thx_fill_1 | 1 | 0.48 | filler |
 | thx_fill_2 | 2 | 0.96 | filler |
-| thx_sdtlat_1 | 26, double height | 12.48 | SDT latch, transparent while G = 1, holds while D1 != D2 (doc/sdt.rst) |
+| thx_sdtlat_1 | 30, double height | 14.40 | SDT latch, transparent while G = 1, holds while D1 != D2 (doc/sdt.rst) |
 | thx_sdtdff_1 | 59, double height | 28.32 | SDT flip-flop, Q = D at the rising CLK edge, with the D2 delay chain (doc/sdt.rst) |
 | thx_dff_1 | 30 | 14.40 | plain master-slave flip-flop, Q = D at the rising CLK edge, the reference of the hardness study |
 | thx_inv_4 | 9 | 4.32 | Y = !A, four times the drive of thx_inv_1 |
@@ -111,7 +111,7 @@ compares.
 | signoff/ | thoxgrid.toml, the locked thoxgrid.limits.toml, pending |
 | platform/ | the library's OpenROAD-flow-scripts platform (configuration, tracks, power grid, tap columns, and the tap fit, rail parity and antenna checks) and the checks' tests, usable by any block |
 | block/ | thx_cfgreg16 netlist, constraints, testbench, design configuration and gate-level test; event_counter/, the RTL design with its testbench |
-| benches/ | own benches and their tests: twin separation and keep-apart distances on the GDS (twins.py), setup record of the SDT latch (sdt_setup.py), D2 chain margin of the SDT flip-flop (d2.py), its response to late D changes (late_change.py), the wiring of its storage nodes from the extraction (wiring.py), and the 300 ps glitch scan of thx_sdtdff_1 against thx_dff_1 (glitch.py) |
+| benches/ | own benches and their tests: twin separation and keep-apart distances on the GDS (twins.py), setup record of the SDT latch (sdt_setup.py), its timing with D1 and D2 driven by library cells (driven_data.py), D2 chain margin of the SDT flip-flop (d2.py), its response to late D changes (late_change.py), the wiring of its storage nodes from the extraction (wiring.py), and the 300 ps glitch scan of thx_sdtdff_1 against thx_dff_1 (glitch.py) |
 | doc/ | template.rst, generator.rst, cells.rst, sdt.rst, block.rst, design_review.rst, comparison.rst (each cell beside its kit counterpart), cells/ (one generated page a cell) |
 | tests/ | cases/ (the project's own test inputs), faults/ (deliberate test bugs that the sign-off run applies to a copy) |
 | tools/ | set-up check, CI stage timer, the mapping check of RTL onto the Liberty files (map_design.py), the writers of the datasheet pages, the layout pictures, the library CDL and the comparison with the kit, a reader of one table point of two Liberty files (table_shift.py), and their tests |
