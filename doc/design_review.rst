@@ -26,7 +26,7 @@ the library that brings each test, or says that the test is in part or not
 built yet. Section 5 gives the repairs that a review of the landed library
 asked for, each with its test, section 6 the review of the flip-flop plan,
 section 7 the repairs for designs from RTL, section 8 those of a second
-review of the landed library and section 9 a finding from use.
+review of the landed library and section 9 findings from use.
 
 
 1. Trial findings
@@ -847,7 +847,7 @@ written.
        slave at its previous value.
      - The section gives what a sweep of late D changes shows: Q takes the
        old D, late, and never goes wrong.
-     - benches/late_change.py at tt and ss (doc/sdt.rst, section 6.5), and
+     - benches/late_change.py (run of section 6.5).(doc/sdt.rst, section 6.5), and
        benches/tests/test_late_change.py, whose plain ngspice point agrees
        with the bench within 0.01 ps.
    * - N10
@@ -950,11 +950,11 @@ rows and apart, but the MY and R180 copies of the last cell run past the
 end of the rows. The router reads the rows only for the track origin, so
 the test holds the y edges alone.
 
-9. Finding from use of the library
-==================================
+9. Findings from use of the library
+===================================
 
-One finding came from driving the latch with library cells. The row below
-gives it with its test.
+Two findings came from use of the library after the second review. The rows
+below give each with its test or run.
 
 .. list-table::
    :header-rows: 1
@@ -970,3 +970,9 @@ gives it with its test.
        stored nothing.
      - Two inverters feed each gate.
      - benches/driven_data.py at tt and ss.
+   * - P2
+     - Section 6.5 of doc/sdt.rst had every change after the setup store
+       the old D, and the Liberty headers gave the flip-flops the latch's
+       hold definition.
+     - Both follow the late-change table and hold_search.
+     - benches/late_change.py (run of section 6.5).

@@ -653,13 +653,14 @@ the master's own setup. D must then stay until about 0.25 ns before the
 edge at tt, so the flip-flop needs D steady for about 2 ns before each
 rising edge. Slow-control clocks of a few tens of MHz can afford this.
 
-A change of D that comes later than the setup but earlier than the hold
+A change of D between the setup and the hold is stored late: as the new D
+up to the latest change of the table below, and as the old D after it. In
+the first part of the window Q takes the new D with a CLK to Q of up to 2.5
+times the normal one at tt and 3.0 times at ss. A later change
 leaves the master's two copies unequal when it closes: M_A has taken the
-new D through M_D1, and M_B still holds the old D behind the chain. The
-flip-flop then stores the old D, late. M_QN1 and M_QN2 still agree, so
-the master's keepers pull M_A back to the old level, and the slave passes
-it on once M_A has returned. Q does not keep its previous value where that
-differs from the old D.
+new D through M_D1, and M_B still holds the old D behind the chain. M_QN1
+and M_QN2 still agree, so the master's keepers pull M_A back to the old
+level, and the slave passes the old D on once M_A has returned.
 
 benches/late_change.py sweeps this window on the extracted cell. It sets
 Q to the old or to the new D through an earlier clock edge, holds D at

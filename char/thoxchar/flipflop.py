@@ -23,8 +23,8 @@ EDGES = ("rising",)
 # output delays long, so the setup and hold brackets reach six of them.
 SPAN_REFERENCES = 6
 
-# Constraint searches pass or fail by 10% of a delay and 2% of VDD, so
-# their transients take a looser tolerance and truncation error than the
+# Constraint searches pass or fail by 10% of a delay, so their
+# transients take a looser tolerance and truncation error than the
 # delay tables.  On the schematic at tt this cut their time by a third and
 # moved no limit by more than one bisection step.
 SEARCH_OPTIONS = ".option method=gear reltol=3e-3 trtol=0.3"
