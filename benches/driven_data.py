@@ -23,7 +23,7 @@ from thoxchar.spice import read_ports  # noqa: E402
 CELL = "thx_sdtlat_1"
 LATCH_PORTS = ("D1", "D2", "G", "Q", "VDD", "VSS")
 
-# Cells of each driver and the ports that the deck ties
+# Ports of the cells around the latch
 DRIVER_PORTS = {
     "thx_inv_1": ("A", "Y", "VDD", "VSS"),
     "thx_sdtdff_1": ("CLK", "D", "Q", "VDD", "VSS"),
@@ -179,15 +179,15 @@ def driver_lines(netlists, driver, vdd, high):
 def enable_source(vdd, case, width_ns=None):
     """G open from the start, closed at G_CLOSE_NS, then opened at G_OPEN_NS
     by a driver edge (delay) or by a pulse of straight ramps."""
-    closing = wave_points(vdd, True, [(G_CLOSE_NS, INPUT_SLEW_NS)])
     if case.kind == "delay":
         points = wave_points(vdd, True, [(G_CLOSE_NS, INPUT_SLEW_NS), (G_OPEN_NS + lead(case.slew_ns), case.slew_ns)])
     else:
         ramp = case.slew_ns * RAMP_PER_SLEW
         shorter = min(width_ns, ramp)
         peak = vdd * shorter / ramp
-        points = closing + [(G_OPEN_NS, 0.0), (G_OPEN_NS + shorter, peak),
-                            (G_OPEN_NS + ramp + width_ns - shorter + 1e-5, peak), (G_OPEN_NS + ramp + width_ns, 0.0)]
+        points = wave_points(vdd, True, [(G_CLOSE_NS, INPUT_SLEW_NS)])
+        points += [(G_OPEN_NS, 0.0), (G_OPEN_NS + shorter, peak),
+                   (G_OPEN_NS + ramp + width_ns - shorter + 1e-5, peak), (G_OPEN_NS + ramp + width_ns, 0.0)]
     return "pwl(" + " ".join(f"{time:.6f}n {volts:.6g}" for time, volts in points) + ")"
 
 

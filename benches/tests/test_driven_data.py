@@ -116,6 +116,46 @@ class GreatestRatioTest(unittest.TestCase):
 
 
 # ---------------------------------------------------------------------------
+# Sources
+# ---------------------------------------------------------------------------
+
+def points(source):
+    words = source[len("pwl("):-1].split()
+    return [(float(time.rstrip("n")), float(volts)) for time, volts in zip(words[::2], words[1::2])]
+
+
+def crossings(source, level):
+    """Times (ns) at which a PWL source text passes level."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points(source), points(source)[1:]):
+        if v0 != level and (v1 == level or (v0 - level) * (v1 - level) < 0):
+            found.append(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
+    return found
+
+
+class EnableSourceTest(unittest.TestCase):
+    def test_pulse_width_at_half_supply(self):
+        for slew, width in ((0.02, 0.322), (0.3, 0.8)):
+            with self.subTest(slew=slew):
+                source = driven_data.enable_source(VDD, Case("pulse", "ideal", "rise", slew), width)
+                times = crossings(source, VDD / 2)
+                self.assertEqual(len(times), 3)
+                self.assertAlmostEqual(times[2] - times[1], width, places=4)
+                self.assertAlmostEqual(times[0], driven_data.G_CLOSE_NS, places=4)
+
+    def test_pulse_shorter_than_its_ramps_peaks_low(self):
+        source = driven_data.enable_source(VDD, Case("pulse", "ideal", "rise", 0.3), 0.25)
+        peak = max(volts for time, volts in points(source) if time >= driven_data.G_OPEN_NS)
+        self.assertAlmostEqual(peak, VDD * 0.25 / (0.3 / 0.6), places=4)
+
+    def test_delay_edge_opens_at_its_middle(self):
+        source = driven_data.enable_source(VDD, Case("delay", "ideal", "rise", 0.1))
+        times = crossings(source, VDD / 2)
+        self.assertEqual(len(times), 2)
+        self.assertGreater(times[1], driven_data.G_OPEN_NS)
+
+
+# ---------------------------------------------------------------------------
 # Inputs
 # ---------------------------------------------------------------------------
 
@@ -179,6 +219,13 @@ class ExtractedTest(unittest.TestCase):
         self.assertEqual(errors, "")
         self.assertIn(f"driven_data.{corner}.missed = 0", output, output)
         self.assertEqual(status, 0)
+
+        # The ideal source is the characteriser's own case, so the bench
+        # must give the table's G to Q.
+        for edge in ("rise", "fall"):
+            line = next(line for line in output.splitlines() if line.startswith(f"delay_ideal_{edge}_"))
+            table, measured = (float(word) for word in line.split()[1:3])
+            self.assertLess(abs(measured - table), 0.01 * table, line)
 
     def test_tt(self):
         self.check("tt")
