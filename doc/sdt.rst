@@ -59,7 +59,7 @@ strike on one of QN1 and QN2 leaves Q unchanged. No node drives both halves.
 The inverters keep the charge of A, B and the C-element gates off the D1
 and D2 nets. A cell that drives D1 and D2 sees only the gates of the input
 inverters, so the timing tables, which are characterised with ideal data
-sources, hold for any driver.
+sources, also hold when a library cell drives the data (section 4).
 
 The device names keep the twin pairs of the paper. The table gives each
 pair once; the suffix _1 or _2 names the copy.
