@@ -16,7 +16,7 @@ from thoxchar.corners import model_lines, read_corners  # noqa: E402
 from thoxchar.edge import lead, span as driver_span  # noqa: E402
 from thoxchar.errors import CharacteriserError  # noqa: E402
 from thoxchar.latch import LATCH_OPTIONS, LARGEST_STEP_NS, PRINT_STEP_NS, wave, wave_points  # noqa: E402
-from thoxchar.libread import parse_liberty  # noqa: E402
+from thoxchar.libread import parse_liberty, read_curve, read_table  # noqa: E402
 from thoxchar.measure import RAMP_PER_SLEW, Workers  # noqa: E402
 from thoxchar.spice import read_ports  # noqa: E402
 
@@ -85,19 +85,18 @@ class Result:
 # ---------------------------------------------------------------------------
 
 def table_point(group, what, slew, load=None):
-    """Value of a Liberty table at an index point of its own."""
+    """Value of a Liberty table at an index point of its own; one-dimensional
+    where no load is given."""
     try:
-        first = [float(value) for value in group.complex["index_1"][0][0].split(",")]
-        rows = [[float(value) for value in row.split(",")] for row in group.complex["values"][0]]
-        second = [float(value) for value in group.complex["index_2"][0][0].split(",")] if load is not None else [None]
-    except (KeyError, IndexError, ValueError) as error:
-        raise DrivenDataError(f"{what}: garbled table ({error})")
-    if load is None and len(rows) == 1 and len(rows[0]) == len(first):
-        rows = [[value] for value in rows[0]]
-    if len(rows) != len(first) or any(len(row) != len(second) for row in rows):
-        raise DrivenDataError(f"{what}: the values do not match the indices")
-    matches = [index for index, value in enumerate(first) if abs(value - slew) < 1e-9]
-    columns = [0] if load is None else [index for index, value in enumerate(second) if abs(value - load) < 1e-9]
+        if load is None:
+            slews, values = read_curve(group)
+            loads, rows = [None], [[value] for value in values]
+        else:
+            slews, loads, rows = read_table(group)
+    except CharacteriserError as error:
+        raise DrivenDataError(f"{what}: {error}")
+    matches = [index for index, value in enumerate(slews) if abs(value - slew) < 1e-9]
+    columns = [0] if load is None else [index for index, value in enumerate(loads) if abs(value - load) < 1e-9]
     if not matches or not columns:
         raise DrivenDataError(f"{what}: no index point at {slew:g} ns" + ("" if load is None else f", {load:g} pF"))
     return rows[matches[0]][columns[0]]

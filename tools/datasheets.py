@@ -20,7 +20,7 @@ sys.path.insert(0, os.path.join(ROOT, "char"))
 from library_cdl import SchematicError, read_schematic  # noqa: E402
 from thoxchar.errors import CharacteriserError  # noqa: E402
 from thoxchar.lefread import Words, read_size  # noqa: E402
-from thoxchar.libread import parse_liberty, read_table  # noqa: E402
+from thoxchar.libread import parse_liberty, read_curve, read_table  # noqa: E402
 from thoxchar.tables import bilinear  # noqa: E402
 
 SLEWS_NS = (0.1, 0.5, 1.2)
@@ -228,13 +228,9 @@ def curve(group, kind, where):
     if len(found) != 1:
         raise DatasheetError(f"{where}: {len(found)} {kind} tables, not one")
     try:
-        axis = [float(value) for value in found[0].complex["index_1"][0][0].split(",")]
-        values = [float(value) for value in found[0].complex["values"][0][0].split(",")]
-    except (KeyError, IndexError, ValueError) as error:
-        raise DatasheetError(f"{where}: table {kind} is garbled ({error})")
-    if len(values) != len(axis) or len(found[0].complex["values"][0]) != 1:
-        raise DatasheetError(f"{where}: table {kind} does not match its index")
-    return axis, values
+        return read_curve(found[0])
+    except CharacteriserError as error:
+        raise DatasheetError(f"{where}: {error}")
 
 
 def at(grid, slew, load, where):

@@ -6,7 +6,7 @@ import unittest
 
 from thoxchar.corners import Corner
 from thoxchar.errors import CharacteriserError
-from thoxchar.libread import parse_liberty, read_table, template_mismatches
+from thoxchar.libread import parse_liberty, read_curve, read_table, template_mismatches
 from thoxchar.liberty import check_tables, library_text
 from thoxchar.measure import ArcResult
 from thoxchar.tables import SLEWS_NS
@@ -145,6 +145,25 @@ class TextTest(unittest.TestCase):
             parse_liberty("library (x) { cell (a) { area : 1; ")
         with self.assertRaises(CharacteriserError):
             parse_liberty("cell (a) { }")
+
+
+class CurveTest(unittest.TestCase):
+    def curve(self, body):
+        library = parse_liberty("library (trial) { cell (c) { pin (G) { timing () { "
+                                f"rise_constraint (width_template) {{ {body} }} }} }} }} }}")
+        return library.one("cell").one("pin").one("timing").one("rise_constraint")
+
+    def test_axis_and_values(self):
+        self.assertEqual(read_curve(self.curve('index_1 ("0.02, 0.3, 3"); values ("0.26, 0.31, 2.5");')),
+                         ([0.02, 0.3, 3.0], [0.26, 0.31, 2.5]))
+
+    def test_bad_curves_fail(self):
+        for body in ('index_1 ("0.02, 0.3, 3"); values ("0.26, 0.31");',
+                     'index_1 ("0.02, 0.3"); values ("0.26, 0.31", "0.4, 0.5");',
+                     'index_1 ("0.02, 0.3"); values ("0.26, nokit");',
+                     'values ("0.26, 0.31");'):
+            with self.subTest(body=body), self.assertRaises(CharacteriserError):
+                read_curve(self.curve(body))
 
 
 if __name__ == "__main__":

@@ -125,6 +125,19 @@ def read_table(group):
     return slews, loads, values
 
 
+def read_curve(group):
+    """index_1 and values of a one-dimensional table as floats."""
+    try:
+        axis = [float(value) for value in group.complex["index_1"][0][0].split(",")]
+        rows = group.complex["values"][0]
+        values = [float(value) for value in rows[0].split(",")]
+    except (KeyError, IndexError, ValueError) as error:
+        raise CharacteriserError(f"Liberty: table {group.kind} is garbled ({error})")
+    if len(rows) != 1 or len(values) != len(axis):
+        raise CharacteriserError(f"Liberty: table {group.kind} does not match its index")
+    return axis, values
+
+
 # ---------------------------------------------------------------------------
 # Template shapes
 # ---------------------------------------------------------------------------

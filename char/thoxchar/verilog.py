@@ -3,7 +3,7 @@
 # Verilog models with specify delays from the Liberty tables
 # ---------------------------------------------------------------------------
 from .errors import CharacteriserError
-from .libread import read_table
+from .libread import read_curve, read_table
 from .logic import parse_function
 
 # Table point of every specify delay: slew 0.1 ns and the third load
@@ -137,12 +137,9 @@ def width_value(typical_cell, pin, quantity="rise_constraint"):
         raise CharacteriserError(f"{typical_cell.names[0]}: no single min_pulse_width of {pin}")
     table = groups[0].one(quantity)
     try:
-        slews = [float(value) for value in table.complex["index_1"][0][0].split(",")]
-        values = [float(value) for value in table.complex["values"][0][0].split(",")]
-    except (KeyError, IndexError, ValueError) as error:
+        slews, values = read_curve(table)
+    except CharacteriserError as error:
         raise CharacteriserError(f"Liberty: min_pulse_width of {pin} is garbled ({error})")
-    if len(values) != len(slews):
-        raise CharacteriserError(f"Liberty: min_pulse_width of {pin} does not match its index")
     return values[CONSTRAINT_INDEX], slews[CONSTRAINT_INDEX]
 
 
